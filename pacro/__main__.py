@@ -1,0 +1,5 @@
+import sys
+
+from pacro.cli import main
+
+sys.exit(main())

@@ -1,0 +1,26 @@
+"""Command line of Pacro."""
+
+import sys
+
+COMMANDS = {
+    "layout": ("pacro.layout.build", "draw every cell into build/gds"),
+}
+
+
+def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    if not argv or argv[0] in ("-h", "--help", "help"):
+        print("usage: pacro COMMAND [options]\n")
+        for name, (_, text) in COMMANDS.items():
+            print(f"  {name:10s} {text}")
+        return 0 if argv else 2
+    name = argv.pop(0)
+    if name not in COMMANDS:
+        print(f"pacro: unknown command {name!r}", file=sys.stderr)
+        return 2
+    module = __import__(COMMANDS[name][0], fromlist=["main"])
+    return module.main(argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

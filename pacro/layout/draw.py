@@ -1,0 +1,130 @@
+"""Small drawing helpers on klayout.db shared by the primitives."""
+
+import math
+import numbers
+
+import klayout.db as db
+
+from pacro.layout.layers import (CONT, DBU, METAL1, METAL2, METAL3, METAL4, METAL5, PIN_LAYERS, RULES,
+                                 VIA1, VIA2, VIA3, VIA4)
+
+GRID = 0.005
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def size(value, name, minimum=None, maximum=None, integer=False):
+    """Check one size argument and return it as a float (or int)."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise LayoutError(f"{name} must be a number, got {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise LayoutError(f"{name} must be positive, got {value!r}")
+    if integer and int(value) != value:
+        raise LayoutError(f"{name} must be a whole number, got {value!r}")
+    if minimum is not None and value < minimum - 1e-9:
+        raise LayoutError(f"{name} = {value} is below the minimum of {minimum}")
+    if maximum is not None and value > maximum + 1e-9:
+        raise LayoutError(f"{name} = {value} is above the maximum of {maximum}")
+    return int(value) if integer else float(value)
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+def snap_down(value):
+    return round(math.floor(value / GRID + 1e-6) * GRID, 6)
+
+
+def snap_up(value):
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 6)
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = DBU
+    return layout
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    layout = cell.layout()
+    index = layout.layer(*layer)
+    shape = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    cell.shapes(index).insert(shape)
+    return shape
+
+
+def cut_count(length, cut, space, enclosure):
+    """How many cuts of width cut fit in length with the given space and enclosure at both ends."""
+    room = length - 2 * enclosure
+    if room < cut - 1e-9:
+        return 0
+    return int(math.floor((room - cut) / (cut + space) + 1e-6)) + 1
+
+
+def cut_row(cell, layer, x1, y1, x2, y2, cut, space, enclosure, enclosure_y=None):
+    """Fill the box x1..x2, y1..y2 with a centred array of square cuts, returning the cut count."""
+    if enclosure_y is None:
+        enclosure_y = enclosure
+    columns = cut_count(x2 - x1, cut, space, enclosure)
+    rows = cut_count(y2 - y1, cut, space, enclosure_y)
+    if columns == 0 or rows == 0:
+        return 0
+    pitch = cut + space
+    width = columns * cut + (columns - 1) * space
+    height = rows * cut + (rows - 1) * space
+    left = snap_down((x1 + x2 - width) / 2)
+    bottom = snap_down((y1 + y2 - height) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * pitch
+            y = bottom + row * pitch
+            box(cell, layer, x, y, x + cut, y + cut)
+    return columns * rows
+
+
+def contacts(cell, x1, y1, x2, y2, enclosure=None, enclosure_y=None, space=None):
+    """Contacts in a diffusion or poly box."""
+    if enclosure is None:
+        enclosure = RULES["Cnt.c"]
+    if space is None:
+        space = RULES["Cnt.b"]
+    return cut_row(cell, CONT, x1, y1, x2, y2, RULES["Cnt.a"], space, enclosure, enclosure_y)
+
+
+METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]
+VIAS = [VIA1, VIA2, VIA3, VIA4]
+
+
+def via_stack(cell, x1, y1, x2, y2, bottom=1, top=2):
+    """Vias and metal plates joining Metal(bottom) to Metal(top) over the box, which must fit one via."""
+    if not 1 <= bottom < top <= 5:
+        raise LayoutError(f"via stack from Metal{bottom} to Metal{top} is not drawn by via_stack")
+    for level in range(bottom, top + 1):
+        box(cell, METALS[level - 1], x1, y1, x2, y2)
+    total = 0
+    for level in range(bottom, top):
+        count = cut_row(cell, VIAS[level - 1], x1, y1, x2, y2, RULES["Vn.a"],
+                        RULES["Vn.b1"], RULES["Vn.c1"])
+        if count == 0:
+            raise LayoutError(f"no via fits in {x2 - x1:.3f} x {y2 - y1:.3f} um")
+        total += count
+    return total
+
+
+def pin(cell, name, metal, x1, y1, x2, y2):
+    """Drawn metal, pin shape and text label of one port."""
+    drawing, pin_layer, text_layer = PIN_LAYERS[metal]
+    box(cell, drawing, x1, y1, x2, y2)
+    box(cell, pin_layer, x1, y1, x2, y2)
+    layout = cell.layout()
+    text = db.DText(name, db.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2)))
+    cell.shapes(layout.layer(*text_layer)).insert(text)
+
+
+def region(cell, layer):
+    """Merged region of one layer of a cell, hierarchy flattened, in database units."""
+    layout = cell.layout()
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()

@@ -1,0 +1,64 @@
+"""Reset T-switch of the ramp: two sg13_lv_nmos in series in one row, inside a ptap ring on vss."""
+
+import klayout.db as db
+
+from pacro.layout.draw import LayoutError, box, pin, size, via_stack
+from pacro.layout.layers import METAL1, RULES
+from pacro.layout.mos import STRIP_METAL, mos, ring_opening
+from pacro.layout.ring import ring
+
+CELL = "ramp12_tswitch"
+PORTS = ("ramp", "mid", "vstart", "rst", "vss")
+RING_WIDTH = 0.36
+
+
+def draw(layout, width=5.0, length=0.13, fingers=2):
+    """Draw the cell with width and fingers per device and return it.
+
+    The row is [mid] A [ramp] A [mid] B [vstart] B [mid] for two fingers each, so the ramp sees
+    one inner drain strip only. Every device must have an even finger count to keep mid at both
+    ends of it.
+    """
+    width = size(width, "width")
+    fingers = size(fingers, "fingers", integer=True)
+    if fingers % 2:
+        raise LayoutError(f"fingers must be even to keep mid on both ends of each device, got {fingers}")
+    cell = layout.create_cell(CELL)
+    row = mos(cell, "sg13_lv_nmos", width / fingers, length, 2 * fingers)
+
+    # strip nets, left to right
+    nets = []
+    for index in range(2 * fingers + 1):
+        if index % 2 == 0:
+            nets.append("mid")
+        else:
+            nets.append("ramp" if index < fingers else "vstart")
+
+    # mid bus under the row
+    metal = row.strip_metal
+    bus_top = metal[1].bottom - RULES["M1.e"]
+    bus_bottom = bus_top - STRIP_METAL
+    box(cell, METAL1, metal[0].left, bus_bottom, metal[-1].right, bus_top)
+    for net, strip in zip(nets, metal):
+        if net == "mid":
+            box(cell, METAL1, strip.left, bus_bottom, strip.right, strip.top)
+
+    # ramp and vstart on Metal2 over their strips, joined along the top
+    for net in ("ramp", "vstart"):
+        strips = [strip for name, strip in zip(nets, metal) if name == net]
+        for strip in strips:
+            via_stack(cell, strip.left, strip.bottom, strip.right, strip.top)
+        first, last = strips[0], strips[-1]
+        pin(cell, net, "Metal2", first.left, first.top - STRIP_METAL, last.right, first.top)
+    pin(cell, "mid", "Metal1", metal[0].left, bus_bottom, metal[-1].right, bus_top)
+    strap = row.strap
+    pin(cell, "rst", "Metal1", strap.left, strap.bottom, strap.right, strap.top)
+
+    # ptap ring on vss
+    opening = ring_opening(cell)
+    outer = ring(cell, "ptap", opening.left, opening.bottom, opening.right, opening.top, width=RING_WIDTH)
+    pin(cell, "vss", "Metal1", outer[0], outer[1], outer[2], opening.bottom)
+
+    corner = cell.dbbox().p1
+    cell.transform(db.DTrans(-corner.x, -corner.y))
+    return cell

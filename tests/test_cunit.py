@@ -1,0 +1,72 @@
+from pathlib import Path
+
+import pytest
+
+from pacro.layout import cunit
+from pacro.layout.draw import LayoutError, new_layout, region
+from pacro.layout.layers import ACTIV, METAL1_TEXT, MIM, RULES, TOPMETAL1_TEXT, VIA1, VIA4
+from pacro.layout.ring import MIN_WIDTH
+
+
+def drawn(**sizes):
+    layout = new_layout()
+    return layout, cunit.draw(layout, **sizes)
+
+
+@pytest.mark.parametrize("sizes", [{}, {"width": 75, "length": 75}, {"width": 20, "length": 12.5}])
+def test_mim_area(sizes):
+    layout, cell = drawn(**sizes)
+    width = sizes.get("width", cunit.WIDTH)
+    length = sizes.get("length", cunit.LENGTH)
+    area = region(cell, MIM).area() * layout.dbu ** 2
+    assert area == pytest.approx(width * length)
+    assert area <= RULES["MIM.g"] + 1e-6
+
+
+def test_port_labels():
+    layout, cell = drawn()
+    labels = {}
+    for name, layer in (("ramp", TOPMETAL1_TEXT), ("vss", METAL1_TEXT)):
+        for shape in cell.shapes(layout.layer(*layer)).each():
+            if shape.is_text():
+                labels[shape.text_string] = layer
+    assert labels == {"ramp": TOPMETAL1_TEXT, "vss": METAL1_TEXT}
+    assert cell.name == cunit.CELL
+
+
+def test_ring_is_closed_around_the_mim():
+    layout, cell = drawn()
+    polygons = list(region(cell, ACTIV).each())
+    assert len(polygons) == 1
+    assert polygons[0].holes() == 1
+    hole = region(cell, ACTIV).holes()
+    assert (region(cell, MIM) - hole).is_empty()
+
+
+def test_bottom_plate_tied_down():
+    layout, cell = drawn()
+    for via in (VIA1, VIA4):
+        assert region(cell, via).count() > 100
+
+
+def test_limits_and_garbled_sizes():
+    with pytest.raises(LayoutError, match="MIM.g"):
+        drawn(width=75, length=75.005)
+    with pytest.raises(LayoutError, match="width"):
+        drawn(width=None)
+    narrowest = max(MIN_WIDTH, RULES["Vn.a"] + 2 * RULES["Vn.c1"])
+    drawn(ring_width=narrowest)
+    with pytest.raises(LayoutError, match="ring width"):
+        drawn(ring_width=narrowest - 0.005)
+    with pytest.raises(LayoutError, match="ring width"):
+        drawn(ring_width=MIN_WIDTH - 0.005)
+    with pytest.raises(LayoutError, match="ring width"):
+        drawn(ring_width="wide")
+
+
+def test_schematic_matches_default_size():
+    lines = (Path(__file__).resolve().parents[1] / "cells" / f"{cunit.CELL}.spice").read_text().splitlines()
+    assert lines[1].split() == [".subckt", cunit.CELL, "ramp", "vss"]
+    words = lines[2].split()
+    assert words[1:4] == ["ramp", "vss", "cap_cmim"]
+    assert words[4:] == [f"w={cunit.WIDTH}u", f"l={cunit.LENGTH}u"]
