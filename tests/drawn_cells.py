@@ -31,6 +31,13 @@ def schematic(cell_name):
     return ports, devices
 
 
+def schematic_fingers(cell_name):
+    """Sorted (finger width, length) of every finger of the schematic's devices, in um."""
+    _, devices = schematic(cell_name)
+    return sorted((values["w"] / values["ng"], values["l"])
+                  for _, _, values in devices for _ in range(int(values["ng"])))
+
+
 def drawn(module, **sizes):
     layout = new_layout()
     cell = module.draw(layout, **sizes)

@@ -1,6 +1,6 @@
 import pytest
 
-from drawn_cells import drawn, gates, labels, ring_is_closed, schematic
+from drawn_cells import drawn, gates, labels, ring_is_closed, schematic, schematic_fingers
 from pacro.layout import mirror
 from pacro.layout.draw import LayoutError, region
 from pacro.layout.layers import ACTIV, NWELL
@@ -8,9 +8,7 @@ from pacro.layout.layers import ACTIV, NWELL
 
 def test_gates_match_schematic():
     layout, cell = drawn(mirror)
-    ports, devices = schematic(mirror.CELL)
-    expected = sorted((values["w"] / values["ng"], values["l"])
-                      for _, _, values in devices for _ in range(int(values["ng"])))
+    expected = schematic_fingers(mirror.CELL)
     found = gates(cell)
     # one dummy at each end, the same size as the fingers
     assert len(found) == len(expected) + 2

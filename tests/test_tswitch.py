@@ -1,6 +1,6 @@
 import pytest
 
-from drawn_cells import drawn, gates, labels, ring_is_closed, schematic
+from drawn_cells import drawn, gates, labels, ring_is_closed, schematic, schematic_fingers
 from pacro.layout import tswitch
 from pacro.layout.draw import LayoutError, region
 from pacro.layout.layers import NWELL, PSD
@@ -8,9 +8,7 @@ from pacro.layout.layers import NWELL, PSD
 
 def test_gates_match_schematic():
     layout, cell = drawn(tswitch)
-    ports, devices = schematic(tswitch.CELL)
-    expected = sorted((values["w"] / values["ng"], values["l"])
-                      for _, _, values in devices for _ in range(int(values["ng"])))
+    expected = schematic_fingers(tswitch.CELL)
     found = sorted((round(gate.height(), 3), round(gate.width(), 3)) for gate in gates(cell))
     assert found == expected
 

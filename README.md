@@ -53,6 +53,19 @@ make test        # the tests: python3 -m pytest -q
 `make pending` prints the pending list. No GDS, waveform or extraction output is committed; everything
 is rebuilt from source under `build/`.
 
+## CI time
+
+CI prints the wall time of every stage. The figures below are from one run of `.ci/run` on a clean
+clone with an empty HOME on this 2-core machine (47 s in all).
+
+| stage | wall time |
+|---|---|
+| Debian packages | 2 s |
+| Python environment | 24 s |
+| tests | 3 s |
+| layout | under 1 s |
+| signoff run (DRC, LVS, extraction, two faults) | 18 s |
+
 ## Packages
 
 Pacro uses numpy, scipy, spicelib, jinja2, klayout and matplotlib from PyPI, and pytest for the tests.
