@@ -27,7 +27,8 @@ def schematic(cell_name):
                 found = re.fullmatch(r"(\w+)=([\d.]+)([unm]?)", word)
                 if found:
                     values[found.group(1)] = float(found.group(2)) * SCALE[found.group(3)]
-            devices.append((words[0], words[5], values))
+            nodes = [word for word in words if "=" not in word]
+            devices.append((words[0], nodes[-1], values))
     return ports, devices
 
 

@@ -1,7 +1,6 @@
-from pathlib import Path
-
 import pytest
 
+from drawn_cells import schematic
 from pacro.layout import cunit
 from pacro.layout.draw import LayoutError, new_layout, region
 from pacro.layout.layers import ACTIV, METAL1_TEXT, MIM, RULES, TOPMETAL1_TEXT, VIA1, VIA4
@@ -54,10 +53,9 @@ def test_limits_and_garbled_sizes():
         drawn(width=75, length=75.005)
     with pytest.raises(LayoutError, match="width"):
         drawn(width=None)
-    narrowest = max(MIN_WIDTH, RULES["Vn.a"] + 2 * RULES["Vn.c1"])
-    drawn(ring_width=narrowest)
+    drawn(ring_width=cunit.NARROWEST_RING)
     with pytest.raises(LayoutError, match="ring width"):
-        drawn(ring_width=narrowest - 0.005)
+        drawn(ring_width=cunit.NARROWEST_RING - 0.005)
     with pytest.raises(LayoutError, match="ring width"):
         drawn(ring_width=MIN_WIDTH - 0.005)
     with pytest.raises(LayoutError, match="ring width"):
@@ -65,8 +63,7 @@ def test_limits_and_garbled_sizes():
 
 
 def test_schematic_matches_default_size():
-    lines = (Path(__file__).resolve().parents[1] / "cells" / f"{cunit.CELL}.spice").read_text().splitlines()
-    assert lines[1].split() == [".subckt", cunit.CELL, "ramp", "vss"]
-    words = lines[2].split()
-    assert words[1:4] == ["ramp", "vss", "cap_cmim"]
-    assert words[4:] == [f"w={cunit.WIDTH}u", f"l={cunit.LENGTH}u"]
+    ports, devices = schematic(cunit.CELL)
+    assert ports == ["ramp", "vss"]
+    assert [(model, values) for _, model, values in devices] == [
+        ("cap_cmim", {"w": cunit.WIDTH, "l": cunit.LENGTH})]

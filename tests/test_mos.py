@@ -1,5 +1,4 @@
 import pytest
-import klayout.db as db
 
 from pacro.layout.draw import LayoutError, new_layout, region
 from pacro.layout.layers import ACTIV, CONT, GATPOLY, METAL1, NWELL, PSD, RULES

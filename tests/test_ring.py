@@ -1,7 +1,7 @@
 import pytest
 import klayout.db as db
 
-from pacro.layout.draw import LayoutError, new_layout, region
+from pacro.layout.draw import LayoutError, contacts, new_layout, region
 from pacro.layout.layers import ACTIV, CONT, METAL1, NWELL, PSD
 from pacro.layout.ring import MIN_WIDTH, ring
 
@@ -67,3 +67,27 @@ def test_garbled_kind_and_box():
         drawn(box=(0, 0, "5", 3))
     with pytest.raises(LayoutError, match="narrower"):
         drawn(box=(0, 0, 0.1, 3))
+
+
+def smallest_contact_space(cell):
+    cuts = region(cell, CONT)
+    return min(edge_pair.distance() for edge_pair in cuts.space_check(1000).each()) / 1000
+
+
+def test_contact_arrays_past_four_by_four_keep_cnt_b1():
+    layout = new_layout()
+    cell = layout.create_cell("array_case")
+    side = 0.14 + 4 * 0.16 + 3 * 0.18
+    contacts(cell, 0, 0, side, side)
+    assert region(cell, CONT).count() == 16
+    assert smallest_contact_space(cell) == pytest.approx(0.18)
+    cell.clear()
+    side = 0.14 + 5 * 0.16 + 4 * 0.20
+    contacts(cell, 0, 0, side, side)
+    assert region(cell, CONT).count() == 25
+    assert smallest_contact_space(cell) >= 0.20 - 1e-9
+
+
+def test_wide_ring_keeps_cnt_b1():
+    layout, cell, _ = drawn(width=2.4)
+    assert smallest_contact_space(cell) >= 0.20 - 1e-9

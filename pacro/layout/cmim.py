@@ -2,7 +2,7 @@
 
 from typing import NamedTuple
 
-from pacro.layout.draw import GRID, LayoutError, box, cut_row, size, snap
+from pacro.layout.draw import LayoutError, box, coordinate, cut_row, on_grid, size, snap
 from pacro.layout.layers import METAL5, MIM, RULES, TOPMETAL1, TOPVIA1
 
 
@@ -11,13 +11,6 @@ class Plates(NamedTuple):
     metal5: tuple
     topmetal1: tuple
     vias: int
-
-
-def on_grid(value, name):
-    steps = value / GRID
-    if abs(steps - round(steps)) > 1e-6:
-        raise LayoutError(f"{name} = {value} um is off the {GRID * 1000:.0f} nm grid")
-    return snap(value)
 
 
 def cmim_size(width, length):
@@ -38,10 +31,7 @@ def cmim_size(width, length):
 def cmim(cell, width, length, x=0, y=0):
     """Draw one MIM unit with its lower left MIM corner at x, y."""
     width, length = cmim_size(width, length)
-    for name, value in (("x", x), ("y", y)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise LayoutError(f"cmim {name} must be a number, got {value!r}")
-    x, y = on_grid(x, "x"), on_grid(y, "y")
+    x, y = coordinate(x, "cmim x"), coordinate(y, "cmim y")
     mim = (x, y, snap(x + width), snap(y + length))
     box(cell, MIM, *mim)
 

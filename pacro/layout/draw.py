@@ -30,6 +30,19 @@ def size(value, name, minimum=None, maximum=None, integer=False):
     return int(value) if integer else float(value)
 
 
+def on_grid(value, name):
+    """Refuse a size off the grid, because snapping it would part the layout from its schematic."""
+    if abs(value / GRID - round(value / GRID)) > 1e-6:
+        raise LayoutError(f"{name} = {value} um is off the {GRID * 1000:.0f} nm grid")
+    return snap(value)
+
+
+def coordinate(value, name):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise LayoutError(f"{name} must be a number, got {value!r}")
+    return on_grid(float(value), name)
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 6)
 
@@ -85,13 +98,29 @@ def cut_row(cell, layer, x1, y1, x2, y2, cut, space, enclosure, enclosure_y=None
     return columns * rows
 
 
-def contacts(cell, x1, y1, x2, y2, enclosure=None, enclosure_y=None, space=None):
-    """Contacts in a diffusion or poly box."""
+def contacts(cell, x1, y1, x2, y2, enclosure=None, enclosure_y=None):
+    """Contacts in a diffusion or poly box, spaced by Cnt.b1 where the array passes four by four."""
     if enclosure is None:
         enclosure = RULES["Cnt.c"]
-    if space is None:
-        space = RULES["Cnt.b"]
-    return cut_row(cell, CONT, x1, y1, x2, y2, RULES["Cnt.a"], space, enclosure, enclosure_y)
+    if enclosure_y is None:
+        enclosure_y = enclosure
+    cut, space = RULES["Cnt.a"], RULES["Cnt.b"]
+    if cut_count(x2 - x1, cut, space, enclosure) > 4 and cut_count(y2 - y1, cut, space, enclosure_y) > 4:
+        space = RULES["Cnt.b1"]
+    return cut_row(cell, CONT, x1, y1, x2, y2, cut, space, enclosure, enclosure_y)
+
+
+def frame_sides(x1, y1, x2, y2, width):
+    """The four sides of a closed frame whose inner edge is the box, bottom, top, left, right.
+
+    The bottom and top sides run the full outer width, and the left and right sides fill between them.
+    """
+    return [
+        (x1 - width, y1 - width, x2 + width, y1),
+        (x1 - width, y2, x2 + width, y2 + width),
+        (x1 - width, y1, x1, y2),
+        (x2, y1, x2 + width, y2),
+    ]
 
 
 METALS = [METAL1, METAL2, METAL3, METAL4, METAL5]

@@ -5,8 +5,9 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from pacro.layout.draw import GRID, LayoutError, box, cut_count, cut_row, region, size, snap, snap_down, snap_up
-from pacro.layout.layers import ACTIV, CONT, GATPOLY, MAX_FINGER_WIDTH, METAL1, NWELL, PSD, RULES
+from pacro.layout.draw import (LayoutError, box, contacts, coordinate, cut_count, on_grid, region, size, snap,
+                               snap_down, snap_up)
+from pacro.layout.layers import ACTIV, GATPOLY, MAX_FINGER_WIDTH, METAL1, NWELL, PSD, RULES
 
 KINDS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SIDES = ("top", "bottom", "both")
@@ -71,12 +72,6 @@ class Mos:
         return self.device_strips[1::2]
 
 
-def on_grid(value, name):
-    if abs(value / GRID - round(value / GRID)) > 1e-6:
-        raise LayoutError(f"{name} = {value} um is off the {GRID * 1000:.0f} nm grid")
-    return snap(value)
-
-
 def dummy_count(dummies):
     if isinstance(dummies, (tuple, list)):
         if len(dummies) != 2:
@@ -90,12 +85,6 @@ def dummy_count(dummies):
             raise LayoutError(f"dummies must be whole numbers from 0, got {dummies!r}")
         counts.append(int(value))
     return counts
-
-
-def coordinate(value, name):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise LayoutError(f"{name} must be a number, got {value!r}")
-    return on_grid(float(value), name)
 
 
 def clearance_box(bounds):
@@ -186,8 +175,7 @@ def mos(cell, kind, width, length, fingers, x=0, y=0, dummies=0, strap="top", du
             cut_left = snap(x2 - RULES["Cnt.f"] - RULES["Cnt.a"])
         else:
             cut_left = snap(x1 + RULES["Cnt.f"])
-        cut_row(cell, CONT, cut_left, cut_bottom, cut_left + RULES["Cnt.a"], cut_top,
-                RULES["Cnt.a"], RULES["Cnt.b"], 0.0)
+        contacts(cell, cut_left, cut_bottom, cut_left + RULES["Cnt.a"], cut_top, enclosure=0.0)
         centre = cut_left + RULES["Cnt.a"] / 2
         strips.append((x1, x2))
         strip_metal.append(draw(METAL1, "metal1", centre - STRIP_METAL / 2, metal_bottom,
@@ -208,7 +196,7 @@ def mos(cell, kind, width, length, fingers, x=0, y=0, dummies=0, strap="top", du
             x1, x2 = snap_down(middle - PAD / 2), snap_up(middle + PAD / 2)
         y1, y2 = pad_rows[side]
         draw(GATPOLY, "poly", x1, y1, x2, y2)
-        cut_row(cell, CONT, x1, y1, x2, y2, RULES["Cnt.a"], RULES["Cnt.b"], RULES["Cnt.d"])
+        contacts(cell, x1, y1, x2, y2, enclosure=RULES["Cnt.d"])
         return draw(METAL1, "metal1", x1, y1, x2, y2)
 
     def finger(left, sides):

@@ -1,6 +1,6 @@
 """Closed ptap or ntap guard ring."""
 
-from pacro.layout.draw import LayoutError, box, contacts, size, snap
+from pacro.layout.draw import LayoutError, box, contacts, coordinate, frame_sides, size, snap
 from pacro.layout.layers import ACTIV, METAL1, NWELL, PSD, RULES
 
 KINDS = ("ptap", "ntap")
@@ -18,33 +18,25 @@ def ring(cell, kind, x1, y1, x2, y2, width=0.36):
     if kind not in KINDS:
         raise LayoutError(f"ring kind must be one of {KINDS}, got {kind!r}")
     width = snap(size(width, "ring width", minimum=MIN_WIDTH))
-    for name, value in (("x1", x1), ("y1", y1), ("x2", x2), ("y2", y2)):
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise LayoutError(f"ring {name} must be a number, got {value!r}")
+    x1, y1, x2, y2 = (coordinate(value, f"ring {name}") for name, value in
+                      (("x1", x1), ("y1", y1), ("x2", x2), ("y2", y2)))
     if x2 - x1 < RULES["Act.b"] or y2 - y1 < RULES["Act.b"]:
         raise LayoutError(f"ring opening {x2 - x1:.3f} x {y2 - y1:.3f} um is narrower than Act.b")
-    x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
     outer = (x1 - width, y1 - width, x2 + width, y2 + width)
-    sides = [
-        (outer[0], outer[1], outer[2], y1),
-        (outer[0], y2, outer[2], outer[3]),
-        (outer[0], y1, x1, y2),
-        (x2, y1, outer[2], y2),
-    ]
+    sides = frame_sides(x1, y1, x2, y2, width)
     for side in sides:
         box(cell, ACTIV, *side)
         box(cell, METAL1, *side)
 
-    # a wide ring makes contact arrays of more than four rows, so every ring contact keeps Cnt.b1,
-    # and the left and right sides keep it from the corner contacts of the top and bottom sides
+    # the left and right sides keep Cnt.b1 from the corner contacts of the bottom and top sides,
+    # which holds whether or not a wide ring makes those arrays larger than four by four
     enclosure = RULES["Cnt.c"]
-    space = RULES["Cnt.b1"]
-    along = space - enclosure
+    along = RULES["Cnt.b1"] - enclosure
     count = 0
     for side in sides[:2]:
-        count += contacts(cell, *side, enclosure=enclosure, space=space)
+        count += contacts(cell, *side, enclosure=enclosure)
     for side in sides[2:]:
-        count += contacts(cell, *side, enclosure=enclosure, enclosure_y=along, space=space)
+        count += contacts(cell, *side, enclosure=enclosure, enclosure_y=along)
     if count == 0:
         raise LayoutError("ring holds no contact")
 
