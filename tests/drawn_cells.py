@@ -51,27 +51,22 @@ def gates(cell):
     return sorted((polygon.bbox().to_dtype(cell.layout().dbu) for polygon in found), key=lambda gate: gate.left)
 
 
-def labels(cell):
-    """Port names of the texts in the top cell that sit on a pin shape of their own metal."""
+def pins(cell):
+    """Pin shapes of the top cell under each port label, as a region per port name, in database units."""
     layout = cell.layout()
-    names = set()
+    found = {}
     for drawing, pin, text in PIN_LAYERS.values():
-        pins = db.Region(cell.shapes(layout.layer(*pin)))
+        shapes = db.Region(cell.shapes(layout.layer(*pin)))
         for shape in cell.shapes(layout.layer(*text)).each():
             if not shape.is_text():
                 continue
             spot = db.Region(db.Box(shape.text.x - 1, shape.text.y - 1, shape.text.x + 1, shape.text.y + 1))
-            if not pins.interacting(spot).is_empty():
-                names.add(shape.text.string)
-    return names
+            under = shapes.interacting(spot)
+            if not under.is_empty():
+                found[shape.text.string] = found.get(shape.text.string, db.Region()) + under
+    return found
 
 
-def ring_is_closed(cell):
-    """True when one Activ polygon has exactly one hole and every other Activ lies inside it."""
-    polygons = list(region(cell, ACTIV).each())
-    rings = [polygon for polygon in polygons if polygon.holes() > 0]
-    if len(rings) != 1 or rings[0].holes() != 1:
-        return False
-    hole = db.Region(db.Polygon(list(rings[0].each_point_hole(0))))
-    inside = db.Region([polygon for polygon in polygons if polygon is not rings[0]])
-    return (inside - hole).is_empty() and not inside.is_empty()
+def labels(cell):
+    """Port names of the texts in the top cell that sit on a pin shape of their own metal."""
+    return set(pins(cell))

@@ -2,8 +2,8 @@ import pytest
 
 from drawn_cells import schematic
 from pacro.layout import cunit
-from pacro.layout.draw import LayoutError, new_layout, region
-from pacro.layout.layers import ACTIV, METAL1_TEXT, MIM, RULES, TOPMETAL1_TEXT, VIA1, VIA4
+from pacro.layout.draw import METALS, VIAS, LayoutError, new_layout, region
+from pacro.layout.layers import ACTIV, METAL1_TEXT, MIM, RULES, TOPMETAL1_TEXT
 from pacro.layout.ring import MIN_WIDTH
 
 
@@ -43,9 +43,15 @@ def test_ring_is_closed_around_the_mim():
 
 
 def test_bottom_plate_tied_down():
+    # every level of the stack has the same rows along the ring, so a level short of one row shows
     layout, cell = drawn()
-    for via in (VIA1, VIA4):
-        assert region(cell, via).count() > 100
+    counts = [region(cell, via).count() for via in VIAS]
+    assert counts[0] > 100
+    assert counts == [counts[0]] * len(VIAS)
+    for level, via in enumerate(VIAS):
+        cuts = region(cell, via)
+        assert (cuts - region(cell, METALS[level])).is_empty()
+        assert (cuts - region(cell, METALS[level + 1])).is_empty()
 
 
 def test_limits_and_garbled_sizes():
@@ -53,11 +59,12 @@ def test_limits_and_garbled_sizes():
         drawn(width=75, length=75.005)
     with pytest.raises(LayoutError, match="width"):
         drawn(width=None)
+    # The ring's contacts (Cnt.a with Cnt.c on both sides, 0.30 um) decide the narrowest ring. The
+    # via rows of the tie-down stack (Vn.a with Vn.c1 on both sides) need only 0.29 um.
+    assert cunit.NARROWEST_RING == pytest.approx(MIN_WIDTH)
     drawn(ring_width=cunit.NARROWEST_RING)
-    with pytest.raises(LayoutError, match="ring width"):
+    with pytest.raises(LayoutError, match="ring width = 0.295 is below the minimum of 0.3"):
         drawn(ring_width=cunit.NARROWEST_RING - 0.005)
-    with pytest.raises(LayoutError, match="ring width"):
-        drawn(ring_width=MIN_WIDTH - 0.005)
     with pytest.raises(LayoutError, match="ring width"):
         drawn(ring_width="wide")
 

@@ -1,9 +1,10 @@
 import pytest
 import klayout.db as db
 
-from pacro.layout.draw import LayoutError, contacts, new_layout, region
+from pacro.layout.draw import LayoutError, box, contacts, frame_sides, new_layout, region
 from pacro.layout.layers import ACTIV, CONT, METAL1, NWELL, PSD
 from pacro.layout.ring import MIN_WIDTH, ring
+from pacro.rules import ring_is_closed
 
 
 def drawn(kind="ptap", width=0.36, box=(0, 0, 5, 3)):
@@ -41,11 +42,54 @@ def test_implants():
     assert (region(cell, ACTIV) - region(cell, NWELL)).is_empty()
 
 
+def guarded(width=MIN_WIDTH):
+    """A narrowest legal ring around one Activ box, as the ring check sees a drawn cell."""
+    layout, cell, outer = drawn(width=width)
+    box(cell, ACTIV, 2, 1, 3, 2)
+    return layout, cell
+
+
+def replace_activ(cell, activ):
+    layer = cell.layout().layer(*ACTIV)
+    cell.shapes(layer).clear()
+    cell.shapes(layer).insert(activ)
+
+
 def test_a_broken_ring_is_seen():
+    layout, cell = guarded()
+    assert ring_is_closed(cell)
+    replace_activ(cell, region(cell, ACTIV) - db.Region(db.Box(2000, -1000, 2500, 0)))
+    assert not ring_is_closed(cell)
+
+
+def test_a_gap_of_one_grid_step_is_seen():
+    layout, cell = guarded()
+    replace_activ(cell, region(cell, ACTIV) - db.Region(db.Box(2000, -1000, 2005, 0)))
+    assert not ring_is_closed(cell)
+
+
+def test_a_ring_just_under_the_narrowest_width_is_seen():
+    layout = new_layout()
+    cell = layout.create_cell("ring_case")
+    for side in frame_sides(0, 0, 5, 3, MIN_WIDTH - 0.005):
+        box(cell, ACTIV, *side)
+    box(cell, ACTIV, 2, 1, 3, 2)
+    assert not ring_is_closed(cell)
+
+
+def test_activ_outside_the_ring_is_seen():
+    layout, cell = guarded()
+    assert ring_is_closed(cell)
+    box(cell, ACTIV, 7, 1, 8, 2)
+    assert not ring_is_closed(cell)
+
+
+def test_a_ring_around_nothing_and_a_garbled_cell_fail():
     layout, cell, _ = drawn()
-    cut = db.Region(db.Box(2000, -1000, 2500, 0))
-    activ = region(cell, ACTIV) - cut
-    assert all(polygon.holes() == 0 for polygon in activ.each())
+    assert not ring_is_closed(cell)
+    assert not ring_is_closed(new_layout().create_cell("empty"))
+    with pytest.raises(TypeError, match="klayout.db.Cell"):
+        ring_is_closed("ramp12_tswitch.gds")
 
 
 def test_width_limit():

@@ -1,9 +1,10 @@
 import pytest
 
-from drawn_cells import drawn, gates, labels, ring_is_closed, schematic, schematic_fingers
+from drawn_cells import drawn, gates, labels, schematic, schematic_fingers
 from pacro.layout import tswitch
 from pacro.layout.draw import LayoutError, region
 from pacro.layout.layers import NWELL, PSD
+from pacro.rules import ring_is_closed
 
 
 def test_gates_match_schematic():
@@ -38,7 +39,25 @@ def test_garbled_sizes():
         drawn(tswitch, fingers=3)
     with pytest.raises(LayoutError, match="width"):
         drawn(tswitch, width=None)
-    with pytest.raises(LayoutError, match="width = 10.5 is above the maximum"):
-        drawn(tswitch, width=21.0)
     with pytest.raises(LayoutError, match="length"):
         drawn(tswitch, length="0.13u")
+
+
+def test_width_limits_name_the_total_width():
+    drawn(tswitch, width=20.0)
+    with pytest.raises(LayoutError, match=r"^width = 20.01 um is above the maximum of 20.0 um for 2 fingers, "
+                                          r"because no finger may be wider than 10.0 um$"):
+        drawn(tswitch, width=20.01)
+    drawn(tswitch, width=0.6)
+    with pytest.raises(LayoutError, match=r"^width = 0.59 um is below the minimum of 0.6 um for 2 fingers, "
+                                          r"because every finger must hold a contact \(Cnt.a \+ 2 Cnt.c = 0.3 um\)$"):
+        drawn(tswitch, width=0.59)
+    drawn(tswitch, width=1.2, fingers=4)
+    with pytest.raises(LayoutError, match=r"^width = 1.19 um is below the minimum of 1.2 um for 4 fingers"):
+        drawn(tswitch, width=1.19, fingers=4)
+
+
+def test_width_that_leaves_the_grid():
+    drawn(tswitch, width=5.01)
+    with pytest.raises(LayoutError, match=r"^width = 5.005 um does not split into 2 fingers on the 5 nm grid$"):
+        drawn(tswitch, width=5.005)

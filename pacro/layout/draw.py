@@ -23,10 +23,11 @@ def size(value, name, minimum=None, maximum=None, integer=False):
         raise LayoutError(f"{name} must be positive, got {value!r}")
     if integer and int(value) != value:
         raise LayoutError(f"{name} must be a whole number, got {value!r}")
+    # limits summed from rules carry float noise, so messages round to well below the grid
     if minimum is not None and value < minimum - 1e-9:
-        raise LayoutError(f"{name} = {value} is below the minimum of {minimum}")
+        raise LayoutError(f"{name} = {round(value, 6)} is below the minimum of {round(minimum, 6)}")
     if maximum is not None and value > maximum + 1e-9:
-        raise LayoutError(f"{name} = {value} is above the maximum of {maximum}")
+        raise LayoutError(f"{name} = {round(value, 6)} is above the maximum of {round(maximum, 6)}")
     return int(value) if integer else float(value)
 
 

@@ -3,8 +3,8 @@
 import klayout.db as db
 
 from pacro.layout.draw import LayoutError, box, pin, size, snap, via_stack
-from pacro.layout.layers import METAL1, RULES
-from pacro.layout.mos import mos, ring_opening
+from pacro.layout.layers import METAL1, METAL2, RULES
+from pacro.layout.mos import STRIP_METAL, mos, ring_opening
 from pacro.layout.ring import ring
 
 CELL = "ramp12_mirror"
@@ -12,18 +12,29 @@ PORTS = ("vdd", "iref", "m1d")
 RING_WIDTH = 0.36
 
 
-def split(island, from_right=False):
-    """Supply and drain strips of an island, alternating from its dummy end."""
-    strips = island.device_strips[::-1] if from_right else island.device_strips
-    return strips[0::2], strips[1::2]
+def strip_nets(island, drain, from_right=False):
+    """Net of every strip of an island, supply and drain alternating from its dummy end.
+
+    A dummy's outer strip takes the net of the strip inside it, so no dummy has a channel path.
+    """
+    device = island.device_strips
+    order = device[::-1] if from_right else device
+    nets = {}
+    for position, index in enumerate(order):
+        nets[index] = "vdd" if position % 2 == 0 else drain
+    for index in range(island.left_dummies):
+        nets[index] = nets[device[0]]
+    for index in range(device[-1] + 1, len(island.strips)):
+        nets[index] = nets[device[-1]]
+    return [nets[index] for index in range(len(island.strips))]
 
 
 def draw(layout, width=4.0, length=20.0, ratio=4):
     """Draw the cell and return it. M1 is one finger of width and the reference has ratio of them.
 
-    The row is D R R | M | R R D. M1's single finger cannot share a diffusion on both sides
-    without putting m1d next to a reference drain, so it sits on its own island with the same
-    break on either side and the reference centroid stays on M1.
+    The row is [D R R D] [D M D] [D R R D], so every real finger has a gate beyond each of its
+    strips and M1 sees the same diffusion as a reference finger. The dummy on M1's drain side has
+    both its strips on m1d.
     """
     width = size(width, "width")
     ratio = size(ratio, "ratio", minimum=2, integer=True)
@@ -32,47 +43,57 @@ def draw(layout, width=4.0, length=20.0, ratio=4):
     cell = layout.create_cell(CELL)
 
     # islands
-    left = mos(cell, "sg13_lv_pmos", width, length, ratio // 2, dummies=(1, 0))
+    left = mos(cell, "sg13_lv_pmos", width, length, ratio // 2, dummies=1)
     x = snap(left.active.right + RULES["Act.b"])
-    middle = mos(cell, "sg13_lv_pmos", width, length, 1, x=x)
+    middle = mos(cell, "sg13_lv_pmos", width, length, 1, x=x, dummies=1)
     x = snap(middle.active.right + RULES["Act.b"])
-    right = mos(cell, "sg13_lv_pmos", width, length, ratio // 2, x=x, dummies=(0, 1))
-    left_supply, left_drains = split(left)
-    right_supply, right_drains = split(right, from_right=True)
+    right = mos(cell, "sg13_lv_pmos", width, length, ratio // 2, x=x, dummies=1)
+    islands = [
+        (left, strip_nets(left, "iref")),
+        (middle, strip_nets(middle, "m1d")),
+        (right, strip_nets(right, "iref", from_right=True)),
+    ]
 
     # gate strap across the row, joined to the reference drains
     strap = db.DBox(left.strap.left, left.strap.bottom, right.strap.right, left.strap.top)
     box(cell, METAL1, strap.left, strap.bottom, strap.right, strap.top)
-    for island, drains in ((left, left_drains), (right, right_drains)):
-        for index in drains:
-            metal = island.strip_metal[index]
-            box(cell, METAL1, metal.left, metal.top, metal.right, strap.bottom)
+    for island, nets in islands:
+        for metal, net in zip(island.strip_metal, nets):
+            if net == "iref":
+                box(cell, METAL1, metal.left, metal.top, metal.right, strap.bottom)
 
     # ring on vdd, which also ties the well
     opening = ring_opening(cell)
     outer = ring(cell, "ntap", opening.left, opening.bottom, opening.right, opening.top, width=RING_WIDTH)
 
-    # supply strips and dummies down to the ring
-    for island, supply in ((left, left_supply), (middle, middle.sources), (right, right_supply)):
-        last = len(island.strips) - 1
-        dummy_strips = list(range(island.left_dummies)) + list(range(last - island.right_dummies + 1, last + 1))
-        tied = set(supply) | set(dummy_strips)
-        for index in sorted(tied):
-            metal = island.strip_metal[index]
-            box(cell, METAL1, metal.left, opening.bottom, metal.right, metal.top)
+    # supply strips down to the ring
+    for island, nets in islands:
+        for metal, net in zip(island.strip_metal, nets):
+            if net == "vdd":
+                box(cell, METAL1, metal.left, opening.bottom, metal.right, metal.top)
 
-        # the pad bridges the strip metal on both sides of its dummy gates
+        # dummy gates to vdd, bridged to their strips where those are on vdd, else straight down
+        last = len(island.strips) - 1
         for side, pad in island.dummy_pads.items():
             if side == "left":
-                span = island.strip_metal[:island.left_dummies + 1]
+                span = range(island.left_dummies + 1)
             else:
-                span = island.strip_metal[last - island.right_dummies:]
-            box(cell, METAL1, span[0].left, pad.bottom, span[-1].right, pad.top)
+                span = range(last - island.right_dummies, last + 1)
+            if all(nets[index] == "vdd" for index in span):
+                first, final = island.strip_metal[span[0]], island.strip_metal[span[-1]]
+                box(cell, METAL1, first.left, pad.bottom, final.right, pad.top)
+            else:
+                centre = (pad.left + pad.right) / 2
+                box(cell, METAL1, snap(centre - STRIP_METAL / 2), opening.bottom, snap(centre + STRIP_METAL / 2),
+                    pad.top)
 
-    # m1d on Metal2 over M1's drain
-    drain = middle.strip_metal[middle.drains[0]]
-    via_stack(cell, drain.left, drain.bottom, drain.right, drain.top)
-    pin(cell, "m1d", "Metal2", drain.left, drain.bottom, drain.right, drain.top)
+    # m1d on Metal2 over its strips
+    drains = [metal for metal, net in zip(middle.strip_metal, islands[1][1]) if net == "m1d"]
+    for metal in drains:
+        via_stack(cell, metal.left, metal.bottom, metal.right, metal.top)
+    top = drains[0].top
+    box(cell, METAL2, drains[0].left, top - STRIP_METAL, drains[-1].right, top)
+    pin(cell, "m1d", "Metal2", drains[0].left, top - STRIP_METAL, drains[-1].right, top)
 
     pin(cell, "iref", "Metal1", strap.left, strap.bottom, strap.right, strap.top)
     pin(cell, "vdd", "Metal1", outer[0], outer[1], outer[2], opening.bottom)

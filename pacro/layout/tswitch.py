@@ -2,9 +2,9 @@
 
 import klayout.db as db
 
-from pacro.layout.draw import LayoutError, box, pin, size, via_stack
-from pacro.layout.layers import METAL1, RULES
-from pacro.layout.mos import STRIP_METAL, mos, ring_opening
+from pacro.layout.draw import GRID, LayoutError, box, pin, size, snap, via_stack
+from pacro.layout.layers import MAX_FINGER_WIDTH, METAL1, RULES
+from pacro.layout.mos import MIN_WIDTH, STRIP_METAL, mos, ring_opening
 from pacro.layout.ring import ring
 
 CELL = "ramp12_tswitch"
@@ -23,6 +23,18 @@ def draw(layout, width=5.0, length=0.13, fingers=2):
     fingers = size(fingers, "fingers", integer=True)
     if fingers % 2:
         raise LayoutError(f"fingers must be even to keep mid on both ends of each device, got {fingers}")
+
+    # width is per device, so its limits are those of one finger times the finger count
+    most, least = snap(fingers * MAX_FINGER_WIDTH), snap(fingers * MIN_WIDTH)
+    if width > most + 1e-9:
+        raise LayoutError(f"width = {round(width, 6)} um is above the maximum of {most} um for {fingers} fingers, "
+                          f"because no finger may be wider than {MAX_FINGER_WIDTH} um")
+    if width < least - 1e-9:
+        raise LayoutError(f"width = {round(width, 6)} um is below the minimum of {least} um for {fingers} fingers, "
+                          f"because every finger must hold a contact (Cnt.a + 2 Cnt.c = {snap(MIN_WIDTH)} um)")
+    if abs(width / fingers / GRID - round(width / fingers / GRID)) > 1e-6:
+        raise LayoutError(f"width = {round(width, 6)} um does not split into {fingers} fingers on the "
+                          f"{GRID * 1000:.0f} nm grid")
     cell = layout.create_cell(CELL)
     row = mos(cell, "sg13_lv_nmos", width / fingers, length, 2 * fingers)
 
