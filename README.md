@@ -1,11 +1,21 @@
 # Pacro
 
-Pacro sizes and lays out the analog core of single-slope (Wilkinson) converters on IHP SG13G2 with the
-1.2 V devices sg13_lv_nmos and sg13_lv_pmos. Its first block is a 12-bit ramp generator: a PMOS
-regulated-cascode current source charges a grounded bank of cap_cmim units from 0.10 to 0.80 V in 4096
-counts of a 20 MHz clock, and a T-switch of two sg13_lv_nmos resets the ramp to `vstart` between
-conversions. The block is laid out whole with our own klayout.db primitives and signed off. A charge
-amplifier with a CR-RC shaper is then sized by the same tool from schematic benches.
+Pacro is a Python tool that sizes and lays out the analog core of single-slope (Wilkinson) converters
+on IHP SG13G2 with the 1.2 V devices sg13_lv_nmos and sg13_lv_pmos. Its first block will be a 12-bit
+ramp generator. A PMOS regulated-cascode current source charges a grounded bank of cap_cmim units from
+0.10 to 0.80 V in 4096 counts of a 20 MHz clock, and a T-switch of two sg13_lv_nmos resets the ramp to
+`vstart` between conversions. The block is to be laid out whole with our own klayout.db primitives and
+signed off on its extracted netlist. The same tool will then size a charge amplifier with a CR-RC
+shaper from schematic benches.
+
+## What is built today
+
+Three cells of the ramp generator are drawn: the charging-current mirror, the reset T-switch and one
+unit of the cap bank. Each is clean in the kit's KLayout DRC, matches its hand-written schematic in LVS
+and is extracted by `signoff run`. Nothing is signed off yet. The tables, the sizing, the benches, the
+charging source ramp12_source, the whole block ramp12 and the charge amplifier are not built, so
+`signoff run` ends in SIGNOFF OPEN, and every part that is missing or not met stands in
+`signoff/pending`.
 
 ## Ramp generator cells
 
@@ -17,16 +27,28 @@ The layout is built from primitives in `pacro/layout/`, each a function of its s
 | cmim | `pacro/layout/cmim.py` | one cap_cmim unit with its Metal5 and TopMetal1 plates, at most 5625 um2 (MIM.g) |
 | ring | `pacro/layout/ring.py` | closed ptap or ntap guard ring |
 
-The first cells are drawn at the first-estimate sizes of the plan and will be resized by the sizing
-step. Each has a hand-written SPICE schematic in `cells/`.
+The cells are drawn at the first-estimate sizes of the plan and will be resized by the sizing step.
+Each has a hand-written SPICE schematic in `cells/`.
 
 | cell | content | ports |
 |---|---|---|
-| ramp12_mirror | M1 (4/20 um) and its reference device (16/20 um) in a common-centroid row with dummies, in an ntap ring | vdd iref m1d |
+| ramp12_mirror | M1 (4/20 um) and its reference device (16/20 um in four fingers) in a common-centroid row of three islands with a dummy at each island end, in an ntap ring | vdd iref m1d |
 | ramp12_tswitch | the reset T-switch, two sg13_lv_nmos of 5/0.13 um in series, the ramp on the shared inner diffusion, in a ptap ring | ramp mid vstart rst vss |
 | ramp12_cunit | one cap_cmim unit of the bank (74.5 x 74.5 um), bottom plate on vss, in a ptap ring | ramp vss |
 | ramp12_source | the charging source with its regulation amplifier | not drawn yet |
 | ramp12 | the whole ramp generator | not drawn yet |
+
+The mirror row reads [D R R D] [D M D] [D R R D], with M1 (M) between the two halves of the reference
+(R). Every real finger has a gate beyond each of its diffusion strips, so M1 sees the same source and
+drain diffusion as a reference finger. In the extraction of the CI run of commit a48d30d, M1 and each
+of the four reference fingers have ad = as = 0.76 um2. The dummy on M1's drain side has both its
+strips on m1d, so it adds no channel path to M1. It is in the schematic, while the five dummies with
+every terminal on vdd are not.
+
+Our own ring check, `ring_is_closed` in `pacro/rules.py`, finds whether a cell's Activ holds exactly one
+closed ring, at least as wide as the narrowest ring that the primitive draws (0.30 um), around all
+other Activ. The tests run it on the mirror and the T-switch. The cap unit has no Activ inside its
+ring, so its test checks instead that the ring encloses the MIM.
 
 ## Sign-off
 
@@ -38,6 +60,30 @@ whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every fai
 
 `signoff/ramp12.toml` configures the ramp generator. It includes `signoff/ramp12.limits.toml`, an
 unchanged copy of the locked specification, and adds the cells and the project's own rows.
+`signoff/csa_shaper.limits.toml` is copied the same way and has no configuration yet. When the locked
+specification changes, the lock check of `signoff run` fails until the copies are renewed from the
+project's root with
+
+```
+rsync -rl --exclude pending ../shared/lock/ .
+```
+
+The project's `signoff/pending` narrows the locked pending list and is never overwritten by the copy.
+
+`signoff run` also says, in its `note:` lines, what it did not judge. In the run of commit a48d30d
+these were:
+
+| note | what it leaves out |
+|---|---|
+| mismatch was not simulated | no bench exists yet, so output_resistance_mismatch has no samples |
+| stretch row ..., not measured | all six stretch rows, for lack of a bench or, for area, of the ramp12 layout |
+| cells that no bench measured | all five cells, because no bench exists yet |
+| not laid out, so not checked | ramp12_source and ramp12 in DRC, LVS and extraction |
+| density rules run only on cells with density = true | density and fill, which are checked only on a finished tile |
+| antenna rules are not run | the kit's antenna rules, which the project runs on its own (pending row test:antenna_rules) |
+
+The verdict line also counts the LEF, committed views and goals as not applicable, because there is no
+LEF, no committed view and no goal yet.
 
 ## Set-up and commands
 
@@ -50,23 +96,35 @@ make signoff     # main job: draw every cell into build/gds, then signoff run si
 make test        # the tests: python3 -m pytest -q
 ```
 
-`make pending` prints the pending list. No GDS, waveform or extraction output is committed; everything
+`make pending` prints the pending list. No GDS, waveform or extraction output is committed. Everything
 is rebuilt from source under `build/`.
 
 ## CI time
 
 CI prints the wall time of every stage. The figures below are from one run of `.ci/run` on a clean
-clone with an empty HOME on this 2-core machine (47 s in all).
+clone of commit a48d30d with an empty HOME, on a machine where `nproc` reported 8 cores (36 s in all).
+The plan budgets CI for 2 cores.
 
 | stage | wall time |
 |---|---|
 | Debian packages | 2 s |
-| Python environment | 24 s |
-| tests | 3 s |
+| Python environment | 11 s |
+| tests (87) | 6 s |
 | layout | under 1 s |
-| signoff run (DRC, LVS, extraction, two faults) | 18 s |
+| signoff run (DRC, LVS, extraction, two faults) | 17 s |
 
 ## Packages
 
-Pacro uses numpy, scipy, spicelib, jinja2, klayout and matplotlib from PyPI, and pytest for the tests.
-Every package that the requirement names is served, so none stands in for another.
+`pyproject.toml` lists only the packages that Pacro imports. Today that is klayout, for the layout
+primitives, and pytest runs the tests. The requirement names five more, and each is added with the
+step that first imports it (steps as in the plan, Pacro and the 12-bit ramp generator, section Order of
+work).
+
+| package | added with |
+|---|---|
+| numpy, scipy, spicelib | step 2, the ngspice runner and the gm/ID tables |
+| matplotlib | step 2, the plots of the tables, and step 9, the datasheet |
+| jinja2 | step 3, the writers of schematics and benches |
+
+PyPI served all six named packages in the CI run of commit 0d215f9, which still installed them, so
+none of them has to stand in for another.
