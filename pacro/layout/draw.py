@@ -31,9 +31,13 @@ def size(value, name, minimum=None, maximum=None, integer=False):
     return int(value) if integer else float(value)
 
 
+def is_on_grid(value):
+    return abs(value / GRID - round(value / GRID)) <= 1e-6
+
+
 def on_grid(value, name):
     """Refuse a size off the grid, because snapping it would part the layout from its schematic."""
-    if abs(value / GRID - round(value / GRID)) > 1e-6:
+    if not is_on_grid(value):
         raise LayoutError(f"{name} = {value} um is off the {GRID * 1000:.0f} nm grid")
     return snap(value)
 

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from pacro.layout.draw import GRID, LayoutError, box, pin, size, snap, via_stack
+from pacro.layout.draw import GRID, LayoutError, box, is_on_grid, pin, size, snap, via_stack
 from pacro.layout.layers import MAX_FINGER_WIDTH, METAL1, RULES
 from pacro.layout.mos import MIN_WIDTH, STRIP_METAL, mos, ring_opening
 from pacro.layout.ring import ring
@@ -32,7 +32,7 @@ def draw(layout, width=5.0, length=0.13, fingers=2):
     if width < least - 1e-9:
         raise LayoutError(f"width = {round(width, 6)} um is below the minimum of {least} um for {fingers} fingers, "
                           f"because every finger must hold a contact (Cnt.a + 2 Cnt.c = {snap(MIN_WIDTH)} um)")
-    if abs(width / fingers / GRID - round(width / fingers / GRID)) > 1e-6:
+    if not is_on_grid(width / fingers):
         raise LayoutError(f"width = {round(width, 6)} um does not split into {fingers} fingers on the "
                           f"{GRID * 1000:.0f} nm grid")
     cell = layout.create_cell(CELL)
