@@ -4,7 +4,7 @@ import pytest
 from drawn_cells import drawn, gates, labels, pins, schematic, schematic_fingers
 from pacro.layout import mirror
 from pacro.layout.draw import LayoutError, region
-from pacro.layout.layers import ACTIV, CONT, GATPOLY, NWELL
+from pacro.layout.layers import ACTIV, CONT, GATPOLY, NWELL, VIA1
 from pacro.rules import ring_is_closed
 
 OTHER_SIZES = {"width": 1.0, "length": 0.5, "ratio": 6}
@@ -22,6 +22,8 @@ class Row:
         self.gates = gates(cell)
         strap = poly.interacting(region(cell, CONT) & self.ports["iref"])
         self.real = [gate for gate in self.gates if not strap.interacting(self.shape(gate)).is_empty()]
+        # a strip is on m1d where a Via1 under the m1d pin lands on it, not merely where the pin passes over
+        self.m1d = self.strips.interacting(region(cell, VIA1) & self.ports["m1d"])
 
     def shape(self, gate, grow=0):
         return db.Region(gate.to_itype(self.dbu)).sized(grow, 0)
@@ -54,7 +56,7 @@ def test_gates_match_schematic():
 def test_m1_is_the_centre_finger(sizes):
     layout, cell = drawn(mirror, **sizes)
     row = Row(cell)
-    on_m1d = [gate for gate in row.real if not (row.beside(gate) & row.ports["m1d"]).is_empty()]
+    on_m1d = [gate for gate in row.real if not (row.beside(gate) & row.m1d).is_empty()]
     assert len(on_m1d) == 1
     m1 = on_m1d[0]
     assert m1 == row.gates[len(row.gates) // 2]
@@ -69,7 +71,7 @@ def test_m1_is_the_centre_finger(sizes):
 def test_m1_sees_the_diffusion_of_a_reference_finger(sizes):
     layout, cell = drawn(mirror, **sizes)
     row = Row(cell)
-    m1 = next(gate for gate in row.real if not (row.beside(gate) & row.ports["m1d"]).is_empty())
+    m1 = next(gate for gate in row.real if not (row.beside(gate) & row.m1d).is_empty())
     expected = row.shared_areas(m1)
     assert len(expected) == 2
     for gate in row.real:

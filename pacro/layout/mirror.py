@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from pacro.layout.draw import LayoutError, box, pin, size, snap, via_stack
-from pacro.layout.layers import METAL1, METAL2, RULES
+from pacro.layout.layers import METAL1, RULES
 from pacro.layout.mos import STRIP_METAL, mos, ring_opening
 from pacro.layout.ring import ring
 
@@ -34,7 +34,8 @@ def draw(layout, width=4.0, length=20.0, ratio=4):
 
     The row is [D R R D] [D M D] [D R R D], so every real finger has a gate beyond each of its
     strips and M1 sees the same diffusion as a reference finger. The dummy on M1's drain side has
-    both its strips on m1d.
+    both its strips on m1d. Where each half of the reference has an odd finger count, the inner
+    dummies of its islands sit on iref in the same way.
     """
     width = size(width, "width")
     ratio = size(ratio, "ratio", minimum=2, integer=True)
@@ -92,7 +93,6 @@ def draw(layout, width=4.0, length=20.0, ratio=4):
     for metal in drains:
         via_stack(cell, metal.left, metal.bottom, metal.right, metal.top)
     top = drains[0].top
-    box(cell, METAL2, drains[0].left, top - STRIP_METAL, drains[-1].right, top)
     pin(cell, "m1d", "Metal2", drains[0].left, top - STRIP_METAL, drains[-1].right, top)
 
     pin(cell, "iref", "Metal1", strap.left, strap.bottom, strap.right, strap.top)

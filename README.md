@@ -80,7 +80,7 @@ these were:
 | cells that no bench measured | all five cells, because no bench exists yet |
 | not laid out, so not checked | ramp12_source and ramp12 in DRC, LVS and extraction |
 | density rules run only on cells with density = true | density and fill, which are checked only on a finished tile |
-| antenna rules are not run | the kit's antenna rules, which the project runs on its own (pending row test:antenna_rules) |
+| antenna rules are not run | the kit's antenna rules, which no check of the project runs in CI yet (pending row test:antenna_rules) |
 
 The verdict line also counts the LEF, committed views and goals as not applicable, because there is no
 LEF, no committed view and no goal yet.
