@@ -40,7 +40,7 @@ Each has a hand-written SPICE schematic in `cells/`.
 
 The mirror row reads [D R R D] [D M D] [D R R D], with M1 (M) between the two halves of the reference
 (R). Every real finger has a gate beyond each of its diffusion strips, so M1 sees the same source and
-drain diffusion as a reference finger. In the extraction of the CI run of commit a48d30d, M1 and each
+drain diffusion as a reference finger. In the extraction of the CI run of commit 8fe25fd, M1 and each
 of the four reference fingers have ad = as = 0.76 um2. The dummy on M1's drain side has both its
 strips on m1d, so it adds no channel path to M1. It is in the schematic, while the five dummies with
 every terminal on vdd are not.
@@ -69,8 +69,10 @@ rsync -rl --exclude pending ../shared/lock/ .
 ```
 
 The project's `signoff/pending` narrows the locked pending list and is never overwritten by the copy.
+The lock is compared only where the locked specification sits beside the checkout. In a clone
+elsewhere the verdict line counts the lock as not applicable.
 
-`signoff run` also says, in its `note:` lines, what it did not judge. In the run of commit a48d30d
+`signoff run` also says, in its `note:` lines, what it did not judge. In the run of commit 8fe25fd
 these were:
 
 | note | what it leaves out |
@@ -102,16 +104,16 @@ is rebuilt from source under `build/`.
 ## CI time
 
 CI prints the wall time of every stage. The figures below are from one run of `.ci/run` on a clean
-clone of commit a48d30d with an empty HOME, on a machine where `nproc` reported 8 cores (36 s in all).
-The plan budgets CI for 2 cores.
+clone of commit 8fe25fd with an empty HOME, on a machine where `nproc` reported 8 cores (36 s in all).
+The commit after it changes only this README. The plan budgets CI for 2 cores.
 
 | stage | wall time |
 |---|---|
 | Debian packages | 2 s |
-| Python environment | 11 s |
-| tests (87) | 6 s |
+| Python environment | 13 s |
+| tests (87) | 5 s |
 | layout | under 1 s |
-| signoff run (DRC, LVS, extraction, two faults) | 17 s |
+| signoff run (lock, DRC, LVS, extraction, two faults) | 16 s |
 
 ## Packages
 
