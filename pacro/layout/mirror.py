@@ -49,9 +49,10 @@ def draw(layout, width=4.0, length=20.0, ratio=4):
     middle = mos(cell, "sg13_lv_pmos", width, length, 1, x=x, dummies=1)
     x = snap(middle.active.right + RULES["Act.b"])
     right = mos(cell, "sg13_lv_pmos", width, length, ratio // 2, x=x, dummies=1)
+    middle_nets = strip_nets(middle, "m1d")
     islands = [
         (left, strip_nets(left, "iref")),
-        (middle, strip_nets(middle, "m1d")),
+        (middle, middle_nets),
         (right, strip_nets(right, "iref", from_right=True)),
     ]
 
@@ -89,7 +90,7 @@ def draw(layout, width=4.0, length=20.0, ratio=4):
                     pad.top)
 
     # m1d on Metal2 over its strips
-    drains = [metal for metal, net in zip(middle.strip_metal, islands[1][1]) if net == "m1d"]
+    drains = [metal for metal, net in zip(middle.strip_metal, middle_nets) if net == "m1d"]
     for metal in drains:
         via_stack(cell, metal.left, metal.bottom, metal.right, metal.top)
     top = drains[0].top
