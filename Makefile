@@ -1,12 +1,15 @@
 PYTHON ?= python3
 CONFIG ?= signoff/ramp12.toml
 
-.PHONY: all layout test signoff pending clean
+.PHONY: all layout tables test signoff pending clean
 
 all: signoff
 
 layout:
 	$(PYTHON) -m pacro layout --out build/gds
+
+tables:
+	$(PYTHON) -m pacro tables
 
 test:
 	$(PYTHON) -m pytest -q

@@ -4,6 +4,8 @@ import sys
 
 COMMANDS = {
     "layout": ("pacro.layout.build", "draw every cell into build/gds"),
+    "tables": ("pacro.tables", "sweep both devices at every corner into build/tables"),
+    "plots": ("pacro.plots", "draw the table plots of doc/tables.md from build/tables"),
 }
 
 
