@@ -70,14 +70,16 @@ def spiceinit(kit=KIT):
 
 def prepare_folder(folder, kit=KIT):
     """Make a run folder holding the kit's .spiceinit, which ngspice reads from its working folder."""
+    source = spiceinit(kit)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(spiceinit(kit), folder / ".spiceinit")
+    shutil.copyfile(source, folder / ".spiceinit")
     return folder
 
 
 def environment(kit=KIT):
     """Variables that every ngspice run needs: the kit's .spiceinit reads PDK, and one thread per run."""
+    kit_folder(kit)
     return {"PDK_ROOT": str(pdk_root()), "PDK": kit, "OMP_NUM_THREADS": "1"}
 
 
@@ -95,6 +97,8 @@ def corners(limits=LIMITS):
     entries = data.get("corner")
     if not entries:
         raise KitError(f"{limits} has no [[corner]] entries")
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise KitError(f"{limits}: corner must be a list of [[corner]] tables")
 
     found = []
     for entry in entries:
@@ -107,6 +111,11 @@ def corners(limits=LIMITS):
         for key in ("res", "cap"):
             if entry.get(key, "typ") not in PASSIVES:
                 raise KitError(f"corner {name} in {limits}: unknown {key} corner {entry[key]!r}")
+        for key in ("temp", "vdd"):
+            if isinstance(entry[key], bool) or not isinstance(entry[key], (int, float)):
+                raise KitError(f"corner {name} in {limits}: {key} = {entry[key]!r} is not a number")
+        if any(each.name == name for each in found):
+            raise KitError(f"corner {name} appears twice in {limits}")
         found.append(Corner(name=entry["name"], process=entry["process"], temp=float(entry["temp"]),
                             vdd=float(entry["vdd"]), res=entry.get("res", "typ"), cap=entry.get("cap", "typ")))
     return found

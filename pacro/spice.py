@@ -32,6 +32,11 @@ FAILURES = [
     re.compile(r"^\s*fatal", re.IGNORECASE),
     re.compile(r"could not find", re.IGNORECASE),
     re.compile(r"unable to find", re.IGNORECASE),
+    re.compile(r"too many args", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+    re.compile(r"is not available", re.IGNORECASE),
+    re.compile(r"unknown (command|parameter)", re.IGNORECASE),
+    re.compile(r"syntax error", re.IGNORECASE),
 ]
 
 MEASURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
@@ -64,6 +69,12 @@ class Result:
     plots: dict = field(default_factory=dict)
 
 
+def save_lines(vectors, per_line=100):
+    """save commands for many vectors. ngspice drops a save line with too many arguments."""
+    vectors = list(vectors)
+    return ["save " + " ".join(vectors[start:start + per_line]) for start in range(0, len(vectors), per_line)]
+
+
 def cores():
     try:
         return len(os.sched_getaffinity(0))
@@ -77,23 +88,29 @@ def log_failures(text):
 
 
 def parse_measures(text, names, log):
-    """Read `name = number` lines for every name asked for. A missing or unreadable figure is an error."""
+    """Read `name = number` lines for every name asked for. A missing, repeated or unreadable figure is an
+    error. ngspice prints names in lower case, so names match in any case."""
+    wanted = {name.lower() for name in names}
     found = {}
     for line in text.splitlines():
         match = MEASURE.match(line)
-        if match and match.group(1) in names:
-            found[match.group(1)] = match.group(2)
+        if match and match.group(1).lower() in wanted:
+            key = match.group(1).lower()
+            if key in found:
+                raise SimulationError(f"measure {match.group(1)} is printed twice in {log}")
+            found[key] = match.group(2)
 
     values = {}
     for name in names:
-        if name not in found:
+        if name.lower() not in found:
             raise SimulationError(f"measure {name} is missing from {log}")
+        text_value = found[name.lower()]
         try:
-            value = float(found[name])
+            value = float(text_value)
         except ValueError:
-            raise SimulationError(f"measure {name} = {found[name]!r} is not a number in {log}") from None
+            raise SimulationError(f"measure {name} = {text_value!r} is not a number in {log}") from None
         if not math.isfinite(value):
-            raise SimulationError(f"measure {name} = {found[name]} is not finite in {log}")
+            raise SimulationError(f"measure {name} = {text_value} is not finite in {log}")
         values[name] = value
     return values
 

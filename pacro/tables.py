@@ -7,6 +7,7 @@ quantities are per metre of gate width.
 import json
 import sys
 import time
+import zipfile
 from pathlib import Path
 
 import numpy as np
@@ -19,8 +20,10 @@ DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 # sweep counts, fixed here so that every build is the same
 LENGTHS = (0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 7.0, 10.0)
-FINGERS = (0.5, 1.0, 10.0)
+FINGERS = (0.5, 1.0, 2.0, 5.0, 10.0)
 VGS_STEP = 0.02
+VDS_FINE_STEP = 0.025
+VDS_FINE_STOP = 0.3
 VDS_STEP = 0.05
 VSB = (0.0, 0.2, 0.4, 0.6)
 REVERSE_STEP = 0.025
@@ -31,15 +34,19 @@ NOISE_FRACTIONS = (0.85, 0.65, 0.45, 0.25)
 NOISE_SWEEP = "dec 4 1 1e7"
 NOISE_FIT_LIMIT = 0.10
 
-# the kit's PSP model gives too little current for fingers above about 10 um
+# the kit's PMOS model gives too little current per um for fingers above about 10 um
 MAX_FINGER = 10.0
 
-QUANTITIES = ("ids", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgs", "cgd", "cgb", "cdd", "cjd", "cjs")
-PER_WIDTH = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgb", "cdd", "cjd", "cjs")
-LOGARITHMIC = ("ids", "gm", "gds", "gmb")
+QUANTITIES = ("ids", "gm", "gds", "gjd", "gmb", "vth", "vdss", "cgg", "cgs", "cgd", "cgb", "cdd", "cjd", "cjs")
+PER_WIDTH = ("ids", "gm", "gds", "gjd", "gmb", "cgg", "cgs", "cgd", "cgb", "cdd", "cjd", "cjs")
+LOGARITHMIC = ("ids", "gm", "gds", "gjd", "gmb")
 
-# junction probes: drawn width (um), drain area (um2) and perimeter (um) of four off devices
-JUNCTION_PROBES = {"base": (1.0, 1.0, 4.0), "area": (1.0, 2.0, 4.0), "edge": (1.0, 1.0, 6.0), "wide": (2.0, 1.0, 4.0)}
+# below this drain current per metre of width the model's gm is numerical noise at ss_cold (0.1 nA per um)
+DENSITY_FLOOR = 1e-4
+
+# junction probes: drawn width (um), drain area (um2), perimeter (um) and fingers of five off devices
+JUNCTION_PROBES = {"base": (1.0, 1.0, 4.0, 1), "area": (1.0, 2.0, 4.0, 1), "edge": (1.0, 1.0, 6.0, 1),
+                   "wide": (2.0, 1.0, 4.0, 1), "split": (2.0, 1.0, 4.0, 2)}
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -49,8 +56,13 @@ class TableError(RuntimeError):
     pass
 
 
-def grid(stop, step):
-    return np.round(np.arange(0.0, stop + step / 2, step), 6)
+def grid(stop, step, start=0.0):
+    return np.round(np.arange(start, stop + step / 2, step), 6)
+
+
+def drain_grid(vdd):
+    """Drain voltages of the sweep, finer where the current still rises in weak inversion."""
+    return np.concatenate([grid(VDS_FINE_STOP, VDS_FINE_STEP), grid(vdd, VDS_STEP, VDS_FINE_STOP + VDS_STEP)])
 
 
 def instance(device, finger, length):
@@ -78,11 +90,14 @@ def dc_run(device, corner, vsb):
             name = instance(device, finger, length)
             lines.append(f"{name} d g 0 b {DEVICES[device]} w={finger:g}u l={length:g}u ng=1")
             saves += [f"{internal(name, device)}[{quantity}]" for quantity in QUANTITIES]
-    lines += [".control", "set num_threads=1", "save " + " ".join(saves),
-              f"dc vg 0 {s * corner.vdd:g} {s * VGS_STEP:g} vd 0 {s * corner.vdd:g} {s * VDS_STEP:g}",
-              "write dc.raw", ".endc", ".end"]
+    gate = f"vg 0 {s * corner.vdd:g} {s * VGS_STEP:g}"
+    high = VDS_FINE_STOP + VDS_STEP
+    lines += [".control", "set num_threads=1", *spice.save_lines(saves),
+              f"dc {gate} vd 0 {s * VDS_FINE_STOP:g} {s * VDS_FINE_STEP:g}", "write low.raw",
+              f"dc {gate} vd {s * high:g} {s * corner.vdd:g} {s * VDS_STEP:g}", "write high.raw",
+              ".endc", ".end"]
     return spice.Run(name=f"tables/{device}_{corner.name}_dc{VSB.index(vsb)}", deck="\n".join(lines) + "\n",
-                     raws=("dc.raw",))
+                     raws=("low.raw", "high.raw"))
 
 
 def junction_run(device, corner):
@@ -90,11 +105,11 @@ def junction_run(device, corner):
     lines = [f"pacro table {device} {corner.name} drain junction"] + corner.header()
     lines.append("vb b 0 0")
     saves = []
-    for probe, (width, area, perimeter) in JUNCTION_PROBES.items():
-        lines.append(f"x{probe} 0 0 0 b {DEVICES[device]} w={width:g}u l=1u ng=1 "
+    for probe, (width, area, perimeter, fingers) in JUNCTION_PROBES.items():
+        lines.append(f"x{probe} 0 0 0 b {DEVICES[device]} w={width:g}u l=1u ng={fingers} "
                      f"ad={area:g}p as={area:g}p pd={perimeter:g}u ps={perimeter:g}u")
         saves += [f"{internal('x' + probe, device)}[{quantity}]" for quantity in ("ijd", "cjd")]
-    lines += [".control", "set num_threads=1", "save " + " ".join(saves),
+    lines += [".control", "set num_threads=1", *spice.save_lines(saves),
               f"dc vb 0 {-s * corner.vdd:g} {-s * REVERSE_STEP:g}", "write junction.raw", ".endc", ".end"]
     return spice.Run(name=f"tables/{device}_{corner.name}_junction", deck="\n".join(lines) + "\n",
                      raws=("junction.raw",))
@@ -111,7 +126,7 @@ def off_run(corner):
             lines.append(f"v{name} d {name}d 0")
             lines.append(f"{name} {name}d 0 s 0 {DEVICES['nmos']} w={finger:g}u l={length:g}u ng=1")
             saves.append(f"i(v{name})")
-    lines += [".control", "set num_threads=1", "save " + " ".join(saves),
+    lines += [".control", "set num_threads=1", *spice.save_lines(saves),
               f"dc vd 0 {corner.vdd:g} {OFF_STEP:g}", "write off.raw", ".endc", ".end"]
     return spice.Run(name=f"tables/nmos_{corner.name}_off", deck="\n".join(lines) + "\n", raws=("off.raw",))
 
@@ -153,22 +168,25 @@ def noise_run(device, corner, biases):
 
 def dc_arrays(device, corner, results):
     """Quantities shaped (finger, length, vsb, vds, vgs), per metre of width where they scale with it."""
-    vgs, vds = grid(corner.vdd, VGS_STEP), grid(corner.vdd, VDS_STEP)
+    vgs, vds = grid(corner.vdd, VGS_STEP), drain_grid(corner.vdd)
+    low = grid(VDS_FINE_STOP, VDS_FINE_STEP).size
     arrays = {q: np.empty((len(FINGERS), len(LENGTHS), len(VSB), len(vds), len(vgs))) for q in QUANTITIES}
     for column, result in enumerate(results):
-        plot = result.plots["dc.raw"]
         for f, finger in enumerate(FINGERS):
             for l, length in enumerate(LENGTHS):
                 name = internal(instance(device, finger, length), device)
                 for quantity in QUANTITIES:
                     key = f"{name}[{quantity}]"
-                    if key not in plot:
-                        raise TableError(f"{key} missing from {result.folder / 'dc.raw'}")
-                    wave = plot[key]
-                    if wave.size != len(vds) * len(vgs):
-                        raise TableError(f"{key} has {wave.size} points in {result.folder}, "
-                                         f"expected {len(vds) * len(vgs)}")
-                    values = np.abs(wave.reshape(len(vds), len(vgs)))
+                    waves = []
+                    for raw, count in (("low.raw", low), ("high.raw", len(vds) - low)):
+                        plot = result.plots[raw]
+                        if key not in plot:
+                            raise TableError(f"{key} missing from {result.folder / raw}")
+                        if plot[key].size != count * len(vgs):
+                            raise TableError(f"{key} has {plot[key].size} points in {result.folder / raw}, "
+                                             f"expected {count * len(vgs)}")
+                        waves.append(plot[key].reshape(count, len(vgs)))
+                    values = np.abs(np.concatenate(waves))
                     if quantity in PER_WIDTH:
                         values = values / (finger * 1e-6)
                     arrays[quantity][f, l, column] = values
@@ -178,8 +196,9 @@ def dc_arrays(device, corner, results):
 def junction_arrays(device, corner, result):
     """Drain-junction current and capacitance split into bottom area, STI edge and gate edge terms.
 
-    The four probes differ in one of drawn area, perimeter or width. The kit's PSP junction takes the
-    STI edge as the perimeter less the gate width, so the gate-edge term is found from the wide probe.
+    The probes differ in one of drawn area, perimeter, width or finger count. The kit's PSP junction
+    takes its gate edge as the drawn width plus an offset per finger, and its STI edge as the perimeter
+    less that gate edge. The wide probe gives the gate-edge term and the split probe the offset.
     """
     plot = result.plots["junction.raw"]
     reverse = grid(corner.vdd, REVERSE_STEP)
@@ -193,13 +212,18 @@ def junction_arrays(device, corner, result):
             values[probe] = np.abs(plot[key])
             if values[probe].size != reverse.size:
                 raise TableError(f"{key} has {values[probe].size} points in {result.folder}")
-        base_width, base_area, base_perimeter = JUNCTION_PROBES["base"]
+        base_width, base_area, base_perimeter, _ = JUNCTION_PROBES["base"]
         area = (values["area"] - values["base"]) / ((JUNCTION_PROBES["area"][1] - base_area) * 1e-12)
         edge = (values["edge"] - values["base"]) / ((JUNCTION_PROBES["edge"][2] - base_perimeter) * 1e-6)
-        gate = (values["wide"] - values["base"]) / ((JUNCTION_PROBES["wide"][0] - base_width) * 1e-6) + edge
+        step = (values["wide"] - values["base"]) / ((JUNCTION_PROBES["wide"][0] - base_width) * 1e-6)
+        # the offset is a length, so it is read where the current is largest
+        offset = (values["split"][-1] - values["wide"][-1]) / step[-1]
+        if not np.isfinite(offset) or abs(offset) > 0.1e-6:
+            raise TableError(f"gate-edge offset of {offset:.3g} m per finger in {result.folder} is not plausible")
         arrays[f"{quantity}_area"] = area
         arrays[f"{quantity}_edge"] = edge
-        arrays[f"{quantity}_gate"] = gate
+        arrays[f"{quantity}_gate"] = step + edge
+        arrays[f"{quantity}_offset"] = offset
     arrays["reverse"] = reverse
     return arrays
 
@@ -221,7 +245,7 @@ def off_arrays(corner, result):
 
 def noise_biases(arrays, corner):
     """Gate voltages at fixed fractions of the peak gm/ID, 1 um finger, source on bulk."""
-    vgs, vds = grid(corner.vdd, VGS_STEP), grid(corner.vdd, VDS_STEP)
+    vgs, vds = grid(corner.vdd, VGS_STEP), drain_grid(corner.vdd)
     finger = FINGERS.index(1.0)
     biases = []
     for l in range(len(LENGTHS)):
@@ -230,6 +254,7 @@ def noise_biases(arrays, corner):
             column = int(np.argmin(np.abs(vds - target)))
             ids = arrays["ids"][finger, l, 0, column]
             gm_id = arrays["gm"][finger, l, 0, column] / ids
+            gm_id[ids < DENSITY_FLOOR] = 0.0
             peak = int(np.argmax(gm_id))
             falling_vgs, falling_ratio = vgs[peak:], gm_id[peak:]
             points = []
@@ -322,7 +347,7 @@ def build(root=TABLES, runs=spice.RUNS, names=None, workers=None, progress=spice
     root = Path(root)
     root.mkdir(parents=True, exist_ok=True)
     for (device, corner_name), (corner, arrays, _) in tables.items():
-        np.savez(path(device, corner_name, root), vgs=grid(corner.vdd, VGS_STEP), vds=grid(corner.vdd, VDS_STEP),
+        np.savez(path(device, corner_name, root), vgs=grid(corner.vdd, VGS_STEP), vds=drain_grid(corner.vdd),
                  vsb=np.array(VSB), lengths=np.array(LENGTHS), fingers=np.array(FINGERS),
                  noise_vds=np.array(NOISE_VDS), temp=corner.temp, vdd=corner.vdd, process=corner.process,
                  **arrays)
@@ -358,10 +383,10 @@ class Table:
         try:
             with np.load(file) as stored:
                 self.data = {key: stored[key] for key in stored.files}
-        except (OSError, ValueError, EOFError) as error:
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
             raise TableError(f"table {file} cannot be read: {error}") from None
-        for key in ("vgs", "vds", "vsb", "lengths", "fingers", "temp", "process", "reverse", "noise_vds",
-                    "noise_white") + QUANTITIES:
+        for key in ("vgs", "vds", "vsb", "lengths", "fingers", "temp", "process", "reverse", "ijd_offset",
+                    "noise_vds", "noise_white") + QUANTITIES:
             if key not in self.data:
                 raise TableError(f"table {file} has no {key}, run make tables")
         stored_corner = (str(self.data["process"]), float(self.data["temp"]), float(self.data["vdd"]))
@@ -380,7 +405,8 @@ class Table:
         return matches[0]
 
     def finger_weights(self, finger):
-        """Neighbouring table fingers and their weights, interpolating in 1/finger."""
+        """Neighbouring table fingers and their weights, interpolating in log(finger). Per-um current of the
+        NMOS rises by about a quarter from 1 to 10 um fingers, so fingers are never taken as equal."""
         if finger > MAX_FINGER + 1e-9:
             raise TableError(f"finger of {finger} um is wider than {MAX_FINGER} um, where the kit's model "
                              f"scales current wrongly")
@@ -388,7 +414,7 @@ class Table:
             raise TableError(f"finger of {finger} um is narrower than the table's {FINGERS[0]} um")
         for low, high in zip(FINGERS, FINGERS[1:]):
             if low - 1e-9 <= finger <= high + 1e-9:
-                weight = (1 / finger - 1 / high) / (1 / low - 1 / high)
+                weight = np.log(high / finger) / np.log(high / low)
                 return [(FINGERS.index(low), weight), (FINGERS.index(high), 1 - weight)]
         raise TableError(f"finger of {finger} um is outside the table")
 
@@ -407,11 +433,18 @@ class Table:
             total = 0.0
             for f, weight in self.finger_weights(finger):
                 values = self.data[quantity][f, l]
-                if quantity in LOGARITHMIC:
-                    values = np.log(np.maximum(values, 1e-30))
+                drains = self.data["vds"]
                 # splines along drain then bulk bias; RegularGridInterpolator's cubic mode returned
                 # zeros for values as small as these
-                along_drain = CubicSpline(self.data["vds"], values, axis=1)(vds)
+                if quantity not in LOGARITHMIC:
+                    along_drain = CubicSpline(drains, values, axis=1)(vds)
+                elif vds >= drains[1]:
+                    # current and gm vanish at 0 V, so that column stays out of the logarithm
+                    along_drain = np.exp(CubicSpline(drains[1:], np.log(values[:, 1:]), axis=1)(vds))
+                else:
+                    along_drain = values[:, 0] + (values[:, 1] - values[:, 0]) * vds / drains[1]
+                if quantity in LOGARITHMIC:
+                    along_drain = np.log(np.maximum(along_drain, 1e-30))
                 part = CubicSpline(self.data["vsb"], along_drain, axis=0)(vsb)
                 if quantity in LOGARITHMIC:
                     part = np.exp(part)
@@ -434,6 +467,7 @@ class Table:
                    for q in QUANTITIES}
         density = np.exp(splines["ids"](fine))
         ratio = np.exp(splines["gm"](fine)) / density
+        ratio[density < DENSITY_FLOOR] = 0.0
 
         if gm_id is not None:
             peak = int(np.argmax(ratio))
@@ -445,12 +479,15 @@ class Table:
             if current <= 0 or width <= 0:
                 raise TableError("current and width must be positive")
             wanted = current / (width * 1e-6)
-            if not density[0] <= wanted <= density[-1]:
-                raise TableError(f"current density {wanted:.3g} A/m is outside the gate sweep")
+            if not max(density[0], DENSITY_FLOOR) <= wanted <= density[-1]:
+                raise TableError(f"current density {wanted:.3g} A/m is outside {DENSITY_FLOOR:g} A/m "
+                                 f"to the top of the gate sweep")
             gate = float(np.interp(np.log(wanted), np.log(density), fine))
 
         values = {q: float(np.exp(splines[q](gate)) if q in LOGARITHMIC else splines[q](gate))
                   for q in QUANTITIES}
+        # the model's gds holds the drain junction of the swept device, which is left to junction()
+        values["gds"] -= values["gjd"]
         if width is None:
             width = current / values["ids"] / 1e-6
         if width <= 0:
@@ -459,7 +496,7 @@ class Table:
         point = OperatingPoint(device=self.device, corner=self.corner.name, length=length, width=width,
                                finger=finger, vds=vds, vsb=vsb, vgs=gate, vth=values["vth"],
                                vdsat=values["vdss"], gm_id=values["gm"] / values["ids"],
-                               **{q: values[q] * scale for q in PER_WIDTH})
+                               **{q: values[q] * scale for q in PER_WIDTH if q != "gjd"})
         point.noise_white, point.noise_flicker = self.noise(point)
         return point
 
@@ -485,21 +522,23 @@ class Table:
         width = point.width * 1e-6
         return gamma * kt4 * point.gm, flicker * point.gm ** 2 / (width * point.length * 1e-6)
 
-    def junction(self, reverse, area, perimeter, gate_edge):
+    def junction(self, reverse, area, perimeter, gate_edge, fingers=1):
         """Drain-junction leakage (A), its slope against reverse bias (S) and capacitance (F).
 
-        area in um2, perimeter in um as SPICE counts it (gate edge included), gate_edge in um.
+        area in um2, perimeter in um as SPICE counts it (gate edge included), gate_edge in um (the drawn
+        width of the device), fingers as the device's ng.
         """
-        if area < 0 or perimeter < gate_edge or gate_edge < 0:
-            raise TableError("junction needs area >= 0 and perimeter >= gate edge >= 0")
+        if area < 0 or perimeter < gate_edge or gate_edge < 0 or fingers < 1:
+            raise TableError("junction needs area >= 0, perimeter >= gate edge >= 0 and at least one finger")
         grid_ = self.data["reverse"]
         if not 0 <= reverse <= grid_[-1] + 1e-9:
             raise TableError(f"reverse bias {reverse} V is outside 0 to {grid_[-1]} V")
         parts = {}
         for quantity in ("ijd", "cjd"):
+            edge = gate_edge * 1e-6 + fingers * float(self.data[f"{quantity}_offset"])
             curve = (self.data[f"{quantity}_area"] * area * 1e-12
-                     + self.data[f"{quantity}_edge"] * (perimeter - gate_edge) * 1e-6
-                     + self.data[f"{quantity}_gate"] * gate_edge * 1e-6)
+                     + self.data[f"{quantity}_edge"] * (perimeter * 1e-6 - edge)
+                     + self.data[f"{quantity}_gate"] * edge)
             parts[quantity] = curve
         slope = np.gradient(parts["ijd"], grid_)
         return (float(np.interp(reverse, grid_, parts["ijd"])), float(np.interp(reverse, grid_, slope)),
@@ -522,7 +561,8 @@ class Table:
 
 
 class OperatingPoint:
-    """A device at one bias. Currents in A, conductances in S, capacitances in F, sizes in um."""
+    """A device at one bias. Currents in A, conductances in S, capacitances in F, sizes in um. gds is the
+    channel's alone, and the drain junction of a drawn device comes from Table.junction."""
 
     def __init__(self, **values):
         self.__dict__.update(values)

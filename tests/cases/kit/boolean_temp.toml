@@ -1,0 +1,5 @@
+[[corner]]
+name = "warm"
+process = "tt"
+vdd = 1.2
+temp = true

@@ -1,0 +1,4 @@
+[[corner]]
+name = "warm"
+process = "tt"
+vdd = 1.2

@@ -1,0 +1,402 @@
+"""gm/ID tables against direct ngspice runs of the kit and against hand figures."""
+
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pacro import kit, spice, tables
+from pacro.tables import TableError
+
+RUNS = Path("build/runs/tests")
+
+OP_QUANTITIES = ("ids", "gm", "gds", "cgg")
+
+
+# helpers
+
+def deck(title, corner, body, control):
+    lines = [title] + kit.corner(corner).header() + body
+    lines += [".control", "set num_threads=1"] + control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def psp(device, instance="xm1"):
+    return f"@n.{instance}.n{tables.DEVICES[device]}"
+
+
+def compare(quantity, corner, value, reference, source="direct", subject="table"):
+    """Print one compared figure and return its relative error."""
+    error = value / reference - 1
+    print(f"\n  {quantity:<44} {corner:<7} {subject} {value:11.4e}  {source} {reference:11.4e}  "
+          f"error {error:+8.2%}", end="")
+    return error
+
+
+def kit_parameter(file, opening, name):
+    """Value of name= on a .subckt or .model line of the kit's ngspice models, or on its + continuations."""
+    path = kit.model_folder() / file
+    lines = path.read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().lower().startswith(opening.lower())]
+    if len(starts) != 1:
+        raise AssertionError(f"{len(starts)} lines open with {opening!r} in {path}")
+    block = [lines[starts[0]]]
+    for line in lines[starts[0] + 1:]:
+        if not line.lstrip().startswith("+"):
+            break
+        block.append(line)
+    match = re.search(rf"(?<![\w.]){name}\s*=\s*([-+0-9.eE]+)", " ".join(block))
+    if not match:
+        raise AssertionError(f"no {name} under {opening!r} in {path}")
+    return float(match.group(1))
+
+
+def thermal_voltage(corner):
+    return tables.BOLTZMANN * (kit.corner(corner).temp + 273.15) / tables.CHARGE
+
+
+def operating_point(name, device, corner, length, geometry, vgs, vds):
+    s = tables.sign(device)
+    body = [f"vg g 0 {s * vgs:.6f}", f"vd d 0 {s * vds:g}",
+            f"xm1 d g 0 0 {tables.DEVICES[device]} l={length:g}u {geometry}"]
+    control = ["op"] + [f"let {q} = {psp(device)}[{q}]" for q in OP_QUANTITIES]
+    control.append("print " + " ".join(OP_QUANTITIES))
+    return spice.Run(f"tables/{name}", deck(f"pacro test {name}", corner, body, control), measures=OP_QUANTITIES)
+
+
+# lookup against a direct operating point
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hot"])
+@pytest.mark.parametrize("device, length, vds", [("nmos", 0.5, 0.51), ("pmos", 1.0, 0.33)])
+def test_lookup_matches_operating_point(device, length, vds, corner):
+    point = tables.load(device, corner).bias(length, vds, gm_id=14.0, width=4.0)
+    run = operating_point(f"op_{device}_{corner}", device, corner, length, "w=4u ng=4", point.vgs, vds)
+    (result,) = spice.run_all([run], root=RUNS)
+
+    errors = {q: compare(f"{device} L={length:g} {q} at {vds:g} V", corner, getattr(point, q),
+                         abs(result.measures[q])) for q in OP_QUANTITIES}
+    assert all(abs(error) < 0.02 for error in errors.values()), errors
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_lookup_at_low_drain_voltage(device):
+    corner, length = "tt", 1.0
+    table = tables.load(device, corner)
+    runs, points = [], {}
+    for vds in (0.13, 0.18):
+        points[vds] = table.bias(length, vds, gm_id=14.0, width=4.0)
+        name = f"low_{device}_{round(vds * 1000)}mv"
+        runs.append(operating_point(name, device, corner, length, "w=4u ng=4", points[vds].vgs, vds))
+    results = spice.run_all(runs, root=RUNS)
+
+    errors = {}
+    for (vds, point), result in zip(points.items(), results):
+        for q in ("ids", "gm"):
+            errors[vds, q] = compare(f"{device} L={length:g} {q} at {vds:g} V", corner, getattr(point, q),
+                                     abs(result.measures[q]))
+
+    # gm/ID can never exceed 1/Ut
+    ceiling = 1 / thermal_voltage(corner)
+    peaks = {}
+    for vds in points:
+        curves = table.curves(length, vds)
+        peaks[vds] = float(np.max(curves["gm"] / curves["ids"]))
+        compare(f"{device} L={length:g} peak gm/ID at {vds:g} V", corner, peaks[vds], ceiling, "1/Ut")
+    assert all(abs(error) < 0.02 for error in errors.values()), errors
+    assert all(peak < ceiling for peak in peaks.values()), peaks
+
+
+# drain junction of a shared drain
+
+def test_junction_slope_of_shared_drain():
+    corner, width, fingers, reverse = "ff_hot", 1.0, 2, 0.5
+    z2 = kit_parameter("sg13g2_moslv_mod.lib", ".subckt sg13_lv_pmos", "z2") * 1e6
+    area = width / fingers * z2 / 2 * fingers
+    perimeter = (width / fingers + z2) * fingers
+
+    # drain and source sit on one node through their own sources, so no channel current flows
+    vdd = kit.corner(corner).vdd
+    body = [f"vb b 0 {vdd:g}", f"vx x 0 {vdd:g}", "vd x d 0", "vs x s 0",
+            f"xm1 d x s b sg13_lv_pmos w={width:g}u l=1u ng={fingers}"]
+    control = [f"dc vx {vdd:g} 0 -0.025", "write junction.raw"]
+    run = spice.Run("tables/junction_pmos_ff_hot", deck("pacro test shared drain junction", corner, body, control),
+                    raws=("junction.raw",))
+    (result,) = spice.run_all([run], root=RUNS)
+    plot = result.plots["junction.raw"]
+    bias = vdd - np.real(plot["v(x)"])
+    current = np.abs(np.real(plot["i(vd)"]))
+
+    def at(value):
+        index = int(np.argmin(np.abs(bias - value)))
+        assert abs(bias[index] - value) < 1e-6
+        return index
+
+    direct_slope = (current[at(reverse + 0.025)] - current[at(reverse - 0.025)]) / 0.05
+    direct_secant = (current[at(0.7)] - current[at(0.3)]) / 0.4
+    table = tables.load("pmos", corner)
+    leakage, slope, _ = table.junction(reverse, area, perimeter, width, fingers)
+    secant = (table.junction(0.7, area, perimeter, width, fingers)[0] - table.junction(0.3, area, perimeter, width, fingers)[0]) / 0.4
+
+    print(f"\n  drain of w={width:g}u ng={fingers}: ad {area:.3g} um2, pd {perimeter:.3g} um, gate edge {width:g} um",
+          end="")
+    compare(f"pmos drain leakage at {reverse:g} V (A)", corner, leakage, current[at(reverse)])
+    slope_error = compare(f"pmos drain slope at {reverse:g} V (S)", corner, slope, direct_slope)
+    secant_error = compare("pmos drain slope 0.3 to 0.7 V (S)", corner, secant, direct_secant)
+    compare("pmos drain leakage (GOhm um)", corner, width / slope / 1e9, width / direct_slope / 1e9)
+    assert abs(slope_error) < 0.10
+    assert abs(secant_error) < 0.10
+
+
+# off current of a reset switch
+
+OFF_DRAINS = (0.05, 0.095, 0.0975, 0.1025, 0.105, 0.1075, 0.11, 0.13, 0.3, 0.33, 0.8)
+
+
+# a 3 um finger falls between the table's 2 and 5 um fingers
+@pytest.mark.parametrize("geometry, width, finger", [("w=2u ng=2", 2.0, 1.0), ("w=3u ng=1", 3.0, 3.0)])
+def test_off_current_against_drain_voltage(geometry, width, finger):
+    corner, length, source = "ff_hot", 0.13, tables.OFF_SOURCE
+    body = ["vd d 0 0", f"vs s 0 {source:g}", "vm d dm 0", f"xm1 dm 0 s 0 sg13_lv_nmos l={length:g}u {geometry}"]
+    control = [f"dc vd 0 {kit.corner(corner).vdd:g} 0.0025", "write off.raw"]
+    name = f"off_nmos_ff_hot_ng{geometry[-1]}"
+    run = spice.Run(f"tables/{name}", deck(f"pacro test {name}", corner, body, control), raws=("off.raw",))
+    (result,) = spice.run_all([run], root=RUNS)
+    plot = result.plots["off.raw"]
+    drain, current = np.real(plot["v(d)"]), np.real(plot["i(vm)"])
+
+    def direct(value):
+        index = int(np.argmin(np.abs(drain - value)))
+        assert abs(drain[index] - value) < 1e-6
+        return current[index]
+
+    # Both sides use the same model and bias, and the table's 5 mV steps are short against Ut (34 mV
+    # at 125 C). The 5% is left for the interpolation between table fingers.
+    table = tables.load("nmos", corner)
+    errors = {}
+    for value in OFF_DRAINS:
+        errors[value] = compare(f"nmos {geometry} off current at {value:g} V", corner,
+                                float(table.off_current(length, width, value, finger)), direct(value))
+
+    step = 0.0025
+    table_resistance = 2 * step / float(np.diff(table.off_current(length, width, [source - step, source + step],
+                                                                    finger))[0])
+    direct_resistance = 2 * step / (direct(source + step) - direct(source - step))
+    resistance_error = compare(f"nmos {geometry} off resistance x W (GOhm um)", corner,
+                               table_resistance * width / 1e9, direct_resistance * width / 1e9)
+    assert all(abs(error) < 0.05 for error in errors.values()), errors
+    assert abs(resistance_error) < 0.05
+
+
+# finger width
+
+@pytest.fixture(scope="module", params=["nmos", "pmos"])
+def finger_runs(request):
+    device, corner, length, vds = request.param, "tt", 1.0, 0.6
+    s = tables.sign(device)
+    table = tables.load(device, corner)
+    points = {10.0: table.bias(length, vds, finger=10.0, gm_id=12.0, width=10.0),
+              5.0: table.bias(length, vds, finger=5.0, gm_id=12.0, width=10.0)}
+    geometries = {"wide": ("w=10u ng=1", 10.0, 10.0), "split": ("w=10u ng=2", 10.0, 10.0),
+                  "double": ("w=20u ng=2", 20.0, 10.0), "five": ("w=10u ng=2", 10.0, 5.0),
+                  "single": ("w=5u ng=1", 5.0, 10.0)}
+    body = [f"vd d 0 {s * vds:g}", f"vg10 g10 0 {s * points[10.0].vgs:.6f}", f"vg5 g5 0 {s * points[5.0].vgs:.6f}"]
+    for name, (geometry, _, bias) in geometries.items():
+        body.append(f"x{name} d g{bias:g} 0 0 {tables.DEVICES[device]} l={length:g}u {geometry}")
+    control = ["op"] + [f"let ids_{name} = {psp(device, 'x' + name)}[ids]" for name in geometries]
+    control.append("print " + " ".join(f"ids_{name}" for name in geometries))
+    run = spice.Run(f"tables/fingers_{device}_tt", deck(f"pacro test {device} finger widths", corner, body, control),
+                    measures=tuple(f"ids_{name}" for name in geometries))
+    (result,) = spice.run_all([run], root=RUNS)
+    per_um = {name: abs(result.measures[f"ids_{name}"]) / geometries[name][1] for name in geometries}
+    return device, corner, points, per_um
+
+
+def test_ten_um_fingers_agree(finger_runs):
+    device, corner, _, per_um = finger_runs
+    error = compare(f"{device} w=20u ng=2 against w=10u ng=1 (A/um)", corner, per_um["double"], per_um["wide"],
+                    "10u ng=1", "direct")
+    assert abs(error) < 0.02
+
+
+def test_two_five_um_fingers(finger_runs):
+    # The NMOS model carries about a fifth less current per um in 5 um fingers than in one 10 um finger at
+    # the same gate voltage, so the split device is held against a single 5 um finger and the gap to the
+    # 10 um finger is only printed.
+    device, corner, _, per_um = finger_runs
+    compare(f"{device} w=10u ng=2 against w=10u ng=1 (A/um)", corner, per_um["split"], per_um["wide"],
+            "10u ng=1", "direct")
+    error = compare(f"{device} w=10u ng=2 against w=5u ng=1 (A/um)", corner, per_um["split"], per_um["single"],
+                    "5u ng=1", "direct")
+    assert abs(error) < 0.005
+
+
+def test_lookup_of_ten_um_finger(finger_runs):
+    device, corner, points, per_um = finger_runs
+    error = compare(f"{device} finger=10 lookup ids (A/um)", corner, points[10.0].ids / 10.0, per_um["wide"])
+    assert abs(error) < 0.02
+
+
+def test_lookup_of_five_um_finger(finger_runs):
+    device, corner, points, per_um = finger_runs
+    error = compare(f"{device} finger=5 lookup ids (A/um)", corner, points[5.0].ids / 10.0, per_um["five"])
+    assert abs(error) < 0.02
+
+
+@pytest.mark.parametrize("finger", [10.5, 12.0, 0.4])
+def test_finger_outside_table_is_refused(finger):
+    table = tables.load("nmos", "tt")
+    with pytest.raises(TableError, match="finger"):
+        table.bias(1.0, 0.6, finger=finger, gm_id=12.0, width=4 * finger)
+    with pytest.raises(TableError, match="finger"):
+        table.off_current(0.13, 4 * finger, 0.8, finger=finger)
+
+
+# white noise of a long PMOS
+
+NOISE_CURRENT = 0.342e-6
+
+
+def channel_noise_factor_fits(density, gm, corner, slope_factor, thermal_factor):
+    """A white density fits when S / (4 k T gm) lies between n/2 and 2n/3 times the model's
+    thermal-noise factor, with 10% of margin either way."""
+    gamma = density / (4 * tables.BOLTZMANN * (kit.corner(corner).temp + 273.15) * gm)
+    low, high = thermal_factor * slope_factor / 2, thermal_factor * 2 * slope_factor / 3
+    return 0.9 * low <= gamma <= 1.1 * high, gamma, low, high
+
+
+@pytest.fixture(scope="module", params=["tt", "ff_hot"])
+def noise_case(request):
+    corner, length, vds = request.param, 10.0, 0.18
+    table = tables.load("pmos", corner)
+    point = table.bias(length, vds, finger=1.0, current=NOISE_CURRENT, width=4.0)
+    body = [f"vg g 0 dc {-point.vgs:.6f} ac 1", f"vd d 0 {-vds:g}", "vm d dm 0", "h1 out 0 vm 1",
+            f"xm1 dm g 0 0 sg13_lv_pmos w=4u l={length:g}u ng=4"]
+    control = ["op", f"let ids = {psp('pmos')}[ids]", f"let gm = {psp('pmos')}[gm]", "print ids gm",
+               "noise v(out) vg dec 10 1 1e7", "setplot previous", "write noise.raw onoise_spectrum"]
+    name = f"noise_pmos_{corner}"
+    run = spice.Run(f"tables/{name}", deck(f"pacro test {name}", corner, body, control), raws=("noise.raw",),
+                    measures=("ids", "gm"))
+    (result,) = spice.run_all([run], root=RUNS)
+    frequency = np.real(result.plots["noise.raw"]["frequency"])
+    density = np.real(result.plots["noise.raw"]["onoise_spectrum"]) ** 2
+    return corner, table, point, result.measures, frequency, density
+
+
+def test_noise_bias_current(noise_case):
+    corner, _, point, measures, _, _ = noise_case
+    error = compare("pmos 4u/10u drain current at 0.18 V (A)", corner, point.ids, abs(measures["ids"]))
+    assert abs(error) < 0.02
+
+
+def test_white_noise_matches_direct(noise_case):
+    corner, _, point, _, frequency, density = noise_case
+
+    # the floor of the spectrum, between the 1/f part and the rise above a few MHz, is the white level
+    floor = int(np.argmin(density))
+    assert 0 < floor < len(density) - 1
+    assert point.noise_flicker / frequency[floor] < 0.01 * point.noise_white
+    print(f"\n  direct spectrum floor at {frequency[floor]:.3g} Hz", end="")
+    error = compare("pmos 4u/10u white noise (A2/Hz)", corner, point.noise_white, density[floor])
+    assert abs(error) < 0.05
+
+
+def test_white_noise_matches_hand_figure(noise_case):
+    corner, table, point, measures, _, density = noise_case
+
+    # n is taken at 0.6 V, where the device is saturated at every gate voltage
+    curves = table.curves(point.length, tables.NOISE_VDS[-1], finger=1.0)
+    slope_factor = 1 / (thermal_voltage(corner) * float(np.max(curves["gm"] / curves["ids"])))
+    thermal_factor = kit_parameter("sg13g2_moslv_parm.lib", ".model sg13g2_lv_pmos_psp ", "fnto")
+
+    fits, gamma, low, high = channel_noise_factor_fits(point.noise_white, point.gm, corner, slope_factor,
+                                                        thermal_factor)
+    direct_fits, direct_gamma, _, _ = channel_noise_factor_fits(float(np.min(density)), abs(measures["gm"]),
+                                                                corner, slope_factor, thermal_factor)
+    doubled, doubled_gamma, _, _ = channel_noise_factor_fits(2 * point.noise_white, point.gm, corner,
+                                                             slope_factor, thermal_factor)
+    print(f"\n  {'pmos 4u/10u gamma':<44} {corner:<7} table {gamma:.3f}  direct {direct_gamma:.3f}  "
+          f"doubled {doubled_gamma:.3f}  hand range {low:.3f} to {high:.3f} (n {slope_factor:.3f}, "
+          f"fnto {thermal_factor:g})", end="")
+    assert fits
+    assert direct_fits
+    assert not doubled
+
+
+# noise fit
+
+FREQUENCIES = np.logspace(0, 7, 29)
+
+
+@pytest.mark.parametrize("rise", [0.0, 0.3])
+def test_fit_noise_returns_white_and_flicker(rise):
+    white, flicker = 1e-25, 3e-22
+    density = white + flicker / FREQUENCIES + rise * white * (FREQUENCIES / FREQUENCIES[-1]) ** 2
+    found_white, found_flicker = tables.fit_noise(FREQUENCIES, density, "synthetic")
+    assert found_white == pytest.approx(white, rel=0.01)
+    assert found_flicker == pytest.approx(flicker, rel=0.01)
+
+
+def spoiled(kind):
+    density = 1e-25 + 3e-22 / FREQUENCIES
+    if kind == "zero":
+        density[5] = 0.0
+    elif kind == "negative":
+        density[20] = -density[20]
+    elif kind == "nan":
+        density[12] = np.nan
+    elif kind == "step":
+        density = np.where(FREQUENCIES < 1e3, 1e-25, 4e-25)
+    return density
+
+
+@pytest.mark.parametrize("kind", ["zero", "negative", "nan", "step"])
+def test_fit_noise_refuses_bad_spectrum(kind):
+    with pytest.raises(TableError):
+        tables.fit_noise(FREQUENCIES, spoiled(kind), kind)
+
+
+# errors
+
+def test_lookup_errors():
+    table = tables.load("nmos", "tt")
+    with pytest.raises(TableError, match="length"):
+        table.bias(0.2, 0.6, gm_id=12.0, width=1.0)
+    for gm_id in (60.0, 0.5):
+        with pytest.raises(TableError, match="gm/ID"):
+            table.bias(1.0, 0.6, gm_id=gm_id, width=1.0)
+    for given in ({"gm_id": 12.0}, {}, {"gm_id": 12.0, "current": 1e-6, "width": 1.0}):
+        with pytest.raises(TableError, match="exactly two"):
+            table.bias(1.0, 0.6, **given)
+
+
+def test_unknown_device():
+    with pytest.raises(TableError, match="unknown device"):
+        tables.load("nokit_nmos", "tt")
+
+
+def test_missing_table_folder(tmp_path):
+    with pytest.raises(TableError, match="no table"):
+        tables.load("nmos", "tt", root=tmp_path / "none")
+
+
+def test_table_of_another_corner(tmp_path):
+    shutil.copyfile(tables.path("nmos", "ff_hot"), tables.path("nmos", "tt", tmp_path))
+    with pytest.raises(TableError, match="built for"):
+        tables.load("nmos", "tt", root=tmp_path)
+
+
+@pytest.mark.parametrize("kind", ["junk", "truncated", "overwritten"])
+def test_garbled_table(tmp_path, kind):
+    source = tables.path("nmos", "tt")
+    if not source.is_file():
+        raise TableError(f"no table at {source}, run make tables")
+    data = source.read_bytes()
+    middle = len(data) // 2
+    junk = bytes(range(256)) * 4
+    garbled = {"junk": junk, "truncated": data[:middle],
+               "overwritten": data[:middle] + junk + data[middle + len(junk):]}[kind]
+    tables.path("nmos", "tt", tmp_path).write_bytes(garbled)
+    with pytest.raises(TableError, match="cannot be read"):
+        tables.load("nmos", "tt", root=tmp_path)
