@@ -12,10 +12,11 @@ shaper from schematic benches.
 
 Three cells of the ramp generator are drawn: the charging-current mirror, the reset T-switch and one
 unit of the cap bank. Each is clean in the kit's KLayout DRC, matches its hand-written schematic in LVS
-and is extracted by `signoff run`. Nothing is signed off yet. The tables, the sizing, the benches, the
-charging source ramp12_source, the whole block ramp12 and the charge amplifier are not built, so
-`signoff run` ends in SIGNOFF OPEN, and every part that is missing or not met stands in
-`signoff/pending`.
+and is extracted by `signoff run`. The ngspice runner and the gm/ID tables of both devices at every
+corner are built, and their lookups are compared with direct ngspice runs in the tests. Nothing is
+signed off yet. The sizing, the benches, the charging source ramp12_source, the whole block ramp12 and
+the charge amplifier are not built, so `signoff run` ends in SIGNOFF OPEN, and every part that is
+missing or not met stands in `signoff/pending`.
 
 ## Ramp generator cells
 
@@ -49,6 +50,21 @@ Our own ring check, `ring_is_closed` in `pacro/rules.py`, finds whether a cell's
 closed ring, at least as wide as the narrowest ring that the primitive draws (0.30 um), around all
 other Activ. The tests run it on the mirror and the T-switch. The cap unit has no Activ inside its
 ring, so its test checks instead that the ring encloses the MIM.
+
+## Tables
+
+`pacro/spice.py` runs ngspice decks in batch through spicelib, each in its own folder under
+`build/runs` with the kit's `.spiceinit` beside it, one ngspice thread per run and as many runs at a time
+as there are cores. A run that prints an ngspice error, fails to converge, leaves a measure out or writes
+a short raw file raises an error that names its log. `pacro/kit.py` reads the corners from the
+specification and maps them to the sections of the kit's corner libraries.
+
+`pacro/tables.py` sweeps sg13_lv_nmos and sg13_lv_pmos at the five corners over gate, drain and bulk
+voltage, at 15 lengths from 0.13 to 10 um and five finger widths from 0.5 to 10 um. It also stores the
+drain-junction leakage per bottom area, STI edge and gate edge, the off current of the NMOS switch with
+its source at 0.10 V, and the drain-current noise from .noise fitted as white plus flicker. The lookup
+gives the width, current, gm, gds, capacitances and noise of a device at a chosen gm/ID or current. The
+document gm/ID tables (in `doc/`) describes the sweep and the lookup and shows the plots.
 
 ## Sign-off
 
@@ -95,7 +111,8 @@ that, with `build/venv/bin` on the PATH:
 
 ```
 make signoff     # main job: draw every cell into build/gds, then signoff run signoff/ramp12.toml
-make test        # the tests: python3 -m pytest -q
+make tables      # the gm/ID tables of every corner into build/tables (python3 -m pacro tables)
+make test        # the tests: python3 -m pytest -q, which need the tables
 ```
 
 `make pending` prints the pending list. No GDS, waveform or extraction output is committed. Everything
@@ -117,16 +134,8 @@ The commit after it changes only this README. The plan budgets CI for 2 cores.
 
 ## Packages
 
-`pyproject.toml` lists only the packages that Pacro imports. Today that is klayout, for the layout
-primitives, and pytest runs the tests. The requirement names five more, and each is added with the
-step that first imports it (steps as in the plan, Pacro and the 12-bit ramp generator, section Order of
-work).
-
-| package | added with |
-|---|---|
-| numpy, scipy, spicelib | step 2, the ngspice runner and the gm/ID tables |
-| matplotlib | step 2, the plots of the tables, and step 9, the datasheet |
-| jinja2 | step 3, the writers of schematics and benches |
-
-PyPI served all six named packages in the CI run of commit 0d215f9, which still installed them, so
-none of them has to stand in for another.
+`pyproject.toml` lists only the packages that Pacro imports: klayout for the layout primitives, and
+numpy, scipy and spicelib for the runner and the tables. pytest runs the tests, and matplotlib, needed
+only by `python3 -m pacro plots`, is the `plot` extra, which CI does not install. jinja2 is added with
+the writers of schematics and benches (step 3 of the plan, Pacro and the 12-bit ramp generator, section
+Order of work).
