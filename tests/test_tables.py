@@ -400,3 +400,58 @@ def test_garbled_table(tmp_path, kind):
     tables.path("nmos", "tt", tmp_path).write_bytes(garbled)
     with pytest.raises(TableError, match="cannot be read"):
         tables.load("nmos", "tt", root=tmp_path)
+
+
+# limits of the fit, the current floor and the finger range
+
+@pytest.mark.parametrize("ripple, fits", [(0.085, True), (0.10, False)])
+def test_fit_noise_limit(ripple, fits):
+    # an alternating ripple of +-a leaves a worst point of about a / (1 - a): 9.3% and 11.1%
+    sign = np.where(np.arange(FREQUENCIES.size) % 2 == 0, 1.0, -1.0)
+    density = (1e-25 + 3e-22 / FREQUENCIES) * (1 + ripple * sign)
+    if fits:
+        tables.fit_noise(FREQUENCIES, density, "ripple")
+    else:
+        with pytest.raises(TableError, match="does not fit"):
+            tables.fit_noise(FREQUENCIES, density, "ripple")
+
+
+@pytest.mark.parametrize("factor, allowed", [(1.1, True), (0.9, False)])
+def test_current_density_floor(factor, allowed):
+    # a long PMOS at ss_cold reaches far below the floor at VGS = 0
+    table = tables.load("pmos", "ss_cold")
+    current = factor * tables.DENSITY_FLOOR * 1e-6
+    if allowed:
+        assert table.bias(10.0, 0.6, current=current, width=1.0).ids == pytest.approx(current, rel=1e-3)
+    else:
+        with pytest.raises(TableError, match="current density"):
+            table.bias(10.0, 0.6, current=current, width=1.0)
+
+
+@pytest.mark.parametrize("finger", [0.5, 10.0])
+def test_finger_at_table_ends(finger):
+    point = tables.load("pmos", "tt").bias(1.0, 0.6, finger=finger, gm_id=12.0, width=2 * finger)
+    assert point.gm_id == pytest.approx(12.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("offset, plausible", [(0.09e-6, True), (0.11e-6, False)])
+def test_gate_edge_offset_limit(offset, plausible):
+    from types import SimpleNamespace
+
+    corner = kit.corner("ff_hot")
+    reverse = tables.grid(corner.vdd, tables.REVERSE_STEP)
+    area, edge, gate = 1e-3, 1e-9, 5e-5
+    plot = {}
+    for probe, (width, drain_area, perimeter, fingers) in tables.JUNCTION_PROBES.items():
+        gate_edge = width * 1e-6 + fingers * offset
+        current = reverse * (area * drain_area * 1e-12 + edge * (perimeter * 1e-6 - gate_edge) + gate * gate_edge)
+        for quantity in ("ijd", "cjd"):
+            plot[f"{tables.internal('x' + probe, 'pmos')}[{quantity}]"] = current
+    result = SimpleNamespace(plots={"junction.raw": plot}, folder=Path("synthetic"))
+    if plausible:
+        arrays = tables.junction_arrays("pmos", corner, result)
+        assert arrays["ijd_offset"] == pytest.approx(offset, rel=1e-6)
+        assert arrays["ijd_gate"][-1] == pytest.approx(gate * reverse[-1], rel=1e-6)
+    else:
+        with pytest.raises(TableError, match="gate-edge offset"):
+            tables.junction_arrays("pmos", corner, result)
