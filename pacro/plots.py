@@ -53,15 +53,20 @@ def condition(device):
     return f"{tables.DEVICES[device]}, |VDS| = {VDS:g} V, VSB = 0, {FINGER:g} um fingers"
 
 
+def each_curve(device):
+    """Curves of one device for every plotted length and corner, with the colour and line of each."""
+    for colour, length in zip(COLOURS, LENGTHS):
+        for corner in CORNERS:
+            curves = tables.load(device, corner).curves(length, VDS, 0.0, FINGER)
+            yield curves, {"color": colour, "linestyle": STYLES[corner], "linewidth": 1.2}
+
+
 def gm_id_figure(pyplot):
     figure, axes = panels(pyplot)
     for panel, device in zip(axes, tables.DEVICES):
-        for colour, length in zip(COLOURS, LENGTHS):
-            for corner in CORNERS:
-                curves = tables.load(device, corner).curves(length, VDS, 0.0, FINGER)
-                shown = curves["ids"] >= tables.DENSITY_FLOOR
-                panel.plot(curves["ids"][shown], (curves["gm"] / curves["ids"])[shown], color=colour,
-                           linestyle=STYLES[corner], linewidth=1.2)
+        for curves, line in each_curve(device):
+            shown = curves["ids"] >= tables.DENSITY_FLOOR
+            panel.plot(curves["ids"][shown], (curves["gm"] / curves["ids"])[shown], **line)
         panel.set_xscale("log")
         panel.set_title(condition(device), fontsize=9)
         panel.set_xlabel("ID/W (uA/um)")
@@ -74,13 +79,10 @@ def gm_id_figure(pyplot):
 def gain_figure(pyplot):
     figure, axes = panels(pyplot)
     for panel, device in zip(axes, tables.DEVICES):
-        for colour, length in zip(COLOURS, LENGTHS):
-            for corner in CORNERS:
-                curves = tables.load(device, corner).curves(length, VDS, 0.0, FINGER)
-                branch = strong_branch(curves)
-                channel = curves["gds"] - curves["gjd"]
-                panel.plot((curves["gm"] / curves["ids"])[branch], (curves["gm"] / channel)[branch],
-                           color=colour, linestyle=STYLES[corner], linewidth=1.2)
+        for curves, line in each_curve(device):
+            branch = strong_branch(curves)
+            channel = curves["gds"] - curves["gjd"]
+            panel.plot((curves["gm"] / curves["ids"])[branch], (curves["gm"] / channel)[branch], **line)
         panel.set_yscale("log")
         panel.set_title(condition(device), fontsize=9)
         panel.set_xlabel("gm/ID (1/V)")

@@ -252,6 +252,8 @@ def noise_biases(arrays, corner):
         per_length = []
         for target in NOISE_VDS:
             column = int(np.argmin(np.abs(vds - target)))
+            if abs(vds[column] - target) > 1e-9:
+                raise TableError(f"noise drain voltage {target} V is not on the drain grid")
             ids = arrays["ids"][finger, l, 0, column]
             gm_id = arrays["gm"][finger, l, 0, column] / ids
             gm_id[ids < DENSITY_FLOOR] = 0.0
