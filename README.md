@@ -88,7 +88,7 @@ The project's `signoff/pending` narrows the locked pending list and is never ove
 The lock is compared only where the locked specification sits beside the checkout. In a clone
 elsewhere the verdict line counts the lock as not applicable.
 
-`signoff run` also says, in its `note:` lines, what it did not judge. In the run of commit fbc7f82
+`signoff run` also says, in its `note:` lines, what it did not judge. In the run of commit bb329bf
 these were:
 
 | note | what it leaves out |
@@ -121,14 +121,16 @@ is rebuilt from source under `build/`.
 ## CI time
 
 CI prints the wall time of every stage. The figures below are from one run of `.ci/run` on a clean
-clone of commit fbc7f82 with an empty HOME, on a machine where `nproc` reported 8 cores (32 s in all).
-The commit after it changes only this README. The plan budgets CI for 2 cores.
+clone of commit bb329bf with an empty HOME, on a machine where `nproc` reported 8 cores (69 s in all).
+The commit after it changes only this README. The plan budgets CI for 2 cores. On this machine the
+table build alone took 72 s when held to two cores with taskset (commit b46f852).
 
 | stage | wall time |
 |---|---|
-| Debian packages | 2 s |
-| Python environment | 10 s |
-| tests (87) | 4 s |
+| Debian packages | 1 s |
+| Python environment | 21 s |
+| tables (65 ngspice runs) | 21 s |
+| tests (186) | 10 s |
 | layout | under 1 s |
 | signoff run (lock, DRC, LVS, extraction, two faults) | 16 s |
 
