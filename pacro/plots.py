@@ -61,6 +61,12 @@ def each_curve(device):
             yield curves, {"color": colour, "linestyle": STYLES[corner], "linewidth": 1.2}
 
 
+def label(panel, device, horizontal):
+    panel.set_title(condition(device), fontsize=9)
+    panel.set_xlabel(horizontal)
+    panel.grid(True, which="both", alpha=0.3)
+
+
 def gm_id_figure(pyplot):
     figure, axes = panels(pyplot)
     for panel, device in zip(axes, tables.DEVICES):
@@ -68,9 +74,7 @@ def gm_id_figure(pyplot):
             shown = curves["ids"] >= tables.DENSITY_FLOOR
             panel.plot(curves["ids"][shown], (curves["gm"] / curves["ids"])[shown], **line)
         panel.set_xscale("log")
-        panel.set_title(condition(device), fontsize=9)
-        panel.set_xlabel("ID/W (uA/um)")
-        panel.grid(True, which="both", alpha=0.3)
+        label(panel, device, "ID/W (uA/um)")
     axes[0].set_ylabel("gm/ID (1/V)")
     legend(axes[1], "upper right")
     return figure
@@ -84,9 +88,7 @@ def gain_figure(pyplot):
             channel = curves["gds"] - curves["gjd"]
             panel.plot((curves["gm"] / curves["ids"])[branch], (curves["gm"] / channel)[branch], **line)
         panel.set_yscale("log")
-        panel.set_title(condition(device), fontsize=9)
-        panel.set_xlabel("gm/ID (1/V)")
-        panel.grid(True, which="both", alpha=0.3)
+        label(panel, device, "gm/ID (1/V)")
     axes[0].set_ylabel("gm/gds")
     legend(axes[1], "upper left")
     return figure
