@@ -149,7 +149,8 @@ def vector_name(name):
 
 def run_one(run, root=RUNS):
     folder = kit.prepare_folder(Path(root) / run.name)
-    for old in folder.glob("*.raw"):
+    # results of an earlier run in this folder must never be read as this run's
+    for old in [*folder.glob("*.raw"), *folder.glob("*.log")]:
         old.unlink()
     deck = folder / "deck.cir"
     deck.write_text(run.deck)

@@ -470,12 +470,19 @@ class Table:
         density = np.exp(splines["ids"](fine))
         ratio = np.exp(splines["gm"](fine)) / density
         ratio[density < DENSITY_FLOOR] = 0.0
+        used = density >= DENSITY_FLOOR
+        if not np.all(np.diff(density[used]) > 0):
+            raise TableError(f"drain current of {self.device} at L = {length} um, {self.corner.name} does not "
+                             f"rise with the gate voltage, so it cannot be inverted")
 
         if gm_id is not None:
             peak = int(np.argmax(ratio))
             if not ratio[-1] <= gm_id <= ratio[peak]:
                 raise TableError(f"gm/ID of {gm_id} is outside {ratio[-1]:.2f} to {ratio[peak]:.2f} "
                                  f"for {self.device} at L = {length} um, {self.corner.name}")
+            if not np.all(np.diff(ratio[peak:]) < 0):
+                raise TableError(f"gm/ID of {self.device} at L = {length} um, {self.corner.name} does not fall "
+                                 f"steadily above its peak, so it cannot be inverted")
             gate = float(np.interp(gm_id, ratio[peak:][::-1], fine[peak:][::-1]))
         else:
             if current <= 0 or width <= 0:
@@ -490,6 +497,9 @@ class Table:
                   for q in QUANTITIES}
         # the model's gds holds the drain junction of the swept device, which is left to junction()
         values["gds"] -= values["gjd"]
+        if values["gds"] <= 0:
+            raise TableError(f"channel gds of {self.device} at VGS = {gate:.3f} V is lost under its drain "
+                             f"junction, {self.corner.name}")
         if width is None:
             width = current / values["ids"] / 1e-6
         if width <= 0:

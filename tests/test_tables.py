@@ -455,3 +455,32 @@ def test_gate_edge_offset_limit(offset, plausible):
     else:
         with pytest.raises(TableError, match="gate-edge offset"):
             tables.junction_arrays("pmos", corner, result)
+
+
+# curves that a lookup must refuse to invert
+
+def bent_curves(table, kind):
+    curves = table.curves(1.0, 0.6)
+    if kind == "current":
+        curves["ids"] = curves["ids"].copy()
+        curves["ids"][40] = curves["ids"][38]
+    elif kind == "ratio":
+        curves["gm"] = curves["gm"].copy()
+        curves["gm"][50] *= 1.5
+    elif kind == "junction":
+        curves["gjd"] = 2 * curves["gds"]
+    return curves
+
+
+@pytest.mark.parametrize("kind, ask, message", [
+    ("current", {"current": 20e-6, "width": 1.0}, "does not rise"),
+    ("ratio", {"gm_id": 5.0, "width": 1.0}, "does not fall"),
+    ("junction", {"gm_id": 12.0, "width": 1.0}, "lost under its drain junction"),
+])
+def test_lookup_refuses_bent_curves(monkeypatch, kind, ask, message):
+    table = tables.Table("nmos", "tt")
+    monkeypatch.setattr(table, "curves", lambda *args: bent_curves(tables.load("nmos", "tt"), kind))
+    with pytest.raises(TableError, match=message):
+        table.bias(1.0, 0.6, **ask)
+    monkeypatch.setattr(table, "curves", lambda *args: bent_curves(tables.load("nmos", "tt"), "none"))
+    table.bias(1.0, 0.6, **ask)
