@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG ?= signoff/ramp12.toml
 
-.PHONY: all layout tables test signoff pending clean
+.PHONY: all layout tables size test signoff pending clean
 
 all: signoff
 
@@ -11,10 +11,13 @@ layout:
 tables:
 	$(PYTHON) -m pacro tables
 
+size:
+	$(PYTHON) -m pacro size designs/ramp12/design.toml
+
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: layout
+signoff: layout size
 	signoff run $(CONFIG)
 
 pending:

@@ -7,8 +7,15 @@ alone, by working concrete cases at the worst corners with small ngspice decks a
 specification, without simulation, gave the cases S1 to S4. Their figures were recomputed here by hand
 and with a short least-squares fit (the 1/12 residual of a gradual slope change and the 0.148 residual
 of a kink at one third of the span), and every one of them held for the plan. None of them was
-simulated, because the parts they concern are not built yet. The table keeps each failing case, its
-severity, the fix taken into the plan or the reason for none, and the test or run that covers it.
+simulated, because the parts they concern are not built yet.
+
+The plan was then changed for S1 to S4. ``vstart`` now lies below the span at 0.065 V and is driven
+through 200 Ohm, the count window is 5632 counts, the gain correction is calibrated once a second, and
+the nonlinearity row takes the worst of four load patterns. That change was reviewed once more from the
+requirement and the changed plan, with small ngspice decks on the kit's corner libraries and numerical
+integrals (Design review of the ramp generator plan, section Review of the change after the second
+reading), which gave the cases C1 to C5. The table keeps each failing case, its severity, the fix taken
+into the plan or the reason for none, and the test or run that covers it.
 
 Steps are those of the plan's order of work (Pacro and the 12-bit ramp generator, section Order of
 work): step 2 builds the tables and the ngspice runner, step 3 the sizing, schematics and benches,
@@ -50,9 +57,9 @@ list until it runs.
        ramp is 1.2 mV from ``vstart`` after 2 us. The ramp also starts from the end-of-window level
        (0.89 V at ss up to vdd at ff), not from 0.80 V.
      - high
-     - The charging current is steered into ``vstart`` during reset, the switch is sized from a
-       discharge simulation from the end-of-window level, and the reset and nonlinearity rows run
-       whole windows.
+     - During reset the charging current is steered at the drain of M1 into a dump node, not into
+       ``vstart`` (C2). The switch is sized from a discharge simulation from the end-of-window level,
+       and the reset and nonlinearity rows run whole windows.
      - reset row at ss_hot and ff_cold, nonlinearity of the second ramp at every corner (steps 3 and 4,
        pending).
    * - R4
@@ -100,7 +107,8 @@ list until it runs.
      - At a slope 20% low a 5120-count window ends exactly at 0.80 V, so channels with an offset above
        10 mV overflow.
      - medium
-     - A count window of 5376 counts, and the offset reading at least three sigma above ``vstart``.
+     - A count window of 5632 counts, with ``vstart`` at 0.065 V, below the span by three sigma of
+       comparator offset and 5 mV (S3, C5).
      - converter model at plus and minus 20% slope with plus and minus three sigma offsets on all 16
        channels (step 7, pending).
    * - R10
@@ -130,9 +138,9 @@ list until it runs.
        calibration per second and a 40 uV flicker share, the real noise is about 53 uV while the row
        reads about 36 uV.
      - high
-     - Not built yet. The noise bench must state the longest calibration interval and add the 1/f
-       noise between its reciprocal and the bench's lower frequency, for example as a constant
-       random current per sample sized from the .noise fit.
+     - The calibration interval is an input of the design, 1 s. Each noise sample adds the 1/f drift
+       since calibration below the bench's lower frequency as a constant random current, sized from
+       the .noise fit and weighted for the 1 s interval (C3).
      - noise row and the .noise comparison of R5 with the added low-frequency part (step 5, pending).
    * - S2
      - With the 16 comparator inputs spread over the span the load capacitance changes gradually
@@ -140,19 +148,20 @@ list until it runs.
        the span) all pairs switch together, giving 79 uV and a total of 189 uV against the 171 uV
        limit, and the full-scale crossing moves by about 0.5 mV between load patterns.
      - high
-     - Not built yet. The ramp bench must run the load spread, all at one third and all at two thirds
-       of the span and report the largest residual, and print the shift of the full-scale crossing.
-     - nonlinearity row over the three load patterns and the load_pattern_shift stretch row
-       (step 3, pending).
+     - The nonlinearity row takes the worst of four load patterns (spread over the span, all at one
+       third, all at two thirds and all at the test input). An own row holds the shift of the
+       full-scale crossing between patterns to 1 LSB (C1, C4).
+     - nonlinearity row over the four load patterns and the full_scale_shift own row (step 3,
+       pending).
    * - S3
      - The ramp starts at ``vstart`` = 0.10 V, the lowest input. A comparator at minus three sigma
        (-20.4 mV for an NMOS pair) has already tripped when counting starts, so inputs from 0.10 to
        0.12 V all read count 0 and 0.10 V is wrong by 119 LSB after the offset is subtracted. The planned
        model test only asks for some code at 0.10 V.
      - high
-     - Not built yet. ``vstart`` must lie at least three sigma of comparator offset below 0.10 V, the
-       span 0.10 to 0.80 V keeps its 4096 counts, and the window grows to match. This changes the
-       architecture and goes through its own review before the sizing takes it.
+     - ``vstart`` is 0.065 V, below 0.10 V by three sigma of the offset of the pair active at 0.10 V
+       and 5 mV of settling room. The span 0.10 to 0.80 V keeps its 4096 counts, and the count window
+       is 5632 counts. The change was reviewed again (C1 to C5).
      - converter model test of corrected codes against ideal values, 0.10 V included, and the sizing
        input for ``vstart`` and the window (steps 3 and 7, pending).
    * - S4
@@ -161,7 +170,84 @@ list until it runs.
        about 270 Ohm of source resistance is left beside the switch, and with 1 kOhm the ramp is still
        1.3 mV from 0.10 V after 2 us. A bench with an ideal source passes.
      - high
-     - Not built yet. The port table and datasheet must give the largest source resistance, peak
-       current and charge per reset of ``vstart``, and the reset and nonlinearity benches must drive
-       ``vstart`` through that resistance and measure settling against the unloaded level.
+     - ``vstart`` is driven through at most 200 Ohm. The reset and ramp benches drive it through that
+       source and measure settling against the unloaded level. The datasheet gives the peak current
+       and charge per reset.
      - reset and nonlinearity benches with the stated source resistance (step 3, pending).
+   * - C1
+     - With all 16 pairs at one pedestal the 69 fF swing of their gates lands as one step. A step at
+       one third leaves 0.148 Vspan dC / C after the fit, 79.5 uV on the bcs bank (90 pF). With the
+       40 uV of a 3 GOhm source, 40 uV of leakage and the 30 uV recovery share, which bend the ramp
+       the same way, the total is 189.5 uV at ff_cold and ff_hot.
+     - high
+     - The load is sized from the step residual. With dC held to about 22 fF by C4 the step leaves
+       25 uV, which is the load share of the nonlinearity budget.
+     - nonlinearity row over the four load patterns at every corner (step 3 benches, pending).
+   * - C2
+     - Steering at the output level needs an NMOS from the ramp to vss that is off for the whole ramp.
+       A minimum 0.15/0.13 um device at ff_hot leaks 0.93 nA at 0.10 V and 1.76 nA at 0.80 V, which
+       alone leaves 141 uV of residual and 181 uV with a 3 GOhm source. A series NMOS switch between
+       source and ramp stalls the ramp near 0.73 V at ss_cold. The output_resistance row on
+       ramp12_source sees none of this.
+     - high
+     - The current is steered at the drain of M1 by a twin PMOS cascode beside M2, which takes it to a
+       dump node while the gate of M2 is pulled to vdd. Its leakage is constant during the ramp. Any
+       steering path counts in node_resistance and in the nonlinearity budget.
+     - node_resistance and nonlinearity at ff_hot with the steering path in place (steps 3 and 4,
+       pending), and the step 3 sizing, which places the steering cascode at the drain of M1.
+   * - C3
+     - The gain correction R is measured on one ramp and used on ramps up to 1 s later, so the error
+       is the difference of two ramps. The variance coefficient of K (T/C)^2 is then 20 at 1 s
+       (18 averaged over the interval) instead of 7.8 for a single band. With the integrated 0.735 V
+       the total reaches 49.3 uV at K = 7.5e-23 A2 and 51.0 uV at 8.6e-23 A2, while a bench built as
+       first planned would print about 42 uV.
+     - high
+     - The low band is drawn per sample as the drift since calibration at the longest interval and
+       checked against the hand coefficient. M1 grows to about 1,700 um2 of gate with its reference at
+       four times that, and the white and flicker terms use the integrated 0.735 V.
+     - the drift coefficient unit test (19.9 at 1 s and 17.9 over a 1 s interval for T = 215 us,
+       against 2 ln(D/T) + 3 and its average, tests/test_noise_coefficient.py, runs in CI now) and the
+       noise row (step 5, pending).
+   * - C4
+     - After the pairs switch the ramp runs slower by dC / C, 7.67e-4 for 69 fF on 90 pF. A pedestal
+       at one third against two thirds moves the 0.80 V crossing by 179 uV (1.05 LSB). With R taken
+       while every channel sits at the 0.78 V test input and a conversion at a one-third pedestal, the
+       crossing is 343 uV (2 LSB) late. A converter model without a load-dependent slope passes its
+       1 LSB test anyway.
+     - medium
+     - An own row holds the shift to 1 LSB between any two load patterns, the test-input pattern
+       included. That limits dC to about 22 fF at 90 pF, some 0.2 um2 per input device. The converter
+       model applies the load step.
+     - the full_scale_shift own row (step 3 benches, pending) and the sizing's refusal of a load step
+       above the limit (tests/test_load.py, runs in CI now).
+   * - C5
+     - At ss and -40 °C an NMOS input device of 0.66 um2 needs a Vgs of 0.31 to 0.36 V, so with both
+       inputs at 0.333 V its common source is at 0.02 V or lower and the tail has no headroom. At
+       0.10 V it has none at any corner. A PMOS device needs a Vsg of 0.41 to 0.51 V, which puts its
+       common source above vdd at 0.80 V. Part of the worst-of-patterns bench would then use pairs that
+       cannot switch.
+     - medium
+     - Each stand-in stage is complementary (an NMOS and a PMOS pair in parallel, a tail each), and
+       an own row fails when the tail Vds less Vdsat of an active pair is negative. The sigma that sets
+       ``vstart`` is that of the pair active at 0.10 V, and the sizing refuses a ``vstart`` above
+       0.10 V less three sigma less 5 mV. ``vstart`` is 0.065 V and the window stays at 5632 counts
+       (5567 needed).
+     - the load_tail_headroom own row (step 3 benches, pending) and the sizing's refusal of a
+       ``vstart`` above its bound (tests/test_load.py, runs in CI now).
+
+The sizing of step 3 corrects one figure of the plan. The plan gives the offset sigma of a comparator
+input as that of one device (3.9 mV um / sqrt(0.2 um2) = 8.7 mV for NMOS), while a pair has sqrt(2)
+times that. The sizing uses the pair's figure with the kit's current-factor mismatch added. For PMOS
+devices of 0.2 um2 the threshold term alone gives 7.0 mV for the pair, so 0.10 V less three sigma less
+5 mV is 0.074 V, and the bound still holds for ``vstart`` at 0.065 V. An NMOS pair would give 12.3 mV
+and a bound of 0.058 V, but it is not the pair that is active at 0.10 V (C5).
+
+The sizing also found two things that the review did not. The fix of R1 asks for a follower gain of at
+least 0.995 over the span at ff_hot. The 5-transistor follower that the sizing draws reaches 0.875 at
+0.10 V at ff_hot and at most 0.985 anywhere, because its NMOS load has only 0.10 V across it there. The
+residual that the ramp-side switch then leaves is 11.9 uV against the 40 uV leakage share, so the sizing
+holds the residual to its share rather than the gain to 0.995, and the gain stands as a listed miss
+(tests/test_switch.py). Second, M1 is held at the gm/ID that its headroom allows (vdsat 20 mV under its
+drop at tt, gm/ID about 12), where its white noise needs a larger bank than the 100 pF of the plan's
+estimate in R6: 141 pF in 17 units (doc/ramp12.md).
+

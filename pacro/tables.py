@@ -25,7 +25,7 @@ VGS_STEP = 0.02
 VDS_FINE_STEP = 0.025
 VDS_FINE_STOP = 0.3
 VDS_STEP = 0.05
-VSB = (0.0, 0.2, 0.4, 0.6)
+VSB = (0.0, 0.2, 0.4, 0.6, 0.8)
 REVERSE_STEP = 0.025
 OFF_STEP = 0.005
 OFF_SOURCE = 0.10
@@ -395,7 +395,8 @@ class Table:
         if stored_corner != (corner.process, corner.temp, corner.vdd):
             raise TableError(f"table {file} was built for {stored_corner}, not for corner {corner_name} "
                              f"of the specification, run make tables")
-        if tuple(self.data["lengths"]) != LENGTHS or tuple(self.data["fingers"]) != FINGERS:
+        if (tuple(self.data["lengths"]) != LENGTHS or tuple(self.data["fingers"]) != FINGERS
+                or tuple(np.round(self.data["vsb"], 6)) != VSB):
             raise TableError(f"table {file} was built with other sweep counts, run make tables")
         self.device, self.corner = device, corner
         self.file = file

@@ -1,0 +1,530 @@
+"""Sizing of ramp12 from the design file and the gm/ID tables, with its predictions at every corner."""
+
+import itertools
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+from pacro import kit
+from pacro.ramp import budget
+from pacro.ramp.devices import UNIT_LENGTH, SizingError, Stack, at_current
+from pacro.ramp.source import Amplifier, Mos, SourceSizes, bias_point, cmim_capacitance, operate
+
+LEVELS = 15
+UNIT_SIDE_MAX = 75.0       # um, one cap_cmim of at most 5625 um2 (MIM.g)
+SIDE_STEP = 0.1
+PROVISIONAL_C = 100e-12
+PROVISIONAL_AREA = 1000.0  # um2 of M1 gate while the amplifier is chosen
+PHASE_RESERVE = 10.0       # degrees kept above the limit, for the two-pole estimate
+COMPENSATION_SIDES = (0.0, 5.0, 7.5, 10.0, 15.0, 20.0, 25.0, 30.0, 40.0, 50.0, 60.0)
+FOLLOWER_LENGTH = 2.0
+FOLLOWER_WIDTHS = tuple(np.round(np.arange(1.0, 80.01, 0.5), 3))
+
+# candidates of the amplifier search; the gate areas are large because the amplifier's flicker noise
+# reaches the ramp through the output resistance of M1
+M2_LENGTHS = (1.0, 2.0)
+SHIFTERS = (Mos(1.0, 20.0), Mos(1.0, 40.0))
+SINK = Mos(2.0, 20.0)
+BIASES = (Mos(1.0, 20.0), Mos(2.0, 20.0))
+PAIRS = (Mos(20.0, 2.0, 2),)
+MIRROR = Mos(1.0, 10.0)
+TAILS = (Mos(4.0, 20.0), Mos(8.0, 20.0))
+
+
+class Refused(SizingError):
+    """The design breaks one or more margins of the plan."""
+
+    def __init__(self, failures):
+        self.failures = failures
+        super().__init__("design refused: " + "; ".join(failures))
+
+
+@dataclass
+class Margin:
+    name: str
+    value: float
+    limit: float
+    sense: str        # "min": the value must be at least the limit, "max": at most
+    unit: str
+    corner: str = ""
+
+    @property
+    def met(self):
+        return self.value >= self.limit if self.sense == "min" else self.value <= self.limit
+
+    @property
+    def slack(self):
+        return self.value - self.limit if self.sense == "min" else self.limit - self.value
+
+    def text(self):
+        where = f" at {self.corner}" if self.corner else ""
+        bound = "at least" if self.sense == "min" else "at most"
+        return f"{self.name} is {self.value:.4g} {self.unit}{where}, {bound} {self.limit:.4g} {self.unit} needed"
+
+
+def worst(values, sense):
+    """The worst (key, value) of a mapping: the least for a "min" margin, the greatest for a "max" one."""
+    if not values:
+        raise SizingError("no corner to pick the worst from")
+    if sense not in ("min", "max"):
+        raise SizingError(f"unknown sense {sense!r}")
+    pick = min if sense == "min" else max
+    return pick(values.items(), key=lambda item: item[1])
+
+
+def margin(name, values, limit, sense, unit):
+    corner, value = worst(values, sense)
+    return Margin(name, value, limit, sense, unit, corner)
+
+
+def check(margins):
+    failures = [each.text() for each in margins if not each.met]
+    if failures:
+        raise Refused(failures)
+    return margins
+
+
+def span_levels(design):
+    return [float(level) for level in np.linspace(design.ramp.span_low, design.ramp.span_high, LEVELS)]
+
+
+def timing(design):
+    return budget.Timing(vstart=design.ramp.vstart, span_low=design.ramp.span_low,
+                         span_high=design.ramp.span_high, slope=design.slope_v_per_s,
+                         interval=design.noise.calibration_interval_s)
+
+
+def bank_for(capacitance):
+    """Fewest equal square cap_cmim units, at most UNIT_SIDE_MAX on a side, that reach a capacitance at tt."""
+    if not capacitance > 0:
+        raise SizingError("the bank needs a positive capacitance")
+    units = math.ceil(capacitance / cmim_capacitance(UNIT_SIDE_MAX, "tt") - 1e-9)
+    side = UNIT_SIDE_MAX
+    while side - SIDE_STEP > 0 and units * cmim_capacitance(side - SIDE_STEP, "tt") >= capacitance:
+        side = round(side - SIDE_STEP, 6)
+    return units, side
+
+
+def stack_for(ratio, area, widest=10.0):
+    """Series-parallel stack of 10 um units with a given W/L and at least a given gate area."""
+    series = max(1, math.ceil(math.sqrt(area / ratio) / UNIT_LENGTH - 1e-9))
+    width = ratio * series * UNIT_LENGTH
+    parallel = max(1, math.ceil(width / widest - 1e-9))
+    return Stack("pmos", round(width / parallel, 2), series, parallel)
+
+
+def equivalent(corner, ratio, current, vds):
+    width = ratio * UNIT_LENGTH
+    return at_current("pmos", corner, UNIT_LENGTH, width, current, vds, finger=min(max(width, 0.5), 10.0))
+
+
+def m1_ratio(design, current):
+    """W/L of M1 at which its vdsat at tt lies 20 mV under the drop that the replica gives it."""
+    target = design.source.m1_drop - 0.02
+    low, high = 0.01, 10.0
+    while high / low > 1.002:
+        middle = math.sqrt(low * high)
+        if equivalent("tt", middle, current, design.source.m1_drop).vdsat > target:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def charging_variance(design, corner, ratio, current, capacitance):
+    """White noise of M1 and its reference with kT/C, at the drop M1 is designed for (V2)."""
+    ratio_ref = design.source.mirror_ratio
+    m1 = equivalent(corner, ratio, current, design.source.m1_drop)
+    reference = equivalent(corner, ratio * ratio_ref, current * ratio_ref, 0.5)
+    ramp_time = design.integrated_span_v * capacitance / current
+    white = m1.noise_white + reference.noise_white * (m1.gm / reference.gm) ** 2
+    return budget.white_variance(white, ramp_time, capacitance) + budget.kt(corner) / capacitance
+
+
+def corner_capacitance(capacitance, corner):
+    return capacitance * {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}[kit.corner(corner).cap]
+
+
+def sources(design, ratio, area, current, **parts):
+    m1 = stack_for(ratio, area)
+    reference = Stack("pmos", m1.unit_width, m1.series, m1.parallel * design.source.mirror_ratio)
+    replica = Stack("pmos", m1.unit_width, m1.series, 1)
+    m2 = Mos(design.source.m2_width, parts.pop("m2_length", 1.0), design.source.m2_fingers)
+    defaults = dict(
+        m1=m1, reference=reference, replica=replica, m2=m2, twin=m2, follower=Mos(10.0, FOLLOWER_LENGTH),
+        bias=Mos(0.5, 10.0), amplifier=Amplifier(), pullup=Mos(0.5, 0.5), inverter_n=Mos(0.5, 0.13),
+        inverter_p=Mos(1.0, 0.13), compensation_side=0.0, iref=current * design.source.mirror_ratio)
+    defaults.update(parts)
+    return SourceSizes(**defaults)
+
+
+def follower_mos(width):
+    fingers = max(1, math.ceil(width / 10.0 - 1e-9))
+    return Mos(width, FOLLOWER_LENGTH, fingers)
+
+
+def set_drop(design, sizes):
+    """Width of the replica's follower PMOS that puts M1 at its designed drop at tt."""
+    def drop(width):
+        return bias_point(replace(sizes, follower=follower_mos(width)), "tt")[2]
+
+    # a wider follower needs less Vsg, so M1 gets more drop
+    low, high = 0, len(FOLLOWER_WIDTHS) - 1
+    if drop(FOLLOWER_WIDTHS[high]) < design.source.m1_drop:
+        raise Refused([f"no follower up to {FOLLOWER_WIDTHS[high]:g} um gives M1 its drop of "
+                       f"{design.source.m1_drop:g} V at tt"])
+    while high - low > 1:
+        middle = (low + high) // 2
+        if drop(FOLLOWER_WIDTHS[middle]) < design.source.m1_drop:
+            low = middle
+        else:
+            high = middle
+    best = min((low, high), key=lambda index: abs(drop(FOLLOWER_WIDTHS[index]) - design.source.m1_drop))
+    return replace(sizes, follower=follower_mos(float(FOLLOWER_WIDTHS[best])))
+
+
+def set_iref(sizes, current):
+    """iref that gives M1 its current at tt."""
+    for _ in range(6):
+        m1 = bias_point(sizes, "tt")[1]
+        if abs(m1.ids / current - 1) < 1e-4:
+            break
+        sizes = replace(sizes, iref=sizes.iref * current / m1.ids)
+    return sizes
+
+
+def amplifier_margins(design, sizes, corners, levels):
+    """Smallest input margin, headroom (V) and output resistance (Ohm) over corners and levels."""
+    need_input = design.margins.amp_input_mv * 1e-3
+    need_room = design.margins.amp_headroom_mv * 1e-3
+    score, rout = math.inf, math.inf
+    for corner in corners:
+        state = operate(sizes, corner, levels)
+        for level in levels:
+            score = min(score, state.input_margin[level] - need_input, state.headroom[level] - need_room)
+        rout = min(rout, state.rout_min)
+    return score, rout
+
+
+def _candidate(arguments):
+    design, sizes, corners, levels, (length, shifter, bias, pair, tail) = arguments
+    m2 = Mos(design.source.m2_width, length, design.source.m2_fingers)
+    trial = replace(sizes, m2=m2, twin=m2, bias=bias,
+                    amplifier=Amplifier(shifter=shifter, sink=SINK, pair=pair, mirror=MIRROR, tail=tail))
+    try:
+        trial = set_drop(design, trial)
+        score, rout = amplifier_margins(design, trial, corners, levels)
+    except SizingError as error:
+        return trial, None, None, str(error)
+    return trial, score, rout, ""
+
+
+def choose_amplifier(design, sizes, corners, progress, workers=None):
+    """The candidate with the largest smallest margin, among those that keep the output resistance."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    from pacro import spice
+
+    levels = [design.ramp.span_low, design.ramp.span_high]
+    floor = design.spec.output_resistance_min_gohm * 1e9
+    candidates = list(itertools.product(M2_LENGTHS, SHIFTERS, BIASES, PAIRS, TAILS))
+    best, best_score = None, -math.inf
+    with ProcessPoolExecutor(max_workers=workers or spice.cores()) as pool:
+        jobs = [(design, sizes, corners, levels, candidate) for candidate in candidates]
+        for index, (trial, score, rout, error) in enumerate(pool.map(_candidate, jobs), 1):
+            if error:
+                text = f"refused, {error}"
+            else:
+                text = f"margin {score * 1e3:+.0f} mV, Rout {rout / 1e9:.2f} GOhm"
+                if rout >= floor and score > best_score:
+                    best, best_score = trial, score
+            if progress:
+                progress(f"amplifier candidate {index}/{len(candidates)}: {text}")
+    if best is None or best_score < 0:
+        raise Refused([f"no amplifier candidate keeps its input margin and headroom at every corner"])
+    return best
+
+
+def choose_compensation(design, sizes, corners):
+    need = design.margins.phase_margin_deg + PHASE_RESERVE
+    top = [design.ramp.span_high]
+    for side in COMPENSATION_SIDES:
+        trial = replace(sizes, compensation_side=side)
+        if all(operate(trial, corner, top).phase_margin >= need for corner in corners):
+            return trial
+    raise Refused([f"no compensation capacitor up to {COMPENSATION_SIDES[-1]} um gives "
+                   f"{need:g} degrees of predicted phase margin"])
+
+
+@dataclass
+class Sizing:
+    design: object
+    capacitance: float
+    units: int
+    side: float
+    current: float
+    ratio: float
+    source: SourceSizes
+    corners: dict
+    follower: object = None
+    follower_tail: object = None
+    switch: object = None
+    leakage: dict = field(default_factory=dict)
+    load: object = None
+    margins: list = field(default_factory=list)
+    nonlinearity: dict = field(default_factory=dict)
+
+
+def size_source(design, progress=None):
+    """C, the bank, M1 and its reference, M2, the replica and the amplifier, from the tables."""
+    say = progress or (lambda text: None)
+    corners = [corner.name for corner in design.corners]
+    slope = design.slope_v_per_s
+
+    # current density of M1 from its headroom
+    current = PROVISIONAL_C * slope
+    ratio = m1_ratio(design, current)
+    density = current / ratio
+    say(f"M1 at W/L {ratio:.3f} for {current * 1e6:.3f} uA, vdsat {design.source.m1_drop - 0.02:.3f} V at tt")
+
+    # bank from the charging share, which scales as 1/C at a fixed current density
+    variances = {corner: charging_variance(design, corner, ratio, current,
+                                           corner_capacitance(PROVISIONAL_C, corner)) for corner in corners}
+    allowed = (design.noise.charging_uv * 1e-6) ** 2
+    needed = PROVISIONAL_C * max(variances.values()) / allowed
+    units, side = bank_for(needed)
+    capacitance = units * cmim_capacitance(side, "tt")
+    current = capacitance * slope
+    ratio = current / density
+    say(f"bank of {units} units of {side:g} um, {capacitance * 1e12:.2f} pF, charging {current * 1e6:.3f} uA")
+
+    # amplifier and M2, on a provisional M1
+    sizes = set_iref(sources(design, ratio, PROVISIONAL_AREA, current), current)
+    sizes = choose_amplifier(design, sizes, corners, say)
+    sizes = choose_compensation(design, sizes, corners)
+
+    # gate area of M1 from what the flicker share may take
+    area_scale = 0.0
+    ramp_timing = timing(design)
+    for corner in corners:
+        state = operate(sizes, corner, [design.ramp.span_high],
+                        bank_capacitance=corner_capacitance(capacitance, corner), timing=ramp_timing)
+        noise = state.noise
+        flicker = noise["m1_flicker"] ** 2 + noise["reference_flicker"] ** 2
+        rest = noise["total"] ** 2 - flicker
+        allowance = (design.noise.target_uv * 1e-6) ** 2 - rest
+        if allowance <= 0:
+            raise Refused([f"noise without flicker is {math.sqrt(rest) * 1e6:.1f} uV at {corner}, "
+                           f"above the target of {design.noise.target_uv:g} uV"])
+        area_scale = max(area_scale, flicker / allowance)
+    area = sizes.m1.area * area_scale
+    m1 = stack_for(ratio, area)
+    sizes = replace(sizes, m1=m1,
+                    reference=Stack("pmos", m1.unit_width, m1.series, m1.parallel * design.source.mirror_ratio),
+                    replica=Stack("pmos", m1.unit_width, m1.series, 1))
+    sizes = set_iref(set_drop(design, sizes), current)
+    say(f"M1 {m1} ({m1.area:.0f} um2), reference {sizes.reference}")
+    return Sizing(design=design, capacitance=capacitance, units=units, side=side, current=current, ratio=ratio,
+                  source=sizes, corners={})
+
+
+def predict(sizing, progress=None, follower_tail=0.0):
+    """Every figure of ramp12_source at every corner over the span."""
+    design = sizing.design
+    say = progress or (lambda text: None)
+    levels = span_levels(design)
+    for corner in design.corners:
+        say(f"predicting {corner.name}")
+        sizing.corners[corner.name] = operate(
+            sizing.source, corner.name, levels, bank_capacitance=corner_capacitance(sizing.capacitance, corner.name),
+            follower_tail=follower_tail, timing=timing(design))
+    return sizing
+
+
+# reset switch, follower and load
+
+FOLLOWER_TAIL = 1e-6
+ENABLE = Mos(1.0, 0.13)
+
+
+def follower_tail(sizes, current=FOLLOWER_TAIL):
+    """PMOS under the gate of the reference that gives the follower its tail current at tt."""
+    from pacro.ramp.devices import at_gate
+
+    vsg = sizes.reference.diode("tt", sizes.iref).vgs
+    for length in (UNIT_LENGTH, 5.0, 2.0):
+        density = at_gate("pmos", "tt", length, 1.0, vsg, 0.3, finger=1.0).ids
+        width = round(current / density, 1)
+        if width <= 10:
+            return Mos(max(width, 0.5), length)
+    raise SizingError(f"the follower tail needs {width:g} um at {length:g} um, wider than one 10 um finger")
+
+
+def end_levels(sizing, design):
+    """Ramp level at the end of the count window at each corner, at most vdd."""
+    levels = {}
+    for name, state in sizing.corners.items():
+        slope = state.current / corner_capacitance(sizing.capacitance, name)
+        levels[name] = min(kit.corner(name).vdd, design.ramp.vstart + slope * design.window_s)
+    return levels
+
+
+def size_periphery(sizing, progress=None, workers=None):
+    from pacro.ramp import load as load_stand_in
+    from pacro.ramp import switch
+
+    design = sizing.design
+    say = progress or (lambda text: None)
+    starts = end_levels(sizing, design)
+    say("reset switch from discharge runs at ss_hot and ff_cold")
+    sizing.switch = switch.size_switch(design, sizing.units, sizing.side, starts, corners=("ss_hot", "ff_cold"),
+                                       workers=workers)
+    say(f"reset switch {sizing.switch.width:g}/0.13 um")
+    tail = sizing.follower_tail
+    sizing.follower = switch.size_follower(design, FOLLOWER_TAIL, [corner.name for corner in design.corners],
+                                           tail=(tail.w, tail.l), enable=(ENABLE.w, ENABLE.l), strict=False)
+    say("leakage of the ramp-side switch")
+    sizing.leakage = switch.predict_leakage(sizing.switch.width, sizing.follower, design,
+                                            capacitance=sizing.capacitance, workers=workers)
+    say("load stand-in")
+    try:
+        sizing.load = load_stand_in.size(sizing.capacitance, load_stand_in.read_inputs(design.path))
+    except load_stand_in.LoadError as error:
+        raise Refused([str(error)]) from None
+    return sizing
+
+
+def size(design, progress=None, workers=None):
+    sizing = size_source(design, progress)
+    sizing.follower_tail = follower_tail(sizing.source)
+    predict(sizing, progress, follower_tail=FOLLOWER_TAIL)
+    size_periphery(sizing, progress, workers)
+    sizing.margins = margins(sizing)
+    check(sizing.margins)
+    return sizing
+
+
+# margins of the plan
+
+def unit_area(side):
+    return side * side
+
+
+def margins(sizing):
+    design = sizing.design
+    corners = sizing.corners
+    spec, plan = design.spec, design.margins
+    found = []
+
+    def add(name, values, limit, sense, unit):
+        found.append(margin(name, values, limit, sense, unit))
+
+    add("output resistance", {c: s.rout_min / 1e9 for c, s in corners.items()},
+        spec.output_resistance_min_gohm, "min", "GOhm")
+    add("amplifier input margin", {c: min(s.input_margin.values()) * 1e3 for c, s in corners.items()},
+        plan.amp_input_mv, "min", "mV")
+    add("amplifier headroom", {c: min(s.headroom.values()) * 1e3 for c, s in corners.items()},
+        plan.amp_headroom_mv, "min", "mV")
+    add("phase margin", {c: s.phase_margin for c, s in corners.items()}, plan.phase_margin_deg, "min", "deg")
+    add("noise at the crossing", {c: s.noise["total"] * 1e6 for c, s in corners.items()},
+        design.noise.target_uv, "max", "uV")
+    add("supply current", {c: supply(s)[1] * 1e6 for c, s in corners.items()}, spec.supply_current_max_ua, "max",
+        "uA")
+    errors = {c: slope_error(sizing, c) for c in corners}
+    add("slope error, low", errors, spec.slope_min_pct, "min", "%")
+    add("slope error, high", errors, spec.slope_max_pct, "max", "%")
+    bows = {c: bow(sizing, c) * 1e6 for c in corners}
+    add("bow from the output resistance", bows, plan.rout_share_uv, "max", "uV")
+    leakage = {c: figures["residual_uv"] for c, figures in sizing.leakage.items()}
+    add("leakage of the reset switch", leakage, plan.leakage_share_uv, "max", "uV")
+    load = sizing.load
+    add("load step residual", {load.step_corner: load.residual * 1e6}, plan.load_share_uv, "max", "uV")
+    add("full-scale shift between load patterns", {load.step_corner: load.shift * 1e6}, design.lsb_v * 1e6,
+        "max", "uV")
+    add("vstart below its bound", {load.sigma_corner: (load.vstart_bound - design.ramp.vstart) * 1e3}, 0.0,
+        "min", "mV")
+    add("reset settling", {c: f["settle_uv"] for c, f in sizing.switch.figures.items()}, spec.reset_max_uv,
+        "max", "uV")
+    total = {c: bows[c] + leakage.get(c, 0.0) + load.residual * 1e6 + plan.recovery_share_uv for c in corners}
+    add("nonlinearity with the recovery share", total, spec.nonlinearity_max_uv, "max", "uV")
+    add("bank unit area", {"": unit_area(sizing.side)}, UNIT_SIDE_MAX ** 2, "max", "um2")
+    return found
+
+
+def supply(state):
+    """Charge-phase and reset-phase supply current (A) at one corner. While rst is asserted the follower
+    is off and the charging current returns through the replica."""
+    return state.supply_charge, max(state.supply_charge, state.supply_charge - FOLLOWER_TAIL
+                                    + state.supply_reset_extra)
+
+
+def slope_error(sizing, corner):
+    state = sizing.corners[corner]
+    slope = state.current / corner_capacitance(sizing.capacitance, corner)
+    return (slope / sizing.design.slope_v_per_s - 1) * 100
+
+
+def bow(sizing, corner):
+    design, state = sizing.design, sizing.corners[corner]
+    return budget.bow(state.levels, state.rout, state.current, corner_capacitance(sizing.capacitance, corner),
+                      design.ramp.span_low, design.ramp.span_high, design.ramp.vstart)
+
+
+# command
+
+def main(argv):
+    import argparse
+    import json
+    from pathlib import Path
+
+    from pacro.ramp import cells as ramp_cells
+    from pacro.ramp import design as design_file
+    from pacro.ramp import report, schematic
+
+    parser = argparse.ArgumentParser(prog="pacro size", description="size ramp12 from its design file")
+    parser.add_argument("design", help="design file, for example designs/ramp12/design.toml")
+    parser.add_argument("--out", default="build/ramp12", help="folder for the tables and schematics")
+    arguments = parser.parse_args(argv)
+    command = f"pacro size {arguments.design}"
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    def say(text):
+        print(f"  {text}", flush=True)
+
+    try:
+        design = design_file.load(arguments.design)
+        sizing = size(design, say)
+    except (design_file.DesignError, SizingError) as error:
+        print(f"pacro size: {error}", flush=True)
+        return 1
+
+    text = report.report(sizing, command)
+    print("\n" + text)
+    (out / "sizing.md").write_text(text)
+    (out / "sizing.json").write_text(json.dumps(summary(sizing), indent=1) + "\n")
+    netlists = schematic.write_netlists(ramp_cells.cells(sizing), out / "xschem", command=command)
+    for name, path in netlists.items():
+        print(f"  {name}: {path}")
+    return 0
+
+
+def summary(sizing):
+    """The predictions that the benches are compared with, per corner."""
+    return {
+        "capacitance_pf": sizing.capacitance * 1e12, "units": sizing.units, "side_um": sizing.side,
+        "iref_ua": sizing.source.iref * 1e6,
+        "corners": {name: {
+            "current_ua": state.current * 1e6, "m1_drop_mv": state.vsd1 * 1e3,
+            "slope_error_pct": slope_error(sizing, name),
+            "levels_v": state.levels, "rout_gohm": [value / 1e9 for value in state.rout],
+            "input_margin_mv": min(state.input_margin.values()) * 1e3,
+            "headroom_mv": min(state.headroom.values()) * 1e3, "phase_margin_deg": state.phase_margin,
+            "supply_charge_ua": supply(state)[0] * 1e6, "supply_reset_ua": supply(state)[1] * 1e6,
+            "noise_uv": {part: value * 1e6 for part, value in state.noise.items()
+                         if part not in ("ramp_time", "drift")},
+        } for name, state in sizing.corners.items()},
+        "margins": [dict(name=each.name, value=each.value, limit=each.limit, sense=each.sense, unit=each.unit,
+                         corner=each.corner) for each in sizing.margins],
+    }

@@ -1,0 +1,273 @@
+"""ramp12_source: M1 and its reference, the regulated cascode M2, its amplifier and the steering twin."""
+
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+from pacro import kit, tables
+from pacro.ramp import budget
+from pacro.ramp.devices import UNIT_LENGTH, SizingError, Stack, at_current, at_gate, diode, \
+    pmos_drain_junction, thermal_voltage
+
+MIRROR_RATIO = 4
+M2_WIDTH = 1.0
+M2_FINGERS = 2
+UNIT_WIDTHS = (1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
+
+
+@dataclass(frozen=True)
+class Mos:
+    """A device of w/l with ng fingers. A length above the tables' reach is drawn as that many units of
+    10 um in series, and is simulated in the tables as one 10 um device of w / series."""
+
+    w: float
+    l: float
+    ng: int = 1
+
+    @property
+    def finger(self):
+        return self.w / self.ng
+
+    @property
+    def series(self):
+        if self.l <= UNIT_LENGTH + 1e-9:
+            return 1
+        count = round(self.l / UNIT_LENGTH)
+        if abs(count * UNIT_LENGTH - self.l) > 1e-9:
+            raise SizingError(f"a length of {self.l} um above {UNIT_LENGTH} um must be a multiple of it")
+        return count
+
+    @property
+    def unit_length(self):
+        return self.l / self.series
+
+    @property
+    def table_width(self):
+        return self.w / self.series
+
+
+def _series(point, mos):
+    point.noise_flicker /= mos.series ** 2
+    for quantity in ("cgg", "cgs", "cgd", "cgb"):
+        setattr(point, quantity, getattr(point, quantity) * mos.series ** 2)
+    return point
+
+
+def mos_gate(device, corner, mos, vgs, vds, vsb=0.0):
+    return _series(at_gate(device, corner, mos.unit_length, mos.table_width, vgs, vds, vsb, finger=mos.finger),
+                   mos)
+
+
+def mos_current(device, corner, mos, current, vds, vsb=0.0):
+    return _series(at_current(device, corner, mos.unit_length, mos.table_width, current, vds, vsb,
+                              finger=mos.finger), mos)
+
+
+def mos_diode(device, corner, mos, current, vsb=0.0):
+    return _series(diode(device, corner, mos.unit_length, mos.table_width, current, vsb, finger=mos.finger), mos)
+
+
+@dataclass(frozen=True)
+class Amplifier:
+    """Level-shifted PMOS-input amplifier: NMOS followers move m1d and vref down to where a PMOS pair
+    with a PMOS tail still has room, and an NMOS mirror loads the pair."""
+
+    shifter: Mos = Mos(1.0, 2.0)
+    sink: Mos = Mos(0.5, 10.0)
+    pair: Mos = Mos(4.0, 1.0)
+    mirror: Mos = Mos(1.0, 10.0)
+    tail: Mos = Mos(1.0, 10.0)
+    tails: int = 1
+
+
+@dataclass(frozen=True)
+class SourceSizes:
+    m1: Stack
+    reference: Stack
+    replica: Stack
+    m2: Mos
+    twin: Mos
+    follower: Mos          # PMOS that lifts vref above vg1
+    bias: Mos              # NMOS diode under the replica
+    amplifier: Amplifier
+    pullup: Mos
+    inverter_n: Mos
+    inverter_p: Mos
+    compensation_side: float   # um of the square cap_cmim on the gate of M2, 0 for none
+    iref: float                # A, drawn out of the iref pin
+
+
+@dataclass
+class SourceCorner:
+    corner: str
+    vsg_reference: float
+    vsd1: float
+    current: float
+    replica_current: float
+    levels: list
+    rout: list
+    rout_cascode: list
+    junction: list
+    gain: list
+    input_margin: dict
+    headroom: dict
+    headroom_device: dict
+    vg2: dict
+    phase_margin: float
+    gbw_hz: float
+    noise: dict
+    supply_charge: float
+    supply_reset_extra: float
+    points: dict = field(default_factory=dict)
+
+    @property
+    def rout_min(self):
+        return min(self.rout)
+
+
+def cmim_capacitance(side, corner):
+    """cap_cmim of side x side um at a corner: area term and the 40 aF/um perimeter term of the kit."""
+    factor = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}[kit.corner(corner).cap]
+    return factor * (1.5e-15 * side * side + 40e-18 * 4 * side)
+
+
+def bias_point(sizes, corner):
+    """The reference diode, M1 at the drop that the replica gives it, the replica's NMOS diode and the
+    PMOS that lifts vref above vg1."""
+    vdd = kit.corner(corner).vdd
+    reference = sizes.reference.diode(corner, sizes.iref)
+    vsg = reference.vgs
+    vsd1 = 0.18
+    for _ in range(30):
+        m1 = sizes.m1.at_gate(corner, vsg, vsd1)
+        replica_current = m1.ids / sizes.m1.parallel
+        bias = mos_diode("nmos", corner, sizes.bias, replica_current)
+        follower = mos_current("pmos", corner, sizes.follower, replica_current, vdd - vsd1 - bias.vgs, vsb=vsd1)
+        new = vsg - follower.vgs
+        if new <= 0.02:
+            raise SizingError(f"the replica puts M1 at {new * 1e3:.0f} mV at {corner}")
+        if abs(new - vsd1) < 5e-4:
+            vsd1 = new
+            break
+        vsd1 = 0.5 * (vsd1 + new)
+    m1 = sizes.m1.at_gate(corner, vsg, vsd1)
+    return reference, m1, vsd1, bias, follower
+
+
+def operate(sizes, corner, levels, bank_capacitance=None, follower_tail=0.0, timing=None):
+    """Bias and small-signal figures of ramp12_source at one corner, with the ramp at each level."""
+    vdd = kit.corner(corner).vdd
+    ut = thermal_voltage(corner)
+    reference, m1, vsd1, bias, follower = bias_point(sizes, corner)
+    vsg = reference.vgs
+    current = m1.ids
+    replica_current = current / sizes.m1.parallel
+    m1d = vdd - vsd1
+    ro1 = 1 / m1.gds
+
+    amp = sizes.amplifier
+    results = dict(rout=[], rout_cascode=[], junction=[], gain=[])
+    margins, headrooms, worst_device, vg2s = {}, {}, {}, {}
+    points = {}
+    for level in levels:
+        m2 = mos_current("pmos", corner, sizes.m2, current, m1d - level, vsb=vsd1)
+        vg2 = m1d - m2.vgs
+        stage = amplifier_point(amp, corner, vdd, m1d, vg2, bias.vgs, vsg)
+        gain = stage["gain"]
+        ro2 = 1 / m2.gds
+        cascode = ro1 + ro2 + ro1 * ro2 * (m2.gm * (1 + gain) + m2.gmb)
+        junction, _ = pmos_drain_junction(corner, sizes.m2.w, sizes.m2.ng, vdd - level)
+        rout = 1 / (1 / cascode + junction)
+        results["rout"].append(rout)
+        results["rout_cascode"].append(cascode)
+        results["junction"].append(1 / junction)
+        results["gain"].append(gain)
+        margins[level] = stage["input_margin"] - 4 * ut
+        name, room = min(stage["headroom"].items(), key=lambda item: item[1])
+        headrooms[level], worst_device[level] = room, name
+        vg2s[level] = vg2
+        points[level] = dict(m2=m2, **stage["points"])
+
+    # loop at the top of the span, where M2 has least room
+    top = levels[-1]
+    m2 = points[top]["m2"]
+    stage = amplifier_point(amp, corner, vdd, m1d, vg2s[top], bias.vgs, vsg)
+    unit = at_gate("pmos", corner, sizes.m1.unit_length, sizes.m1.unit_width * sizes.m1.parallel, vsg, vsd1,
+                   finger=sizes.m1.unit_width)
+    _, twin_junction = pmos_drain_junction(corner, sizes.twin.w, sizes.twin.ng, vsd1)
+    c_m1d = m2.cgs + m2.cgb + unit.cgd + unit.cdd + twin_junction + stage["shifter_m1d"].cgg
+    c_gate = (m2.cgg + stage["pair_out"].cdd + stage["mirror_out"].cdd + 1e-15
+              + (cmim_capacitance(sizes.compensation_side, corner) if sizes.compensation_side else 0.0))
+    shift_gain = stage["shift_gain"]
+    unity = shift_gain * stage["pair_out"].gm / c_gate
+    poles = [(m2.gm + m2.gmb + m1.gds) / c_m1d,
+             stage["shifter_m1d"].gm / (stage["pair_out"].cgg + stage["sink_m1d"].cdd),
+             stage["mirror_in"].gm / (stage["mirror_in"].cgg + stage["mirror_out"].cgg + stage["pair_in"].cdd)]
+    phase = 90 - sum(math.degrees(math.atan(unity / pole)) * weight
+                     for pole, weight in zip(poles, (1.0, 1.0, 0.5)))
+
+    supply = (sizes.iref + current + replica_current + stage["sink_m1d"].ids + stage["sink_vref"].ids
+              + stage["tail"].ids + follower_tail)
+    # while rst is asserted the charge of M1 goes through the twin and the replica's NMOS diode, and the
+    # sinks that mirror that diode grow with it
+    reset_extra = (stage["sink_m1d"].ids + stage["sink_vref"].ids) * current / replica_current
+
+    noise = {}
+    if bank_capacitance:
+        noise = budget.noise_shares(sizes, corner, m1, reference, stage, follower, bank_capacitance, current,
+                                    ro1, timing)
+    return SourceCorner(corner=corner, vsg_reference=vsg, vsd1=vsd1, current=current,
+                        replica_current=replica_current, levels=list(levels), input_margin=margins,
+                        headroom=headrooms, headroom_device=worst_device, vg2=vg2s, phase_margin=phase,
+                        gbw_hz=unity / (2 * math.pi), noise=noise, supply_charge=supply,
+                        supply_reset_extra=reset_extra, points=points, **results)
+
+
+def scaled(point, count):
+    """count identical devices in parallel."""
+    for quantity in ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgb", "cdd", "cjd", "cjs", "noise_white",
+                     "noise_flicker"):
+        setattr(point, quantity, getattr(point, quantity) * count)
+    point.width *= count
+    return point
+
+
+def amplifier_point(amp, corner, vdd, m1d, vg2, vbn, vsg_reference):
+    """Operating point of the level-shifted amplifier with both inputs at m1d (the loop's balance)."""
+    sink = mos_gate("nmos", corner, amp.sink, vbn, 0.5)
+    shifted = 0.5
+    for _ in range(30):
+        sink = mos_gate("nmos", corner, amp.sink, vbn, shifted)
+        shifter = mos_current("nmos", corner, amp.shifter, sink.ids, vdd - shifted, vsb=min(shifted, tables.VSB[-1]))
+        new = m1d - shifter.vgs
+        if abs(new - shifted) < 5e-4:
+            break
+        shifted = 0.5 * (shifted + new)
+    if shifted > tables.VSB[-1]:
+        raise SizingError(f"level shifter output {shifted:.3f} V is above the tables' bulk range at {corner}")
+
+    common = min(shifted + 0.45, vdd - 0.05)
+    for _ in range(40):
+        tail = mos_gate("pmos", corner, amp.tail, vsg_reference, vdd - common)
+        tail = scaled(tail, amp.tails)
+        pair_out = mos_current("pmos", corner, amp.pair, tail.ids / 2, max(common - vg2, 0.0),
+                               vsb=vdd - common)
+        new = shifted + pair_out.vgs
+        if abs(new - common) < 5e-4:
+            break
+        common = 0.5 * (common + min(new, vdd - 0.01))
+    mirror_in = mos_diode("nmos", corner, amp.mirror, tail.ids / 2)
+    pair_in = mos_current("pmos", corner, amp.pair, tail.ids / 2, common - mirror_in.vgs, vsb=vdd - common)
+    mirror_out = mos_gate("nmos", corner, amp.mirror, mirror_in.vgs, vg2)
+    shift_gain = shifter.gm / (shifter.gm + shifter.gmb + shifter.gds + sink.gds)
+    gain = shift_gain * pair_out.gm / (pair_out.gds + mirror_out.gds)
+    headroom = {
+        "sink": sink.headroom, "shifter": shifter.headroom, "tail": tail.headroom,
+        "pair_out": pair_out.headroom, "pair_in": pair_in.headroom, "mirror_out": mirror_out.headroom,
+    }
+    return dict(gain=gain, shift_gain=shift_gain, input_margin=common - vg2, headroom=headroom,
+                shifter_m1d=shifter, sink_m1d=sink, sink_vref=sink, tail=tail, pair_out=pair_out,
+                pair_in=pair_in, mirror_in=mirror_in, mirror_out=mirror_out, shifted=shifted, common=common,
+                points=dict(sink=sink, shifter=shifter, tail=tail, pair_out=pair_out, pair_in=pair_in,
+                            mirror_in=mirror_in, mirror_out=mirror_out))

@@ -1,0 +1,234 @@
+import dataclasses
+import json
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pacro import kit, spice, tables
+from pacro.ramp import budget, cells, design as design_file, devices, size
+from pacro.ramp.size import Margin, Refused
+
+DESIGN = Path("designs/ramp12/design.toml")
+RUNS = Path("build/runs/tests/size")
+SIZING = Path("build/ramp12/sizing.json")
+
+
+@pytest.fixture(scope="module")
+def design():
+    return design_file.load(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def sizing(design):
+    return size.size(design)
+
+
+def refused(margins, name):
+    with pytest.raises(Refused) as caught:
+        size.check(margins)
+    text = str(caught.value)
+    print(text)
+    assert name in text
+    return text
+
+
+# worst corner
+
+def test_worst_picks_least_and_greatest_in_either_order():
+    assert size.worst({"tt": 3.1, "ss_hot": 2.9}, "min") == ("ss_hot", 2.9)
+    assert size.worst({"ss_hot": 2.9, "tt": 3.1}, "min") == ("ss_hot", 2.9)
+    assert size.worst({"tt": 3.1, "ss_hot": 2.9}, "max") == ("tt", 3.1)
+    assert size.worst({"ss_hot": 2.9, "tt": 3.1}, "max") == ("tt", 3.1)
+
+
+def test_worst_refuses_nothing_and_an_unknown_sense():
+    with pytest.raises(devices.SizingError):
+        size.worst({}, "min")
+    with pytest.raises(devices.SizingError):
+        size.worst({"tt": 1.0}, "least")
+
+
+# refusals
+
+@pytest.mark.parametrize("sense, past, inside", [("min", 2.999, 3.001), ("max", 3.001, 2.999)])
+def test_margin_just_past_and_just_inside(sense, past, inside):
+    refused([Margin("output resistance", past, 3.0, sense, "GOhm", "ss_hot")], "output resistance")
+    size.check([Margin("output resistance", inside, 3.0, sense, "GOhm", "ss_hot")])
+
+
+def test_every_margin_of_the_sizing_refuses_just_past_its_limit(sizing):
+    assert len(sizing.margins) >= 15
+    for each in sizing.margins:
+        step = 1e-3 * max(abs(each.limit), 1.0)
+        past = each.limit - step if each.sense == "min" else each.limit + step
+        inside = each.limit + step if each.sense == "min" else each.limit - step
+        refused([dataclasses.replace(each, value=past)], each.name)
+        size.check([dataclasses.replace(each, value=inside)])
+
+
+def test_the_design_meets_every_margin(sizing):
+    for each in sizing.margins:
+        print(f"  {each.name}: {each.value:.4g} {each.unit} at {each.corner or 'all'}, limit {each.limit:g}")
+        assert each.met
+
+
+def test_amplifier_input_margin_just_under_its_bound(sizing, design):
+    """The design's own input margin (Vsd of the input device less 4 Ut) against a required margin set
+    just above and just below it."""
+    worst = next(each for each in sizing.margins if each.name == "amplifier input margin")
+    for required, passes in ((worst.value + 0.1, False), (worst.value - 0.1, True)):
+        changed = dataclasses.replace(design, margins=dataclasses.replace(design.margins, amp_input_mv=required))
+        found = size.margins(dataclasses.replace(sizing, design=changed))
+        if passes:
+            size.check(found)
+        else:
+            refused(found, "amplifier input margin")
+
+
+def test_bank_unit_of_5626_um2_is_refused(sizing):
+    for area, passes in ((5626.0, False), (5624.0, True)):
+        found = size.margins(dataclasses.replace(sizing, side=math.sqrt(area)))
+        unit = [each for each in found if each.name == "bank unit area"]
+        if passes:
+            size.check(unit)
+        else:
+            refused(unit, "bank unit area")
+
+
+def test_bank_never_draws_a_unit_above_the_limit():
+    for capacitance in (8e-12, 8.4e-12, 8.5e-12, 100e-12, 141e-12):
+        units, side = size.bank_for(capacitance)
+        assert side * side <= 5625.0
+        assert units * size.cmim_capacitance(side, "tt") >= capacitance
+        assert units * size.cmim_capacitance(side - size.SIDE_STEP, "tt") < capacitance
+    with pytest.raises(devices.SizingError):
+        size.bank_for(0.0)
+
+
+# figures against hand calculations
+
+def test_white_noise_share_against_the_table_density(sizing, design):
+    """sqrt(S Vint / (2 I C)) at ff_hot, with S read from the table at M1's own bias."""
+    state = sizing.corners["ff_hot"]
+    m1 = sizing.source.m1
+    point = tables.lookup("pmos", "ff_hot", m1.unit_length, state.vsd1, current=state.current, width=m1.width,
+                          finger=m1.unit_width)
+    capacitance = size.corner_capacitance(sizing.capacitance, "ff_hot")
+    hand = math.sqrt(point.noise_white * design.integrated_span_v / (2 * state.current * capacitance))
+    found = state.noise["m1_white"]
+    print(f"\n  M1 white noise at ff_hot: {found * 1e6:.2f} uV, by hand {hand * 1e6:.2f} uV")
+    assert found == pytest.approx(hand, rel=0.03)
+
+
+def test_ktc_share_by_hand(sizing):
+    capacitance = size.corner_capacitance(sizing.capacitance, "ss_hot")
+    hand = math.sqrt(1.380649e-23 * (125 + 273.15) / capacitance)
+    assert sizing.corners["ss_hot"].noise["reset_ktc"] == pytest.approx(hand, rel=1e-6)
+
+
+@pytest.mark.parametrize("resistance", [3e9, 6e9])
+def test_bow_of_a_constant_resistance_against_the_parabola(resistance):
+    """A constant Rout bends the ramp into a parabola whose best-fit error is Vspan T / (12 R C)."""
+    capacitance, current = 100e-12, 0.342e-6
+    levels = np.linspace(0.10, 0.80, 15)
+    found = budget.bow(levels, [resistance] * 15, current, capacitance, 0.10, 0.80, 0.065)
+    time = 0.70 * capacitance / current
+    hand = 0.70 * time / (12 * resistance * capacitance)
+    print(f"\n  bow at {resistance / 1e9:g} GOhm: {found * 1e6:.2f} uV, by hand {hand * 1e6:.2f} uV")
+    assert found == pytest.approx(hand, rel=0.03)
+
+
+def test_bow_refuses_garbled_input():
+    levels = np.linspace(0.10, 0.80, 15)
+    for resistance, current in (([3e9] * 14 + [-1.0], 1e-7), ([3e9] * 14 + [math.nan], 1e-7), ([3e9] * 15, 0.0)):
+        with pytest.raises(ValueError):
+            budget.bow(levels, resistance, current, 100e-12, 0.10, 0.80, 0.065)
+    with pytest.raises(ValueError):
+        budget.bow(levels, [3e9] * 15, 1e-7, 100e-12, 0.10, 0.80, 0.12)
+
+
+# the table lookups of the sizing
+
+def test_kept_splines_give_the_tables_own_curves():
+    rng = np.random.default_rng(7)
+    for index in range(30):
+        device = ("nmos", "pmos")[index % 2]
+        corner = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")[index % 5]
+        length = float(rng.choice(tables.LENGTHS))
+        vds = 0.011 if index % 6 == 0 else round(float(rng.uniform(0, 1.2)), 3)
+        vsb = round(float(rng.uniform(0, tables.VSB[-1])), 3)
+        finger = round(float(rng.uniform(0.5, 10)), 3)
+        direct = tables.load(device, corner).curves(length, vds, vsb, finger)
+        kept = devices._curves(device, corner, length, vds, vsb, finger)
+        for quantity in tables.QUANTITIES:
+            assert np.allclose(kept[quantity], direct[quantity], rtol=1e-9, atol=0), (device, corner, quantity)
+
+
+def deck(title, corner, body, control):
+    lines = [title] + kit.corner(corner).header() + body + [".control", "set num_threads=1"] + control + [
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hot"])
+def test_stack_against_direct_ngspice(corner):
+    """A 4 x 2 stack of 2/10 um units, taken as one 10 um device of W/L 0.1, against the stack itself."""
+    stack = devices.Stack("pmos", 2.0, 4, 2)
+    predicted = stack.at_current(corner, 0.3e-6, 0.25)
+    body = ["vdd vdd 0 1.2", f"vg g 0 {1.2 - predicted.vgs:.6f}", "vd d 0 0.95"]
+    for column in (1, 2):
+        nets = ["vdd", f"a{column}", f"b{column}", f"c{column}", "d"]
+        for unit in range(4):
+            body.append(f"xm{column}{unit} {nets[unit + 1]} g {nets[unit]} vdd sg13_lv_pmos w=2u l=10u ng=1")
+    control = ["op", 'echo "ids = $&i(vd)"', "alter vd dc = 0.94", "op", 'echo "ids_low = $&i(vd)"',
+               "alter vd dc = 0.95", "alter vg dc = " + f"{1.2 - predicted.vgs - 0.001:.6f}", "op",
+               'echo "ids_gate = $&i(vd)"']
+    run = spice.Run(f"stack_{corner}", deck("pacro test stack", corner, body, control),
+                    measures=("ids", "ids_low", "ids_gate"))
+    (result,) = spice.run_all([run], root=RUNS)
+    ids = abs(result.measures["ids"])
+    gds = abs(result.measures["ids"] - result.measures["ids_low"]) / 0.01
+    gm = abs(result.measures["ids_gate"] - result.measures["ids"]) / 0.001
+    print(f"\n  {corner}: ids {ids * 1e6:.4f} uA against 0.3, gm {gm:.3g} against {predicted.gm:.3g}, "
+          f"gds {gds:.3g} against {predicted.gds:.3g}")
+    assert ids == pytest.approx(0.3e-6, rel=0.03)
+    assert gm == pytest.approx(predicted.gm, rel=0.05)
+    assert gds == pytest.approx(predicted.gds, rel=0.25)
+
+
+# the generated cells and the netlist xschem wrote
+
+def test_cells_hold_every_device_once(sizing):
+    source, ramp, stage = cells.cells(sizing)
+    m1 = sizing.source.m1
+    assert sum(name.startswith("M1_") for name in source.names()) == m1.series * m1.parallel
+    assert sum(name.startswith("CB") for name in ramp.names()) == sizing.units
+    assert ramp.instances[0].cell == "ramp12_source"
+    for device in source.devices + ramp.devices:
+        if device.kind != "cmim":
+            assert device.w / device.ng <= 10.0 + 1e-9
+    m2 = next(device for device in source.devices if device.name == "M2")
+    assert m2.ng % 2 == 0 and m2.pins["d"] == "out"
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hot"])
+def test_generated_source_carries_the_predicted_current(corner):
+    """The xschem netlist written by pacro size, at the output held at mid-span, against its prediction."""
+    predicted = json.loads(SIZING.read_text())
+    figures = predicted["corners"][corner]
+    netlist = Path("build/ramp12/xschem/ramp12_source.spice").resolve()
+    body = [f".include {netlist}", "vdd vdd 0 1.2", "vss vss 0 0", "vrst rst 0 0",
+            f"iref iref 0 {predicted['iref_ua']:.6f}u", "vout out 0 0.45", "xs vdd vss iref rst out ramp12_source"]
+    control = ["op", 'echo "current = $&i(vout)"', 'echo "drop = $&v(xs.m1d)"']
+    run = spice.Run(f"source_op_{corner}", deck("pacro test source op", corner, body, control),
+                    measures=("current", "drop"))
+    (result,) = spice.run_all([run], root=RUNS)
+    current = result.measures["current"]
+    drop = kit.corner(corner).vdd - result.measures["drop"]
+    print(f"\n  {corner}: {current * 1e6:.4f} uA against {figures['current_ua']:.4f} uA predicted, M1 drop "
+          f"{drop * 1e3:.1f} mV against {figures['m1_drop_mv']:.1f} mV")
+    assert current * 1e6 == pytest.approx(figures["current_ua"], rel=0.03)
+    assert drop * 1e3 == pytest.approx(figures["m1_drop_mv"], abs=10)

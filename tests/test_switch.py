@@ -1,0 +1,352 @@
+"""Reset T-switch and follower sizing against hand figures and second simulations."""
+
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pacro import kit, spice, tables
+from pacro.ramp import switch
+from pacro.ramp.switch import FollowerError, SwitchError
+
+CASES = Path(__file__).parent / "cases" / "switch"
+
+UNITS, SIDE = 12, 67
+START = 1.0
+VSTART = 0.065
+SETTLE = 2e-6
+
+# the follower of the sizing, found by size_follower over its whole candidate grid
+PAIR, LOAD = (10.0, 0.5), (10.0, 4.0)
+SWITCH_WIDTH = 1.5
+FOLLOWER_CORNERS = ("tt", "ff_hot")
+
+
+# helpers
+
+def wcs_area_capacitance():
+    """cap_carea of the wcs section of the kit's cornerCAP.lib, in F per um2."""
+    text = (kit.model_folder() / "cornerCAP.lib").read_text()
+    section = re.search(r"^\.LIB cap_wcs\s*$(.*?)^\.ENDL cap_wcs", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    assert section, "no cap_wcs section in cornerCAP.lib"
+    match = re.search(r"\.param cap_carea\s*=\s*([0-9.eE+-]+)\s*\*\s*([0-9.eE+-]+)", section.group(1))
+    assert match, "no cap_carea = a*b in the cap_wcs section"
+    return float(match.group(1)) * float(match.group(2))
+
+
+def bank():
+    return UNITS * SIDE ** 2 * wcs_area_capacitance()
+
+
+def run(name, deck, raws=()):
+    return spice.run_all([spice.Run(f"{switch.RUNS}/tests/{name}", deck, raws=raws,
+                                    measures=switch.DISCHARGE_FIGURES)])[0]
+
+
+def compare(what, value, reference, source="hand"):
+    error = value / reference - 1
+    print(f"\n  {what:<48} {value:11.4e}  {source} {reference:11.4e}  error {error:+7.2%}", end="")
+    return error
+
+
+# discharge against hand figures
+
+def test_resistor_discharge_matches_rc():
+    resistance = 2000.0
+    deck = switch.bench_deck("pacro test discharge through a resistor", "ss_hot", UNITS, SIDE, START,
+                             switch.DESIGN, [f"rswitch ramp pin {resistance:g}"])
+    figures = run("resistor", deck).measures
+
+    total = resistance + 200.0
+    capacitance = bank()
+    settle = (START - VSTART) * math.exp(-SETTLE / (total * capacitance)) * 1e6
+    assert abs(compare("settle_uv", figures["settle_uv"], settle)) < 0.05
+    assert abs(compare("peak_ma", figures["peak_ma"], (START - VSTART) / total * 1e3)) < 0.01
+    assert abs(compare("charge_pc", figures["charge_pc"], capacitance * (START - VSTART) * 1e12)) < 0.01
+
+
+def test_table_ron_matches_discharge_decay():
+    width = 1.0
+    result = run("decay", switch.discharge_deck(width, UNITS, SIDE, "ss_hot", START), raws=("discharge.raw",))
+    plot = result.plots["discharge.raw"]
+    time, residual = np.real(plot["time"]), np.real(plot["v(ramp)"]) - VSTART
+
+    # the tail of the discharge, where both devices are deep in their linear region
+    late = (residual < 10e-3) & (residual > 0.3e-3)
+    assert late.sum() > 50
+    tau = -1 / np.polyfit(time[late], np.log(residual[late]), 1)[0]
+    ron, _ = switch.switch_resistance(width, "ss_hot", VSTART)
+    assert abs(compare("Ron of the pair at 1/0.13 um, ss_hot", ron, tau / bank() - 200.0, "decay")) < 0.05
+
+
+def test_off_resistance_matches_leak_sweep():
+    corner = "ff_hot"
+    result = spice.run_all([spice.Run(f"{switch.RUNS}/tests/off_sweep", switch.leak_deck(SWITCH_WIDTH, corner),
+                                      raws=("leak.raw",))])[0]
+    leakage = switch.Leakage(result)
+    around = leakage.at([tables.OFF_SOURCE] * 2, [-0.005, 0.005])
+    _, off = switch.switch_resistance(SWITCH_WIDTH, corner, VSTART)
+    assert abs(compare("off resistance at 0.10 V, ff_hot", off, 0.01 / (around[1] - around[0]), "sweep")) < 0.05
+
+
+def test_deck_holds_the_bank_and_no_initial_condition():
+    deck = switch.discharge_deck(6.0, UNITS, SIDE, "ss_hot", START)
+    assert deck.count(" cap_cmim w=67u l=67u") == UNITS
+    assert deck.count("sg13_lv_nmos w=6u l=0.13u ng=2") == 2
+    assert ".ic" not in deck.lower() and " m=" not in deck
+    assert "vprecharge precharge 0 1" in deck
+
+
+def test_start_is_held_to_vdd():
+    deck = switch.discharge_deck(2.0, UNITS, SIDE, "ff_cold", 1.5)
+    assert "vprecharge precharge 0 1.2\n" in deck
+
+
+# width pick
+
+FIGURES = [(1.0, "ss_hot", 200.0), (1.0, "ff_cold", 10.0), (1.5, "ss_hot", 50.0), (1.5, "ff_cold", 90.0),
+           (2.0, "ss_hot", 5.0), (2.0, "ff_cold", 60.0)]
+
+
+@pytest.mark.parametrize("figures", [FIGURES, FIGURES[::-1]], ids=["rising", "falling"])
+def test_pick_width_takes_the_least_in_either_order(figures):
+    assert switch.pick_width(figures, 85.5, ("ss_hot", "ff_cold")) == 2.0
+    assert switch.pick_width(figures, 90.0, ("ss_hot", "ff_cold")) == 1.5
+    assert switch.pick_width(figures, 200.0, ("ss_hot", "ff_cold")) == 1.0
+
+
+@pytest.mark.parametrize("figures", [FIGURES, FIGURES[::-1]], ids=["rising", "falling"])
+def test_pick_width_names_the_best_in_either_order(figures):
+    with pytest.raises(SwitchError, match="within 4 uV at ff_cold: the best is 2 um with 60 uV"):
+        switch.pick_width(figures, 4.0, ("ss_hot", "ff_cold"))
+
+
+def test_pick_width_needs_every_corner():
+    with pytest.raises(SwitchError, match="no figure for 2 um at ff_cold"):
+        switch.pick_width(FIGURES[:-1], 85.5, ("ss_hot", "ff_cold"))
+
+
+@pytest.fixture(scope="module")
+def small_grid():
+    return switch.size_switch(switch.DESIGN, UNITS, SIDE, {"ss_hot": START}, widths=(1.0, 1.5), target_uv=1e6,
+                              prefix="tests/grid")
+
+
+def test_small_grid_default_target(small_grid):
+    assert switch.reset_limit() / 2 == 85.5
+    sized = switch.size_switch(switch.DESIGN, UNITS, SIDE, {"ss_hot": START}, widths=(1.0, 1.5),
+                               prefix="tests/grid")
+    figures = {width: found["settle_uv"] for width, _, found in small_grid.runs}
+    assert figures[1.0] > 85.5 >= figures[1.5]
+    assert sized.width == 1.5 and sized.fingers == 1
+    assert sized.figures["ss_hot"]["ron_kohm"] > 0 and sized.figures["ss_hot"]["off_gohm"] > 0
+
+
+def test_target_just_below_the_best_refuses(small_grid):
+    best = min(found["settle_uv"] for _, _, found in small_grid.runs)
+    with pytest.raises(SwitchError, match=r"at ss_hot: the best is 1.5 um with "):
+        switch.size_switch(switch.DESIGN, UNITS, SIDE, {"ss_hot": START}, widths=(1.0, 1.5),
+                           target_uv=best * 0.99, prefix="tests/grid")
+
+
+def test_target_just_above_the_best_accepts(small_grid):
+    best = min(found["settle_uv"] for _, _, found in small_grid.runs)
+    sized = switch.size_switch(switch.DESIGN, UNITS, SIDE, {"ss_hot": START}, widths=(1.0, 1.5),
+                               target_uv=best * 1.01, prefix="tests/grid")
+    assert sized.width == 1.5
+
+
+# residual of a line fit
+
+def test_constant_leakage_leaves_no_residual():
+    assert switch.leakage_residual([0.10, 0.80], [2e-9, 2e-9]) < 0.01
+
+
+@pytest.mark.parametrize("resistance", [3e9, 6e9])
+def test_resistive_leakage_matches_parabola(resistance):
+    levels = np.linspace(0.10, 0.80, 71)
+    slope = switch.inputs().slope
+    span_time = 0.70 / slope
+    hand = 0.70 * span_time / (12 * resistance * switch.BANK) * 1e6
+    residual = switch.leakage_residual(levels, levels / resistance)
+    assert abs(compare(f"residual of {resistance / 1e9:g} GOhm", residual, hand)) < 0.05
+
+
+def test_doubled_resistance_halves_residual():
+    levels = np.linspace(0.10, 0.80, 71)
+    once = switch.leakage_residual(levels, levels / 3e9)
+    twice = switch.leakage_residual(levels, levels / 6e9)
+    assert twice / once == pytest.approx(0.5, rel=0.02)
+
+
+@pytest.mark.parametrize("levels, currents, message", [
+    ([0.1, 0.8], [1e-9], "equal one-dimensional"),
+    ([0.8, 0.1], [1e-9, 1e-9], "must rise"),
+    ([0.2, 0.8], [1e-9, 1e-9], "not the span"),
+    ([0.1, 0.8], [1e-9, float("nan")], "finite"),
+    ([0.1, 0.8], [1e-6, 1e-6], "stops the ramp"),
+])
+def test_garbled_residual_input(levels, currents, message):
+    with pytest.raises(SwitchError, match=message):
+        switch.leakage_residual(levels, currents)
+
+
+# garbled input
+
+@pytest.mark.parametrize("arguments, message", [
+    ((-1.0, UNITS, SIDE, "ss_hot", START), "switch width = -1.0 must be a positive number"),
+    ((0.0, UNITS, SIDE, "ss_hot", START), "switch width = 0.0 must be a positive number"),
+    ((2.0, 0, SIDE, "ss_hot", START), "units = 0 must be a whole number"),
+    ((2.0, 1.5, SIDE, "ss_hot", START), "units = 1.5 must be a whole number"),
+    ((2.0, UNITS, 80, "ss_hot", START), "above the 5625 um2 of one MIM device"),
+    ((2.0, UNITS, SIDE, "ss_warm", START), "unknown corner 'ss_warm'"),
+    ((2.0, UNITS, SIDE, "ss_hot", 0.05), "start level 0.05 V is not above vstart"),
+    ((25.0, UNITS, SIDE, "ss_hot", START), "needs fingers wider than 10 um"),
+])
+def test_garbled_discharge_input(arguments, message):
+    with pytest.raises(SwitchError, match=message):
+        switch.discharge_deck(*arguments)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("no_vstart.toml", r"\[ramp\] has no vstart"),
+    ("text_vstart.toml", r"vstart = '0.065 V' is not a number"),
+    ("missing.toml", "no design file at"),
+])
+def test_garbled_design(case, message):
+    with pytest.raises(SwitchError, match=message):
+        switch.inputs(CASES / case)
+
+
+def test_specification_without_reset_row():
+    with pytest.raises(SwitchError, match="has 0 reset rows"):
+        switch.reset_limit(CASES / "no_reset.limits.toml")
+
+
+def test_size_switch_needs_every_start():
+    with pytest.raises(SwitchError, match="no start level for corner ff_cold"):
+        switch.size_switch(switch.DESIGN, UNITS, SIDE, {"ss_hot": START}, corners=("ss_hot", "ff_cold"))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("mismatch_twice.lib", "2 values of sg13g2_lv_pmos_factuo_mm"),
+    ("mismatch_garbled.lib", "0 values of sg13g2_lv_nmos_delvto_mm"),
+    ("missing.lib", "no mismatch library"),
+])
+def test_garbled_mismatch_library(case, message):
+    with pytest.raises(FollowerError, match=message):
+        switch.mismatch_coefficients(CASES / case)
+
+
+# follower
+
+def test_fast_points_match_lookup():
+    for device, corner, length, width, vds in [("pmos", "ff_hot", 1.0, 4.0, 0.33), ("nmos", "ss_cold", 4.0, 10.0, 0.1)]:
+        point = switch.GridDevice(device, corner, length, width).at(vds, 0.5e-6)
+        reference = tables.lookup(device, corner, length, vds, current=0.5e-6, width=width, finger=width)
+        assert point["vgs"] == pytest.approx(reference.vgs, abs=2e-3)
+        for quantity in ("gm", "gds", "cgg"):
+            assert abs(compare(f"{device} {quantity}", point[quantity], getattr(reference, quantity), "lookup")) < 0.02
+
+
+def test_mismatch_coefficients_of_the_kit():
+    found = switch.mismatch_coefficients()
+    assert found["pmos"] == {"delvto": 0.0022, "factuo": 0.0033, "dw": 4e-9, "dl": 2e-9}
+    assert found["nmos"] == {"delvto": 0.0039, "factuo": 0.005, "dw": 4e-9, "dl": 2e-9}
+
+
+def test_device_sigma_by_hand():
+    threshold, factor = switch.device_sigma(switch.mismatch_coefficients()["pmos"], 10.0, 0.5, 25.0)
+    assert threshold == pytest.approx(2.2e-3 / math.sqrt(5.0), rel=1e-9)
+    relative = math.sqrt((3.3e-3 / math.sqrt(5.0)) ** 2 + (4e-9 / 10e-6) ** 2 + (2e-9 / 0.5e-6) ** 2)
+    assert factor == pytest.approx(relative / 25.0, rel=1e-9)
+
+
+def narrow_follower(**options):
+    return switch.size_follower(switch.DESIGN, 1e-6, FOLLOWER_CORNERS, pair_lengths=(PAIR[1],),
+                                pair_widths=(PAIR[0],), load_lengths=(LOAD[1],), load_widths=(LOAD[0],), **options)
+
+
+@pytest.fixture(scope="module")
+def follower():
+    return narrow_follower(strict=False)
+
+
+@pytest.fixture(scope="module")
+def leakage(follower):
+    return switch.predict_leakage(SWITCH_WIDTH, follower, prefix="tests/leak")
+
+
+def test_follower_offset_by_hand(follower):
+    coefficients = switch.mismatch_coefficients()
+    for corner, found in follower.figures.items():
+        ratio = found["gm_id_load"] / found["gm_id_in"]
+        pair = switch.device_sigma(coefficients["pmos"], *PAIR, found["gm_id_in"])
+        load = switch.device_sigma(coefficients["nmos"], *LOAD, found["gm_id_load"])
+        hand = math.sqrt(2 * (pair[0] ** 2 + pair[1] ** 2 + ratio ** 2 * (load[0] ** 2 + load[1] ** 2)))
+        assert found["offset_sigma"] == pytest.approx(hand, rel=1e-9), corner
+
+
+def test_input_capacitance_just_past_the_limit(follower):
+    largest = max(found["cgg"] for found in follower.figures.values())
+    with pytest.raises(FollowerError, match="input capacitance above the limit"):
+        narrow_follower(strict=False, input_cap_limit=largest * 0.99)
+    assert narrow_follower(strict=False, input_cap_limit=largest * 1.01).pair == PAIR
+
+
+def test_strict_follower_names_its_worst_level():
+    with pytest.raises(FollowerError, match=r"misses 0.995 .* at 0.1 V, ff_hot"):
+        narrow_follower()
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a 5-transistor follower with its NMOS load output at "
+                   "0.10 V reaches a gain of about 0.88 at the hot corners and at most 0.985 anywhere, "
+                   "against 0.995")
+def test_follower_gain_meets_target(follower):
+    assert follower.shortfalls() == []
+
+
+GAIN_MISS = pytest.mark.xfail(strict=True, reason="listed miss: at 0.10 V and ff_hot the table's 1 - gain is 0.125 "
+                              "against 0.167 from ngspice, 25.3% off, where the load's output device has only "
+                              "0.10 V across it")
+
+
+@pytest.mark.parametrize("corner, level", [("tt", 0.10), ("tt", 0.30), pytest.param("ff_hot", 0.10, marks=GAIN_MISS),
+                                           ("ff_hot", 0.30)])
+def test_follower_gain_matches_simulation(follower, leakage, corner, level):
+    found = follower.figures[corner]
+    index = found["levels"].index(level)
+    predicted = 1 - found["gain"][index]
+    simulated = 1 - leakage[corner]["gain_simulated"][index]
+    assert abs(compare(f"1 - gain at {level:g} V, {corner}", predicted, simulated, "ngspice")) < 0.25
+
+
+@pytest.mark.parametrize("corner", FOLLOWER_CORNERS)
+def test_tail_limit_matches_simulation(follower, leakage, corner):
+    predicted = follower.figures[corner]["tail_level"]
+    simulated = leakage[corner]["tail_level_simulated"]
+    if not follower.figures[corner]["tail_leaves"]:
+        assert simulated is None
+    else:
+        assert simulated is not None and abs(predicted - simulated) < 0.03
+
+
+@pytest.mark.parametrize("corner", FOLLOWER_CORNERS)
+def test_leak_sweep_matches_table(leakage, corner):
+    table, swept = leakage[corner]["table_check"]
+    assert abs(compare(f"switch current at 0.10 V, {corner}", swept, table, "table")) < 0.05
+
+
+def test_residual_prediction_matches_simulated_follower(leakage):
+    figures = leakage["ff_hot"]
+    assert abs(compare("leakage residual, ff_hot", figures["residual_nominal_uv"],
+                       figures["residual_simulated_uv"], "ngspice")) < 0.25
+
+
+@pytest.mark.parametrize("corner", FOLLOWER_CORNERS)
+def test_residual_within_leakage_share(leakage, corner):
+    share = tomllib.loads(switch.DESIGN.read_text())["margins"]["leakage_share_uv"]
+    assert leakage[corner]["residual_uv"] < share

@@ -19,7 +19,7 @@ negative and stored as magnitudes.
 | finger width | 0.5, 1, 2, 5 and 10 um |
 | VGS | 0 to 1.2 V in 20 mV steps (61 points) |
 | VDS | 0 to 0.3 V in 25 mV steps, then 0.35 to 1.2 V in 50 mV steps (31 points) |
-| VSB | 0, 0.2, 0.4 and 0.6 V |
+| VSB | 0, 0.2, 0.4, 0.6 and 0.8 V |
 
 The drain grid is finer below 0.3 V because the current of a weakly inverted device still rises there.
 The finger widths are all swept because the model's current per um depends on them. At L = 1 um, tt,
