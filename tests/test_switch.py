@@ -141,7 +141,7 @@ def test_small_grid_default_target(small_grid):
                                prefix="tests/grid")
     figures = {width: found["settle_uv"] for width, _, found in small_grid.runs}
     assert figures[1.0] > 85.5 >= figures[1.5]
-    assert sized.width == 1.5 and sized.fingers == 1
+    assert sized.width == 1.5 and sized.fingers == 2
     assert sized.figures["ss_hot"]["ron_kohm"] > 0 and sized.figures["ss_hot"]["off_gohm"] > 0
 
 
@@ -204,7 +204,7 @@ def test_garbled_residual_input(levels, currents, message):
     ((2.0, UNITS, 80, "ss_hot", START), "above the 5625 um2 of one MIM device"),
     ((2.0, UNITS, SIDE, "ss_warm", START), "unknown corner 'ss_warm'"),
     ((2.0, UNITS, SIDE, "ss_hot", 0.05), "start level 0.05 V is not above vstart"),
-    ((25.0, UNITS, SIDE, "ss_hot", START), "needs fingers wider than 10 um"),
+    ((0.8, UNITS, SIDE, "ss_hot", START), "gives fingers narrower than the tables"),
 ])
 def test_garbled_discharge_input(arguments, message):
     with pytest.raises(SwitchError, match=message):

@@ -16,7 +16,6 @@ RUNS = "switch"
 
 LENGTH = 0.13
 WIDTHS = tuple(round(1.0 + 0.5 * step, 2) for step in range(19))
-SPLIT_WIDTH = 5.0
 UNIT_AREA_LIMIT = 5625.0
 
 # discharge bench
@@ -155,11 +154,13 @@ def positive(name, value):
 # switch geometry
 
 def switch_fingers(width):
-    """One finger up to SPLIT_WIDTH, two above, so that no finger passes tables.MAX_FINGER."""
+    """An even count, so that the ramp is the shared inner drain of the ramp-side device, with no finger
+    wider than tables.MAX_FINGER or narrower than the tables' narrowest."""
     width = positive("switch width", width)
-    fingers = 1 if width <= SPLIT_WIDTH + 1e-9 else 2
-    if width / fingers > tables.MAX_FINGER + 1e-9:
-        raise SwitchError(f"switch width {width:g} um needs fingers wider than {tables.MAX_FINGER:g} um")
+    fingers = 2 * max(1, math.ceil(width / (2 * tables.MAX_FINGER) - 1e-9))
+    if width / fingers < tables.FINGERS[0] - 1e-9:
+        raise SwitchError(f"switch width {width:g} um gives fingers narrower than the tables' "
+                          f"{tables.FINGERS[0]:g} um")
     return fingers
 
 

@@ -13,10 +13,12 @@ shaper from schematic benches.
 Three cells of the ramp generator are drawn: the charging-current mirror, the reset T-switch and one
 unit of the cap bank. Each is clean in the kit's KLayout DRC, matches its hand-written schematic in LVS
 and is extracted by `signoff run`. The ngspice runner and the gm/ID tables of both devices at every
-corner are built, and their lookups are compared with direct ngspice runs in the tests. Nothing is
-signed off yet. The sizing, the benches, the charging source ramp12_source, the whole block ramp12 and
-the charge amplifier are not built, so `signoff run` ends in SIGNOFF OPEN, and every part that is
-missing or not met stands in `signoff/pending`.
+corner are built, and their lookups are compared with direct ngspice runs in the tests. The sizing of
+the whole ramp generator is built: `pacro size` sizes ramp12_source and ramp12 from the tables, predicts
+their figures at every corner and has xschem write their schematics and netlists (the document Sizing
+the ramp generator, in `doc/`). Nothing is signed off yet. The benches, the layout of ramp12_source and
+ramp12 and the charge amplifier are not built, so `signoff run` ends in SIGNOFF OPEN, and every part
+that is missing or not met stands in `signoff/pending`.
 
 ## Ramp generator cells
 
@@ -36,8 +38,8 @@ Each has a hand-written SPICE schematic in `cells/`.
 | ramp12_mirror | M1 (4/20 um) and its reference device (16/20 um in four fingers) in a common-centroid row of three islands with a dummy at each island end, in an ntap ring | vdd iref m1d |
 | ramp12_tswitch | the reset T-switch, two sg13_lv_nmos of 5/0.13 um in series, the ramp on the shared inner diffusion, in a ptap ring | ramp mid vstart rst vss |
 | ramp12_cunit | one cap_cmim unit of the bank (74.5 x 74.5 um), bottom plate on vss, in a ptap ring | ramp vss |
-| ramp12_source | the charging source with its regulation amplifier | not drawn yet |
-| ramp12 | the whole ramp generator | not drawn yet |
+| ramp12_source | the charging source with its regulation amplifier, sized by `pacro size`, not drawn yet | vdd vss iref rst out |
+| ramp12 | the whole ramp generator, sized by `pacro size`, not drawn yet | vdd vss iref vstart rst ramp |
 
 The mirror row reads [D R R D] [D M D] [D R R D], with M1 (M) between the two halves of the reference
 (R). Every real finger has a gate beyond each of its diffusion strips, so M1 sees the same source and
@@ -112,7 +114,8 @@ that, with `build/venv/bin` on the PATH:
 ```
 make signoff     # main job: draw every cell into build/gds, then signoff run signoff/ramp12.toml
 make tables      # the gm/ID tables of every corner into build/tables (python3 -m pacro tables)
-make test        # the tests: python3 -m pytest -q, which need the tables
+make size        # pacro size designs/ramp12/design.toml: sizes, predictions and schematics into build/ramp12
+make test        # the tests: python3 -m pytest -q, which need the tables and the sizing
 ```
 
 `make pending` prints the pending list. No GDS, waveform or extraction output is committed. Everything
@@ -136,8 +139,8 @@ table build alone took 72 s when held to two cores with taskset (commit b46f852)
 
 ## Packages
 
-`pyproject.toml` lists only the packages that Pacro imports: klayout for the layout primitives, and
-numpy, scipy and spicelib for the runner and the tables. pytest runs the tests, and matplotlib, needed
-only by `python3 -m pacro plots`, is the `plot` extra, which CI does not install. jinja2 is added with
-the writers of schematics and benches (step 3 of the plan, Pacro and the 12-bit ramp generator, section
-Order of work).
+`pyproject.toml` lists only the packages that Pacro imports: klayout for the layout primitives,
+numpy, scipy and spicelib for the runner, the tables and the sizing, and jinja2 for the xschem
+templates. pytest runs the tests, and matplotlib, needed only by `python3 -m pacro plots`, is the
+`plot` extra, which CI does not install. xschem itself is a tool of the machine, like ngspice and
+KLayout, and CI stops when it is missing.
