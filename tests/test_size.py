@@ -232,3 +232,23 @@ def test_generated_source_carries_the_predicted_current(corner):
           f"{drop * 1e3:.1f} mV against {figures['m1_drop_mv']:.1f} mV")
     assert current * 1e6 == pytest.approx(figures["current_ua"], rel=0.03)
     assert drop * 1e3 == pytest.approx(figures["m1_drop_mv"], abs=10)
+
+
+@pytest.mark.parametrize("values", [{"tt": 5.0, "ss_hot": math.nan}, {"ss_hot": math.nan, "tt": 5.0},
+                                    {"tt": math.inf, "ss_hot": 5.0}])
+def test_worst_refuses_a_figure_that_is_not_finite_in_either_order(values):
+    for sense in ("min", "max"):
+        with pytest.raises(devices.SizingError, match="not a finite number"):
+            size.worst(values, sense)
+
+
+def test_simulated_gds_of_m1_replaces_the_tables_figure(sizing):
+    """The stack's gds from ngspice runs of one column, against the long-channel estimate of the tables."""
+    simulated = dict(sizing.source.m1_gds)
+    assert set(simulated) == set(sizing.corners)
+    for corner, gds in simulated.items():
+        reference, _, vsd1, _, _ = size.bias_point(dataclasses.replace(sizing.source, m1_gds=()), corner)
+        estimate = sizing.source.m1.at_gate(corner, reference.vgs, vsd1).gds
+        print(f"\n  {corner}: gds of M1 {gds:.3g} S simulated, {estimate:.3g} S from the tables", end="")
+        assert sizing.corners[corner].rout_cascode[0] > 0
+        assert 0.5 < gds / estimate < 2.0

@@ -26,6 +26,14 @@ def add_stack(cell, name, stack, d, g, s, b):
                 Mos(stack.unit_width, stack.unit_length * stack.series), d, g, s, b)
 
 
+def fingered(size):
+    """A (width, length) of the follower with the finger count that its benches used."""
+    from pacro.ramp.switch import device_fingers
+
+    width, length = size
+    return Mos(width, length, device_fingers(width))
+
+
 def source_cell(sizing):
     sizes = sizing.source
     amp = sizes.amplifier
@@ -38,10 +46,14 @@ def source_cell(sizing):
     add_mos(cell, "MF", "pmos", sizes.follower, d="vbn", g="iref", s="vref", b="vdd")
     add_mos(cell, "MB", "nmos", sizes.bias, d="vbn", g="vbn", s="vss", b="vss")
 
-    # regulated cascode and the steering twin
+    # regulated cascode and the steering twin; the amplifier's output ga drives M2 during the ramp and the
+    # twin during reset, so m1d stays regulated through the reset and M1 never leaves its bias
     add_mos(cell, "M2", "pmos", sizes.m2, d="out", g="g2", s="m1d", b="vdd")
-    add_mos(cell, "MT", "pmos", sizes.twin, d="vref", g="rstb", s="m1d", b="vdd")
+    add_mos(cell, "MT", "pmos", sizes.twin, d="vss", g="gt", s="m1d", b="vdd")
+    add_mos(cell, "MG2", "nmos", sizes.pass_gate, d="g2", g="rstb", s="ga", b="vss")
+    add_mos(cell, "MGT", "nmos", sizes.pass_gate, d="gt", g="rst", s="ga", b="vss")
     add_mos(cell, "MU", "pmos", sizes.pullup, d="g2", g="rstb", s="vdd", b="vdd")
+    add_mos(cell, "MUT", "pmos", sizes.pullup, d="gt", g="rst", s="vdd", b="vdd")
     add_mos(cell, "MIP", "pmos", sizes.inverter_p, d="rstb", g="rst", s="vdd", b="vdd")
     add_mos(cell, "MIN", "nmos", sizes.inverter_n, d="rstb", g="rst", s="vss", b="vss")
 
@@ -51,14 +63,14 @@ def source_cell(sizing):
     add_mos(cell, "MKA", "nmos", amp.sink, d="lsm", g="vbn", s="vss", b="vss")
     add_mos(cell, "MKB", "nmos", amp.sink, d="lsr", g="vbn", s="vss", b="vss")
     add_mos(cell, "MPA", "pmos", amp.pair, d="na", g="lsr", s="cs", b="vdd")
-    add_mos(cell, "MPB", "pmos", amp.pair, d="g2", g="lsm", s="cs", b="vdd")
+    add_mos(cell, "MPB", "pmos", amp.pair, d="ga", g="lsm", s="cs", b="vdd")
     add_mos(cell, "MNA", "nmos", amp.mirror, d="na", g="na", s="vss", b="vss")
-    add_mos(cell, "MNB", "nmos", amp.mirror, d="g2", g="na", s="vss", b="vss")
+    add_mos(cell, "MNB", "nmos", amp.mirror, d="ga", g="na", s="vss", b="vss")
     for index in range(1, amp.tails + 1):
         add_mos(cell, f"MTL{index}", "pmos", amp.tail, d="cs", g="iref", s="vdd", b="vdd")
     if sizes.compensation_side:
         side = sizes.compensation_side
-        cell.add("CC", "cmim", side, side, plus="g2", minus="vss")
+        cell.add("CC", "cmim", side, side, plus="ga", minus="vss")
     return cell
 
 
@@ -74,13 +86,13 @@ def ramp_cell(sizing):
 
     # follower of the ramp on the middle node, off while rst is asserted
     follower = sizing.follower
-    pair, load = Mos(*follower.pair), Mos(*follower.load)
+    pair, load = fingered(follower.pair), fingered(follower.load)
     add_mos(cell, "MFA", "pmos", pair, d="fa", g="ramp", s="fcs", b="fcs")
     add_mos(cell, "MFB", "pmos", pair, d="mid", g="mid", s="fcs", b="fcs")
     add_mos(cell, "MFLA", "nmos", load, d="fa", g="fa", s="vss", b="vss")
     add_mos(cell, "MFLB", "nmos", load, d="mid", g="fa", s="vss", b="vss")
-    add_mos(cell, "MFE", "pmos", Mos(*follower.enable), d="fen", g="rst", s="vdd", b="vdd")
-    add_mos(cell, "MFT", "pmos", Mos(*follower.tail), d="fcs", g="iref", s="fen", b="vdd")
+    add_mos(cell, "MFE", "pmos", fingered(follower.enable), d="fen", g="rst", s="vdd", b="vdd")
+    add_mos(cell, "MFT", "pmos", fingered(follower.tail), d="fcs", g="iref", s="fen", b="vdd")
 
     # bank, top plate on the ramp
     for index in range(1, sizing.units + 1):

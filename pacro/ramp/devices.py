@@ -111,7 +111,7 @@ def at_gate(device, corner, length, width, vgs, vds, vsb=0.0, finger=None):
         else:
             values[quantity] = float(np.interp(vgs, gates, curve))
     values["gds"] -= values["gjd"]
-    if values["gds"] <= 0:
+    if not values["gds"] > 0:
         raise SizingError(f"{device} channel gds is lost under its junction at {corner}")
     scale = width * 1e-6
     scaled = {q: values[q] * scale for q in tables.PER_WIDTH if q != "gjd"}
@@ -143,12 +143,12 @@ def at_current(device, corner, length, width, current, vds, vsb=0.0, finger=None
 def diode(device, corner, length, width, current, vsb=0.0, finger=None):
     """A diode-connected device: drain voltage equals gate voltage."""
     vds = 0.5
-    for _ in range(8):
+    for _ in range(20):
         point = at_current(device, corner, length, width, current, vds, vsb, finger)
         if abs(point.vgs - vds) < 2e-4:
-            break
+            return point
         vds = point.vgs
-    return point
+    raise SizingError(f"diode-connected {device} W={width:.3g} L={length:g} does not settle at {corner}")
 
 
 class Stack:

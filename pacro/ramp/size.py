@@ -17,19 +17,22 @@ SIDE_STEP = 0.1
 PROVISIONAL_C = 100e-12
 PROVISIONAL_AREA = 1000.0  # um2 of M1 gate while the amplifier is chosen
 PHASE_RESERVE = 10.0       # degrees kept above the limit, for the two-pole estimate
+# the output resistance must also hold with the ramp this far above the span, which is what M2 loses
+# when mismatch or extraction move the drop across M1
+ROUT_REACH = 0.02
 COMPENSATION_SIDES = (0.0, 5.0, 7.5, 10.0, 15.0, 20.0, 25.0, 30.0, 40.0, 50.0, 60.0)
 FOLLOWER_LENGTH = 2.0
 FOLLOWER_WIDTHS = tuple(np.round(np.arange(1.0, 80.01, 0.5), 3))
 
 # candidates of the amplifier search; the gate areas are large because the amplifier's flicker noise
 # reaches the ramp through the output resistance of M1
-M2_LENGTHS = (1.0, 2.0)
-SHIFTERS = (Mos(1.0, 20.0), Mos(1.0, 40.0))
+M2_LENGTHS = (0.75, 1.0, 1.5)
+SHIFTERS = (Mos(1.0, 20.0), Mos(1.0, 30.0), Mos(1.0, 40.0))
 SINK = Mos(2.0, 20.0)
 BIASES = (Mos(1.0, 20.0), Mos(2.0, 20.0))
 PAIRS = (Mos(20.0, 2.0, 2),)
 MIRROR = Mos(1.0, 10.0)
-TAILS = (Mos(4.0, 20.0), Mos(8.0, 20.0))
+TAILS = (Mos(4.0, 20.0), Mos(8.0, 20.0), Mos(16.0, 20.0, 2))
 
 
 class Refused(SizingError):
@@ -69,6 +72,9 @@ def worst(values, sense):
         raise SizingError("no corner to pick the worst from")
     if sense not in ("min", "max"):
         raise SizingError(f"unknown sense {sense!r}")
+    for key, value in values.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizingError(f"the figure at {key or 'the design'} is {value!r}, not a finite number")
     pick = min if sense == "min" else max
     return pick(values.items(), key=lambda item: item[1])
 
@@ -153,7 +159,8 @@ def sources(design, ratio, area, current, **parts):
     m2 = Mos(design.source.m2_width, parts.pop("m2_length", 1.0), design.source.m2_fingers)
     defaults = dict(
         m1=m1, reference=reference, replica=replica, m2=m2, twin=m2, follower=Mos(10.0, FOLLOWER_LENGTH),
-        bias=Mos(0.5, 10.0), amplifier=Amplifier(), pullup=Mos(0.5, 0.5), inverter_n=Mos(0.5, 0.13),
+        bias=Mos(0.5, 10.0), amplifier=Amplifier(), pullup=Mos(0.5, 0.5), pass_gate=Mos(0.5, 0.5),
+        inverter_n=Mos(0.5, 0.13),
         inverter_p=Mos(1.0, 0.13), compensation_side=0.0, iref=current * design.source.mirror_ratio)
     defaults.update(parts)
     return SourceSizes(**defaults)
@@ -186,12 +193,12 @@ def set_drop(design, sizes):
 
 def set_iref(sizes, current):
     """iref that gives M1 its current at tt."""
-    for _ in range(6):
+    for _ in range(10):
         m1 = bias_point(sizes, "tt")[1]
-        if abs(m1.ids / current - 1) < 1e-4:
-            break
+        if abs(m1.ids / current - 1) < 1e-3:
+            return sizes
         sizes = replace(sizes, iref=sizes.iref * current / m1.ids)
-    return sizes
+    raise SizingError("iref does not settle on M1's current at tt")
 
 
 def amplifier_margins(design, sizes, corners, levels):
@@ -200,7 +207,7 @@ def amplifier_margins(design, sizes, corners, levels):
     need_room = design.margins.amp_headroom_mv * 1e-3
     score, rout = math.inf, math.inf
     for corner in corners:
-        state = operate(sizes, corner, levels)
+        state = operate(sizes, corner, levels + [levels[-1] + ROUT_REACH])
         for level in levels:
             score = min(score, state.input_margin[level] - need_input, state.headroom[level] - need_room)
         rout = min(rout, state.rout_min)
@@ -236,7 +243,7 @@ def choose_amplifier(design, sizes, corners, progress, workers=None):
             if error:
                 text = f"refused, {error}"
             else:
-                text = f"margin {score * 1e3:+.0f} mV, Rout {rout / 1e9:.2f} GOhm"
+                text = f"margin {score * 1e3:+.0f} mV, Rout {rout / 1e9:.2f} GOhm up to {ROUT_REACH * 1e3:.0f} mV above"
                 if rout >= floor and score > best_score:
                     best, best_score = trial, score
             if progress:
@@ -271,9 +278,28 @@ class Sizing:
     follower_tail: object = None
     switch: object = None
     leakage: dict = field(default_factory=dict)
+    reach: dict = field(default_factory=dict)
     load: object = None
     margins: list = field(default_factory=list)
     nonlinearity: dict = field(default_factory=dict)
+
+
+def flicker_scale(design, sizes, capacitance, corners):
+    """Factor on M1's gate area that brings the total noise to its target at the worst corner."""
+    scale = 0.0
+    ramp_timing = timing(design)
+    for corner in corners:
+        state = operate(sizes, corner, [design.ramp.span_high],
+                        bank_capacitance=corner_capacitance(capacitance, corner), timing=ramp_timing)
+        noise = state.noise
+        flicker = noise["m1_flicker"] ** 2 + noise["reference_flicker"] ** 2
+        rest = noise["total"] ** 2 - flicker
+        allowance = (design.noise.target_uv * 1e-6) ** 2 - rest
+        if allowance <= 0:
+            raise Refused([f"noise without flicker is {math.sqrt(rest) * 1e6:.1f} uV at {corner}, "
+                           f"above the target of {design.noise.target_uv:g} uV"])
+        scale = max(scale, flicker / allowance)
+    return scale
 
 
 def size_source(design, progress=None):
@@ -299,46 +325,72 @@ def size_source(design, progress=None):
     ratio = current / density
     say(f"bank of {units} units of {side:g} um, {capacitance * 1e12:.2f} pF, charging {current * 1e6:.3f} uA")
 
-    # amplifier and M2, on a provisional M1
+    # amplifier and M2 on a provisional M1, then M1's gate area from what the flicker share may take,
+    # and both once more on the M1 found
     sizes = set_iref(sources(design, ratio, PROVISIONAL_AREA, current), current)
-    sizes = choose_amplifier(design, sizes, corners, say)
-    sizes = choose_compensation(design, sizes, corners)
-
-    # gate area of M1 from what the flicker share may take
-    area_scale = 0.0
-    ramp_timing = timing(design)
-    for corner in corners:
-        state = operate(sizes, corner, [design.ramp.span_high],
-                        bank_capacitance=corner_capacitance(capacitance, corner), timing=ramp_timing)
-        noise = state.noise
-        flicker = noise["m1_flicker"] ** 2 + noise["reference_flicker"] ** 2
-        rest = noise["total"] ** 2 - flicker
-        allowance = (design.noise.target_uv * 1e-6) ** 2 - rest
-        if allowance <= 0:
-            raise Refused([f"noise without flicker is {math.sqrt(rest) * 1e6:.1f} uV at {corner}, "
-                           f"above the target of {design.noise.target_uv:g} uV"])
-        area_scale = max(area_scale, flicker / allowance)
-    area = sizes.m1.area * area_scale
-    m1 = stack_for(ratio, area)
-    sizes = replace(sizes, m1=m1,
-                    reference=Stack("pmos", m1.unit_width, m1.series, m1.parallel * design.source.mirror_ratio),
-                    replica=Stack("pmos", m1.unit_width, m1.series, 1))
-    sizes = set_iref(set_drop(design, sizes), current)
-    say(f"M1 {m1} ({m1.area:.0f} um2), reference {sizes.reference}")
+    for _ in range(2):
+        sizes = choose_amplifier(design, sizes, corners, say)
+        sizes = choose_compensation(design, sizes, corners)
+        area = sizes.m1.area * flicker_scale(design, sizes, capacitance, corners)
+        m1 = stack_for(ratio, area)
+        sizes = replace(sizes, m1=m1,
+                        reference=Stack("pmos", m1.unit_width, m1.series, m1.parallel * design.source.mirror_ratio),
+                        replica=Stack("pmos", m1.unit_width, m1.series, 1))
+        sizes = set_iref(set_drop(design, sizes), current)
+        say(f"M1 {m1} ({m1.area:.0f} um2), reference {sizes.reference}")
     return Sizing(design=design, capacitance=capacitance, units=units, side=side, current=current, ratio=ratio,
                   source=sizes, corners={})
 
 
-def predict(sizing, progress=None, follower_tail=0.0):
+GDS_STEP = 0.005
+
+
+def column_deck(sizes, corner):
+    """One column of M1's stack at its bias, with its drain stepped by GDS_STEP."""
+    reference, _, vsd1, _, _ = bias_point(sizes, corner)
+    vdd = kit.corner(corner).vdd
+    stack = sizes.m1
+    nets = ["vdd"] + [f"n{index}" for index in range(1, stack.series)] + ["d"]
+    body = [f"vdd vdd 0 {vdd:g}", f"vg g 0 {vdd - reference.vgs:.6f}", f"vd d 0 {vdd - vsd1:.6f}"]
+    for index in range(stack.series):
+        body.append(f"xm{index} {nets[index + 1]} g {nets[index]} vdd sg13_lv_pmos w={stack.unit_width:g}u "
+                    f"l={stack.unit_length:g}u ng=1")
+    control = ["op", 'echo "ids = $&i(vd)"', f"alter vd dc = {vdd - vsd1 - GDS_STEP:.6f}", "op",
+               'echo "ids_more = $&i(vd)"']
+    lines = [f"pacro column of M1 at {corner}"] + kit.corner(corner).header() + body + [
+        ".control", "set num_threads=1"] + control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate_m1(sizes, corners, workers=None):
+    """gds of M1 from ngspice runs of one column of its stack, at every corner. A long stack of 10 um
+    units is not quite one long device in gds, so the tables' figure is replaced."""
+    from pacro import spice
+
+    runs = [spice.Run(f"size/m1_column_{corner}", column_deck(sizes, corner), measures=("ids", "ids_more"))
+            for corner in corners]
+    found = {}
+    for corner, result in zip(corners, spice.run_all(runs, workers=workers)):
+        column = abs(result.measures["ids_more"] - result.measures["ids"]) / GDS_STEP
+        if not column > 0:
+            raise SizingError(f"the column of M1 shows no output conductance at {corner}")
+        found[corner] = column * sizes.m1.parallel
+    return replace(sizes, m1_gds=tuple(found.items()))
+
+
+def predict(sizing, progress=None, follower_tail=0.0, workers=None):
     """Every figure of ramp12_source at every corner over the span."""
     design = sizing.design
     say = progress or (lambda text: None)
     levels = span_levels(design)
+    say("gds of M1 from its stack in ngspice")
+    sizing.source = simulate_m1(sizing.source, [corner.name for corner in design.corners], workers)
     for corner in design.corners:
         say(f"predicting {corner.name}")
         sizing.corners[corner.name] = operate(
             sizing.source, corner.name, levels, bank_capacitance=corner_capacitance(sizing.capacitance, corner.name),
             follower_tail=follower_tail, timing=timing(design))
+        sizing.reach[corner.name] = operate(sizing.source, corner.name, [levels[-1] + ROUT_REACH]).rout[0]
     return sizing
 
 
@@ -379,7 +431,7 @@ def size_periphery(sizing, progress=None, workers=None):
     starts = end_levels(sizing, design)
     say("reset switch from discharge runs at ss_hot and ff_cold")
     sizing.switch = switch.size_switch(design, sizing.units, sizing.side, starts, corners=("ss_hot", "ff_cold"),
-                                       workers=workers)
+                                       workers=workers, target_uv=design.spec.reset_max_uv / 2)
     say(f"reset switch {sizing.switch.width:g}/0.13 um")
     tail = sizing.follower_tail
     sizing.follower = switch.size_follower(design, FOLLOWER_TAIL, [corner.name for corner in design.corners],
@@ -398,7 +450,7 @@ def size_periphery(sizing, progress=None, workers=None):
 def size(design, progress=None, workers=None):
     sizing = size_source(design, progress)
     sizing.follower_tail = follower_tail(sizing.source)
-    predict(sizing, progress, follower_tail=FOLLOWER_TAIL)
+    predict(sizing, progress, follower_tail=FOLLOWER_TAIL, workers=workers)
     size_periphery(sizing, progress, workers)
     sizing.margins = margins(sizing)
     check(sizing.margins)
@@ -436,17 +488,21 @@ def margins(sizing):
     add("slope error, high", errors, spec.slope_max_pct, "max", "%")
     bows = {c: bow(sizing, c) * 1e6 for c in corners}
     add("bow from the output resistance", bows, plan.rout_share_uv, "max", "uV")
-    leakage = {c: figures["residual_uv"] for c, figures in sizing.leakage.items()}
+    leakage = {c: leakage_residual(sizing, c) for c in corners}
     add("leakage of the reset switch", leakage, plan.leakage_share_uv, "max", "uV")
     load = sizing.load
-    add("load step residual", {load.step_corner: load.residual * 1e6}, plan.load_share_uv, "max", "uV")
+    steps = {c: load.residual * 1e6 + follower_step(sizing, c) for c in corners}
+    add("load step and follower input step", steps, plan.load_share_uv, "max", "uV")
     add("full-scale shift between load patterns", {load.step_corner: load.shift * 1e6}, design.lsb_v * 1e6,
         "max", "uV")
     add("vstart below its bound", {load.sigma_corner: (load.vstart_bound - design.ramp.vstart) * 1e3}, 0.0,
         "min", "mV")
     add("reset settling", {c: f["settle_uv"] for c, f in sizing.switch.figures.items()}, spec.reset_max_uv,
         "max", "uV")
-    total = {c: bows[c] + leakage.get(c, 0.0) + load.residual * 1e6 + plan.recovery_share_uv for c in corners}
+    add(f"output resistance {ROUT_REACH * 1e3:.0f} mV above the span", {c: r / 1e9 for c, r in sizing.reach.items()},
+        spec.output_resistance_min_gohm, "min", "GOhm")
+    add("count window", {load.sigma_corner: window_needed(sizing)}, design.ramp.window_counts, "max", "counts")
+    total = {c: bows[c] + leakage[c] + steps[c] + plan.recovery_share_uv for c in corners}
     add("nonlinearity with the recovery share", total, spec.nonlinearity_max_uv, "max", "uV")
     add("bank unit area", {"": unit_area(sizing.side)}, UNIT_SIDE_MAX ** 2, "max", "um2")
     return found
@@ -454,9 +510,41 @@ def margins(sizing):
 
 def supply(state):
     """Charge-phase and reset-phase supply current (A) at one corner. While rst is asserted the follower
-    is off and the charging current returns through the replica."""
-    return state.supply_charge, max(state.supply_charge, state.supply_charge - FOLLOWER_TAIL
-                                    + state.supply_reset_extra)
+    is off and the twin takes M1's current to vss."""
+    return state.supply_charge, state.supply_reset
+
+
+def leakage_residual(sizing, corner):
+    """Largest residual (uV) of the ramp-side switch's leakage: with the follower's error from the tables
+    plus or minus three sigma of offset, from its simulated error, and with a large error above the level
+    where its tail leaves saturation."""
+    if corner not in sizing.leakage:
+        raise SizingError(f"no leakage prediction of the reset switch at {corner}")
+    figures = sizing.leakage[corner]
+    return max(figures["residual_uv"], figures["residual_simulated_offset_uv"], figures["residual_beyond_tail_uv"])
+
+
+def follower_step(sizing, corner):
+    """Residual (uV) of the step of the follower's input capacitance where its tail leaves saturation,
+    taken as the whole cgg of its ramp-side input device."""
+    from pacro.ramp.load import residual_coefficient
+
+    design = sizing.design
+    figures = sizing.follower.figures[corner]
+    level = figures["tail_level"]
+    if not figures["tail_leaves"] or not design.ramp.span_low <= level <= design.ramp.span_high:
+        return 0.0
+    fraction = (level - design.ramp.span_low) / design.span_v
+    capacitance = corner_capacitance(sizing.capacitance, corner)
+    return residual_coefficient([fraction]) * design.span_v * figures["cgg"] / capacitance * 1e6
+
+
+def window_needed(sizing):
+    """Counts from vstart to three sigma of load offset above span_high, at the slowest slope allowed."""
+    design = sizing.design
+    slowest = design.slope_v_per_s * (1 + design.spec.slope_min_pct / 100)
+    reach = design.ramp.span_high + 3 * sizing.load.sigma - design.ramp.vstart
+    return reach / slowest * design.clock_hz
 
 
 def slope_error(sizing, corner):

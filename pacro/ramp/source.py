@@ -10,10 +10,7 @@ from pacro.ramp import budget
 from pacro.ramp.devices import UNIT_LENGTH, SizingError, Stack, at_current, at_gate, diode, \
     pmos_drain_junction, thermal_voltage
 
-MIRROR_RATIO = 4
-M2_WIDTH = 1.0
-M2_FINGERS = 2
-UNIT_WIDTHS = (1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 8.0, 10.0)
+ITERATIONS = 40
 
 
 @dataclass(frozen=True)
@@ -92,10 +89,12 @@ class SourceSizes:
     bias: Mos              # NMOS diode under the replica
     amplifier: Amplifier
     pullup: Mos
+    pass_gate: Mos
     inverter_n: Mos
     inverter_p: Mos
     compensation_side: float   # um of the square cap_cmim on the gate of M2, 0 for none
     iref: float                # A, drawn out of the iref pin
+    m1_gds: tuple = ()         # (corner, gds of M1 from an ngspice run of its stack), where known
 
 
 @dataclass
@@ -118,7 +117,8 @@ class SourceCorner:
     gbw_hz: float
     noise: dict
     supply_charge: float
-    supply_reset_extra: float
+    supply_reset: float
+    m2_headroom: list
     points: dict = field(default_factory=dict)
 
     @property
@@ -139,7 +139,7 @@ def bias_point(sizes, corner):
     reference = sizes.reference.diode(corner, sizes.iref)
     vsg = reference.vgs
     vsd1 = 0.18
-    for _ in range(30):
+    for _ in range(ITERATIONS):
         m1 = sizes.m1.at_gate(corner, vsg, vsd1)
         replica_current = m1.ids / sizes.m1.parallel
         bias = mos_diode("nmos", corner, sizes.bias, replica_current)
@@ -151,7 +151,12 @@ def bias_point(sizes, corner):
             vsd1 = new
             break
         vsd1 = 0.5 * (vsd1 + new)
+    else:
+        raise SizingError(f"the replica's drop across M1 does not settle at {corner}")
     m1 = sizes.m1.at_gate(corner, vsg, vsd1)
+    simulated = dict(sizes.m1_gds)
+    if corner in simulated:
+        m1.gds = simulated[corner]
     return reference, m1, vsd1, bias, follower
 
 
@@ -167,7 +172,7 @@ def operate(sizes, corner, levels, bank_capacitance=None, follower_tail=0.0, tim
     ro1 = 1 / m1.gds
 
     amp = sizes.amplifier
-    results = dict(rout=[], rout_cascode=[], junction=[], gain=[])
+    results = dict(rout=[], rout_cascode=[], junction=[], gain=[], m2_headroom=[])
     margins, headrooms, worst_device, vg2s = {}, {}, {}, {}
     points = {}
     for level in levels:
@@ -183,6 +188,7 @@ def operate(sizes, corner, levels, bank_capacitance=None, follower_tail=0.0, tim
         results["rout_cascode"].append(cascode)
         results["junction"].append(1 / junction)
         results["gain"].append(gain)
+        results["m2_headroom"].append(m2.headroom)
         margins[level] = stage["input_margin"] - 4 * ut
         name, room = min(stage["headroom"].items(), key=lambda item: item[1])
         headrooms[level], worst_device[level] = room, name
@@ -207,11 +213,9 @@ def operate(sizes, corner, levels, bank_capacitance=None, follower_tail=0.0, tim
     phase = 90 - sum(math.degrees(math.atan(unity / pole)) * weight
                      for pole, weight in zip(poles, (1.0, 1.0, 0.5)))
 
+    # while rst is asserted M1's current goes through the twin to vss and the follower is off
     supply = (sizes.iref + current + replica_current + stage["sink_m1d"].ids + stage["sink_vref"].ids
               + stage["tail"].ids + follower_tail)
-    # while rst is asserted the charge of M1 goes through the twin and the replica's NMOS diode, and the
-    # sinks that mirror that diode grow with it
-    reset_extra = (stage["sink_m1d"].ids + stage["sink_vref"].ids) * current / replica_current
 
     noise = {}
     if bank_capacitance:
@@ -221,7 +225,7 @@ def operate(sizes, corner, levels, bank_capacitance=None, follower_tail=0.0, tim
                         replica_current=replica_current, levels=list(levels), input_margin=margins,
                         headroom=headrooms, headroom_device=worst_device, vg2=vg2s, phase_margin=phase,
                         gbw_hz=unity / (2 * math.pi), noise=noise, supply_charge=supply,
-                        supply_reset_extra=reset_extra, points=points, **results)
+                        supply_reset=supply - follower_tail, points=points, **results)
 
 
 def scaled(point, count):
@@ -237,18 +241,20 @@ def amplifier_point(amp, corner, vdd, m1d, vg2, vbn, vsg_reference):
     """Operating point of the level-shifted amplifier with both inputs at m1d (the loop's balance)."""
     sink = mos_gate("nmos", corner, amp.sink, vbn, 0.5)
     shifted = 0.5
-    for _ in range(30):
+    for _ in range(ITERATIONS):
         sink = mos_gate("nmos", corner, amp.sink, vbn, shifted)
         shifter = mos_current("nmos", corner, amp.shifter, sink.ids, vdd - shifted, vsb=min(shifted, tables.VSB[-1]))
         new = m1d - shifter.vgs
         if abs(new - shifted) < 5e-4:
             break
         shifted = 0.5 * (shifted + new)
+    else:
+        raise SizingError(f"the level shifter does not settle at {corner}")
     if shifted > tables.VSB[-1]:
         raise SizingError(f"level shifter output {shifted:.3f} V is above the tables' bulk range at {corner}")
 
     common = min(shifted + 0.45, vdd - 0.05)
-    for _ in range(40):
+    for _ in range(ITERATIONS):
         tail = mos_gate("pmos", corner, amp.tail, vsg_reference, vdd - common)
         tail = scaled(tail, amp.tails)
         pair_out = mos_current("pmos", corner, amp.pair, tail.ids / 2, max(common - vg2, 0.0),
@@ -257,6 +263,8 @@ def amplifier_point(amp, corner, vdd, m1d, vg2, vbn, vsg_reference):
         if abs(new - common) < 5e-4:
             break
         common = 0.5 * (common + min(new, vdd - 0.01))
+    else:
+        raise SizingError(f"the amplifier's common source does not settle below vdd at {corner}")
     mirror_in = mos_diode("nmos", corner, amp.mirror, tail.ids / 2)
     pair_in = mos_current("pmos", corner, amp.pair, tail.ids / 2, common - mirror_in.vgs, vsb=vdd - common)
     mirror_out = mos_gate("nmos", corner, amp.mirror, mirror_in.vgs, vg2)
