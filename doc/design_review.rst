@@ -251,3 +251,19 @@ holds the residual to its share rather than the gain to 0.995, and the gain stan
 drop at tt, gm/ID about 12), where its white noise needs a larger bank than the 100 pF of the plan's
 estimate in R6: 141 pF in 17 units (doc/ramp12.md).
 
+A read-back of the sizing code of this step, with ngspice runs of the netlist it wrote, found three
+faults that the sizing's own margins had missed. They were mended before the step closed, and the
+document Sizing the ramp generator gives the runs.
+
+- The steering twin switched hard on into vref moved m1d by up to 117 mV during reset. M1, a stack
+  with some 25 pF of gate, then took about 5 us to settle, which left 133 to 142 uV of nonlinearity at
+  the start of the ramp (tt, ss_hot, ff_hot). The amplifier now drives the twin during reset through a
+  pass device, so m1d stays regulated, and the same run gives 1.4 uV at tt and 12.3 uV at ff_hot.
+- With the twin into vref and the amplifier fighting the pull-up of M2's gate, the reset phase drew
+  16 to 18 uA against 5.7 uA predicted. With the twin into vss and the amplifier disconnected from M2's
+  gate during reset, both phases draw 3.6 uA at tt.
+- The tables' long-channel figure of an eight-unit stack underestimates its gds by up to 37% at the
+  hot corners, so Rout was predicted 19 to 25% high. M1's gds now comes from ngspice runs of one column
+  of its stack, and Rout at 0.80 V lands within 4% of ngspice at the hot corners. Because M2 sits near
+  its vdsat there, the sizing also holds Rout above 3 GOhm with the ramp 20 mV above the span.
+
