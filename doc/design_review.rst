@@ -261,7 +261,7 @@ document Sizing the ramp generator gives the runs.
   pass device, so m1d stays regulated, and the same run gives 1.4 uV at tt and 12.3 uV at ff_hot.
 - With the twin into vref and the amplifier fighting the pull-up of M2's gate, the reset phase drew
   16 to 18 uA against 5.7 uA predicted. With the twin into vss and the amplifier disconnected from M2's
-  gate during reset, both phases draw 3.6 uA at tt.
+  gate during reset, ramp12_source draws 3.61 uA at tt in both phases.
 - The tables' long-channel figure of an eight-unit stack underestimates its gds by up to 37% at the
   hot corners, so Rout was predicted 19 to 25% high. M1's gds now comes from ngspice runs of one column
   of its stack, and Rout at 0.80 V lands within 4% of ngspice at the hot corners. Because M2 sits near
