@@ -355,10 +355,10 @@ def test_bad_capacitance(capacitance):
 @pytest.mark.parametrize("case, message", [
     ("no_channels.toml", "channels = 0"),
     ("garbled.toml", "not valid TOML"),
-    ("no_tail_current.toml", "no load.tail_current_ua"),
+    ("no_tail_current.toml", "load.tail_current_ua is missing"),
     ("text_test_input.toml", "load.test_input = '0.78'"),
     ("test_input_above_span.toml", "outside the span"),
-    ("missing.toml", "no design inputs"),
+    ("missing.toml", "no design file at"),
 ])
 def test_garbled_inputs(case, message):
     with pytest.raises(LoadError, match=re.escape(message)):

@@ -212,8 +212,8 @@ def test_garbled_discharge_input(arguments, message):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("no_vstart.toml", r"\[ramp\] has no vstart"),
-    ("text_vstart.toml", r"vstart = '0.065 V' is not a number"),
+    ("no_vstart.toml", r"ramp.vstart is missing"),
+    ("text_vstart.toml", r"ramp.vstart = '0.065 V' is not a finite number"),
     ("missing.toml", "no design file at"),
 ])
 def test_garbled_design(case, message):
@@ -222,7 +222,7 @@ def test_garbled_design(case, message):
 
 
 def test_specification_without_reset_row():
-    with pytest.raises(SwitchError, match="has 0 reset rows"):
+    with pytest.raises(SwitchError, match="spec row reset is missing"):
         switch.reset_limit(CASES / "no_reset.limits.toml")
 
 

@@ -212,6 +212,11 @@ def _section(path, data, name, kind):
     return kind(**values)
 
 
+def read_limits(limits):
+    """The limits that the sizing needs, from a specification file."""
+    return _limits(Path(limits))
+
+
 def _limits(limits):
     if not limits.is_file():
         raise DesignError("no such file")

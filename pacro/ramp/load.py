@@ -2,7 +2,6 @@
 
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -59,38 +58,21 @@ class Inputs:
                 "span_high": self.span_high}
 
 
-INPUT_KEYS = {
-    "channels": ("load", "channels", 1.0),
-    "test_input": ("load", "test_input", 1.0),
-    "tail_current": ("load", "tail_current_ua", 1e-6),
-    "vstart": ("ramp", "vstart", 1.0),
-    "vstart_margin": ("margins", "vstart_mv", 1e-3),
-    "span_low": ("ramp", "span_low", 1.0),
-    "span_high": ("ramp", "span_high", 1.0),
-    "bits": ("ramp", "bits", 1.0),
-    "load_share": ("margins", "load_share_uv", 1e-6),
-}
+def read_inputs(design=DESIGN):
+    """The load's inputs from a loaded design or its design file."""
+    from pacro.ramp import design as design_file
 
-
-def read_inputs(path=DESIGN):
-    path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise LoadError(f"no design inputs at {path}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise LoadError(f"{path} is not valid TOML: {error}") from None
-
-    values = {}
-    for name, (section, key, scale) in INPUT_KEYS.items():
-        table = data.get(section)
-        if not isinstance(table, dict) or key not in table:
-            raise LoadError(f"{path} has no {section}.{key}")
-        value = table[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise LoadError(f"{section}.{key} = {value!r} in {path} is not a number")
-        values[name] = value * scale
-    return make_inputs(where=str(path), **values)
+    where = str(design) if isinstance(design, (str, Path)) else "design"
+    if isinstance(design, (str, Path)):
+        try:
+            design = design_file.load(design)
+        except design_file.DesignError as error:
+            raise LoadError(str(error)) from None
+    ramp, load, margins = design.ramp, design.load, design.margins
+    return make_inputs(where=where, channels=load.channels, test_input=load.test_input,
+                       tail_current=load.tail_current_ua * 1e-6, vstart=ramp.vstart,
+                       vstart_margin=margins.vstart_mv * 1e-3, span_low=ramp.span_low, span_high=ramp.span_high,
+                       bits=ramp.bits, load_share=margins.load_share_uv * 1e-6)
 
 
 def make_inputs(where="inputs", **values):

@@ -2,7 +2,6 @@
 
 import math
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -67,71 +66,29 @@ class Inputs:
 
 
 def inputs(design=DESIGN):
-    """The few design keys used here, from a loaded design or straight from its TOML file."""
+    """The few design inputs used here, from a loaded design or its design file."""
+    from pacro.ramp import design as design_file
+
     if isinstance(design, (str, Path)):
-        path = Path(design)
         try:
-            data = tomllib.loads(path.read_text())
-        except FileNotFoundError:
-            raise SwitchError(f"no design file at {path}") from None
-        except tomllib.TOMLDecodeError as error:
-            raise SwitchError(f"{path} is not valid TOML: {error}") from None
-        section = data.get("ramp")
-        if not isinstance(section, dict):
-            raise SwitchError(f"{path} has no [ramp] section")
-        where = f"{path} [ramp]"
-
-        def value(key):
-            if key not in section:
-                raise SwitchError(f"{where} has no {key}")
-            return section[key]
-    else:
-        section = getattr(design, "ramp", None)
-        if section is None:
-            raise SwitchError(f"design {design!r} has no ramp inputs")
-        where = "design ramp"
-
-        def value(key):
-            if not hasattr(section, key):
-                raise SwitchError(f"{where} has no {key}")
-            return getattr(section, key)
-
-    numbers = {}
-    for key in ("vstart", "vstart_resistance", "reset_us", "span_low", "span_high", "clock_mhz", "bits"):
-        number = value(key)
-        if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
-            raise SwitchError(f"{where}: {key} = {number!r} is not a number")
-        numbers[key] = float(number)
-    for key in ("vstart_resistance", "reset_us", "clock_mhz", "bits"):
-        if numbers[key] <= 0:
-            raise SwitchError(f"{where}: {key} = {numbers[key]:g} must be positive")
-    if not 0 < numbers["vstart"] < numbers["span_low"] < numbers["span_high"]:
-        raise SwitchError(f"{where}: vstart, span_low and span_high must rise from 0 V "
-                          f"({numbers['vstart']:g}, {numbers['span_low']:g}, {numbers['span_high']:g})")
-    count_time = 2 ** numbers["bits"] / (numbers["clock_mhz"] * 1e6)
-    return Inputs(vstart=numbers["vstart"], vstart_resistance=numbers["vstart_resistance"],
-                  reset_s=numbers["reset_us"] * 1e-6, span_low=numbers["span_low"],
-                  span_high=numbers["span_high"], slope=(numbers["span_high"] - numbers["span_low"]) / count_time)
+            design = design_file.load(design)
+        except design_file.DesignError as error:
+            raise SwitchError(str(error)) from None
+    ramp = getattr(design, "ramp", None)
+    if ramp is None:
+        raise SwitchError(f"design {design!r} has no ramp inputs")
+    return Inputs(vstart=ramp.vstart, vstart_resistance=ramp.vstart_resistance, reset_s=ramp.reset_us * 1e-6,
+                  span_low=ramp.span_low, span_high=ramp.span_high, slope=design.slope_v_per_s)
 
 
 def reset_limit(limits=kit.LIMITS):
     """The reset row's limit in uV from the specification."""
-    limits = Path(limits)
+    from pacro.ramp import design as design_file
+
     try:
-        data = tomllib.loads(limits.read_text())
-    except FileNotFoundError:
-        raise SwitchError(f"no specification at {limits}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SwitchError(f"{limits} is not valid TOML: {error}") from None
-    rows = [row for row in data.get("spec", []) if isinstance(row, dict) and row.get("name") == "reset"]
-    if len(rows) != 1:
-        raise SwitchError(f"{limits} has {len(rows)} reset rows, not one")
-    limit = rows[0].get("max")
-    if isinstance(limit, bool) or not isinstance(limit, (int, float)) or limit <= 0:
-        raise SwitchError(f"{limits}: reset max = {limit!r} is not a positive number")
-    if rows[0].get("unit") != "uV":
-        raise SwitchError(f"{limits}: reset unit is {rows[0].get('unit')!r}, not uV")
-    return float(limit)
+        return design_file.read_limits(Path(limits)).reset_max_uv
+    except design_file.DesignError as error:
+        raise SwitchError(f"{limits}: {error}") from None
 
 
 def corner_of(corner):

@@ -1,4 +1,5 @@
-# Design inputs whose test input lies above the span.
+# The design with its test input above the span.
+# Inputs of the ramp generator sizing (pacro size designs/ramp12/design.toml).
 kit = "ihp-sg13g2"
 limits = "signoff/ramp12.limits.toml"
 
@@ -19,7 +20,7 @@ calibration_interval_s = 1.0
 
 [load]
 channels = 16
-test_input = 0.85          # V, input of the gain calibration near full scale
+test_input = 0.81          # V, input of the gain calibration near full scale
 tail_current_ua = 0.5      # each pair of a stand-in stage
 
 [margins]
@@ -31,3 +32,9 @@ rout_share_uv = 40.0       # nonlinearity shares of the budget
 load_share_uv = 25.0
 leakage_share_uv = 40.0
 recovery_share_uv = 30.0
+
+[source]
+m1_drop = 0.18             # V across M1 at tt, set by the replica
+m2_width = 1.0             # um, small so that the ramp's drain junction leaks little
+m2_fingers = 2             # even, so that the ramp is the shared inner drain
+mirror_ratio = 4           # reference device against M1, in current and width

@@ -1,4 +1,5 @@
-# Design inputs whose test input is a string.
+# The design with its test input as text.
+# Inputs of the ramp generator sizing (pacro size designs/ramp12/design.toml).
 kit = "ihp-sg13g2"
 limits = "signoff/ramp12.limits.toml"
 
@@ -31,3 +32,9 @@ rout_share_uv = 40.0       # nonlinearity shares of the budget
 load_share_uv = 25.0
 leakage_share_uv = 40.0
 recovery_share_uv = 30.0
+
+[source]
+m1_drop = 0.18             # V across M1 at tt, set by the replica
+m2_width = 1.0             # um, small so that the ramp's drain junction leaks little
+m2_fingers = 2             # even, so that the ramp is the shared inner drain
+mirror_ratio = 4           # reference device against M1, in current and width
