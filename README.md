@@ -124,18 +124,20 @@ is rebuilt from source under `build/`.
 ## CI time
 
 CI prints the wall time of every stage. The figures below are from one run of `.ci/run` on a clean
-clone of commit bb329bf with an empty HOME, on a machine where `nproc` reported 8 cores (69 s in all).
-The commit after it changes only this README. The plan budgets CI for 2 cores. On this machine the
-table build alone took 72 s when held to two cores with taskset (commit b46f852).
+clone of commit b1159ff with an empty HOME, on a machine where `nproc` reported 8 cores (313 s in all).
+The commit after it changes only this README. The plan budgets CI for 2 cores, which was not measured
+for this commit. The sizing runs twice, once in its own stage and once in the tests of
+`tests/test_size.py`, and most of its time is a search over amplifier candidates spread over the cores.
 
 | stage | wall time |
 |---|---|
-| Debian packages | 1 s |
-| Python environment | 21 s |
-| tables (65 ngspice runs) | 21 s |
-| tests (186) | 10 s |
+| Debian packages | 2 s |
+| Python environment | 29 s |
+| tables (75 ngspice runs) | 32 s |
+| sizing and schematics (`make size`) | 95 s |
+| tests (467 passed, 2 listed misses) | 132 s |
 | layout | under 1 s |
-| signoff run (lock, DRC, LVS, extraction, two faults) | 16 s |
+| signoff run (lock, DRC, LVS, extraction, two faults) | 23 s |
 
 ## Packages
 
