@@ -281,7 +281,6 @@ class Sizing:
     reach: dict = field(default_factory=dict)
     load: object = None
     margins: list = field(default_factory=list)
-    nonlinearity: dict = field(default_factory=dict)
 
 
 def flicker_scale(design, sizes, capacitance, corners):

@@ -118,7 +118,6 @@ class SourceCorner:
     noise: dict
     supply_charge: float
     supply_reset: float
-    m2_headroom: list
     points: dict = field(default_factory=dict)
 
     @property
@@ -172,7 +171,7 @@ def operate(sizes, corner, levels, bank_capacitance=None, follower_tail=0.0, tim
     ro1 = 1 / m1.gds
 
     amp = sizes.amplifier
-    results = dict(rout=[], rout_cascode=[], junction=[], gain=[], m2_headroom=[])
+    results = dict(rout=[], rout_cascode=[], junction=[], gain=[])
     margins, headrooms, worst_device, vg2s = {}, {}, {}, {}
     points = {}
     for level in levels:
@@ -188,7 +187,6 @@ def operate(sizes, corner, levels, bank_capacitance=None, follower_tail=0.0, tim
         results["rout_cascode"].append(cascode)
         results["junction"].append(1 / junction)
         results["gain"].append(gain)
-        results["m2_headroom"].append(m2.headroom)
         margins[level] = stage["input_margin"] - 4 * ut
         name, room = min(stage["headroom"].items(), key=lambda item: item[1])
         headrooms[level], worst_device[level] = room, name
