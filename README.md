@@ -126,9 +126,9 @@ is rebuilt from source under `build/`.
 CI prints the wall time of every stage. The figures below are from one run of `.ci/run` on a clean
 clone of commit b1159ff with an empty HOME, on a machine where `nproc` reported 8 cores (313 s in all).
 The commits after it change this README and drop two unused figures from the sizing. The plan budgets
-CI for 2 cores, which was not measured
-for this commit. The sizing runs twice, once in its own stage and once in the tests of
-`tests/test_size.py`, and most of its time is a search over amplifier candidates spread over the cores.
+CI for 2 cores, which was not measured for this commit. The sizing runs twice, once in its own stage
+and once in the tests of `tests/test_size.py`, and most of its time is a search over amplifier
+candidates spread over the cores.
 
 | stage | wall time |
 |---|---|
