@@ -60,7 +60,7 @@ def prediction_table(sizing):
                      f"{state.rout[0] / 1e9:.1f}", f"{min(state.gain):.0f}",
                      f"{min(state.input_margin.values()) * 1e3:.0f}", f"{min(state.headroom.values()) * 1e3:.0f}",
                      f"{state.phase_margin:.0f}", f"{charge * 1e6:.2f} / {reset * 1e6:.2f}",
-                     f"{sizer.bow(sizing, name) * 1e6:.1f}", f"{sizing.leakage[name]['residual_uv']:.1f}",
+                     f"{sizer.bow(sizing, name) * 1e6:.1f}", f"{sizer.leakage_residual(sizing, name):.1f}",
                      f"{switch['settle_uv']:.1f}" if switch else "not run"))
     header = ("corner", "I1 (uA)", "slope (%)", "M1 drop (mV)", "Rout min (GOhm at V)", "Rout at 0.10 V",
               "loop gain", "input margin (mV)", "headroom (mV)", "phase margin (deg)",
