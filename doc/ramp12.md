@@ -98,7 +98,7 @@ the shifters and sinks 20 um long), which brings it to 8 to 13 uV.
 
 ## Result
 
-The tables below were printed by `pacro size designs/ramp12/design.toml` at commit 05cb99e.
+The tables below were printed by `pacro size designs/ramp12/design.toml` at commit 445b56d.
 
 Bank 140.97 pF at tt (17 cap_cmim units of 74.3 um), charging current 0.482 uA, iref 1.961 uA, slope 3.418 V/ms.
 
@@ -136,7 +136,7 @@ Bank 140.97 pF at tt (17 cap_cmim units of 74.3 um), charging current 0.482 uA, 
 | ss_cold | 0.478   | -9.8      | 149          | 52.19 at 0.80        | 245.9          | 113       | 397               | 83            | 79                 | 4.65 / 3.65                | 0.7      | 0.0                 | not run           |
 | ss_hot  | 0.485   | -8.6      | 227          | 5.22 at 0.80         | 11.3           | 89        | 218               | 166           | 81                 | 4.63 / 3.63                | 8.2      | 0.2                 | 8.2               |
 | ff_cold | 0.480   | +10.6     | 148          | 53.57 at 0.80        | 248.9          | 115       | 274               | 97            | 76                 | 4.62 / 3.62                | 0.7      | 0.2                 | 0.1               |
-| ff_hot  | 0.486   | +12.0     | 223          | 5.18 at 0.80         | 9.6            | 85        | 87                | 85            | 79                 | 4.62 / 3.62                | 9.4      | 13.9                | not run           |
+| ff_hot  | 0.486   | +12.0     | 223          | 5.18 at 0.80         | 9.6            | 85        | 87                | 85            | 79                 | 4.62 / 3.62                | 9.4      | 15.2                | not run           |
 
 ### Noise at the full-scale crossing, uV rms
 
@@ -208,7 +208,7 @@ The area stretch row (40,000 um²) cannot be met with this bank alone, which tak
 
 The tests run the netlist that xschem wrote of ramp12_source at tt and ff_hot with its output held at
 0.45 V, and the current lands within 2.1% of the prediction and the drop across M1 within 1 mV. Once,
-outside CI, the same netlist of commit a97c2bb (05cb99e sizes it the same) was also run at all five
+outside CI, the same netlist of commit a97c2bb (445b56d sizes it the same) was also run at all five
 corners with an AC source on its output, in a whole reset-and-ramp transient with an ideal bank and
 switch, and in an operating point with `rst` asserted.
 
