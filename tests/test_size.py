@@ -252,3 +252,13 @@ def test_simulated_gds_of_m1_replaces_the_tables_figure(sizing):
         print(f"\n  {corner}: gds of M1 {gds:.3g} S simulated, {estimate:.3g} S from the tables", end="")
         assert sizing.corners[corner].rout_cascode[0] > 0
         assert 0.5 < gds / estimate < 2.0
+
+
+def test_supply_margin_takes_the_larger_phase(sizing):
+    """The charge phase carries the follower's tail, the reset phase does not, so the margin holds the
+    charge phase here."""
+    worst = next(each for each in sizing.margins if each.name == "supply current")
+    charge = {name: size.supply(state)[0] * 1e6 for name, state in sizing.corners.items()}
+    reset = {name: size.supply(state)[1] * 1e6 for name, state in sizing.corners.items()}
+    assert all(charge[name] > reset[name] for name in charge)
+    assert worst.value == pytest.approx(max(charge.values()))

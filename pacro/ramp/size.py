@@ -480,7 +480,7 @@ def margins(sizing):
     add("phase margin", {c: s.phase_margin for c, s in corners.items()}, plan.phase_margin_deg, "min", "deg")
     add("noise at the crossing", {c: s.noise["total"] * 1e6 for c, s in corners.items()},
         design.noise.target_uv, "max", "uV")
-    add("supply current", {c: supply(s)[1] * 1e6 for c, s in corners.items()}, spec.supply_current_max_ua, "max",
+    add("supply current", {c: max(supply(s)) * 1e6 for c, s in corners.items()}, spec.supply_current_max_ua, "max",
         "uA")
     errors = {c: slope_error(sizing, c) for c in corners}
     add("slope error, low", errors, spec.slope_min_pct, "min", "%")
