@@ -1,6 +1,8 @@
 """The SG13G2 kit under PDK_ROOT: model libraries, corners and the ngspice set-up."""
 
+import math
 import os
+import re
 import shutil
 import tomllib
 from dataclasses import dataclass
@@ -59,6 +61,53 @@ def model_folder(kit=KIT):
         if not (folder / name).is_file():
             raise KitError(f"kit {kit!r} has no {name} in {folder}")
     return folder
+
+
+def model_parameter(file, opening, name, kit=KIT):
+    """Value of name= on the one .subckt or .model line of the kit's models that opens with `opening`,
+    or on its + continuations."""
+    path = model_folder(kit) / file
+    if not path.is_file():
+        raise KitError(f"kit {kit!r} has no {file} in {path.parent}")
+    lines = path.read_text().splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().lower().startswith(opening.lower())]
+    if len(starts) != 1:
+        raise KitError(f"{len(starts)} lines open with {opening!r} in {path}, not one")
+    block = [lines[starts[0]]]
+    for line in lines[starts[0] + 1:]:
+        if not line.lstrip().startswith("+"):
+            break
+        block.append(line)
+    match = re.search(rf"(?<![\w.]){name}\s*=\s*([-+0-9.eE]+)", " ".join(block))
+    if not match:
+        raise KitError(f"no {name} under {opening!r} in {path}")
+    return float(match.group(1))
+
+
+def cmim_density(cap="typ", kit=KIT):
+    """Capacitance of cap_cmim per um2 (from cap_carea of the corner section) and per um of edge (the
+    model's CJSW), in F."""
+    if cap not in PASSIVES:
+        raise KitError(f"unknown passive corner {cap!r} (known: {', '.join(PASSIVES)})")
+    path = model_folder(kit) / "cornerCAP.lib"
+    section = re.search(rf"^\.LIB cap_{PASSIVES[cap]}\s*$(.*?)^\.ENDL", path.read_text(),
+                        re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not section:
+        raise KitError(f"no cap_{PASSIVES[cap]} section in {path}")
+    found = re.findall(r"^\.param\s+cap_carea\s*=\s*([0-9.eE+*-]+)\s*$", section.group(1), re.MULTILINE)
+    if len(found) != 1:
+        raise KitError(f"cap_{PASSIVES[cap]} in {path} holds {len(found)} cap_carea lines, not one")
+    try:
+        area = math.prod(float(factor) for factor in found[0].split("*"))
+    except ValueError:
+        raise KitError(f"cap_carea = {found[0]} in {path} is not a product of numbers") from None
+    edge = model_parameter("capacitors_mod.lib", ".model cmim_core", "CJSW", kit)
+    return area, edge
+
+
+def cap_factor(cap, kit=KIT):
+    """cap_cmim per area at a passive corner against typical."""
+    return cmim_density(cap, kit)[0] / cmim_density("typ", kit)[0]
 
 
 def spiceinit(kit=KIT):

@@ -118,3 +118,32 @@ def test_environment():
     assert variables["PDK"] == "ihp-sg13g2"
     assert variables["OMP_NUM_THREADS"] == "1"
     assert Path(variables["PDK_ROOT"]) / "ihp-sg13g2" == kit.kit_folder()
+
+
+# model parameters read from the kit
+
+def test_model_parameter_reads_the_pmos_diffusion_lengths():
+    assert kit.model_parameter("sg13g2_moslv_mod.lib", ".subckt sg13_lv_pmos", "z2") == pytest.approx(0.38e-6)
+    assert kit.model_parameter("sg13g2_moslv_mod.lib", ".subckt sg13_lv_pmos", "z1") == pytest.approx(0.34e-6)
+
+
+@pytest.mark.parametrize("file, opening, name, message", [
+    ("nosuch.lib", ".subckt sg13_lv_pmos", "z2", "has no nosuch.lib"),
+    ("sg13g2_moslv_mod.lib", ".subckt sg13_lv_nothing", "z2", "0 lines open with"),
+    ("sg13g2_moslv_mod.lib", ".subckt sg13_lv_pmos", "zz9", "no zz9 under"),
+])
+def test_model_parameter_refuses_what_it_cannot_find(file, opening, name, message):
+    with pytest.raises(kit.KitError, match=message):
+        kit.model_parameter(file, opening, name)
+
+
+def test_cmim_density_against_the_kit_figures():
+    area, edge = kit.cmim_density("typ")
+    assert area == pytest.approx(1.5e-15) and edge == pytest.approx(40e-18)
+    assert kit.cap_factor("bcs") == pytest.approx(0.9) and kit.cap_factor("wcs") == pytest.approx(1.1)
+    assert kit.cap_factor("wcs") > kit.cap_factor("typ") > kit.cap_factor("bcs")
+
+
+def test_cmim_density_refuses_an_unknown_corner():
+    with pytest.raises(kit.KitError, match="unknown passive corner"):
+        kit.cmim_density("nominal")

@@ -169,11 +169,11 @@ def test_smallest_bank_in_both_orders(inputs, order):
 
 def test_capacitance_factors_match_kit():
     text = (kit.model_folder() / "cornerCAP.lib").read_text()
-    for corner, factor in load.CAP_FACTOR.items():
+    for corner in ("typ", "bcs", "wcs"):
         section = re.search(rf"^\.LIB cap_{corner}\s*$(.*?)^\.ENDL", text, re.MULTILINE | re.DOTALL)
         assert section, f"no cap_{corner} section in the kit"
         (value,) = re.findall(r"cap_cpara\s*=\s*([0-9.]+)", section.group(1))
-        assert float(value) == factor
+        assert kit.cap_factor(corner) == pytest.approx(float(value), rel=1e-12)
 
 
 # tail headroom

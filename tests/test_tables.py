@@ -1,6 +1,5 @@
 """gm/ID tables against direct ngspice runs of the kit and against hand figures."""
 
-import re
 import shutil
 from pathlib import Path
 
@@ -36,21 +35,7 @@ def compare(quantity, corner, value, reference, source="direct", subject="table"
 
 
 def kit_parameter(file, opening, name):
-    """Value of name= on a .subckt or .model line of the kit's ngspice models, or on its + continuations."""
-    path = kit.model_folder() / file
-    lines = path.read_text().splitlines()
-    starts = [index for index, line in enumerate(lines) if line.strip().lower().startswith(opening.lower())]
-    if len(starts) != 1:
-        raise AssertionError(f"{len(starts)} lines open with {opening!r} in {path}")
-    block = [lines[starts[0]]]
-    for line in lines[starts[0] + 1:]:
-        if not line.lstrip().startswith("+"):
-            break
-        block.append(line)
-    match = re.search(rf"(?<![\w.]){name}\s*=\s*([-+0-9.eE]+)", " ".join(block))
-    if not match:
-        raise AssertionError(f"no {name} under {opening!r} in {path}")
-    return float(match.group(1))
+    return kit.model_parameter(file, opening, name)
 
 
 def thermal_voltage(corner):

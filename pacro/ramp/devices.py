@@ -208,13 +208,13 @@ class Stack:
 def pmos_drain_junction(corner, width, fingers, reverse):
     """Leakage slope (S) and capacitance (F) of the drain of an sg13_lv_pmos drawn by the kit's model
     from w and ng alone: for an even ng the drain is the shared inner diffusion."""
-    z2 = 0.38
+    z1, z2 = (kit.model_parameter("sg13g2_moslv_mod.lib", ".subckt sg13_lv_pmos", name) * 1e6
+              for name in ("z1", "z2"))
     finger = width / fingers
     if fingers % 2 == 0:
         area = finger * z2 / 2 * fingers
         perimeter = (finger + z2) * fingers
     else:
-        z1 = 0.34
         area = finger * (z1 + (fingers - 1) / 2 * z2)
         perimeter = 2 * (finger * ((fingers - 1) / 2 + 1) + z1 + (fingers - 1) / 2 * z2)
     _, slope, capacitance = tables.load("pmos", corner).junction(reverse, area, perimeter, width, fingers)

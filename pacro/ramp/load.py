@@ -14,8 +14,6 @@ from pacro.ramp.circuit import Cell
 
 DESIGN = Path("designs/ramp12/design.toml")
 
-# the kit's cap_bcs and cap_wcs sections scale cap_carea by these factors
-CAP_FACTOR = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 
 # the ramp is taken this far either side of a level to read the step, far enough for the pair to have switched
 SWING = 0.1
@@ -582,7 +580,7 @@ def assess(figures, capacitance, inputs, sizes=SIZES):
     check_capacitance(capacitance)
     if not figures:
         raise LoadError("no corner figures to assess")
-    smallest = capacitance * min(CAP_FACTOR[kit.corner(name).cap] for name in figures)
+    smallest = capacitance * min(kit.cap_factor(kit.corner(name).cap) for name in figures)
 
     check_headroom(figures)
     step_corner, step_total = worst({name: corner.step_total for name, corner in figures.items()}, "load step")

@@ -149,7 +149,7 @@ def charging_variance(design, corner, ratio, current, capacitance):
 
 
 def corner_capacitance(capacitance, corner):
-    return capacitance * {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}[kit.corner(corner).cap]
+    return capacitance * kit.cap_factor(kit.corner(corner).cap)
 
 
 def sources(design, ratio, area, current, **parts):

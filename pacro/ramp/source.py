@@ -126,9 +126,9 @@ class SourceCorner:
 
 
 def cmim_capacitance(side, corner):
-    """cap_cmim of side x side um at a corner: area term and the 40 aF/um perimeter term of the kit."""
-    factor = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}[kit.corner(corner).cap]
-    return factor * (1.5e-15 * side * side + 40e-18 * 4 * side)
+    """cap_cmim of side x side um at a corner, with the kit's area and edge terms."""
+    area, edge = kit.cmim_density(kit.corner(corner).cap)
+    return area * side * side + edge * 4 * side
 
 
 def bias_point(sizes, corner):
