@@ -98,7 +98,7 @@ the shifters and sinks 20 um long), which brings it to 8 to 13 uV.
 
 ## Result
 
-The tables below were printed by `pacro size designs/ramp12/design.toml` at commit 99e1499.
+The tables below were printed by `pacro size designs/ramp12/design.toml` at commit d11d34f.
 
 Bank 140.97 pF at tt (17 cap_cmim units of 74.3 um), charging current 0.482 uA, iref 1.961 uA, slope 3.418 V/ms.
 
@@ -165,7 +165,7 @@ Bank 140.97 pF at tt (17 cap_cmim units of 74.3 um), charging current 0.482 uA, 
 | output resistance                      | 5.177  | ff_hot  | >= 3     | +2.18  | GOhm   |
 | amplifier input margin                 | 86.64  | ff_hot  | >= 50    | +36.6  | mV     |
 | amplifier headroom                     | 82.5   | ss_cold | >= 50    | +32.5  | mV     |
-| phase margin                           | 75.97  | ff_cold | >= 60    | +16    | deg    |
+| phase margin                           | 75.98  | ff_cold | >= 60    | +16    | deg    |
 | noise at the crossing                  | 40.66  | ff_hot  | <= 41    | +0.336 | uV     |
 | supply current                         | 4.65   | ss_cold | <= 20    | +15.3  | uA     |
 | slope error, low                       | -9.754 | ss_cold | >= -20   | +10.2  | %      |
@@ -208,7 +208,7 @@ The area stretch row (40,000 um²) cannot be met with this bank alone, which tak
 
 The tests run the netlist that xschem wrote of ramp12_source at tt and ff_hot with its output held at
 0.45 V, and the current lands within 2.1% of the prediction and the drop across M1 within 1 mV. Once,
-outside CI, the same netlist of commit a97c2bb (99e1499 sizes it the same) was also run at all five
+outside CI, the same netlist of commit a97c2bb (d11d34f sizes it the same) was also run at all five
 corners with an AC source on its output, in a whole reset-and-ramp transient with an ideal bank and
 switch, and in an operating point with `rst` asserted.
 
