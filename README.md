@@ -124,7 +124,7 @@ is rebuilt from source under `build/`.
 ## CI time
 
 CI prints the wall time of every stage. The figures below are from one run of `.ci/run` on a clean
-clone of commit 6f25df2 with an empty HOME, on a machine where `nproc` reported 8 cores (253 s in all).
+clone of commit 1dff663 with an empty HOME, on a machine where `nproc` reported 8 cores (287 s in all).
 The commit after it changes only this README. The plan budgets CI for 2 cores, which was not measured
 for this commit. The sizing runs twice, once in its own stage and once in the tests of
 `tests/test_size.py`, and most of its time is a search over amplifier candidates spread over the cores.
@@ -132,12 +132,12 @@ for this commit. The sizing runs twice, once in its own stage and once in the te
 | stage | wall time |
 |---|---|
 | Debian packages | 1 s |
-| Python environment | 27 s |
-| tables (75 ngspice runs) | 27 s |
-| sizing and schematics (`make size`) | 79 s |
-| tests (468 passed, 2 listed misses) | 102 s |
+| Python environment | 22 s |
+| tables (75 ngspice runs) | 32 s |
+| sizing and schematics (`make size`) | 83 s |
+| tests (474 passed, 2 listed misses) | 126 s |
 | layout | 1 s |
-| signoff run (lock, DRC, LVS, extraction, two faults) | 16 s |
+| signoff run (lock, DRC, LVS, extraction, two faults) | 22 s |
 
 ## Packages
 
