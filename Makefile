@@ -1,10 +1,11 @@
 PYTHON ?= python3
 CONFIG ?= signoff/ramp12.toml
 
-.PHONY: all layout tables size test signoff pending clean
+.PHONY: all layout tables size test signoff predict pending clean
 
 all: signoff
 
+# the T-switch is drawn at the width in build/ramp12/sizing.json, so size comes first
 layout:
 	$(PYTHON) -m pacro layout --out build/gds
 
@@ -17,8 +18,12 @@ size:
 test:
 	$(PYTHON) -m pytest -q
 
-signoff: layout size
+signoff: size
+	$(MAKE) layout
 	signoff run $(CONFIG)
+
+predict:
+	$(PYTHON) -m pacro predict --check
 
 pending:
 	@cat signoff/pending

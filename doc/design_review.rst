@@ -40,9 +40,10 @@ list until it runs.
      - T-switch whose middle node follows the ramp while it charges and is pulled to ``vstart``
        during reset. The whole-node resistance is printed as the node_resistance stretch row.
        The T-switch cell (ramp12_tswitch) puts the ramp on its shared inner diffusion.
-     - nonlinearity and node_resistance at ff_hot with the 16-channel load, the switch bench
-       (switch_ron, switch_roff rows) and a table test of off-current against drain voltage
-       (steps 2 and 3, pending).
+     - nonlinearity and node_resistance at ff_hot with the 16-channel load and the switch bench
+       (switch_ron, switch_roff rows), which run in CI on the schematic now (158.2 uV, -5.28 GOhm and
+       0.092 GOhm at ff_hot, document Testbenches of the ramp generator), and a table test of
+       off-current against drain voltage (step 2). The extracted netlist follows in step 4.
    * - R2
      - At 125 °C the drain junction of M2 leaks 9 to 11 GOhm per um of width, so a 10 um M2 gives
        only 0.8 to 1.1 GOhm at both hot corners, and tables without leakage would not see it.
@@ -60,8 +61,9 @@ list until it runs.
      - During reset the charging current is steered at the drain of M1 into a dump node, not into
        ``vstart`` (C2). The switch is sized from a discharge simulation from the end-of-window level,
        and the reset and nonlinearity rows run whole windows.
-     - reset row at ss_hot and ff_cold, nonlinearity of the second ramp at every corner (steps 3 and 4,
-       pending).
+     - reset row at every corner after a whole window (8.85 uV at ss_hot, 0.19 uV at ff_cold) and the
+       nonlinearity of the second ramp at every corner, in CI on the schematic now. The extracted
+       netlist follows in step 4.
    * - R4
      - An ordinary NMOS amplifier pair puts its common source at 0.63 to 0.82 V, at or above the gate
        level that M2 needs (0.44 to 0.80 V), so the loop loses its gain and Rout falls to 2.55 GOhm at
@@ -70,8 +72,9 @@ list until it runs.
      - The sizing enforces an input margin (Vgs of the input device minus Vsg of M2 at least
        4 Ut + 50 mV) and 50 mV of Vds above Vdsat for every amplifier device, at 0.10 and 0.80 V and
        every corner.
-     - own rows amp_input_margin and amp_headroom from the op bench, output_resistance at 0.80 V at
-       ss_cold and ff_cold (step 3, pending).
+     - own rows amp_input_margin and amp_headroom from the op bench (least 34.4 mV at ff_hot and
+       70.3 mV at ss_cold) and output_resistance at 0.80 V (48.3 GOhm at ss_cold, 52.2 GOhm at
+       ff_cold), in CI on the schematic now.
    * - R5
      - An RC filter on the gate of M1 slower than the ramp freezes its kT/C into the whole ramp,
        164 uV for 10 pF and 73 uV for 50 pF at 125 °C, and the noise bench would not see it.
@@ -124,7 +127,8 @@ list until it runs.
        bench starting from .ic measures a reset from 0 V on the other pieces and passes falsely.
      - medium
      - No bench starts from .ic. Benches run whole windows.
-     - the reset and nonlinearity benches (step 3, pending).
+     - the reset and nonlinearity benches, which run whole windows, in CI on the schematic now. A test
+       checks that no generated deck holds .ic or uic (tests/test_benches.py).
    * - R12
      - The kit's PSP model gave less current for a 50/1 um device than for 10/1 um.
      - low
@@ -151,8 +155,8 @@ list until it runs.
      - The nonlinearity row takes the worst of four load patterns (spread over the span, all at one
        third, all at two thirds and all at the test input). An own row holds the shift of the
        full-scale crossing between patterns to 1 LSB (C1, C4).
-     - nonlinearity row over the four load patterns and the full_scale_shift own row (step 3,
-       pending).
+     - nonlinearity row over the four load patterns and the full_scale_shift own row, in CI on the
+       schematic now (worst shift 35.8 uV at ff_hot).
    * - S3
      - The ramp starts at ``vstart`` = 0.10 V, the lowest input. A comparator at minus three sigma
        (-20.4 mV for an NMOS pair) has already tripped when counting starts, so inputs from 0.10 to
@@ -173,7 +177,8 @@ list until it runs.
      - ``vstart`` is driven through at most 200 Ohm. The reset and ramp benches drive it through that
        source and measure settling against the unloaded level. The datasheet gives the peak current
        and charge per reset.
-     - reset and nonlinearity benches with the stated source resistance (step 3, pending).
+     - reset and nonlinearity benches with the stated source resistance, in CI on the schematic now
+       (130 to 136 pC and 0.28 to 0.40 mA per reset).
    * - C1
      - With all 16 pairs at one pedestal the 69 fF swing of their gates lands as one step. A step at
        one third leaves 0.148 Vspan dC / C after the fit, 79.5 uV on the bcs bank (90 pF). With the
@@ -182,7 +187,8 @@ list until it runs.
      - high
      - The load is sized from the step residual. With dC held to about 22 fF by C4 the step leaves
        25 uV, which is the load share of the nonlinearity budget.
-     - nonlinearity row over the four load patterns at every corner (step 3 benches, pending).
+     - nonlinearity row over the four load patterns at every corner, in CI on the schematic now
+       (53.5 to 57.3 uV at ff_cold and 154.0 to 158.2 uV at ff_hot, most of it the recovery of B1).
    * - C2
      - Steering at the output level needs an NMOS from the ramp to vss that is off for the whole ramp.
        A minimum 0.15/0.13 um device at ff_hot leaks 0.93 nA at 0.10 V and 1.76 nA at 0.80 V, which
@@ -193,8 +199,9 @@ list until it runs.
      - The current is steered at the drain of M1 by a twin PMOS cascode beside M2, which takes it to a
        dump node while the gate of M2 is pulled to vdd. Its leakage is constant during the ramp. Any
        steering path counts in node_resistance and in the nonlinearity budget.
-     - node_resistance and nonlinearity at ff_hot with the steering path in place (steps 3 and 4,
-       pending), and the step 3 sizing, which places the steering cascode at the drain of M1.
+     - node_resistance and nonlinearity at ff_hot with the steering path in place, in CI on the
+       schematic now (step 4 extracted), and the step 3 sizing, which places the steering cascode at the
+       drain of M1.
    * - C3
      - The gain correction R is measured on one ramp and used on ramps up to 1 s later, so the error
        is the difference of two ramps. The variance coefficient of K (T/C)^2 is then 20 at 1 s
@@ -218,8 +225,8 @@ list until it runs.
      - An own row holds the shift to 1 LSB between any two load patterns, the test-input pattern
        included. That limits dC to about 22 fF at 90 pF, some 0.2 um2 per input device. The converter
        model applies the load step.
-     - the full_scale_shift own row (step 3 benches, pending) and the sizing's refusal of a load step
-       above the limit (tests/test_load.py, runs in CI now).
+     - the full_scale_shift own row, in CI on the schematic now, and the sizing's refusal of a load
+       step above the limit (tests/test_load.py, runs in CI now).
    * - C5
      - At ss and -40 °C an NMOS input device of 0.66 um2 needs a Vgs of 0.31 to 0.36 V, so with both
        inputs at 0.333 V its common source is at 0.02 V or lower and the tail has no headroom. At
@@ -232,8 +239,8 @@ list until it runs.
        ``vstart`` is that of the pair active at 0.10 V, and the sizing refuses a ``vstart`` above
        0.10 V less three sigma less 5 mV. ``vstart`` is 0.065 V and the window stays at 5632 counts
        (5567 needed).
-     - the load_tail_headroom own row (step 3 benches, pending) and the sizing's refusal of a
-       ``vstart`` above its bound (tests/test_load.py, runs in CI now).
+     - the load_tail_headroom own row, in CI on the schematic now (least 73.6 mV at ss_cold), and the
+       sizing's refusal of a ``vstart`` above its bound (tests/test_load.py, runs in CI now).
 
 The sizing of step 3 corrects one figure of the plan. The plan gives the offset sigma of a comparator
 input as that of one device (3.9 mV um / sqrt(0.2 um2) = 8.7 mV for NMOS), while a pair has sqrt(2)
@@ -267,3 +274,42 @@ document Sizing the ramp generator gives the runs.
   of its stack, and Rout at 0.80 V lands within 4% of ngspice at the hot corners. Because M2 sits near
   its vdsat there, the sizing also holds Rout above 3 GOhm with the ramp 20 mV above the span.
 
+
+The benches of step 3b, run at every corner on the schematic (document Testbenches of the ramp
+generator, section What the benches found), gave three more cases. They were not reviewed by a fresh
+reader, because no architecture was changed for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B1
+     - At the fast corners the ramp passes about 0.9 V before the window closes, the amplifier rails,
+       m1d rises to 1.10 V and the twin then pulls it to 0.59 V when ``rst`` rises. The shared gate of
+       M1 is kicked by up to 4 mV and settles for some tens of microseconds into the next ramp, which
+       leaves 158 uV at ff_hot against the 30 uV recovery share. A window cut to 215 us leaves 25.6 uV.
+       The earlier check of this recovery in step 3a started from a reset, not from the end of a whole
+       window, and gave 12.3 uV.
+     - high
+     - None yet. The binding row holds on the schematic with 13 uV to spare, and the stretch row is
+       missed. A path that keeps m1d regulated once M2 runs out of room would remove the cause, and it
+       changes the circuit of the plan, so it waits for a reviewed change.
+     - nonlinearity at ff_hot (ramp bench) and the ``predict:ramp12:nonlinearity`` rows.
+   * - B2
+     - With ``rst`` asserted the follower's disabled NMOS load still sinks 146 nA at ff_hot from the
+       middle node, through 200 Ohm and the vstart-side switch, so the ramp settles 80 uV below the
+       unloaded ``vstart``. The sizing's discharge runs leave the follower out.
+     - medium
+     - None yet. The reset row holds at every corner (80.3 uV at ff_hot).
+     - reset row at ff_hot (reset bench).
+   * - B3
+     - With ``rst`` low the whole node reads -2.5 to -5.3 GOhm from 0.10 to 0.20 V at ff_hot, because
+       the off current of the ramp-side switch, set by the follower's offset, falls as the ramp rises.
+     - medium
+     - None yet. node_resistance is a stretch row, and its share is inside the nonlinearity of B1.
+     - node_resistance at ff_hot (node bench).

@@ -202,12 +202,14 @@ def test_stack_against_direct_ngspice(corner):
 # the generated cells and the netlist xschem wrote
 
 def test_cells_hold_every_device_once(sizing):
-    source, ramp, stage = cells.cells(sizing)
+    source, switch, ramp, stage = cells.cells(sizing)
     m1 = sizing.source.m1
     assert sum(name.startswith("M1_") for name in source.names()) == m1.series * m1.parallel
     assert sum(name.startswith("CB") for name in ramp.names()) == sizing.units
-    assert ramp.instances[0].cell == "ramp12_source"
-    for device in source.devices + ramp.devices:
+    assert [instance.cell for instance in ramp.instances] == ["ramp12_source", "ramp12_tswitch"]
+    assert [(device.w, device.ng, device.pins["d"]) for device in switch.devices] == [
+        (sizing.switch.width, sizing.switch.fingers, "ramp"), (sizing.switch.width, sizing.switch.fingers, "mid")]
+    for device in source.devices + switch.devices + ramp.devices:
         if device.kind != "cmim":
             assert device.w / device.ng <= 10.0 + 1e-9
     m2 = next(device for device in source.devices if device.name == "M2")

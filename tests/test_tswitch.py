@@ -1,24 +1,46 @@
+from types import SimpleNamespace
+
 import pytest
 
-from drawn_cells import drawn, gates, labels, schematic, schematic_fingers
-from pacro.layout import tswitch
+from drawn_cells import drawn, gates, labels
+from pacro.layout import build, tswitch
 from pacro.layout.draw import LayoutError, region
 from pacro.layout.layers import NWELL, PSD
+from pacro.ramp import cells
 from pacro.rules import ring_is_closed
 
+SIZED = SimpleNamespace(switch=SimpleNamespace(width=2.5, fingers=2))
 
-def test_gates_match_schematic():
-    layout, cell = drawn(tswitch)
-    expected = schematic_fingers(tswitch.CELL)
+
+def description_fingers(cell):
+    """Sorted (finger width, length) of every finger of a cell description, in um."""
+    return sorted((round(device.w / device.ng, 3), device.l) for device in cell.devices for _ in range(device.ng))
+
+
+def test_gates_match_the_cell_description():
+    description = cells.switch_cell(SIZED)
+    layout, cell = drawn(tswitch, width=SIZED.switch.width, fingers=SIZED.switch.fingers)
     found = sorted((round(gate.height(), 3), round(gate.width(), 3)) for gate in gates(cell))
-    assert found == expected
+    assert found == description_fingers(description)
 
 
 def test_ports_are_labelled():
-    layout, cell = drawn(tswitch)
-    ports, _ = schematic(tswitch.CELL)
-    assert tuple(ports) == tswitch.PORTS
-    assert labels(cell) == set(ports)
+    layout, cell = drawn(tswitch, width=SIZED.switch.width, fingers=SIZED.switch.fingers)
+    assert tuple(cells.SWITCH_PORTS) == tswitch.PORTS
+    assert labels(cell) == set(tswitch.PORTS)
+
+
+def test_layout_takes_the_switch_size_of_the_sizing(tmp_path):
+    sizing = tmp_path / "sizing.json"
+    sizing.write_text('{"switch": {"width_um": 3.0, "fingers": 2}}')
+    assert build.sized(sizing) == {"ramp12_tswitch": {"width": 3.0, "fingers": 2}}
+    for garbled in ('{"switch": {"width_um": "wide", "fingers": 2}}', '{"switch": {"width_um": 3.0}}',
+                    '{"switch": {"width_um": 3.0, "fingers": 2.0}}', "{not json"):
+        sizing.write_text(garbled)
+        with pytest.raises(LayoutError):
+            build.sized(sizing)
+    with pytest.raises(LayoutError, match="run pacro size first"):
+        build.sized(tmp_path / "missing.json")
 
 
 def test_ring_is_closed_ptap():

@@ -4,6 +4,7 @@ from pacro.ramp.circuit import Cell
 from pacro.ramp.source import Mos
 
 SOURCE_PORTS = ["vdd", "vss", "iref", "rst", "out"]
+SWITCH_PORTS = ["ramp", "mid", "vstart", "rst", "vss"]
 RAMP_PORTS = ["vdd", "vss", "iref", "vstart", "rst", "ramp"]
 
 
@@ -74,15 +75,21 @@ def source_cell(sizing):
     return cell
 
 
+def switch_cell(sizing):
+    """The reset T-switch alone, with the ramp on the shared inner drain of MS1."""
+    from pacro.ramp.switch import LENGTH
+
+    cell = Cell("ramp12_tswitch", list(SWITCH_PORTS))
+    width, fingers = sizing.switch.width, sizing.switch.fingers
+    cell.add("MS1", "nmos", width, LENGTH, fingers, d="ramp", g="rst", s="mid", b="vss")
+    cell.add("MS2", "nmos", width, LENGTH, fingers, d="mid", g="rst", s="vstart", b="vss")
+    return cell
+
+
 def ramp_cell(sizing):
     cell = Cell("ramp12", list(RAMP_PORTS))
     cell.place("source", "ramp12_source", vdd="vdd", vss="vss", iref="iref", rst="rst", out="ramp")
-
-    # reset T-switch
-    switch = sizing.switch
-    width, fingers = switch.width, switch.fingers
-    cell.add("MS1", "nmos", width, 0.13, fingers, d="ramp", g="rst", s="mid", b="vss")
-    cell.add("MS2", "nmos", width, 0.13, fingers, d="mid", g="rst", s="vstart", b="vss")
+    cell.place("switch", "ramp12_tswitch", ramp="ramp", mid="mid", vstart="vstart", rst="rst", vss="vss")
 
     # follower of the ramp on the middle node, off while rst is asserted
     follower = sizing.follower
@@ -103,4 +110,4 @@ def ramp_cell(sizing):
 def cells(sizing):
     from pacro.ramp import load
 
-    return [source_cell(sizing), ramp_cell(sizing), load.stage_cell(sizing.load.sizes)]
+    return [source_cell(sizing), switch_cell(sizing), ramp_cell(sizing), load.stage_cell(sizing.load.sizes)]

@@ -74,8 +74,8 @@ def braced(text):
     return "{" + str(text) + "}"
 
 
-def templates():
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+def templates(folder=TEMPLATES):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(folder), undefined=jinja2.StrictUndefined,
                                      trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
     environment.filters["number"] = number
     environment.filters["braced"] = braced

@@ -490,7 +490,7 @@ def margins(sizing):
     leakage = {c: leakage_residual(sizing, c) for c in corners}
     add("leakage of the reset switch", leakage, plan.leakage_share_uv, "max", "uV")
     load = sizing.load
-    steps = {c: load.residual * 1e6 + follower_step(sizing, c) for c in corners}
+    steps = {c: load_steps(sizing, c) for c in corners}
     add("load step and follower input step", steps, plan.load_share_uv, "max", "uV")
     add("full-scale shift between load patterns", {load.step_corner: load.shift * 1e6}, design.lsb_v * 1e6,
         "max", "uV")
@@ -501,10 +501,22 @@ def margins(sizing):
     add(f"output resistance {ROUT_REACH * 1e3:.0f} mV above the span", {c: r / 1e9 for c, r in sizing.reach.items()},
         spec.output_resistance_min_gohm, "min", "GOhm")
     add("count window", {load.sigma_corner: window_needed(sizing)}, design.ramp.window_counts, "max", "counts")
-    total = {c: bows[c] + leakage[c] + steps[c] + plan.recovery_share_uv for c in corners}
+    total = {c: nonlinearity(sizing, c) for c in corners}
     add("nonlinearity with the recovery share", total, spec.nonlinearity_max_uv, "max", "uV")
     add("bank unit area", {"": unit_area(sizing.side)}, UNIT_SIDE_MAX ** 2, "max", "um2")
     return found
+
+
+def load_steps(sizing, corner):
+    """Residual (uV) of the load step with the follower's input step."""
+    return sizing.load.residual * 1e6 + follower_step(sizing, corner)
+
+
+def nonlinearity(sizing, corner):
+    """Nonlinearity (uV) that the sizing holds against the limit: bow, switch leakage and the load steps as
+    predicted, with the recovery share of the design file, which is not predicted."""
+    return (bow(sizing, corner) * 1e6 + leakage_residual(sizing, corner) + load_steps(sizing, corner)
+            + sizing.design.margins.recovery_share_uv)
 
 
 def supply(state):
@@ -565,6 +577,7 @@ def main(argv):
     import json
     from pathlib import Path
 
+    from pacro.ramp import benches
     from pacro.ramp import cells as ramp_cells
     from pacro.ramp import design as design_file
     from pacro.ramp import report, schematic
@@ -591,9 +604,12 @@ def main(argv):
     print("\n" + text)
     (out / "sizing.md").write_text(text)
     (out / "sizing.json").write_text(json.dumps(summary(sizing), indent=1) + "\n")
-    netlists = schematic.write_netlists(ramp_cells.cells(sizing), out / "xschem", command=command)
+    cell_list = ramp_cells.cells(sizing)
+    netlists = schematic.write_netlists(cell_list, out / "xschem", command=command)
     for name, path in netlists.items():
         print(f"  {name}: {path}")
+    written = benches.write(design, sizing, cell_list, netlists, out / "benches", command)
+    print(f"  benches: {len(written)} decks in {out / 'benches'}")
     return 0
 
 
@@ -602,6 +618,8 @@ def summary(sizing):
     return {
         "capacitance_pf": sizing.capacitance * 1e12, "units": sizing.units, "side_um": sizing.side,
         "iref_ua": sizing.source.iref * 1e6,
+        "switch": {"width_um": sizing.switch.width, "fingers": sizing.switch.fingers,
+                   "corners": sizing.switch.figures},
         "corners": {name: {
             "current_ua": state.current * 1e6, "m1_drop_mv": state.vsd1 * 1e3,
             "slope_error_pct": slope_error(sizing, name),
@@ -612,6 +630,8 @@ def summary(sizing):
             "supply_charge_ua": supply(state)[0] * 1e6, "supply_reset_ua": supply(state)[1] * 1e6,
             "noise_uv": {part: value * 1e6 for part, value in state.noise.items()
                          if part not in ("ramp_time", "drift")},
+            "ramp_time_s": state.noise["ramp_time"], "drift": state.noise["drift"],
+            "nonlinearity_uv": nonlinearity(sizing, name),
         } for name, state in sizing.corners.items()},
         "margins": [dict(name=each.name, value=each.value, limit=each.limit, sense=each.sense, unit=each.unit,
                          corner=each.corner) for each in sizing.margins],

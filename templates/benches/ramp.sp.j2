@@ -1,0 +1,25 @@
+{% import "common.j2" as common %}
+ramp12 ramp bench, {{ form }} form, written by {{ command }}
+* Two conversions with reset between them, once for each load pattern. pacro.ramp.measure reads the
+* second ramp of each pattern from ramp_PATTERN.raw.
+xdut vdd 0 iref vstart rst ramp {{ bench.top }}
+{{ common.supplies(bench.iref) }}
+{{ common.vstart_source(bench) }}
+{{ common.rst_cycles(bench, 2) }}
+{{ common.load(bench, bench.patterns[bench.pattern_names[0]]) }}
+.control
+set num_threads=1
+set filetype=binary
+{% for line in bench.ramp_saves %}
+{{ line }}
+{% endfor %}
+{% for name in bench.pattern_names %}
+{% for level in bench.patterns[name] %}
+alter vlevel{{ loop.index }} dc = {{ level | number }}
+{% endfor %}
+tran {{ bench.step(form) | number }} {{ bench.stop(2) | number }} 0 {{ bench.step(form) | number }}
+write ramp_{{ name }}.raw
+destroy all
+{% endfor %}
+.endc
+.end

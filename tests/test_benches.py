@@ -1,0 +1,476 @@
+import math
+import re
+import string
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+from scipy.optimize import brentq
+
+from pacro import kit, spice
+from pacro.ramp import benches, load, measure
+from pacro.ramp import design as design_file
+from pacro.ramp.benches import Bench, BenchError
+from pacro.ramp.circuit import Cell
+from pacro.spice import Run, SimulationError
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases" / "benches"
+RUNS = REPO / "build" / "runs" / "tests" / "benches"
+DESIGN = "designs/ramp12/design.toml"
+COMMAND = "pacro size designs/ramp12/design.toml"
+IREF = 2e-6
+
+# design figures, typed out so that the hand figures do not lean on the code under test
+SUPPLY = 1.2
+RESET = 2e-6
+WINDOW = 5632 / 20e6
+EDGE = 10e-9
+VSTART = 0.065
+VSTART_OHM = 200.0
+LOW, HIGH = 0.10, 0.80
+CHANNELS = 16
+SHORT_LEVELS = [round(LOW + 0.05 * index, 6) for index in range(15)]
+
+AMPLIFIER = (("MKA", "nmos"), ("MKB", "nmos"), ("MSA", "nmos"), ("MSB", "nmos"), ("MPA", "pmos"),
+             ("MPB", "pmos"), ("MNB", "nmos"), ("MTL1", "pmos"))
+
+
+def amplifier_cell():
+    cell = Cell("ramp12_source", ["vdd", "vss", "iref", "rst", "out"])
+    for group, kind in AMPLIFIER:
+        name = group.lower()
+        cell.add(group, kind, 1.0, 1.0, d=f"{name}_d", g=f"{name}_g", s=f"{name}_s", b="vss")
+    return cell
+
+
+@pytest.fixture(scope="module")
+def design():
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(REPO)
+        return design_file.load(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def bench(design):
+    stage = load.stage_cell()
+    return Bench(design=design, iref=IREF, source_cell=amplifier_cell(), stage_cell=stage,
+                 stage_netlist=stage.spice(), stage_sizes=load.SIZES)
+
+
+def netlists(folder):
+    found = {}
+    for cell in (amplifier_cell(), load.stage_cell()):
+        path = folder / f"{cell.name}.spice"
+        path.write_text(cell.spice())
+        found[cell.name] = path
+    return found
+
+
+def sizing():
+    return SimpleNamespace(source=SimpleNamespace(iref=IREF), load=SimpleNamespace(sizes=load.SIZES))
+
+
+@pytest.fixture(scope="module")
+def decks(design, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("benches")
+    return benches.write(design, sizing(), [amplifier_cell(), load.stage_cell()], netlists(folder),
+                         folder / "decks", COMMAND)
+
+
+# timing
+def test_window_times(bench):
+    assert bench.window_start(1) == pytest.approx(RESET + EDGE, abs=1e-15)
+    assert bench.window_end(1) == pytest.approx(RESET + WINDOW, abs=1e-15)
+    assert bench.window_start(2) == pytest.approx(2 * RESET + WINDOW + EDGE, abs=1e-15)
+    assert bench.window_end(2) == pytest.approx(2 * (RESET + WINDOW), abs=1e-15)
+    assert bench.stop(2) == pytest.approx(567.2e-6, abs=1e-15)
+    assert bench.stop(1, reset=True) == pytest.approx(285.6e-6, abs=1e-15)
+
+
+def test_rst_points(bench):
+    hand = [(2e-6, "{vdd}"), (2.01e-6, 0), (283.6e-6, 0), (283.61e-6, "{vdd}"),
+            (285.6e-6, "{vdd}"), (285.61e-6, 0), (567.2e-6, 0), (567.21e-6, "{vdd}")]
+    points = bench.rst_points(2)
+    assert [level for _, level in points] == [level for _, level in hand]
+    assert [time for time, _ in points] == pytest.approx([time for time, _ in hand], abs=1e-15)
+    assert bench.rst_points(1) == points[:4]
+
+
+@pytest.mark.parametrize("form, steps, step", [("short", 2816, 100e-9), ("full", 11264, 25e-9)])
+def test_step(bench, form, steps, step):
+    assert bench.step(form) == pytest.approx(step, rel=1e-12)
+    assert WINDOW / bench.step(form) == pytest.approx(steps, rel=1e-12)
+
+
+@pytest.mark.parametrize("form, count, spacing", [("short", 15, 0.05), ("full", 71, 0.01)])
+def test_levels(bench, form, count, spacing):
+    assert bench.levels(form) == [round(LOW + spacing * index, 6) for index in range(count)]
+
+
+@pytest.mark.parametrize("form, hand", [("short", [0.1, 0.8]),
+                                        ("full", [round(LOW + 0.05 * index, 6) for index in range(15)])])
+def test_op_levels(bench, form, hand):
+    assert bench.op_levels(form) == hand
+
+
+def test_patterns(bench):
+    patterns = bench.patterns
+    assert list(patterns) == ["spread", "third", "two_thirds", "test_input"]
+    spread = patterns["spread"]
+    assert len(set(spread)) == CHANNELS
+    assert spread == pytest.approx([LOW + (HIGH - LOW) * (index + 0.5) / CHANNELS for index in range(CHANNELS)],
+                                   abs=1e-6)
+    for name, level in [("third", LOW + 0.7 / 3), ("two_thirds", LOW + 1.4 / 3), ("test_input", 0.78)]:
+        assert len(set(patterns[name])) == 1, name
+        assert patterns[name] == pytest.approx([level] * CHANNELS, abs=1e-6), name
+
+
+# drain-end units
+def column(cell, group, units, drain="out", source="vss"):
+    """A series column as cells.add_mos draws it, units listed in the given order."""
+    nets = [source] + [f"{group}_mid{index}" for index in range(1, units)] + [drain]
+    for index in reversed(range(units)):
+        cell.add(f"{group}_{index + 1}", "nmos", 1.0, 10.0, d=nets[index + 1], g="gate", s=nets[index], b="vss")
+
+
+def test_drain_unit_of_one_device():
+    cell = Cell("small", ["out", "vss"])
+    cell.add("MKA", "nmos", 1.0, 1.0, d="out", g="gate", s="vss", b="vss")
+    column(cell, "MKB", 3)
+    assert benches.drain_unit(cell, "MKA").name == "MKA"
+
+
+def test_drain_unit_of_column():
+    cell = Cell("small", ["out", "vss"])
+    column(cell, "MKA", 3)
+    assert cell.devices[0].name == "MKA_3"
+    assert benches.drain_unit(cell, "MKA").name == "MKA_3"
+    cell.devices.reverse()
+    assert benches.drain_unit(cell, "MKA").name == "MKA_3"
+
+
+def test_drain_unit_missing_group():
+    cell = Cell("small", ["out", "vss"])
+    column(cell, "MKA", 2)
+    with pytest.raises(BenchError, match="small has no device MKB"):
+        benches.drain_unit(cell, "MKB")
+
+
+def test_drain_unit_two_drain_ends():
+    cell = Cell("small", ["out", "vss"])
+    column(cell, "MKA", 2)
+    cell.add("MKA_3", "nmos", 1.0, 10.0, d="other", g="gate", s="MKA_mid1", b="vss")
+    with pytest.raises(BenchError, match="MKA has 2 drain-end units, not one"):
+        benches.drain_unit(cell, "MKA")
+
+
+# writer
+def test_write_renders_every_deck(decks):
+    assert sorted(decks) == sorted((form, name) for form in ("short", "full") for name in benches.NAMES)
+    assert len(decks) == 16
+    for (form, name), path in decks.items():
+        assert path.name == f"{name}.sp" and path.parent.name == form
+        assert path.read_text().rstrip().endswith(".end")
+
+
+def test_title_names_command(decks):
+    for (form, name), path in decks.items():
+        title = path.read_text().splitlines()[0]
+        assert title == f"ramp12 {name} bench, {form} form, written by {COMMAND}", path
+
+
+def test_no_initial_conditions(decks):
+    for path in decks.values():
+        text = path.read_text()
+        assert not re.search(r"^\s*\.ic\b", text, re.IGNORECASE | re.MULTILINE), path
+        assert not re.search(r"\buic\b", text, re.IGNORECASE), path
+
+
+def elements(text):
+    """Netlist elements outside .control and .subckt blocks, as (name, words)."""
+    found, inside = [], None
+    for line in text.splitlines()[1:]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword in (".control", ".subckt"):
+            inside = keyword
+        elif keyword in (".endc", ".ends"):
+            inside = None
+        elif inside is None and not keyword.startswith("."):
+            found.append((keyword, words))
+    return found
+
+
+def test_vstart_through_resistance(decks):
+    users = set()
+    for (form, name), path in decks.items():
+        parts = elements(path.read_text())
+        touching = [(element, words) for element, words in parts if "vstart" in words[1:]]
+        if not touching:
+            continue
+        users.add(name)
+        resistors = [words for element, words in touching if element.startswith("r")]
+        others = [element for element, words in touching if element[0] not in "rx"]
+        assert len(resistors) == 1 and not others, path
+        resistor = resistors[0]
+        assert float(resistor[3]) == VSTART_OHM, path
+        far = resistor[2] if resistor[1] == "vstart" else resistor[1]
+        sources = [words for element, words in parts if element.startswith("v") and far in words[1:3]]
+        assert len(sources) == 1, path
+        assert sources[0][1:3] == [far, "0"] and float(sources[0][-1]) == VSTART, path
+    assert users == {"ramp", "node", "reset", "supply"}
+
+
+def test_reset_sample_times(decks):
+    printed = re.findall(r'^echo "reset_time_ns = (\S+)"$', decks[("full", "reset")].read_text(), re.MULTILINE)
+    assert printed == [f"{RESET * 1e9 * index / 40:.1f}" for index in range(1, 41)]
+    assert "reset_time_ns" not in decks[("short", "reset")].read_text()
+
+
+def test_write_refuses_missing_source(design, tmp_path):
+    with pytest.raises(BenchError, match="no cell or netlist of ramp12_source"):
+        benches.write(design, sizing(), [load.stage_cell()], netlists(tmp_path), tmp_path / "decks", COMMAND)
+
+
+def test_write_refuses_missing_stage_netlist(design, tmp_path):
+    found = netlists(tmp_path)
+    found["ramp12_loadstage"].unlink()
+    with pytest.raises(BenchError, match="netlist of ramp12_loadstage is missing"):
+        benches.write(design, sizing(), [amplifier_cell(), load.stage_cell()], found, tmp_path / "decks", COMMAND)
+
+
+def test_missing_template():
+    with pytest.raises(BenchError, match="nosuch.sp.j2 is missing"):
+        benches.render_bench("nosuch.sp.j2")
+
+
+# stand-in runs
+def stand_in(case, **values):
+    text = (CASES / f"{case}.spice").read_text()
+    return string.Template(text).substitute({name: f"{value:.10g}" for name, value in values.items()})
+
+
+def assemble(deck, cells, corner="tt"):
+    """A run as signoff makes it: title, corner, supply, cells, then the deck without its own title."""
+    lines = Path(deck).read_text().splitlines()
+    header = kit.corner(corner, REPO / kit.LIMITS).header()
+    return "\n".join([f"* stand-in run at {corner}", *header, f".param vdd={SUPPLY:g}", cells.rstrip(),
+                      *lines[1:]]) + "\n"
+
+
+def series(result, name, count):
+    """Every printed value of a figure that a deck prints once per level."""
+    values = re.findall(rf"^{name} = (\S+)\s*$", result.log.read_text(), re.MULTILINE)
+    if len(values) != count:
+        raise SimulationError(f"{name} is printed {len(values)} times in {result.log}, not {count}")
+    return [float(value) for value in values]
+
+
+def parallel(*ohms):
+    return 1 / sum(1 / ohm for ohm in ohms)
+
+
+# rout
+ROUT_LIMIT = 3.0
+ROUT_OHM = {"rout_below": 2.99e9, "rout_above": 3.01e9}
+BENT_OHM, BENT_LEAST = 4e9, 3.5e9
+BEND = (1 / BENT_LEAST - 1 / BENT_OHM) / (HIGH - 0.45)
+BENDS = {"rout_least_low": -BEND, "rout_least_high": BEND}
+
+# switch
+SWITCH_ON, SWITCH_OFF = 1500.0, 40e9
+
+# node, and the load stages alone behind 1e18 Ohm
+NODE_OHM = 5e9
+NODE_ALONE_OHM = 1e18
+
+# reset
+BANK, CHARGE, RESET_ON = 100e-12, 0.25e-6, 2300.0
+
+# supply, Ohm always and Ohm in the phase that the stand-in names
+SUPPLY_RUNS = {"supply_reset_high": (12e3, 24e3), "supply_charge_high": (24e3, 12e3)}
+PHASE_SWITCH_ON = 1.0
+
+# loop, poles in Hz, the forward gain set for each margin
+LOOP_OHM = 1e6
+LOOP_BACKWARD = 1e-5
+LOOP_POLES = (1e3, 1e6)
+LOOP_TARGETS = {"100mv": 50.0, "800mv": 70.0}
+
+
+def crossover(gain, first, second):
+    def excess(log):
+        frequency = math.exp(log)
+        return 2 * math.log(gain) - math.log((1 + (frequency / first) ** 2) * (1 + (frequency / second) ** 2))
+
+    return math.exp(brentq(excess, math.log(first) - 10, math.log(second) + 10, xtol=1e-14))
+
+
+def margin(gain, first, second):
+    frequency = crossover(gain, first, second)
+    return 180 - math.degrees(math.atan(frequency / first) + math.atan(frequency / second))
+
+
+def loop_values():
+    """Stand-in values as they are written into the netlist, and the poles they make."""
+    def rounded(value):
+        return float(f"{value:.10g}")
+
+    first, second = LOOP_POLES
+    gains = {tag: brentq(lambda gain: margin(gain, first, second) - target, 2, 1e6, xtol=1e-9)
+             for tag, target in LOOP_TARGETS.items()}
+    return {"r1": LOOP_OHM, "r2": LOOP_OHM, "backward": LOOP_BACKWARD,
+            "c1": rounded(1 / (2 * math.pi * LOOP_OHM * first)), "c2": rounded(1 / (2 * math.pi * LOOP_OHM * second)),
+            "forward_low": rounded(gains["100mv"] / (LOOP_OHM ** 2 * LOOP_BACKWARD)),
+            "forward_high": rounded(gains["800mv"] / (LOOP_OHM ** 2 * LOOP_BACKWARD))}
+
+
+def loop_hand(tag):
+    values = loop_values()
+    first = 1 / (2 * math.pi * values["r1"] * values["c1"])
+    second = 1 / (2 * math.pi * values["r2"] * values["c2"])
+    forward = values["forward_low" if tag == "100mv" else "forward_high"]
+    return margin(forward * values["r2"] * values["backward"] * values["r1"], first, second)
+
+
+def stand_in_runs(decks):
+    short = {name: decks[("short", name)] for name in benches.NAMES}
+    runs = []
+    for name, ohm in ROUT_OHM.items():
+        runs.append(Run(name, assemble(short["rout"], stand_in("rout_resistor", ohm=ohm)),
+                        measures=("rout_min_gohm",)))
+    for name, bend in BENDS.items():
+        runs.append(Run(name, assemble(short["rout"], stand_in("rout_bent", ohm=BENT_OHM, bend=bend)),
+                        measures=("rout_min_gohm",)))
+    for name, ohm in (("node", NODE_OHM), ("node_alone", NODE_ALONE_OHM)):
+        runs.append(Run(name, assemble(short["node"], stand_in("node_resistor", ohm=ohm)),
+                        measures=("rnode_min_gohm",)))
+    runs.append(Run("switch", assemble(short["switch"], stand_in("switch_pair", on_ohm=SWITCH_ON,
+                                                                 off_ohm=SWITCH_OFF)),
+                    measures=("ron_kohm", "roff_gohm")))
+    runs.append(Run("loop", assemble(short["loop"], stand_in("loop_two_pole", **loop_values())),
+                    raws=("loop_100mv.raw", "loop_800mv.raw")))
+    bank = stand_in("reset_bank", farad=BANK, ampere=CHARGE, on_ohm=RESET_ON)
+    reset_figures = ("settle_uv", "peak_ma", "charge_pc", "end_level_v")
+    runs.append(Run("reset", assemble(short["reset"], bank), measures=reset_figures))
+    runs.append(Run("reset_full", assemble(decks[("full", "reset")], bank), measures=reset_figures))
+    for name, (always, phase) in SUPPLY_RUNS.items():
+        runs.append(Run(name, assemble(short["supply"], stand_in(name, always_ohm=always, phase_ohm=phase)),
+                        measures=("idd_ua", "idd_charge_ua", "idd_reset_ua")))
+    return runs
+
+
+@pytest.fixture(scope="module")
+def results(decks):
+    runs = stand_in_runs(decks)
+    return {result.run.name: result for result in spice.run_all(runs, root=RUNS, workers=3)}
+
+
+# rout
+@pytest.mark.parametrize("name", list(ROUT_OHM))
+def test_rout_of_resistor(results, name):
+    read = results[name].measures["rout_min_gohm"]
+    assert read == pytest.approx(ROUT_OHM[name] / 1e9, rel=1e-3)
+    assert (read >= ROUT_LIMIT) == (ROUT_OHM[name] / 1e9 > ROUT_LIMIT)
+
+
+@pytest.mark.parametrize("name, least", [("rout_least_low", 0), ("rout_least_high", -1)])
+def test_rout_least_level(results, name, least):
+    hand = [1 / (1 / BENT_OHM + BENDS[name] * (level - 0.45)) / 1e9 for level in SHORT_LEVELS]
+    assert series(results[name], "level_v", 15) == pytest.approx(SHORT_LEVELS, abs=1e-9)
+    assert series(results[name], "rout_gohm", 15) == pytest.approx(hand, rel=1e-3)
+    assert min(hand) == hand[least] == pytest.approx(BENT_LEAST / 1e9, rel=1e-9)
+    assert results[name].measures["rout_min_gohm"] == pytest.approx(min(hand), rel=1e-3)
+
+
+# node
+def test_node_resistance(results):
+    # The load stages alone read 33 to 64 GOhm at tt, 13 % of the node conductance at 5 GOhm, so the
+    # hand figure puts the resistor in parallel with what they read.
+    alone = [value * 1e9 for value in series(results["node_alone"], "rnode_gohm", 15)]
+    hand = [parallel(NODE_OHM, ohm) / 1e9 for ohm in alone]
+    assert series(results["node"], "rnode_gohm", 15) == pytest.approx(hand, rel=1e-2)
+    assert results["node"].measures["rnode_min_gohm"] == pytest.approx(min(hand), rel=1e-2)
+    assert results["node_alone"].measures["rnode_min_gohm"] == pytest.approx(min(alone) / 1e9, rel=1e-5)
+
+
+# switch
+def test_switch_resistances(results):
+    measures = results["switch"].measures
+    assert measures["ron_kohm"] == pytest.approx(2 * SWITCH_ON / 1e3, rel=5e-3)
+    assert measures["roff_gohm"] == pytest.approx(SWITCH_OFF / 1e9, rel=5e-3)
+    assert series(results["switch"], "roff_level_gohm", 15) == pytest.approx([SWITCH_OFF / 1e9] * 15, rel=5e-3)
+
+
+# loop
+def test_loop_margins(results, monkeypatch, capsys):
+    monkeypatch.chdir(REPO)
+    monkeypatch.setenv("SIGNOFF_DIR", str(results["loop"].folder))
+    code = measure.main(["loop", DESIGN])
+    out, err = capsys.readouterr()
+    assert code == 0, err
+    printed = [(name, float(value)) for name, value in (line.split(" = ") for line in out.splitlines())]
+    margins = {f"{value * 1000:.0f}mv": following for (name, value), (next_name, following)
+               in zip(printed, printed[1:]) if name == "level_v" and next_name == "phase_margin_deg"}
+    assert sorted(margins) == sorted(LOOP_TARGETS)
+    for tag, target in LOOP_TARGETS.items():
+        assert loop_hand(tag) == pytest.approx(target, abs=1e-3)
+        assert margins[tag] == pytest.approx(loop_hand(tag), abs=1.0), tag
+
+
+# reset
+def reset_hand():
+    swing = CHARGE * WINDOW / BANK
+    resistance = RESET_ON + VSTART_OHM
+    # the switch closes half way up the rst edge
+    residual = swing * math.exp(-(RESET - EDGE / 2) / (BANK * resistance))
+    return {"end_level_v": VSTART + swing, "peak_ma": swing / resistance * 1e3,
+            "charge_pc": BANK * (swing - residual) * 1e12, "settle_uv": residual * 1e6}
+
+
+def test_reset_end_level(results):
+    assert results["reset"].measures["end_level_v"] == pytest.approx(reset_hand()["end_level_v"], rel=1e-3)
+
+
+@pytest.mark.parametrize("figure", ["peak_ma", "charge_pc"])
+def test_reset_current(results, figure):
+    assert results["reset"].measures[figure] == pytest.approx(reset_hand()[figure], rel=2e-2)
+
+
+def test_reset_settle(results):
+    assert results["reset"].measures["settle_uv"] == pytest.approx(reset_hand()["settle_uv"], rel=2e-2)
+
+
+def test_reset_settle_full_form(results):
+    assert results["reset_full"].measures["settle_uv"] == pytest.approx(reset_hand()["settle_uv"], rel=2e-2)
+
+
+# supply
+@pytest.mark.parametrize("name", list(SUPPLY_RUNS))
+def test_supply_phases(results, name):
+    always, phase = SUPPLY_RUNS[name]
+    base = SUPPLY / always * 1e6
+    extra = SUPPLY / (phase + PHASE_SWITCH_ON) * 1e6
+    # the switch turns half way up or down the rst edge at the start of the reset
+    late = (EDGE / 2) / RESET
+    if name == "supply_reset_high":
+        charge, reset = base, base + extra * (1 - late)
+    else:
+        charge, reset = base + extra, base + extra * late
+    measures = results[name].measures
+    assert measures["idd_charge_ua"] == pytest.approx(charge, rel=5e-3)
+    assert measures["idd_reset_ua"] == pytest.approx(reset, rel=5e-3)
+    assert measures["idd_ua"] == pytest.approx(max(charge, reset), rel=5e-3)
+    assert measures["idd_ua"] == max(measures["idd_charge_ua"], measures["idd_reset_ua"])
+
+
+# read-out
+def test_missing_figure(results):
+    result = results["switch"]
+    with pytest.raises(SimulationError, match="measure ron_mohm is missing"):
+        spice.parse_measures(result.log.read_text(), ["ron_kohm", "ron_mohm"], result.log)
+    with pytest.raises(SimulationError, match="rout_gohm is printed 0 times"):
+        series(result, "rout_gohm", 15)

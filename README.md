@@ -11,14 +11,17 @@ shaper from schematic benches.
 ## What is built today
 
 Three cells of the ramp generator are drawn: the charging-current mirror, the reset T-switch and one
-unit of the cap bank. Each is clean in the kit's KLayout DRC, matches its hand-written schematic in LVS
-and is extracted by `signoff run`. The ngspice runner and the gm/ID tables of both devices at every
-corner are built, and their lookups are compared with direct ngspice runs in the tests. The sizing of
-the whole ramp generator is built: `pacro size` sizes ramp12_source and ramp12 from the tables, predicts
-their figures at every corner and has xschem write their schematics and netlists (the document Sizing
-the ramp generator, in `doc/`). Nothing is signed off yet. The benches, the layout of ramp12_source and
-ramp12 and the charge amplifier are not built, so `signoff run` ends in SIGNOFF OPEN, and every part
-that is missing or not met stands in `signoff/pending`.
+unit of the cap bank. Each is clean in the kit's KLayout DRC, matches its schematic in LVS and is
+extracted by `signoff run`. The ngspice runner and the gm/ID tables of both devices at every corner are
+built, and their lookups are compared with direct ngspice runs in the tests. The sizing of the whole
+ramp generator is built: `pacro size` sizes ramp12_source, ramp12_tswitch and ramp12 from the tables,
+predicts their figures at every corner, has xschem write their schematics and netlists (the document
+Sizing the ramp generator, in `doc/`) and writes the testbenches. signoff runs the benches at every
+corner, and every binding row and own row except noise is met on the schematic (the document
+Testbenches of the ramp generator). `pacro predict` holds the sizing's predictions against those runs.
+Nothing is signed off yet. The layout of ramp12_source and ramp12, the noise bench and the charge
+amplifier are not built, so `signoff run` ends in SIGNOFF OPEN, and every part that is missing or not
+met stands in `signoff/pending`.
 
 ## Ramp generator cells
 
@@ -30,13 +33,15 @@ The layout is built from primitives in `pacro/layout/`, each a function of its s
 | cmim | `pacro/layout/cmim.py` | one cap_cmim unit with its Metal5 and TopMetal1 plates, at most 5625 um2 (MIM.g) |
 | ring | `pacro/layout/ring.py` | closed ptap or ntap guard ring |
 
-The cells are drawn at the first-estimate sizes of the plan and will be resized by the sizing step.
-Each has a hand-written SPICE schematic in `cells/`.
+ramp12_mirror and ramp12_cunit are drawn at the first-estimate sizes of the plan, each with a
+hand-written SPICE schematic in `cells/`, and will be redrawn from the sizing in step 4. ramp12_tswitch
+is drawn at the width and finger count that `pacro size` writes into `build/ramp12/sizing.json`, and its
+schematic is the xschem netlist of the sizing.
 
 | cell | content | ports |
 |---|---|---|
 | ramp12_mirror | M1 (4/20 um) and its reference device (16/20 um in four fingers) in a common-centroid row of three islands with a dummy at each island end, in an ntap ring | vdd iref m1d |
-| ramp12_tswitch | the reset T-switch, two sg13_lv_nmos of 5/0.13 um in series, the ramp on the shared inner diffusion, in a ptap ring | ramp mid vstart rst vss |
+| ramp12_tswitch | the reset T-switch, two sg13_lv_nmos of the sized width (2.5/0.13 um in two fingers) in series, the ramp on the shared inner diffusion, in a ptap ring | ramp mid vstart rst vss |
 | ramp12_cunit | one cap_cmim unit of the bank (74.5 x 74.5 um), bottom plate on vss, in a ptap ring | ramp vss |
 | ramp12_source | the charging source with its regulation amplifier, sized by `pacro size`, not drawn yet | vdd vss iref rst out |
 | ramp12 | the whole ramp generator, sized by `pacro size`, not drawn yet | vdd vss iref vstart rst ramp |
@@ -114,8 +119,9 @@ that, with `build/venv/bin` on the PATH:
 ```
 make signoff     # main job: draw every cell into build/gds, then signoff run signoff/ramp12.toml
 make tables      # the gm/ID tables of every corner into build/tables (python3 -m pacro tables)
-make size        # pacro size designs/ramp12/design.toml: sizes, predictions and schematics into build/ramp12
+make size        # pacro size designs/ramp12/design.toml: sizes, predictions, schematics and benches into build/ramp12
 make test        # the tests: python3 -m pytest -q, which need the tables and the sizing
+make predict     # pacro predict --check: predictions against the last signoff run, and the predict: rows
 ```
 
 `make pending` prints the pending list. No GDS, waveform or extraction output is committed. Everything

@@ -17,8 +17,8 @@ about a minute on eight cores and writes into `build/ramp12`.
 
 ## The circuit
 
-The block has two cells. ramp12_source holds the charging source, and ramp12 adds the T-switch, its
-follower and the bank.
+The block has three cells. ramp12_source holds the charging source, ramp12_tswitch the two devices of
+the reset T-switch, and ramp12 places both and adds the follower and the bank.
 
 In ramp12_source, M1 is a series-parallel array of 10 um long PMOS units, and its reference device is
 the same unit array with four times as many columns. The reference is diode connected on `iref`, so
@@ -223,22 +223,26 @@ switch, and in an operating point with `rst` asserted.
 m1d moved by less than 4 mV through the reset, and the supply current of ramp12_source was the same
 with `rst` asserted as without it (3.61 uA at tt). At 0.10 V the cold corners read 124 to 259 GOhm in
 ngspice against 246 to 291 GOhm predicted, which matters little because the least figure is at 0.80 V.
-The benches of step 3b replace these runs.
+The transient above started from a reset, not from the end of a whole window. The benches of step 3b
+(document Testbenches of the ramp generator) run whole windows and give 158 uV at ff_hot, where the
+source leaves regulation before the window closes.
 
 ## What is not predicted
 
 The sizing does not predict the loop's recovery after reset (30 uV of the nonlinearity budget is held
-for it, and the run above shows about 1 uV at tt), the gate current of the load, or the noise of the T-switch beyond kT/C. The follower's tail
+for it, and the ramp bench gives 9.5 uV in all at tt and 158 uV at ff_hot), the gate current of the load, or the noise of the T-switch beyond kT/C. The follower's tail
 current is taken as 1 uA at every corner, although its tail device follows the reference's gate. The
 follower reaches a gain of only 0.875 at 0.10 V at ff_hot, against 0.995 in the review's fix of R1. What
 that gain is for is the leakage of the ramp-side switch, and the residual it leaves is predicted
-directly (15.2 uV at ff_hot, share 40 uV). Both are compared with benches in step 3b.
+directly (15.2 uV at ff_hot, share 40 uV). `pacro predict` holds the predictions against the benches.
 
 ## Files
 
 `pacro size` writes `build/ramp12/sizing.md` (these tables), `build/ramp12/sizing.json` (the predictions
 that the benches will be held against) and, in `build/ramp12/xschem`, the schematic, symbol and netlist
-of ramp12_source, ramp12 and the load stage ramp12_loadstage. xschem writes each netlist from its
+of ramp12_source, ramp12_tswitch, ramp12 and the load stage ramp12_loadstage, and in `build/ramp12/benches`
+the testbenches in their short and full forms. xschem writes each netlist from its
 schematic, one at a time, with a HOME of its own and the kit's xschemrc. Each netlist is then read back
 and compared with the sizing's own device list, count, names, nets and sizes. `signoff/ramp12.toml`
-takes the netlists of ramp12_source and ramp12 as their schematics.
+takes the netlists of ramp12_source, ramp12_tswitch and ramp12 as their schematics, and `pacro layout`
+draws ramp12_tswitch at the switch size in `sizing.json`.

@@ -1,0 +1,159 @@
+# Testbenches of the ramp generator
+
+The benches are plain ngspice decks that `pacro size` writes from the templates in `templates/benches/`
+into `build/ramp12/benches/short/` and `build/ramp12/benches/full/`, with the reference current of the
+sizing and the timing, levels and load of the design file. signoff runs them at every corner, on the
+schematic until a cell is drawn and on the extracted netlist after that. `signoff/ramp12.toml` picks the
+short form through its `form` variable, and the datasheet's full form is run with
+
+```
+signoff sim signoff/ramp12.toml ramp rout node reset supply op loop switch -D form=full
+```
+
+No bench starts from `.ic`. Every bench that uses `vstart` drives it from a source at 0.065 V through
+200 Ohm, and the reset is measured against that source, the unloaded level. The reference current comes
+from an ideal source, and the 16 comparator stand-ins (ramp12_loadstage, an NMOS and a PMOS pair with a
+tail each) sit on a supply of their own, with their tails biased from diodes of the tail size.
+
+| bench | cell | what it does | figures |
+|---|---|---|---|
+| ramp | ramp12 | two conversions of a whole 5632-count window after a 2 us reset each, once for each of the four load patterns; pacro.ramp.measure fits a least-squares line to the second ramp from 0.10 to 0.80 V | inl_uv, slope_error_pct, fullscale_shift_uv, tail_headroom_mv, and each per pattern |
+| rout | ramp12_source | output held at 15 levels from 0.10 to 0.80 V, Rout from the real part of the output admittance at 1 mHz | rout_min_gohm; per level current_ua, m1_drop_mv, rout_gohm |
+| node | ramp12 | rst low, the ramp held at 15 levels with the 16 stages on the spread pattern, the resistance of the whole node as for rout | rnode_min_gohm, rnode_gohm per level |
+| reset | ramp12 | one whole window, then rst asserted for 2 us | settle_uv, peak_ma, charge_pc, end_level_v |
+| supply | ramp12 | mean current from vdd over one whole window and over the reset after it | idd_ua (the larger), idd_charge_ua, idd_reset_ua |
+| op | ramp12_source | operating point with the output at 0.10 and 0.80 V | input_margin_mv, headroom_mv per level |
+| loop | ramp12_source | loop gain of the regulation from two AC runs with currents injected into m1d and into the gate of M2 | phase_margin_deg, crossover_khz, loop_gain_db per level |
+| switch | ramp12_tswitch | Ron between ramp and vstart with rst asserted, and the off resistance of the ramp side with the middle node held at the ramp level | ron_kohm, roff_gohm (least of 15 levels) |
+
+The two forms differ only in counts.
+
+| count | short | full |
+|---|---|---|
+| transient steps in one window (largest step) | 2816 (100 ns) | 11264 (25 ns) |
+| levels across the span (rout, node, switch) | 15 | 71 |
+| levels of the op and loop benches | 2 | 15 |
+| AC points per decade (loop) | 20 | 100 |
+| reset samples printed | none | 40 |
+
+The reset bench also forces a time point every 10 ns through the reset it measures, in both forms,
+because at the window's largest step the trapezoidal steps read the residual of a linear discharge 10%
+low (a test with an RC stand-in found this). At tt the short form's residual of the third pattern agrees
+with a run at a 25 ns step and with runs at `reltol` of 1e-3 and 1e-5 within 0.4 uV, and the reset
+figures at tt, ss_hot and ff_hot are the same to 0.01 uV at `reltol=1e-5` (runs outside CI, on the
+netlists of this step).
+
+## How the figures are read
+
+The ramp bench writes one raw file per load pattern. The second ramp starts where `rst` falls for the
+second time, and the fit runs on 4001 equal time steps between its crossings of 0.10 and 0.80 V. The
+slope error is the fitted slope against 3.418 V/ms. The full-scale crossing of a pattern is the time
+from the start of its ramp to 0.80 V, and the shift is the spread of those times over the four patterns
+times the mean fitted slope. For every stage the bench reads, as the ramp crosses that stage's level,
+the tail Vds less Vdsat of both pairs, keeps the better one (the pair that switches there), and the row
+takes the least over stages and patterns.
+
+The loop bench cannot open the loop inside a cell of its own, so it reads the loop gain from two
+closed-loop AC runs. A current injected into m1d gives the amplifier's gain from m1d to the gate of M2,
+because the amplifier's input is a gate and nothing else reaches the gate of M2. A current injected
+into the gate of M2 gives the gain back from that gate to m1d, because the only other path into m1d is
+the gate of the amplifier's input. Their product, with the sign of negative feedback, is the loop gain,
+and the phase margin is 180 degrees plus its phase where its magnitude falls through 1. A test holds
+this against the analytic margin of a two-pole stand-in.
+
+The op bench reads the input margin as the Vsd of the pair's output device (its common source less the
+gate of M2) less 4 Ut and 50 mV, so its row's limit is 0 mV. The headroom is read on the drain-end unit
+of every series column, which is the unit that leaves saturation first.
+
+## Results on the schematic
+
+These are the figures of the signoff run of CI on commit COMMIT, with every bench on the schematic
+except the switch bench, which runs on the extracted ramp12_tswitch.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| nonlinearity (uV) | 171 | 9.5 | 16.7 | 15.5 | 57.3 | 158.2 |
+| slope (%) | ±20 | -0.02 | -8.79 | -8.85 | +10.64 | +9.56 |
+| output_resistance (GOhm) | 3 | 42.9 | 48.3 | 5.13 | 52.2 | 5.06 |
+| reset (uV) | 171 | 0.31 | 0.82 | 8.85 | 0.19 | 80.3 |
+| supply_current (uA) | 20 | 4.33 | 4.34 | 4.43 | 4.24 | 4.37 |
+| node_resistance (GOhm, stretch) | 3 | 14.1 | 26.5 | 4.66 | 9.80 | -5.28 |
+| phase_margin (deg) | 60 | 79.9 | 79.4 | 82.1 | 77.2 | 80.6 |
+| amp_headroom (mV) | 50 | 100.7 | 70.3 | 146.4 | 83.7 | 82.7 |
+| amp_input_margin (mV) | 0 | 227.7 | 345.8 | 163.4 | 225.4 | 34.4 |
+| full_scale_shift (uV) | 171 | 19.4 | 14.8 | 20.7 | 25.5 | 35.8 |
+| load_tail_headroom (mV) | 0 | 146.5 | 73.6 | 133.8 | 172.7 | 230.5 |
+| switch Ron (kOhm, extracted) | | 0.633 | 0.630 | 0.803 | 0.561 | 0.730 |
+| switch off resistance (GOhm, extracted) | | 43.2 | 4526 | 3.64 | 300.6 | 0.092 |
+
+The 20 mismatch samples of the rout bench at tt give 37.7 to 46.2 GOhm. The reset moves 130 to 136 pC
+out of `vstart` with a peak of 0.28 to 0.40 mA, and the window ends at 0.94 V at the ss corners, 1.03 V
+at tt and 1.10 to 1.12 V at the ff corners. Every binding row and every own row is met at every
+corner. The stretch row of 85 uV is missed at ff_hot, and node_resistance at ff_hot.
+
+## What the benches found
+
+**Recovery at the fast corners.** At ff_hot the residual of every pattern is 154 to 158 uV, and almost
+all of it sits in the first 30 us of the ramp, which runs 0.5% fast there and settles over some tens of
+microseconds. At the fast corners the ramp passes about 0.9 V before the window closes, M2 runs out of
+room, the amplifier's output goes to its rail (15 mV) and m1d rises with the ramp to 1.10 V, so M1
+leaves saturation. When `rst` rises, the steering twin takes the amplifier's railed output, is driven
+hard on and pulls m1d down to 0.59 V. The shared gate of M1 and its reference (`iref`) is kicked by
+these swings by up to 4 mV and settles through the reference diode. By an estimate from the gate areas (some 20,000 um2 on that
+net) its time constant is several microseconds. A run with the window cut to 215 us at ff_hot, so
+that the ramp ends at 0.87 V with the source still in regulation, gives 25.6 uV, and m1d then stays
+within 12 mV of its level through the reset. Tying the gate of the follower's tail or of the
+amplifier's tail to a separate ideal bias changes the figure by less than 3%. The plan's budget holds
+30 uV for the recovery, which the sizing cannot predict. A path that keeps m1d regulated once M2 runs out
+of room (for example the twin driven by the amplifier through a level shift during the ramp) would
+remove the cause. It changes the circuit of the plan and is left for a reviewed change.
+
+**Offset of the reset at the hot corners.** With `rst` asserted the follower's tail is switched off, but
+its NMOS load (10/4 um) still sinks 146 nA from the middle node at ff_hot (30 nA at ss_hot) with its
+gate near 0 V. That current comes from `vstart` through 200 Ohm and the vstart-side switch, so the ramp
+settles 80 uV below the unloaded level at ff_hot. An operating point with `rst` asserted gives the same
+80.5 uV. The reset row still holds. The sizing's discharge runs leave the follower out, and it has not
+run them at ff_hot.
+
+**Node resistance at ff_hot.** With `rst` low the node reads -2.5 to -5.3 GOhm from 0.10 to 0.20 V
+and 2.6 to 7.9 GOhm above. The follower holds the middle node with a gain of 0.875 at 0.10 V and an
+offset, so the ramp-side switch carries an off current whose source is the middle node. That current
+falls as the middle node rises with the ramp, which reads as a negative conductance at the low end.
+Its share is in the 158 uV above.
+
+**Output resistance at the cold corners.** At 0.10 to 0.20 V the prediction is up to twice the
+simulated figure (249 against 124 GOhm at ff_cold). The least Rout, at 0.80 V, lands within 8% at every
+corner, so the row is not at risk, and these cases stand as `predict:` rows.
+
+## Predictions against the benches
+
+`pacro predict` reads `build/ramp12/sizing.json` and the run folders of the last signoff run, and runs
+its own .noise of ramp12_source at mid-span at every corner for the noise shares (every noise source of
+every device is kept, and M1, the reference and the rest are summed apart). It prints the tables below
+in full, and with `--check` it fails when a case more than 25% off has no `predict:` row in
+`signoff/pending` or a row names a case that is no longer off. `--pending` rewrites those rows. The slope
+error is held in percentage points (5 points) because it is near zero at tt. The sizing's nonlinearity is
+its margin figure, bow, switch leakage and load steps as predicted plus the 30 uV recovery share.
+
+| corner | Rout min, predicted / ngspice (GOhm) | I1 (uA) | input margin (mV) | headroom (mV) | phase margin (deg) | supply charge / reset (uA) | nonlinearity (uV) |
+|---|---|---|---|---|---|---|---|
+| tt | 44.5 / 42.9 | 0.482 / 0.482 | 277 / 278 | 118 / 101 | 79.0 / 79.9 | 4.63 / 4.33, 3.63 / 3.67 | 42.1 / 9.5 |
+| ss_cold | 52.2 / 48.3 | 0.478 / 0.483 | 397 / 396 | 83 / 70 | 79.0 / 79.4 | 4.65 / 4.34, 3.65 / 3.68 | 44.5 / 16.7 |
+| ss_hot | 5.22 / 5.13 | 0.485 / 0.483 | 218 / 213 | 166 / 146 | 81.0 / 82.1 | 4.63 / 4.43, 3.63 / 3.68 | 48.5 / 15.5 |
+| ff_cold | 53.6 / 52.2 | 0.480 / 0.480 | 274 / 275 | 97 / 84 | 76.0 / 77.2 | 4.62 / 4.24, 3.62 / 3.81 | 41.8 / 57.3 |
+| ff_hot | 5.18 / 5.06 | 0.486 / 0.475 | 87 / 84 | 85 / 83 | 78.6 / 80.6 | 4.62 / 4.37, 3.62 / 3.91 | 59.1 / 158.2 |
+
+The noise shares of M1, the reference and the amplifier land within 7% of the .noise runs at every
+corner. The cases off by more than 25% are Rout at 0.10 to 0.20 V at ss_cold and ff_cold, the
+nonlinearity at every corner, and the reset settling at ff_cold (0.13 against 0.19 uV, figures that the
+bench prints to 0.01 uV), each a `predict:` row in `signoff/pending`.
+
+## Tests
+
+tests/test_measure.py holds the read-out of the ramp and loop benches against hand figures: a parabola
+whose best-fit residual is a T²/6, a ramp with a known slope step for the full-scale shift, a two-pole
+loop for the phase margin, cases just past each limit and garbled or missing raw files.
+tests/test_benches.py runs the generated decks on stand-in cells of known behaviour (a resistor for the
+rout and node benches, ideal switches for the switch and reset benches, known currents for the supply
+bench and a two-pole loop for the loop bench). tests/test_predict.py holds the comparison, the pending
+rows and a .noise read-out of a resistor against 4kT/R.
