@@ -104,15 +104,19 @@ def parse_measures(text, names, log):
     for name in names:
         if name.lower() not in found:
             raise SimulationError(f"measure {name} is missing from {log}")
-        text_value = found[name.lower()]
-        try:
-            value = float(text_value)
-        except ValueError:
-            raise SimulationError(f"measure {name} = {text_value!r} is not a number in {log}") from None
-        if not math.isfinite(value):
-            raise SimulationError(f"measure {name} = {text_value} is not finite in {log}")
-        values[name] = value
+        values[name] = measure_value(name, found[name.lower()], log)
     return values
+
+
+def measure_value(name, text, log):
+    """A printed figure as a finite number."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"measure {name} = {text!r} is not a number in {log}") from None
+    if not math.isfinite(value):
+        raise SimulationError(f"measure {name} = {text} is not finite in {log}")
+    return value
 
 
 def read_raw(path, log=None):

@@ -56,7 +56,7 @@ def drain_unit(cell, group):
 
 
 def probe(path, device):
-    return f"{tables.internal(path + '.' + netlist_name(device).lower(), device.kind)}"
+    return tables.internal(f"{path}.{netlist_name(device).lower()}", device.kind)
 
 
 @dataclass
@@ -125,13 +125,15 @@ class Bench:
     def loop_stop_hz(self):
         return LOOP_STOP_HZ
 
-    def levels(self, form):
+    def span(self, count):
         ramp = self.design.ramp
-        return [round(float(level), 6) for level in np.linspace(ramp.span_low, ramp.span_high, SPAN_LEVELS[form])]
+        return [round(float(level), 6) for level in np.linspace(ramp.span_low, ramp.span_high, count)]
+
+    def levels(self, form):
+        return self.span(SPAN_LEVELS[form])
 
     def op_levels(self, form):
-        ramp = self.design.ramp
-        return [round(float(level), 6) for level in np.linspace(ramp.span_low, ramp.span_high, OP_LEVELS[form])]
+        return self.span(OP_LEVELS[form])
 
     def loop_points(self, form):
         return LOOP_POINTS[form]

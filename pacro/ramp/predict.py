@@ -135,12 +135,9 @@ class Log:
 
     def value(self, name, text):
         try:
-            value = float(text)
-        except ValueError:
-            raise PredictError(f"{name} = {text!r} is not a number in {self.path}") from None
-        if not math.isfinite(value):
-            raise PredictError(f"{name} = {text} is not finite in {self.path}")
-        return value
+            return spice.measure_value(name, text, self.path)
+        except spice.SimulationError as error:
+            raise PredictError(str(error)) from None
 
     def scalar(self, name):
         found = [text for key, text in self.lines if key == name]
