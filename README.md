@@ -95,15 +95,17 @@ The project's `signoff/pending` narrows the locked pending list and is never ove
 The lock is compared only where the locked specification sits beside the checkout. In a clone
 elsewhere the verdict line counts the lock as not applicable.
 
-`signoff run` also says, in its `note:` lines, what it did not judge. In the run of commit bb329bf
+`signoff run` also says, in its `note:` lines, what it did not judge. In the CI run of commit 8b569c2
 these were:
 
 | note | what it leaves out |
 |---|---|
-| mismatch was not simulated | no bench exists yet, so output_resistance_mismatch has no samples |
-| stretch row ..., not measured | all six stretch rows, for lack of a bench or, for area, of the ramp12 layout |
-| cells that no bench measured | all five cells, because no bench exists yet |
-| not laid out, so not checked | ramp12_source and ramp12 in DRC, LVS and extraction |
+| stretch row ..., missed on the schematic | nonlinearity_stretch (158.2 uV at ff_hot against 85 uV) and node_resistance (-5.28 GOhm at ff_hot), which gate nothing |
+| stretch row area, not measured | the area row, for lack of the ramp12 layout |
+| stretch row switch_ron, switch_roff, measured | the switch figures, printed without a limit |
+| decks with kit devices that are in no layout | the bias diodes and the 16 load stages that stand in for the comparators in the ramp, reset, supply and node benches |
+| cells that no bench measured | ramp12_mirror and ramp12_cunit, the first-estimate cells that step 4 redraws from the sizing |
+| not laid out, so not checked | ramp12_source and ramp12 in DRC, LVS and extraction, whose rows are met on the schematic only |
 | density rules run only on cells with density = true | density and fill, which are checked only on a finished tile |
 | antenna rules are not run | the kit's antenna rules, which no check of the project runs in CI yet (pending row test:antenna_rules) |
 
@@ -130,20 +132,21 @@ is rebuilt from source under `build/`.
 ## CI time
 
 CI prints the wall time of every stage. The figures below are from one run of `.ci/run` on a clean
-clone of commit 1dff663 with an empty HOME, on a machine where `nproc` reported 8 cores (287 s in all).
-The commit after it changes only this README. The plan budgets CI for 2 cores, which was not measured
-for this commit. The sizing runs twice, once in its own stage and once in the tests of
-`tests/test_size.py`, and most of its time is a search over amplifier candidates spread over the cores.
+clone of commit 8b569c2 with an empty HOME, held to two cores with taskset (1100 s in all). The same
+commit took 441 s on eight cores (the run of b240c47, which differs only in two refactors). The sizing
+runs twice, once in its own stage and once in the tests of `tests/test_size.py`. The signoff stage runs
+the eight benches at five corners and the 20 mismatch samples of the rout bench.
 
-| stage | wall time |
+| stage | wall time on 2 cores |
 |---|---|
-| Debian packages | 1 s |
-| Python environment | 22 s |
-| tables (75 ngspice runs) | 32 s |
-| sizing and schematics (`make size`) | 83 s |
-| tests (474 passed, 2 listed misses) | 126 s |
+| Debian packages | 2 s |
+| Python environment | 23 s |
+| tables (75 ngspice runs) | 82 s |
+| sizing, schematics and benches (`make size`) | 192 s |
+| tests (649 passed, 2 listed misses) | 244 s |
 | layout | 1 s |
-| signoff run (lock, DRC, LVS, extraction, two faults) | 22 s |
+| signoff run (lock, DRC, LVS, extraction, benches at every corner, mismatch, two faults) | 552 s |
+| predictions against the benches (`pacro predict --check`) | 4 s |
 
 ## Packages
 

@@ -67,8 +67,8 @@ of every series column, which is the unit that leaves saturation first.
 
 ## Results on the schematic
 
-These are the figures of the signoff run of CI on commit COMMIT, with every bench on the schematic
-except the switch bench, which runs on the extracted ramp12_tswitch.
+These are the figures of the signoff run in CI on commit 8b569c2 (two cores, clean clone), with every
+bench on the schematic except the switch bench, which runs on the extracted ramp12_tswitch.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -99,11 +99,12 @@ microseconds. At the fast corners the ramp passes about 0.9 V before the window 
 room, the amplifier's output goes to its rail (15 mV) and m1d rises with the ramp to 1.10 V, so M1
 leaves saturation. When `rst` rises, the steering twin takes the amplifier's railed output, is driven
 hard on and pulls m1d down to 0.59 V. The shared gate of M1 and its reference (`iref`) is kicked by
-these swings by up to 4 mV and settles through the reference diode. By an estimate from the gate areas (some 20,000 um2 on that
-net) its time constant is several microseconds. A run with the window cut to 215 us at ff_hot, so
-that the ramp ends at 0.87 V with the source still in regulation, gives 25.6 uV, and m1d then stays
-within 12 mV of its level through the reset. Tying the gate of the follower's tail or of the
-amplifier's tail to a separate ideal bias changes the figure by less than 3%. The plan's budget holds
+these swings by up to 4 mV and settles through the reference diode, whose time constant is several
+microseconds by an estimate from the gate areas (some 20,000 um2 on that net). In a run outside CI on
+the netlists of commit b240c47, with the window cut to 215 us at ff_hot so that the ramp ends at
+0.87 V with the source still in regulation, the residual is 25.6 uV, and m1d stays within 12 mV of its
+level through the reset. In two more such runs, tying the gate of the follower's tail or of the
+amplifier's tail to a separate ideal bias changed the figure by less than 3%. The plan's budget holds
 30 uV for the recovery, which the sizing cannot predict. A path that keeps m1d regulated once M2 runs out
 of room (for example the twin driven by the amplifier through a level shift during the ramp) would
 remove the cause. It changes the circuit of the plan and is left for a reviewed change.
@@ -111,8 +112,8 @@ remove the cause. It changes the circuit of the plan and is left for a reviewed 
 **Offset of the reset at the hot corners.** With `rst` asserted the follower's tail is switched off, but
 its NMOS load (10/4 um) still sinks 146 nA from the middle node at ff_hot (30 nA at ss_hot) with its
 gate near 0 V. That current comes from `vstart` through 200 Ohm and the vstart-side switch, so the ramp
-settles 80 uV below the unloaded level at ff_hot. An operating point with `rst` asserted gives the same
-80.5 uV. The reset row still holds. The sizing's discharge runs leave the follower out, and it has not
+settles 80 uV below the unloaded level at ff_hot. An operating point with `rst` asserted, run outside CI
+on the same netlists, gives 80.5 uV and the currents above. The reset row still holds. The sizing's discharge runs leave the follower out, and it has not
 run them at ff_hot.
 
 **Node resistance at ff_hot.** With `rst` low the node reads -2.5 to -5.3 GOhm from 0.10 to 0.20 V
@@ -134,6 +135,7 @@ in full, and with `--check` it fails when a case more than 25% off has no `predi
 `signoff/pending` or a row names a case that is no longer off. `--pending` rewrites those rows. The slope
 error is held in percentage points (5 points) because it is near zero at tt. The sizing's nonlinearity is
 its margin figure, bow, switch leakage and load steps as predicted plus the 30 uV recovery share.
+The table below is from the same CI run, each cell predicted against simulated.
 
 | corner | Rout min, predicted / ngspice (GOhm) | I1 (uA) | input margin (mV) | headroom (mV) | phase margin (deg) | supply charge / reset (uA) | nonlinearity (uV) |
 |---|---|---|---|---|---|---|---|
