@@ -230,6 +230,26 @@ def test_sizing_without_a_figure(tmp_path, key):
         predict.prediction(predict.read_sizing(path), "tt", path)
 
 
+def test_sizing_without_the_input_need(tmp_path):
+    text = SIZING.read_text().replace('"amplifier input margin"', '"renamed"', 1)
+    path = tmp_path / "sizing.json"
+    path.write_text(text)
+    with pytest.raises(PredictError, match=f"limit of amplifier input margin in {path}"):
+        predict.prediction(predict.read_sizing(path), "tt", path)
+
+
+def test_input_margin_adds_the_need_of_the_sizing(runs, tmp_path):
+    text = SIZING.read_text().replace('"limit": 50.0', '"limit": 40.0', 1)
+    path = tmp_path / "sizing.json"
+    path.write_text(text)
+    data = predict.read_sizing(path)
+    state = predict.prediction(data, "tt", path)
+    figures = predict.bench_figures(runs, "tt", state["levels_v"])
+    cases = {case.quantity: case for case in predict.compare(state, figures, "tt", 5.0)}
+    simulated = min(record["input_margin_mv"] for record in figures["op"].values())
+    assert cases["input_margin"].simulated == pytest.approx(simulated + 40.0)
+
+
 # the pending list
 
 def case(quantity, corner, off):

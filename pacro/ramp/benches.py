@@ -1,6 +1,7 @@
 """ngspice testbenches of ramp12, written from the design and its sizing for signoff to run."""
 
 from dataclasses import dataclass
+from functools import cached_property
 from pathlib import Path
 
 import jinja2
@@ -155,11 +156,11 @@ class Bench:
         return self.design.margins.amp_input_mv
 
     # load
-    @property
+    @cached_property
     def inputs(self):
         return load_stand_in.read_inputs(self.design)
 
-    @property
+    @cached_property
     def patterns(self):
         inputs = self.inputs
         fractions = load_stand_in.patterns(inputs)

@@ -129,6 +129,7 @@ def ramp_figures(plots, span_low, span_high, slope, channels):
         residuals[name] = residual * 1e6
 
         found = []
+        vectors = {key: np.real(value) for key, value in plot.items()}
         for stage in range(1, channels + 1):
             names = {side: f"@n.xload{stage}.xm{side}_tail.nsg13_lv_{'nmos' if side == 'n' else 'pmos'}[vdss]"
                      for side in ("n", "p")}
@@ -138,7 +139,6 @@ def ramp_figures(plots, span_low, span_high, slope, channels):
                     raise MeasureError(f"pattern {name}: vector {vector} is missing")
             level = float(np.median(np.real(plot[f"v(level{stage})"])))
             moment = crossing(time, ramp, level, second)
-            vectors = {key: np.real(value) for key, value in plot.items()}
             found.append(max(tail_headroom(vectors, stage, moment, names)))
         rooms[name] = min(found) * 1e3
 

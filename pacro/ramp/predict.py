@@ -22,8 +22,6 @@ NOISE_FOLDER = "predict"
 JOBS = 3
 
 LIMIT = 0.25
-# the op bench subtracts this from the input margin, the prediction does not
-INPUT_MARGIN_OFFSET_MV = 50.0
 LEVEL_DIGITS = 6
 
 KEY = "predict:ramp12"
@@ -84,6 +82,8 @@ def prediction(sizing, corner, path):
     rout = entry(state, "rout_gohm", where)
     if not isinstance(levels, list) or not isinstance(rout, list) or len(levels) != len(rout) or len(levels) < 2:
         raise PredictError(f"levels_v and rout_gohm of {where} are not two lists of one length")
+    # the op bench prints the input margin less the design's need, the sizing prints it whole
+    found["input_need_mv"] = margin_limit(sizing, "amplifier input margin", path)
     found["levels_v"] = [number(value, f"levels_v of {where}") for value in levels]
     found["rout_gohm"] = [number(value, f"rout_gohm of {where}") for value in rout]
     noise = entry(state, "noise_uv", where)
@@ -103,12 +103,17 @@ def switch_prediction(sizing, path):
     return found
 
 
-def slope_points(sizing, path):
-    """Quarter of the half-width of the slope window in the margins of the sizing, in points."""
+def margin_limit(sizing, name, path):
+    """Limit of one margin of the sizing."""
     limits = {each.get("name"): each.get("limit") for each in entry(sizing, "margins", str(path))
               if isinstance(each, dict)}
-    low = number(limits.get("slope error, low"), f"limit of slope error, low in {path}")
-    high = number(limits.get("slope error, high"), f"limit of slope error, high in {path}")
+    return number(limits.get(name), f"limit of {name} in {path}")
+
+
+def slope_points(sizing, path):
+    """Quarter of the half-width of the slope window in the margins of the sizing, in points."""
+    low = margin_limit(sizing, "slope error, low", path)
+    high = margin_limit(sizing, "slope error, high", path)
     if not high > low:
         raise PredictError(f"the slope window of {path} runs from {low} to {high} %")
     return LIMIT * (high - low) / 2
@@ -301,7 +306,7 @@ def compare(predicted, figures, corner, points, switch=None, noise=None):
     # amplifier at both ends of the span
     op = figures["op"]
     level, value = least({level: record["input_margin_mv"] for level, record in op.items()})
-    add(AMPLIFIER, "input_margin", predicted["input_margin_mv"], value + INPUT_MARGIN_OFFSET_MV, "mV",
+    add(AMPLIFIER, "input_margin", predicted["input_margin_mv"], value + predicted["input_need_mv"], "mV",
         where=f"at {level:.2f} V")
     level, value = least({level: record["headroom_mv"] for level, record in op.items()})
     add(AMPLIFIER, "headroom", predicted["headroom_mv"], value, "mV", where=f"at {level:.2f} V")
