@@ -12,8 +12,10 @@ layout:
 tables:
 	$(PYTHON) -m pacro tables
 
+# ramp10 is the project's second design of its own; it is sized and drawn in xschem, not laid out
 size:
 	$(PYTHON) -m pacro size designs/ramp12/design.toml
+	$(PYTHON) -m pacro size designs/ramp10/design.toml
 
 test:
 	$(PYTHON) -m pytest -q

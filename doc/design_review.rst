@@ -297,7 +297,7 @@ reader, because no architecture was changed for them.
        window, and gave 12.3 uV.
      - high
      - None yet. The binding row holds on the schematic with 13 uV to spare, and the stretch row is
-       missed. A path that keeps m1d regulated once M2 runs out of room would remove the cause, and it
+       missed. After the repair of step 3a below the worst is 145.8 uV at ff_hot (25 uV to spare). A path that keeps m1d regulated once M2 runs out of room would remove the cause, and it
        changes the circuit of the plan, so it waits for a reviewed change.
      - nonlinearity at ff_hot (ramp bench) and the ``predict:ramp12:nonlinearity`` rows.
    * - B2
@@ -313,3 +313,58 @@ reader, because no architecture was changed for them.
      - medium
      - None yet. node_resistance is a stretch row, and its share is inside the nonlinearity of B1.
      - node_resistance at ff_hot (node bench).
+
+The repair of step 3a after its review (the sizing takes designs other than ramp12) changed no circuit.
+ramp12_source keeps its devices and nets, and only the rules that size them changed, so no fresh reader
+reviewed it. The review's cases and what the repair found are kept here with the test or run that
+covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - Two ramp designs other than ramp12 were refused with the same line, 28 mV short, without the
+       margin, corner or level. The amplifier came from a list of 54 candidates whose bias followed the
+       bank, so a small bank starved the level shifters and the pair.
+     - high
+     - The amplifier is computed from the tables at a pair current that rises from 100 nA until the
+       predicted phase margin holds, with its devices at gm/ID targets and a gate area from its noise
+       share. A refusal names the margin, corner, ramp level, shortfall and the input that moves it.
+     - tests/test_amplifier.py (refusal of a 25 MHz variant of ramp10, pickers in both orders), and the
+       sizing of ramp10 in CI.
+   * - D2
+     - At the hot corners the replica gives M1 223 to 227 mV, and M2 at 1.5 um sat 11 to 18 mV below its
+       vdsat at 0.80 V. Nothing held M2 in saturation at the top of the span.
+     - medium
+     - M2 headroom at ``span_high`` is a margin (at least 0 mV at every corner), and M2 is the longest
+       length up to 2 um that keeps it (0.75 um for ramp12, 3 mV to spare at ss_hot). The highest
+       ``span_high`` that the shortest M2 allows is 0.814 V for ramp12.
+     - tests/test_amplifier.py (span_high 1 mV above the bound refused at its corner, 10 mV below sized).
+   * - D3
+     - The charging share was checked only on a provisional 100 pF bank, and the sizing's own figure
+       was 35.13 uV at ff_hot against 35 uV.
+     - low
+     - The charging share is a margin, recomputed on M1's stack as drawn, and the bank grows until it
+       holds (17 units of 74.8 um, 34.90 uV at ff_hot).
+     - the margins of ``pacro size`` (tests/test_size.py refuses each margin just past its limit).
+   * - D4
+     - With the new amplifier the ramp bench at ff_cold stopped with "timestep too small" on the
+       follower's mirror node where ``rst`` falls after a whole window.
+     - medium
+     - The ramp bench runs with abstol 1e-14, chgtol 1e-16 and Gear integration. Tighter tolerances
+       alone carried one load pattern of four through, Gear with them carried the one that still failed.
+     - ramp bench at ff_cold in ``signoff run``.
+   * - D5
+     - With the amplifier given half (in rms) of the noise that the charging share leaves, M1 grew to
+       4865 um², and the reference's gate settled more slowly after the kick of B1. The ramp bench gave
+       211.8 uV at ff_hot, above the 171 uV limit.
+     - high
+     - The amplifier takes 0.35 of that noise, so M1 stays at 3896 um², and the bench gives 145.8 uV at
+       ff_hot. B1 itself is not removed.
+     - nonlinearity row at ff_hot (ramp bench in ``signoff run``).

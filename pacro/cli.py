@@ -6,7 +6,7 @@ COMMANDS = {
     "layout": ("pacro.layout.build", "draw every cell into build/gds"),
     "tables": ("pacro.tables", "sweep both devices at every corner into build/tables"),
     "plots": ("pacro.plots", "draw the table plots of doc/tables.md from build/tables"),
-    "size": ("pacro.ramp.size", "size ramp12 from its design file, with predictions and schematics"),
+    "size": ("pacro.ramp.size", "size a ramp design from its design file, with predictions and schematics"),
     "predict": ("pacro.ramp.predict", "hold the predictions of size against the last signoff run and a .noise"),
 }
 

@@ -99,7 +99,7 @@ def test_rst_points(bench):
 
 @pytest.mark.parametrize("form, steps, step", [("short", 2816, 100e-9), ("full", 11264, 25e-9)])
 def test_step(bench, form, steps, step):
-    assert bench.step(form) == pytest.approx(step, rel=1e-12)
+    assert bench.step(form) == pytest.approx(step, rel=1e-12, abs=0)
     assert WINDOW / bench.step(form) == pytest.approx(steps, rel=1e-12)
 
 

@@ -57,6 +57,20 @@ def test_derived_timing_against_hand_values():
     assert loaded.window_needed_counts == 5376
 
 
+# name, from the folder of the design file
+def test_design_is_named_after_its_folder():
+    assert design.load(DESIGN).name == "ramp12"
+    assert design.load(CASES / "ramp_b2" / "design.toml").name == "ramp_b2"
+
+
+@pytest.mark.parametrize("folder", ["ramp-10", "ramp.10", "10ramp"])
+def test_folder_that_cannot_name_a_cell_is_refused(folder):
+    path = CASES / folder / "design.toml"
+    with pytest.raises(DesignError) as caught:
+        design.load(path)
+    assert str(caught.value).startswith(f"{path}: the folder name {folder!r}")
+
+
 def test_design_is_frozen():
     loaded = design.load(DESIGN)
     with pytest.raises(dataclasses.FrozenInstanceError):

@@ -139,7 +139,7 @@ def test_model_parameter_refuses_what_it_cannot_find(file, opening, name, messag
 
 def test_cmim_density_against_the_kit_figures():
     area, edge = kit.cmim_density("typ")
-    assert area == pytest.approx(1.5e-15) and edge == pytest.approx(40e-18)
+    assert area == pytest.approx(1.5e-15, rel=1e-6, abs=0) and edge == pytest.approx(40e-18, rel=1e-6, abs=0)
     assert kit.cap_factor("bcs") == pytest.approx(0.9) and kit.cap_factor("wcs") == pytest.approx(1.1)
     assert kit.cap_factor("wcs") > kit.cap_factor("typ") > kit.cap_factor("bcs")
 

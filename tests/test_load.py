@@ -138,7 +138,8 @@ def test_assess_picks_worst_step_and_sigma(inputs, swap):
     second = synthetic(inputs, "ss_hot", step=-3e-16, sigma=(8e-3, 6.5e-3))
     pair = [("ss_hot", second), ("tt", first)] if swap else [("tt", first), ("ss_hot", second)]
     result = load.assess(dict(pair), 100e-12, inputs)
-    assert (result.step_corner, result.step_total) == ("ss_hot", pytest.approx(-3e-16 * inputs.channels))
+    step = pytest.approx(-3e-16 * inputs.channels, rel=1e-9, abs=0)
+    assert (result.step_corner, result.step_total) == ("ss_hot", step)
     # only the PMOS pair is active at span_low, so the larger NMOS sigma does not count
     assert (result.sigma_corner, result.sigma) == ("ss_hot", 6.5e-3)
 
@@ -149,8 +150,8 @@ def test_step_level_in_both_orders(inputs, swap):
     corner = synthetic(inputs, "tt")
     corner.steps = dict(reversed(steps) if swap else steps)
     assert corner.step_level == "two_thirds"
-    assert corner.step_stage == pytest.approx(-2.2e-16)
-    assert corner.step_total == pytest.approx(-2.2e-16 * inputs.channels)
+    assert corner.step_stage == pytest.approx(-2.2e-16, rel=1e-9, abs=0)
+    assert corner.step_total == pytest.approx(-2.2e-16 * inputs.channels, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("sigma", [(8e-3, 5e-3), (5e-3, 8e-3)])
@@ -162,9 +163,9 @@ def test_vstart_sigma_of_both_active_pairs(inputs, sigma):
 @pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
 def test_smallest_bank_in_both_orders(inputs, order):
     result = load.assess({name: synthetic(inputs, name) for name in order}, 100e-12, inputs)
-    assert result.smallest_capacitance == pytest.approx(90e-12)
+    assert result.smallest_capacitance == pytest.approx(90e-12, rel=1e-9, abs=0)
     result = load.assess({name: synthetic(inputs, name) for name in ("ss_cold", "tt")}, 100e-12, inputs)
-    assert result.smallest_capacitance == pytest.approx(100e-12)
+    assert result.smallest_capacitance == pytest.approx(100e-12, rel=1e-9, abs=0)
 
 
 def test_capacitance_factors_match_kit():
@@ -305,7 +306,10 @@ def test_step_against_ngspice(inputs, level_name):
     simulated = results["above"].measures["cin"] - results["below"].measures["cin"]
     print(f"\n  stage step at {level_name} ({level:.3f} V +- {load.SWING:g} V), {corner}: estimate "
           f"{estimate * 1e15:+.4f} fF, ngspice {simulated * 1e15:+.4f} fF, error {estimate / simulated - 1:+.1%}")
-    assert estimate == pytest.approx(simulated, rel=0.30)
+    # The estimate reads -1.8% and -2.0% against ngspice. The overlap and fringe term takes about 0.05 fF
+    # off a step of 0.30 fF, so an estimate without it reads 17% to 20% high, and 5% catches that. The
+    # error is taken by hand because pytest.approx keeps an absolute 1e-12 that would pass any step in fF.
+    assert abs(estimate / simulated - 1) < 0.05
 
     # tail headroom at the balanced point against the simulated tail
     measures = results["balanced"].measures

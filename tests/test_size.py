@@ -69,6 +69,11 @@ def test_every_margin_of_the_sizing_refuses_just_past_its_limit(sizing):
         size.check([dataclasses.replace(each, value=inside)])
 
 
+def test_charging_share_and_m2_headroom_are_margins(sizing):
+    names = [each.name for each in sizing.margins]
+    assert "charging share of the noise" in names and "M2 headroom" in names
+
+
 def test_the_design_meets_every_margin(sizing):
     for each in sizing.margins:
         print(f"  {each.name}: {each.value:.4g} {each.unit} at {each.corner or 'all'}, limit {each.limit:g}")
@@ -245,7 +250,9 @@ def test_worst_refuses_a_figure_that_is_not_finite_in_either_order(values):
 
 
 def test_simulated_gds_of_m1_replaces_the_tables_figure(sizing):
-    """The stack's gds from ngspice runs of one column, against the long-channel estimate of the tables."""
+    """The stack's gds from ngspice runs of one column is found at every corner and lies near the
+    long-channel estimate of the tables. This bound is loose; the predicted Rout that the gds feeds is held
+    against ngspice on the netlist in tests/test_netlist_predictions.py."""
     simulated = dict(sizing.source.m1_gds)
     assert set(simulated) == set(sizing.corners)
     for corner, gds in simulated.items():
@@ -256,11 +263,20 @@ def test_simulated_gds_of_m1_replaces_the_tables_figure(sizing):
         assert 0.5 < gds / estimate < 2.0
 
 
-def test_supply_margin_takes_the_larger_phase(sizing):
-    """The charge phase carries the follower's tail, the reset phase does not, so the margin holds the
-    charge phase here."""
-    worst = next(each for each in sizing.margins if each.name == "supply current")
-    charge = {name: size.supply(state)[0] * 1e6 for name, state in sizing.corners.items()}
-    reset = {name: size.supply(state)[1] * 1e6 for name, state in sizing.corners.items()}
-    assert all(charge[name] > reset[name] for name in charge)
-    assert worst.value == pytest.approx(max(charge.values()))
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_a_factor_of_2_in_m1_gds_leaves_the_rout_bound(sizing, factor):
+    """Least Rout at ff_hot predicted with M1's gds halved and doubled, against ngspice on the netlist:
+    each must fall outside the bound that tests/test_netlist_predictions.py holds the prediction to."""
+    from test_netlist_predictions import ROUT_BOUND, rout_run
+    from test_netlist_predictions import sizing as written
+
+    figures = written("ramp12")
+    levels = figures["corners"]["ff_hot"]["levels_v"]
+    (result,) = spice.run_all([rout_run("ramp12", "ff_hot", figures)], root=RUNS / f"gds_{factor:g}")
+    simulated = min(-1 / result.measures[f"rout{index}"] for index in range(len(levels)))
+    gds = tuple((corner, value * factor) for corner, value in sizing.source.m1_gds)
+    state = size.operate(dataclasses.replace(sizing.source, m1_gds=gds), "ff_hot", levels)
+    off = state.rout_min / simulated - 1
+    print(f"\n  gds x {factor:g}: least Rout {state.rout_min / 1e9:.3f} GOhm predicted, "
+          f"{simulated / 1e9:.3f} GOhm in ngspice ({off * 100:+.1f}%)")
+    assert abs(off) > ROUT_BOUND["hot"]

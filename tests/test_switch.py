@@ -281,13 +281,18 @@ def leakage(follower):
 
 
 def test_follower_offset_by_hand(follower):
-    coefficients = switch.mismatch_coefficients()
+    # Pelgrom terms from sg13g2_moslv_mismatch.lib, with gm/ID of 28 /V in the pair and 26 /V in the load
+    # at 0.5 uA each (tables, tt):
+    #   pair PMOS 10/0.5 um, 5 um2    Vt 2.2 mV / sqrt(5) = 0.98 mV
+    #                                 beta sqrt(3.3e-3^2 / 5 + (4 nm / 10 um)^2 + (2 nm / 0.5 um)^2) / 28 = 0.15 mV
+    #   load NMOS 10/4 um, 40 um2     Vt 3.9 mV / sqrt(40) = 0.62 mV, times gm ratio 26/28 = 0.57 mV
+    #                                 beta sqrt(5e-3^2 / 40 + (4 nm / 10 um)^2 + (2 nm / 4 um)^2) / 26 * 0.93 = 0.04 mV
+    #   two of each                   sqrt(2) * sqrt(0.98^2 + 0.15^2 + 0.57^2 + 0.04^2) = 1.62 mV
+    # At ff_hot the lower gm/ID moves this by under 1%, and 3% holds that and the rounding. One device of
+    # each alone would give 1.14 mV, 30% low.
+    hand = 1.62e-3
     for corner, found in follower.figures.items():
-        ratio = found["gm_id_load"] / found["gm_id_in"]
-        pair = switch.device_sigma(coefficients["pmos"], *PAIR, found["gm_id_in"])
-        load = switch.device_sigma(coefficients["nmos"], *LOAD, found["gm_id_load"])
-        hand = math.sqrt(2 * (pair[0] ** 2 + pair[1] ** 2 + ratio ** 2 * (load[0] ** 2 + load[1] ** 2)))
-        assert found["offset_sigma"] == pytest.approx(hand, rel=1e-9), corner
+        assert abs(compare(f"follower offset sigma, {corner}", found["offset_sigma"], hand)) < 0.03
 
 
 def test_input_capacitance_just_past_the_limit(follower):

@@ -95,43 +95,82 @@ def test_lookup_at_low_drain_voltage(device):
 
 # drain junction of a shared drain
 
-def test_junction_slope_of_shared_drain():
-    corner, width, fingers, reverse = "ff_hot", 1.0, 2, 0.5
+JUNCTION_REVERSE = 0.5
+JUNCTION_FREQUENCY = 1e6
+
+
+@pytest.fixture(scope="module")
+def shared_drain():
+    corner, width, fingers = "ff_hot", 1.0, 2
     z2 = kit_parameter("sg13g2_moslv_mod.lib", ".subckt sg13_lv_pmos", "z2") * 1e6
     area = width / fingers * z2 / 2 * fingers
     perimeter = (width / fingers + z2) * fingers
 
-    # drain and source sit on one node through their own sources, so no channel current flows
+    # Drain and source sit on one node through their own sources, so no channel current flows. The AC
+    # drive is on the bulk, so the drain current at 1 MHz carries the drain-to-bulk capacitance and no
+    # gate overlap.
     vdd = kit.corner(corner).vdd
-    body = [f"vb b 0 {vdd:g}", f"vx x 0 {vdd:g}", "vd x d 0", "vs x s 0",
+    body = [f"vb b 0 dc {vdd:g} ac 1", f"vx x 0 {vdd:g}", "vd x d 0", "vs x s 0",
             f"xm1 d x s b sg13_lv_pmos w={width:g}u l=1u ng={fingers}"]
-    control = [f"dc vx {vdd:g} 0 -0.025", "write junction.raw"]
+    control = [f"dc vx {vdd:g} 0 -0.025", "write junction.raw",
+               f"alter vx dc={vdd - JUNCTION_REVERSE:g}", f"ac lin 1 {JUNCTION_FREQUENCY:g} {JUNCTION_FREQUENCY:g}",
+               f"let cdrain = -imag(i(vd)) / (2 * pi * {JUNCTION_FREQUENCY:g})", "print cdrain"]
     run = spice.Run("tables/junction_pmos_ff_hot", deck("pacro test shared drain junction", corner, body, control),
-                    raws=("junction.raw",))
+                    raws=("junction.raw",), measures=("cdrain",))
     (result,) = spice.run_all([run], root=RUNS)
     plot = result.plots["junction.raw"]
     bias = vdd - np.real(plot["v(x)"])
     current = np.abs(np.real(plot["i(vd)"]))
 
-    def at(value):
+    def direct(value):
         index = int(np.argmin(np.abs(bias - value)))
         assert abs(bias[index] - value) < 1e-6
-        return index
-
-    direct_slope = (current[at(reverse + 0.025)] - current[at(reverse - 0.025)]) / 0.05
-    direct_secant = (current[at(0.7)] - current[at(0.3)]) / 0.4
-    table = tables.load("pmos", corner)
-    leakage, slope, _ = table.junction(reverse, area, perimeter, width, fingers)
-    secant = (table.junction(0.7, area, perimeter, width, fingers)[0] - table.junction(0.3, area, perimeter, width, fingers)[0]) / 0.4
+        return current[index]
 
     print(f"\n  drain of w={width:g}u ng={fingers}: ad {area:.3g} um2, pd {perimeter:.3g} um, gate edge {width:g} um",
           end="")
-    compare(f"pmos drain leakage at {reverse:g} V (A)", corner, leakage, current[at(reverse)])
+    table = tables.load("pmos", corner)
+
+    def lookup(reverse):
+        return table.junction(reverse, area, perimeter, width, fingers)
+
+    return corner, lookup, direct, result.measures["cdrain"]
+
+
+def test_junction_leakage_of_shared_drain(shared_drain):
+    corner, lookup, direct, _ = shared_drain
+    leakage, _, _ = lookup(JUNCTION_REVERSE)
+    error = compare(f"pmos drain leakage at {JUNCTION_REVERSE:g} V (A)", corner, leakage, direct(JUNCTION_REVERSE))
+
+    # The lookup sums the probes' area and edge terms, taken from the same model on the same 25 mV grid,
+    # and reads 0.00% here. 5% fails a factor of 2.
+    assert abs(error) < 0.05
+
+
+def test_junction_slope_of_shared_drain(shared_drain):
+    corner, lookup, direct, _ = shared_drain
+    reverse = JUNCTION_REVERSE
+    _, slope, _ = lookup(reverse)
+    direct_slope = (direct(reverse + 0.025) - direct(reverse - 0.025)) / 0.05
+    secant = (lookup(0.7)[0] - lookup(0.3)[0]) / 0.4
+    direct_secant = (direct(0.7) - direct(0.3)) / 0.4
+
     slope_error = compare(f"pmos drain slope at {reverse:g} V (S)", corner, slope, direct_slope)
     secant_error = compare("pmos drain slope 0.3 to 0.7 V (S)", corner, secant, direct_secant)
-    compare("pmos drain leakage (GOhm um)", corner, width / slope / 1e9, width / direct_slope / 1e9)
+    compare(f"pmos drain resistance at {reverse:g} V (GOhm)", corner, 1 / slope / 1e9, 1 / direct_slope / 1e9)
     assert abs(slope_error) < 0.10
     assert abs(secant_error) < 0.10
+
+
+def test_junction_capacitance_of_shared_drain(shared_drain):
+    corner, lookup, _, capacitance = shared_drain
+    _, _, looked_up = lookup(JUNCTION_REVERSE)
+    error = compare(f"pmos drain capacitance at {JUNCTION_REVERSE:g} V (F)", corner, looked_up, capacitance,
+                    "AC")
+
+    # The AC figure is the whole drain-to-bulk capacitance of the off device, junction and channel, and
+    # the lookup reads 0.3% below it. 5% leaves room for that and fails a factor of 2.
+    assert abs(error) < 0.05
 
 
 # off current of a reset switch
@@ -198,14 +237,17 @@ def finger_runs(request):
     return device, corner, points, per_um
 
 
-def test_ten_um_fingers_agree(finger_runs):
+# Notes on the kit's model, not on the lookup: these two hold one ngspice device against another, and
+# show why the tables are swept at every finger width.
+
+def test_model_note_two_ten_um_fingers_carry_twice_one(finger_runs):
     device, corner, _, per_um = finger_runs
     error = compare(f"{device} w=20u ng=2 against w=10u ng=1 (A/um)", corner, per_um["double"], per_um["wide"],
                     "10u ng=1", "direct")
     assert abs(error) < 0.02
 
 
-def test_two_five_um_fingers(finger_runs):
+def test_model_note_split_device_acts_as_its_fingers(finger_runs):
     # The NMOS model carries about a fifth less current per um in 5 um fingers than in one 10 um finger at
     # the same gate voltage, so the split device is held against a single 5 um finger and the gap to the
     # 10 um finger is only printed.
@@ -309,6 +351,35 @@ def test_white_noise_matches_hand_figure(noise_case):
     assert not doubled
 
 
+# flicker noise
+
+def test_flicker_noise_matches_direct():
+    # a bias between the stored gm/ID points and between the 0.2 and 0.6 V drain columns
+    corner, length, vds, gm_id = "tt", 2.0, 0.4, 17.0
+    point = tables.load("pmos", corner).bias(length, vds, finger=1.0, gm_id=gm_id, width=4.0)
+    body = [f"vg g 0 dc {-point.vgs:.6f} ac 1", f"vd d 0 {-vds:g}", "vm d dm 0", "h1 out 0 vm 1",
+            f"xm1 dm g 0 0 sg13_lv_pmos w=4u l={length:g}u ng=4"]
+    control = ["noise v(out) vg dec 1 1 10", "setplot previous", "write noise.raw onoise_spectrum"]
+    run = spice.Run("tables/flicker_pmos_tt", deck("pacro test flicker noise", corner, body, control),
+                    raws=("noise.raw",))
+    (result,) = spice.run_all([run], root=RUNS)
+    frequency = np.real(result.plots["noise.raw"]["frequency"])
+    density = np.real(result.plots["noise.raw"]["onoise_spectrum"]) ** 2
+
+    # at 1 and 10 Hz the white part is below 0.1% of the density, so f S(f) is K
+    assert frequency[0] == pytest.approx(1.0) and frequency[1] == pytest.approx(10.0)
+    assert point.noise_white < 1e-3 * density[1]
+    direct = frequency * density
+    shape_error = compare("pmos 4u/2u K at 10 Hz against 1 Hz (A2)", corner, direct[1], direct[0], "1 Hz", "10 Hz")
+    error = compare(f"pmos 4u/2u flicker K at gm/ID {gm_id:g}, {vds:g} V (A2)", corner, point.noise_flicker,
+                    direct[0])
+    assert abs(shape_error) < 0.01
+
+    # The stored K is a fit, interpolated here in gm/ID and drain voltage, and reads +1.6%. 5% leaves room
+    # for that and fails a factor of 2.
+    assert abs(error) < 0.05
+
+
 # noise fit
 
 FREQUENCIES = np.logspace(0, 7, 29)
@@ -319,8 +390,8 @@ def test_fit_noise_returns_white_and_flicker(rise):
     white, flicker = 1e-25, 3e-22
     density = white + flicker / FREQUENCIES + rise * white * (FREQUENCIES / FREQUENCIES[-1]) ** 2
     found_white, found_flicker = tables.fit_noise(FREQUENCIES, density, "synthetic")
-    assert found_white == pytest.approx(white, rel=0.01)
-    assert found_flicker == pytest.approx(flicker, rel=0.01)
+    assert found_white == pytest.approx(white, rel=0.01, abs=0)
+    assert found_flicker == pytest.approx(flicker, rel=0.01, abs=0)
 
 
 def spoiled(kind):
@@ -407,7 +478,7 @@ def test_current_density_floor(factor, allowed):
     table = tables.load("pmos", "ss_cold")
     current = factor * tables.DENSITY_FLOOR * 1e-6
     if allowed:
-        assert table.bias(10.0, 0.6, current=current, width=1.0).ids == pytest.approx(current, rel=1e-3)
+        assert table.bias(10.0, 0.6, current=current, width=1.0).ids == pytest.approx(current, rel=1e-3, abs=0)
     else:
         with pytest.raises(TableError, match="current density"):
             table.bias(10.0, 0.6, current=current, width=1.0)
@@ -435,7 +506,7 @@ def test_gate_edge_offset_limit(offset, plausible):
     result = SimpleNamespace(plots={"junction.raw": plot}, folder=Path("synthetic"))
     if plausible:
         arrays = tables.junction_arrays("pmos", corner, result)
-        assert arrays["ijd_offset"] == pytest.approx(offset, rel=1e-6)
+        assert arrays["ijd_offset"] == pytest.approx(offset, rel=1e-6, abs=0)
         assert arrays["ijd_gate"][-1] == pytest.approx(gate * reverse[-1], rel=1e-6)
     else:
         with pytest.raises(TableError, match="gate-edge offset"):

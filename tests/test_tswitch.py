@@ -9,7 +9,7 @@ from pacro.layout.layers import NWELL, PSD
 from pacro.ramp import cells
 from pacro.rules import ring_is_closed
 
-SIZED = SimpleNamespace(switch=SimpleNamespace(width=2.5, fingers=2))
+SIZED = SimpleNamespace(design=SimpleNamespace(name="ramp12"), switch=SimpleNamespace(width=2.5, fingers=2))
 
 
 def description_fingers(cell):

@@ -1,4 +1,4 @@
-"""ngspice testbenches of ramp12, written from the design and its sizing for signoff to run."""
+"""ngspice testbenches of a ramp design, written from the design and its sizing for signoff to run."""
 
 from dataclasses import dataclass
 from functools import cached_property
@@ -70,8 +70,23 @@ class Bench:
     stage_cell: object
     stage_netlist: str
     stage_sizes: object
-    top: str = "ramp12"
-    switch: str = "ramp12_tswitch"
+
+    # cell names, all after the design
+    @property
+    def name(self):
+        return self.design.name
+
+    @property
+    def top(self):
+        return self.name
+
+    @property
+    def switch(self):
+        return f"{self.name}_tswitch"
+
+    @property
+    def source(self):
+        return self.source_cell.name
 
     # timing
     @property
@@ -236,16 +251,16 @@ def stage_block(netlist, name):
 def write(design, sizing, cells, netlists, out, command):
     """Render every bench in both forms into out/FORM/NAME.sp. netlists maps cell names to xschem netlists."""
     by_name = {cell.name: cell for cell in cells}
-    for needed in ("ramp12_source", "ramp12_loadstage"):
+    source, stage = f"{design.name}_source", f"{design.name}_loadstage"
+    for needed in (source, stage):
         if needed not in by_name or needed not in netlists:
             raise BenchError(f"no cell or netlist of {needed} to write the benches from")
     try:
-        stage_netlist = stage_block(netlists["ramp12_loadstage"], "ramp12_loadstage")
+        stage_netlist = stage_block(netlists[stage], stage)
     except SchematicError as error:
         raise BenchError(str(error)) from None
-    bench = Bench(design=design, iref=sizing.source.iref, source_cell=by_name["ramp12_source"],
-                  stage_cell=by_name["ramp12_loadstage"], stage_netlist=stage_netlist,
-                  stage_sizes=sizing.load.sizes)
+    bench = Bench(design=design, iref=sizing.source.iref, source_cell=by_name[source], stage_cell=by_name[stage],
+                  stage_netlist=stage_netlist, stage_sizes=sizing.load.sizes)
     written = {}
     for form in FORMS:
         folder = Path(out) / form

@@ -1,4 +1,4 @@
-"""The cells of ramp12 as kit devices, from a sizing."""
+"""The cells of a ramp design as kit devices, from its sizing. Every cell is named after the design."""
 
 from pacro.ramp.circuit import Cell
 from pacro.ramp.source import Mos
@@ -38,7 +38,7 @@ def fingered(size):
 def source_cell(sizing):
     sizes = sizing.source
     amp = sizes.amplifier
-    cell = Cell("ramp12_source", list(SOURCE_PORTS))
+    cell = Cell(f"{sizing.design.name}_source", list(SOURCE_PORTS))
 
     # M1, its reference and the replica column
     add_stack(cell, "M1", sizes.m1, d="m1d", g="iref", s="vdd", b="vdd")
@@ -79,7 +79,7 @@ def switch_cell(sizing):
     """The reset T-switch alone, with the ramp on the shared inner drain of MS1."""
     from pacro.ramp.switch import LENGTH
 
-    cell = Cell("ramp12_tswitch", list(SWITCH_PORTS))
+    cell = Cell(f"{sizing.design.name}_tswitch", list(SWITCH_PORTS))
     width, fingers = sizing.switch.width, sizing.switch.fingers
     cell.add("MS1", "nmos", width, LENGTH, fingers, d="ramp", g="rst", s="mid", b="vss")
     cell.add("MS2", "nmos", width, LENGTH, fingers, d="mid", g="rst", s="vstart", b="vss")
@@ -87,9 +87,10 @@ def switch_cell(sizing):
 
 
 def ramp_cell(sizing):
-    cell = Cell("ramp12", list(RAMP_PORTS))
-    cell.place("source", "ramp12_source", vdd="vdd", vss="vss", iref="iref", rst="rst", out="ramp")
-    cell.place("switch", "ramp12_tswitch", ramp="ramp", mid="mid", vstart="vstart", rst="rst", vss="vss")
+    name = sizing.design.name
+    cell = Cell(name, list(RAMP_PORTS))
+    cell.place("source", f"{name}_source", vdd="vdd", vss="vss", iref="iref", rst="rst", out="ramp")
+    cell.place("switch", f"{name}_tswitch", ramp="ramp", mid="mid", vstart="vstart", rst="rst", vss="vss")
 
     # follower of the ramp on the middle node, off while rst is asserted
     follower = sizing.follower
@@ -110,4 +111,5 @@ def ramp_cell(sizing):
 def cells(sizing):
     from pacro.ramp import load
 
-    return [source_cell(sizing), switch_cell(sizing), ramp_cell(sizing), load.stage_cell(sizing.load.sizes)]
+    return [source_cell(sizing), switch_cell(sizing), ramp_cell(sizing),
+            load.stage_cell(sizing.load.sizes, sizing.design.name)]

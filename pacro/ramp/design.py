@@ -1,6 +1,7 @@
 """Inputs of the ramp generator sizing and the specification limits it sizes to."""
 
 import math
+import re
 import tomllib
 import typing
 from dataclasses import dataclass, fields
@@ -86,6 +87,9 @@ SPEC_ROWS = {
 
 BITS = range(4, 17)
 
+# the folder of a design file names the design and every cell of it
+NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*")
+
 
 @dataclass(frozen=True)
 class Design:
@@ -99,6 +103,10 @@ class Design:
     source: Source
     spec: Limits
     corners: tuple
+
+    @property
+    def name(self):
+        return self.path.absolute().parent.name
 
     @property
     def span_v(self):
@@ -144,6 +152,10 @@ class Design:
 
 def load(path):
     path = Path(path)
+    folder = path.absolute().parent.name
+    if not NAME.fullmatch(folder):
+        raise DesignError(f"{path}: the folder name {folder!r} names the design's cells, so it must be a "
+                          f"letter followed by letters, digits and _")
     data = _read(path, "design file")
     for key in data:
         if key not in TOP_KEYS:

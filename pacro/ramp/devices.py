@@ -2,6 +2,7 @@
 
 import functools
 import math
+import types
 
 import numpy as np
 
@@ -14,6 +15,10 @@ UNIT_LENGTH = max(tables.LENGTHS)
 
 class SizingError(RuntimeError):
     pass
+
+
+class TooWide(SizingError):
+    """The device carries more than the current asked for even at the lowest gate voltage of the table."""
 
 
 def thermal_voltage(corner):
@@ -82,8 +87,28 @@ class Point:
         self.vgs, self.vds, self.vsb = vgs, vds, vsb
         self.__dict__.update(values)
         self.gm_id = self.gm / self.ids
-        table = tables.load(device, corner)
-        self.noise_white, self.noise_flicker = table.noise(self)
+        self._noise_basis = types.SimpleNamespace(length=length, width=width, vds=vds, gm=self.gm,
+                                                  gm_id=self.gm_id, white_factor=1.0, flicker_factor=1.0)
+
+    def __getattr__(self, name):
+        # the noise lookup is slow and most points never need it, so it is made on first use, from the
+        # device as it was looked up (before any scaling of the point)
+        basis = self.__dict__.get("_noise_basis")
+        if name not in ("noise_white", "noise_flicker") or basis is None:
+            raise AttributeError(name)
+        white, flicker = tables.load(self.device, self.corner).noise(basis)
+        self.__dict__["noise_white"] = white * basis.white_factor
+        self.__dict__["noise_flicker"] = flicker * basis.flicker_factor
+        return self.__dict__[name]
+
+    def scale_noise(self, white=1.0, flicker=1.0):
+        """Scale the noise densities, whether or not they have been looked up yet."""
+        if "noise_white" in self.__dict__:
+            self.noise_white *= white
+            self.noise_flicker *= flicker
+        else:
+            self._noise_basis.white_factor *= white
+            self._noise_basis.flicker_factor *= flicker
 
     @property
     def headroom(self):
@@ -127,7 +152,7 @@ def at_current(device, corner, length, width, current, vds, vsb=0.0, finger=None
         raise SizingError(f"{device} W={width:.3g} L={length:g} cannot carry {current * 1e6:.3g} uA at "
                           f"{corner} (VDS {vds:.3f} V)")
     if at_gate(device, corner, length, width, low, vds, vsb, finger).ids > current:
-        raise SizingError(f"{device} W={width:.3g} L={length:g} carries more than {current * 1e6:.3g} uA "
+        raise TooWide(f"{device} W={width:.3g} L={length:g} carries more than {current * 1e6:.3g} uA "
                           f"even at VGS {low:.2f} V at {corner}")
     for _ in range(40):
         middle = 0.5 * (low + high)
@@ -184,7 +209,7 @@ class Stack:
         return self.series * self.parallel
 
     def scale(self, point):
-        point.noise_flicker /= self.series ** 2
+        point.scale_noise(flicker=1 / self.series ** 2)
         for quantity in ("cgg", "cgs", "cgd", "cgb"):
             setattr(point, quantity, getattr(point, quantity) * self.series ** 2)
         return point

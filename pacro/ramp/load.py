@@ -601,11 +601,11 @@ def size(capacitance, inputs=None, sizes=SIZES, corners=None, root=spice.RUNS):
 
 # netlist
 
-def stage_cell(sizes=SIZES):
-    """One stand-in stage. The pairs' drains go straight to the opposite rail, because the stand-in only has to
-    show the ramp its input capacitance and to steer its tail current, and a load device would add nothing to
-    either. Each PMOS pair sits in its own n-well tied to its common source."""
-    cell = Cell("ramp12_loadstage", ["vdd", "vss", "ramp", "level", "biasn", "biasp"])
+def stage_cell(sizes=SIZES, name=DESIGN.parent.name):
+    """One stand-in stage, named after the design. The pairs' drains go straight to the opposite rail, because
+    the stand-in only has to show the ramp its input capacitance and to steer its tail current, and a load
+    device would add nothing to either. Each PMOS pair sits in its own n-well tied to its common source."""
+    cell = Cell(f"{name}_loadstage", ["vdd", "vss", "ramp", "level", "biasn", "biasp"])
     cell.add("n_ramp", "nmos", *sizes.input_n, d="vdd", g="ramp", s="ncommon", b="vss")
     cell.add("n_level", "nmos", *sizes.input_n, d="vdd", g="level", s="ncommon", b="vss")
     cell.add("n_tail", "nmos", *sizes.tail_n, d="ncommon", g="biasn", s="vss", b="vss")

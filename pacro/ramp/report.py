@@ -1,4 +1,4 @@
-"""Tables of a sizing, as printed by pacro size and kept under build/ramp12."""
+"""Tables of a sizing, as printed by pacro size and kept as sizing.md in its output folder."""
 
 import math
 
@@ -62,7 +62,8 @@ def prediction_table(sizing):
                      f"{state.phase_margin:.0f}", f"{charge * 1e6:.2f} / {reset * 1e6:.2f}",
                      f"{sizer.bow(sizing, name) * 1e6:.1f}", f"{sizer.leakage_residual(sizing, name):.1f}",
                      f"{switch['settle_uv']:.1f}" if switch else "not run"))
-    header = ("corner", "I1 (uA)", "slope (%)", "M1 drop (mV)", "Rout min (GOhm at V)", "Rout at 0.10 V",
+    header = ("corner", "I1 (uA)", "slope (%)", "M1 drop (mV)", "Rout min (GOhm at V)",
+              f"Rout at {sizing.design.ramp.span_low:.2f} V",
               "loop gain", "input margin (mV)", "headroom (mV)", "phase margin (deg)",
               "supply charge / reset (uA)", "bow (uV)", "switch leakage (uV)", "reset settle (uV)")
     return table(header, rows)
@@ -95,7 +96,7 @@ def load_table(sizing):
 def report(sizing, command):
     design = sizing.design
     return "\n\n".join([
-        f"Sizing of ramp12 from {design.path}, written by `{command}`.",
+        f"Sizing of {design.name} from {design.path}, written by `{command}`.",
         f"Bank {sizing.capacitance * 1e12:.2f} pF at tt ({sizing.units} cap_cmim units of {sizing.side:g} um), "
         f"charging current {sizing.current * 1e6:.3f} uA, iref {sizing.source.iref * 1e6:.3f} uA, "
         f"slope {design.slope_v_per_s / 1e3:.3f} V/ms.",

@@ -1,13 +1,12 @@
 """Sizing of ramp12 from the design file and the gm/ID tables, with its predictions at every corner."""
 
-import itertools
 import math
 from dataclasses import dataclass, field, replace
 
 import numpy as np
 
 from pacro import kit
-from pacro.ramp import budget
+from pacro.ramp import amplifier, budget
 from pacro.ramp.devices import UNIT_LENGTH, SizingError, Stack, at_current
 from pacro.ramp.source import Amplifier, Mos, SourceSizes, bias_point, cmim_capacitance, operate
 
@@ -16,23 +15,16 @@ UNIT_SIDE_MAX = 75.0       # um, one cap_cmim of at most 5625 um2 (MIM.g)
 SIDE_STEP = 0.1
 PROVISIONAL_C = 100e-12
 PROVISIONAL_AREA = 1000.0  # um2 of M1 gate while the amplifier is chosen
-PHASE_RESERVE = 10.0       # degrees kept above the limit, for the two-pole estimate
+BANK_PASSES = 3
+# the amplifier's noise reaches the ramp through M1's gds, which the column runs of the prediction put up
+# to 40% above the tables' figure at the hot corners, so M1's flicker share is sized this far under the target
+NOISE_RESERVE = 0.02
+BANK_RESERVE = 0.005
 # the output resistance must also hold with the ramp this far above the span, which is what M2 loses
 # when mismatch or extraction move the drop across M1
 ROUT_REACH = 0.02
-COMPENSATION_SIDES = (0.0, 5.0, 7.5, 10.0, 15.0, 20.0, 25.0, 30.0, 40.0, 50.0, 60.0)
 FOLLOWER_LENGTH = 2.0
 FOLLOWER_WIDTHS = tuple(np.round(np.arange(1.0, 80.01, 0.5), 3))
-
-# candidates of the amplifier search; the gate areas are large because the amplifier's flicker noise
-# reaches the ramp through the output resistance of M1
-M2_LENGTHS = (0.75, 1.0, 1.5)
-SHIFTERS = (Mos(1.0, 20.0), Mos(1.0, 30.0), Mos(1.0, 40.0))
-SINK = Mos(2.0, 20.0)
-BIASES = (Mos(1.0, 20.0), Mos(2.0, 20.0))
-PAIRS = (Mos(20.0, 2.0, 2),)
-MIRROR = Mos(1.0, 10.0)
-TAILS = (Mos(4.0, 20.0), Mos(8.0, 20.0), Mos(16.0, 20.0, 2))
 
 
 class Refused(SizingError):
@@ -51,6 +43,8 @@ class Margin:
     sense: str        # "min": the value must be at least the limit, "max": at most
     unit: str
     corner: str = ""
+    level: float = None   # V of the ramp where the worst corner is worst, where the margin has one
+    cure: str = ""        # the input that would move it
 
     @property
     def met(self):
@@ -62,8 +56,15 @@ class Margin:
 
     def text(self):
         where = f" at {self.corner}" if self.corner else ""
+        if self.level is not None:
+            where += f" with the ramp at {self.level:.3f} V"
         bound = "at least" if self.sense == "min" else "at most"
-        return f"{self.name} is {self.value:.4g} {self.unit}{where}, {bound} {self.limit:.4g} {self.unit} needed"
+        line = f"{self.name} is {self.value:.4g} {self.unit}{where}, {bound} {self.limit:.4g} {self.unit} needed"
+        if not self.met:
+            line += f", {-self.slack:.3g} {self.unit} short"
+            if self.cure:
+                line += f" ({self.cure})"
+        return line
 
 
 def worst(values, sense):
@@ -79,9 +80,9 @@ def worst(values, sense):
     return pick(values.items(), key=lambda item: item[1])
 
 
-def margin(name, values, limit, sense, unit):
+def margin(name, values, limit, sense, unit, levels=None, cure=""):
     corner, value = worst(values, sense)
-    return Margin(name, value, limit, sense, unit, corner)
+    return Margin(name, value, limit, sense, unit, corner, (levels or {}).get(corner), cure)
 
 
 def check(margins):
@@ -148,6 +149,15 @@ def charging_variance(design, corner, ratio, current, capacitance):
     return budget.white_variance(white, ramp_time, capacitance) + budget.kt(corner) / capacitance
 
 
+def charging_share(design, sizes, capacitance, corner):
+    """White noise of M1 and its reference with kT/C (V rms) at one corner, on the stacks as drawn."""
+    reference, m1, _, _, _ = bias_point(sizes, corner)
+    bank = corner_capacitance(capacitance, corner)
+    ramp_time = design.integrated_span_v * bank / m1.ids
+    white = m1.noise_white + reference.noise_white * (m1.gm / reference.gm) ** 2
+    return math.sqrt(budget.white_variance(white, ramp_time, bank) + budget.kt(corner) / bank)
+
+
 def corner_capacitance(capacitance, corner):
     return capacitance * kit.cap_factor(kit.corner(corner).cap)
 
@@ -201,69 +211,6 @@ def set_iref(sizes, current):
     raise SizingError("iref does not settle on M1's current at tt")
 
 
-def amplifier_margins(design, sizes, corners, levels):
-    """Smallest input margin, headroom (V) and output resistance (Ohm) over corners and levels."""
-    need_input = design.margins.amp_input_mv * 1e-3
-    need_room = design.margins.amp_headroom_mv * 1e-3
-    score, rout = math.inf, math.inf
-    for corner in corners:
-        state = operate(sizes, corner, levels + [levels[-1] + ROUT_REACH])
-        for level in levels:
-            score = min(score, state.input_margin[level] - need_input, state.headroom[level] - need_room)
-        rout = min(rout, state.rout_min)
-    return score, rout
-
-
-def _candidate(arguments):
-    design, sizes, corners, levels, (length, shifter, bias, pair, tail) = arguments
-    m2 = Mos(design.source.m2_width, length, design.source.m2_fingers)
-    trial = replace(sizes, m2=m2, twin=m2, bias=bias,
-                    amplifier=Amplifier(shifter=shifter, sink=SINK, pair=pair, mirror=MIRROR, tail=tail))
-    try:
-        trial = set_drop(design, trial)
-        score, rout = amplifier_margins(design, trial, corners, levels)
-    except SizingError as error:
-        return trial, None, None, str(error)
-    return trial, score, rout, ""
-
-
-def choose_amplifier(design, sizes, corners, progress, workers=None):
-    """The candidate with the largest smallest margin, among those that keep the output resistance."""
-    from concurrent.futures import ProcessPoolExecutor
-
-    from pacro import spice
-
-    levels = [design.ramp.span_low, design.ramp.span_high]
-    floor = design.spec.output_resistance_min_gohm * 1e9
-    candidates = list(itertools.product(M2_LENGTHS, SHIFTERS, BIASES, PAIRS, TAILS))
-    best, best_score = None, -math.inf
-    with ProcessPoolExecutor(max_workers=workers or spice.cores()) as pool:
-        jobs = [(design, sizes, corners, levels, candidate) for candidate in candidates]
-        for index, (trial, score, rout, error) in enumerate(pool.map(_candidate, jobs), 1):
-            if error:
-                text = f"refused, {error}"
-            else:
-                text = f"margin {score * 1e3:+.0f} mV, Rout {rout / 1e9:.2f} GOhm up to {ROUT_REACH * 1e3:.0f} mV above"
-                if rout >= floor and score > best_score:
-                    best, best_score = trial, score
-            if progress:
-                progress(f"amplifier candidate {index}/{len(candidates)}: {text}")
-    if best is None or best_score < 0:
-        raise Refused([f"no amplifier candidate keeps its input margin and headroom at every corner"])
-    return best
-
-
-def choose_compensation(design, sizes, corners):
-    need = design.margins.phase_margin_deg + PHASE_RESERVE
-    top = [design.ramp.span_high]
-    for side in COMPENSATION_SIDES:
-        trial = replace(sizes, compensation_side=side)
-        if all(operate(trial, corner, top).phase_margin >= need for corner in corners):
-            return trial
-    raise Refused([f"no compensation capacitor up to {COMPENSATION_SIDES[-1]} um gives "
-                   f"{need:g} degrees of predicted phase margin"])
-
-
 @dataclass
 class Sizing:
     design: object
@@ -293,12 +240,24 @@ def flicker_scale(design, sizes, capacitance, corners):
         noise = state.noise
         flicker = noise["m1_flicker"] ** 2 + noise["reference_flicker"] ** 2
         rest = noise["total"] ** 2 - flicker
-        allowance = (design.noise.target_uv * 1e-6) ** 2 - rest
+        allowance = (design.noise.target_uv * 1e-6 * (1 - NOISE_RESERVE)) ** 2 - rest
         if allowance <= 0:
             raise Refused([f"noise without flicker is {math.sqrt(rest) * 1e6:.1f} uV at {corner}, "
                            f"above the target of {design.noise.target_uv:g} uV"])
         scale = max(scale, flicker / allowance)
     return scale
+
+
+def provisional(design, capacitance, area=PROVISIONAL_AREA):
+    """The source on a provisional M1 for a bank, as the amplifier search first sees it, and the function
+    that puts M1 back at its drop and current after a change."""
+    current = capacitance * design.slope_v_per_s
+    ratio = current / (PROVISIONAL_C * design.slope_v_per_s) * m1_ratio(design, PROVISIONAL_C * design.slope_v_per_s)
+
+    def settle(trial):
+        return set_iref(set_drop(design, trial), current)
+
+    return settle(sources(design, ratio, area, current)), settle
 
 
 def size_source(design, progress=None):
@@ -313,30 +272,43 @@ def size_source(design, progress=None):
     density = current / ratio
     say(f"M1 at W/L {ratio:.3f} for {current * 1e6:.3f} uA, vdsat {design.source.m1_drop - 0.02:.3f} V at tt")
 
-    # bank from the charging share, which scales as 1/C at a fixed current density
+    # bank from the charging share, which scales as 1/C at a fixed current density. The estimate on one
+    # long device is corrected on the stack that M1 is drawn as, which the flicker share sets last
     variances = {corner: charging_variance(design, corner, ratio, current,
                                            corner_capacitance(PROVISIONAL_C, corner)) for corner in corners}
-    allowed = (design.noise.charging_uv * 1e-6) ** 2
-    needed = PROVISIONAL_C * max(variances.values()) / allowed
-    units, side = bank_for(needed)
-    capacitance = units * cmim_capacitance(side, "tt")
-    current = capacitance * slope
-    ratio = current / density
-    say(f"bank of {units} units of {side:g} um, {capacitance * 1e12:.2f} pF, charging {current * 1e6:.3f} uA")
+    allowed = design.noise.charging_uv * 1e-6
+    needed = PROVISIONAL_C * max(variances.values()) / allowed ** 2
+    area, start = PROVISIONAL_AREA, amplifier.FIRST_CURRENT
+    for _ in range(BANK_PASSES):
+        units, side = bank_for(needed)
+        capacitance = units * cmim_capacitance(side, "tt")
+        current = capacitance * slope
+        ratio = current / density
+        say(f"bank of {units} units of {side:g} um, {capacitance * 1e12:.2f} pF, charging {current * 1e6:.3f} uA")
 
-    # amplifier and M2 on a provisional M1, then M1's gate area from what the flicker share may take,
-    # and both once more on the M1 found
-    sizes = set_iref(sources(design, ratio, PROVISIONAL_AREA, current), current)
-    for _ in range(2):
-        sizes = choose_amplifier(design, sizes, corners, say)
-        sizes = choose_compensation(design, sizes, corners)
-        area = sizes.m1.area * flicker_scale(design, sizes, capacitance, corners)
-        m1 = stack_for(ratio, area)
-        sizes = replace(sizes, m1=m1,
-                        reference=Stack("pmos", m1.unit_width, m1.series, m1.parallel * design.source.mirror_ratio),
-                        replica=Stack("pmos", m1.unit_width, m1.series, 1))
-        sizes = set_iref(set_drop(design, sizes), current)
-        say(f"M1 {m1} ({m1.area:.0f} um2), reference {sizes.reference}")
+        def settle(trial):
+            return set_iref(set_drop(design, trial), current)
+
+        # amplifier and M2 on a provisional M1, then M1's gate area from what the flicker share may take,
+        # and both once more on the M1 found
+        sizes = set_iref(sources(design, ratio, area, current), current)
+        for _ in range(2):
+            sizes, _, start = amplifier.size_amplifier(design, sizes, corners, capacitance, timing(design), settle,
+                                                       ROUT_REACH, say, start=start)
+            area = sizes.m1.area * flicker_scale(design, sizes, capacitance, corners)
+            m1 = stack_for(ratio, area)
+            sizes = replace(sizes, m1=m1,
+                            reference=Stack("pmos", m1.unit_width, m1.series,
+                                            m1.parallel * design.source.mirror_ratio),
+                            replica=Stack("pmos", m1.unit_width, m1.series, 1))
+            sizes = settle(sizes)
+            say(f"M1 {m1} ({m1.area:.0f} um2), reference {sizes.reference}")
+
+        share = max(charging_share(design, sizes, capacitance, corner) for corner in corners)
+        say(f"charging share {share * 1e6:.2f} uV")
+        if share <= allowed:
+            break
+        needed = capacitance * (share / allowed) ** 2 * (1 + BANK_RESERVE)
     return Sizing(design=design, capacitance=capacitance, units=units, side=side, current=current, ratio=ratio,
                   source=sizes, corners={})
 
@@ -468,16 +440,32 @@ def margins(sizing):
     spec, plan = design.spec, design.margins
     found = []
 
-    def add(name, values, limit, sense, unit):
-        found.append(margin(name, values, limit, sense, unit))
+    def add(name, values, limit, sense, unit, levels=None, cure=""):
+        found.append(margin(name, values, limit, sense, unit, levels, cure))
 
-    add("output resistance", {c: s.rout_min / 1e9 for c, s in corners.items()},
-        spec.output_resistance_min_gohm, "min", "GOhm")
-    add("amplifier input margin", {c: min(s.input_margin.values()) * 1e3 for c, s in corners.items()},
-        plan.amp_input_mv, "min", "mV")
-    add("amplifier headroom", {c: min(s.headroom.values()) * 1e3 for c, s in corners.items()},
-        plan.amp_headroom_mv, "min", "mV")
+    def per_level(figures):
+        worsts = {c: worst(figures(s), "min") for c, s in corners.items()}
+        return {c: value for c, (_, value) in worsts.items()}, {c: level for c, (level, _) in worsts.items()}
+
+    values, levels = per_level(lambda s: dict(zip(s.levels, (r / 1e9 for r in s.rout))))
+    add("output resistance", values, spec.output_resistance_min_gohm, "min", "GOhm", levels,
+        "source.m2_width sets the drain junction of M2, which bounds it at the hot corners")
+    values, levels = per_level(lambda s: {level: value * 1e3 for level, value in s.input_margin.items()})
+    add("amplifier input margin", values, plan.amp_input_mv, "min", "mV", levels,
+        "the pair and the tail share the drop across M1 with the level shift; source.m1_drop sets it")
+    values, levels = per_level(lambda s: {level: value * 1e3 for level, value in s.headroom.items()})
+    add("amplifier headroom", values, plan.amp_headroom_mv, "min", "mV", levels,
+        "the pair and the tail share the drop across M1 with the level shift; source.m1_drop sets it")
+    top = design.ramp.span_high
+    add("M2 headroom", {c: s.points[top]["m2"].headroom * 1e3 for c, s in corners.items()},
+        amplifier.M2_HEADROOM * 1e3, "min", "mV", {c: top for c in corners},
+        "ramp.span_high is too close to vdd for the drop across M1 plus the Vdsat of M2")
     add("phase margin", {c: s.phase_margin for c, s in corners.items()}, plan.phase_margin_deg, "min", "deg")
+    add("loop unity frequency", {c: s.gbw_hz / 1e3 for c, s in corners.items()},
+        amplifier.unity_target(design) / 1e3, "min", "kHz", cure="the loop must recover from reset in the time "
+        "the ramp takes from ramp.vstart to ramp.span_low")
+    add("charging share of the noise", {c: s.noise["charging"] * 1e6 for c, s in corners.items()},
+        design.noise.charging_uv, "max", "uV", cure="noise.charging_uv sets the bank")
     add("noise at the crossing", {c: s.noise["total"] * 1e6 for c, s in corners.items()},
         design.noise.target_uv, "max", "uV")
     add("supply current", {c: max(supply(s)) * 1e6 for c, s in corners.items()}, spec.supply_current_max_ua, "max",
@@ -582,13 +570,12 @@ def main(argv):
     from pacro.ramp import design as design_file
     from pacro.ramp import report, schematic
 
-    parser = argparse.ArgumentParser(prog="pacro size", description="size ramp12 from its design file")
+    parser = argparse.ArgumentParser(prog="pacro size", description="size a ramp design from its design file")
     parser.add_argument("design", help="design file, for example designs/ramp12/design.toml")
-    parser.add_argument("--out", default="build/ramp12", help="folder for the tables and schematics")
+    parser.add_argument("--out", help="folder for the tables and schematics (default build/NAME, NAME being "
+                                      "the folder of the design file)")
     arguments = parser.parse_args(argv)
     command = f"pacro size {arguments.design}"
-    out = Path(arguments.out)
-    out.mkdir(parents=True, exist_ok=True)
 
     def say(text):
         print(f"  {text}", flush=True)
@@ -600,6 +587,8 @@ def main(argv):
         print(f"pacro size: {error}", flush=True)
         return 1
 
+    out = Path(arguments.out or f"build/{design.name}")
+    out.mkdir(parents=True, exist_ok=True)
     text = report.report(sizing, command)
     print("\n" + text)
     (out / "sizing.md").write_text(text)

@@ -11,6 +11,8 @@ from pacro.ramp.devices import UNIT_LENGTH, SizingError, Stack, at_current, at_g
     pmos_drain_junction, thermal_voltage
 
 ITERATIONS = 40
+# the mirror's pole comes with a zero near twice its frequency, so it costs about half its phase
+PHASE_WEIGHTS = (1.0, 1.0, 0.5)
 
 
 @dataclass(frozen=True)
@@ -119,6 +121,8 @@ class SourceCorner:
     supply_charge: float
     supply_reset: float
     points: dict = field(default_factory=dict)
+    gate_capacitance: float = 0.0
+    poles: tuple = ()          # rad/s of m1d, the level shifter output and the mirror, with their weights
 
     @property
     def rout_min(self):
@@ -208,8 +212,7 @@ def operate(sizes, corner, levels, bank_capacitance=None, follower_tail=0.0, tim
     poles = [(m2.gm + m2.gmb + m1.gds) / c_m1d,
              stage["shifter_m1d"].gm / (stage["pair_out"].cgg + stage["sink_m1d"].cdd),
              stage["mirror_in"].gm / (stage["mirror_in"].cgg + stage["mirror_out"].cgg + stage["pair_in"].cdd)]
-    phase = 90 - sum(math.degrees(math.atan(unity / pole)) * weight
-                     for pole, weight in zip(poles, (1.0, 1.0, 0.5)))
+    phase = 90 - sum(math.degrees(math.atan(unity / pole)) * weight for pole, weight in zip(poles, PHASE_WEIGHTS))
 
     # while rst is asserted M1's current goes through the twin to vss and the follower is off
     supply = (sizes.iref + current + replica_current + stage["sink_m1d"].ids + stage["sink_vref"].ids
@@ -223,14 +226,15 @@ def operate(sizes, corner, levels, bank_capacitance=None, follower_tail=0.0, tim
                         replica_current=replica_current, levels=list(levels), input_margin=margins,
                         headroom=headrooms, headroom_device=worst_device, vg2=vg2s, phase_margin=phase,
                         gbw_hz=unity / (2 * math.pi), noise=noise, supply_charge=supply,
-                        supply_reset=supply - follower_tail, points=points, **results)
+                        supply_reset=supply - follower_tail, points=points, gate_capacitance=c_gate,
+                        poles=tuple(zip(poles, PHASE_WEIGHTS)), **results)
 
 
 def scaled(point, count):
     """count identical devices in parallel."""
-    for quantity in ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgb", "cdd", "cjd", "cjs", "noise_white",
-                     "noise_flicker"):
+    for quantity in ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgb", "cdd", "cjd", "cjs"):
         setattr(point, quantity, getattr(point, quantity) * count)
+    point.scale_noise(white=count, flicker=count)
     point.width *= count
     return point
 

@@ -1,10 +1,10 @@
-ramp12 loop bench, {{ form }} form, written by {{ command }}
+{{ bench.name }} loop bench, {{ form }} form, written by {{ command }}
 * Loop gain of the regulation around M2 from two AC runs with a current injected into the inner
 * nets: into m1d, where the amplifier's gain to the gate of M2 is read, and into the gate of M2, where
 * the gain back to m1d is read. The gate and the amplifier's input are both gates, so each part is
 * read without loading the other, and their product is the loop gain. pacro.ramp.measure finds the
 * phase margin in loop_LEVEL.raw.
-xdut vdd 0 iref 0 out ramp12_source
+xdut vdd 0 iref 0 out {{ bench.source }}
 vdd vdd 0 {vdd}
 iref iref 0 {{ bench.iref | number }}
 vout out 0 dc {{ bench.op_levels(form)[0] | number }}

@@ -1,5 +1,5 @@
 {% import "common.j2" as common %}
-ramp12 node bench, {{ form }} form, written by {{ command }}
+{{ bench.name }} node bench, {{ form }} form, written by {{ command }}
 * The whole ramp node with rst low: the source with its steering twin, the reset switch with its
 * follower, the bank and the 16 load stages (spread pattern). The ramp is held at each level, and the
 * node resistance is the real part of its admittance at {{ bench.ac_hz | number }} Hz.

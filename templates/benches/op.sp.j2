@@ -1,9 +1,9 @@
-ramp12 op bench, {{ form }} form, written by {{ command }}
-* Operating point of the regulation amplifier with the output of ramp12_source held at each level.
+{{ bench.name }} op bench, {{ form }} form, written by {{ command }}
+* Operating point of the regulation amplifier with the output of {{ bench.source }} held at each level.
 * The input margin is Vsd of the pair's output device (common source less the gate of M2) less
 * 4 Ut + {{ bench.input_need_mv | number }} mV. The headroom is the least Vds - Vdsat of the amplifier
 * devices, each stack read at its drain-end unit, which is the one that leaves saturation first.
-xdut vdd 0 iref 0 out ramp12_source
+xdut vdd 0 iref 0 out {{ bench.source }}
 vdd vdd 0 {vdd}
 iref iref 0 {{ bench.iref | number }}
 vout out 0 dc {{ bench.op_levels(form)[0] | number }}

@@ -1,5 +1,5 @@
 {% import "common.j2" as common %}
-ramp12 ramp bench, {{ form }} form, written by {{ command }}
+{{ bench.name }} ramp bench, {{ form }} form, written by {{ command }}
 * Two conversions with reset between them, once for each load pattern. pacro.ramp.measure reads the
 * second ramp of each pattern from ramp_PATTERN.raw.
 xdut vdd 0 iref vstart rst ramp {{ bench.top }}
@@ -7,6 +7,10 @@ xdut vdd 0 iref vstart rst ramp {{ bench.top }}
 {{ common.vstart_source(bench) }}
 {{ common.rst_cycles(bench, 2) }}
 {{ common.load(bench, bench.patterns[bench.pattern_names[0]]) }}
+* With the default tolerances and trapezoidal integration the step size collapses at ff_cold where rst
+* falls after a whole window and the follower's disabled mirror node (fa) wakes. Tighter current and
+* charge tolerances with Gear integration carry every load pattern through.
+.option abstol=1e-14 chgtol=1e-16 method=gear
 .control
 set num_threads=1
 set filetype=binary

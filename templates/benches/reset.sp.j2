@@ -1,5 +1,5 @@
 {% import "common.j2" as common %}
-ramp12 reset bench, {{ form }} form, written by {{ command }}
+{{ bench.name }} reset bench, {{ form }} form, written by {{ command }}
 * One whole window, then rst asserted. The ramp is held against the unloaded vstart level at the end
 * of the reset time, and the reset current is read in vvstart.
 xdut vdd 0 iref vstart rst ramp {{ bench.top }}

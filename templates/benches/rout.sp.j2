@@ -1,7 +1,7 @@
-ramp12 rout bench, {{ form }} form, written by {{ command }}
-* ramp12_source alone, its output held at each level; Rout is the real part of the output admittance
+{{ bench.name }} rout bench, {{ form }} form, written by {{ command }}
+* {{ bench.source }} alone, its output held at each level; Rout is the real part of the output admittance
 * at {{ bench.ac_hz | number }} Hz, far below every pole of the loop.
-xdut vdd 0 iref 0 out ramp12_source
+xdut vdd 0 iref 0 out {{ bench.source }}
 vdd vdd 0 {vdd}
 iref iref 0 {{ bench.iref | number }}
 vout out 0 dc {{ bench.levels(form)[0] | number }} ac 1

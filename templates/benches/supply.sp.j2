@@ -1,5 +1,5 @@
 {% import "common.j2" as common %}
-ramp12 supply bench, {{ form }} form, written by {{ command }}
+{{ bench.name }} supply bench, {{ form }} form, written by {{ command }}
 * Mean current from vdd over one whole window and over the reset after it. The load stages have a
 * supply of their own, so only the block is counted.
 xdut vdd 0 iref vstart rst ramp {{ bench.top }}

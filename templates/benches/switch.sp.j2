@@ -1,4 +1,4 @@
-ramp12 switch bench, {{ form }} form, written by {{ command }}
+{{ bench.name }} switch bench, {{ form }} form, written by {{ command }}
 * The T-switch alone, twice. xon has rst asserted and both ends at vstart, and Ron is taken between
 * ramp and vstart. xoff has rst low and its middle node held at the ramp level, as the follower holds
 * it during the ramp, and the off resistance is that of its ramp side. Both are the real part of an

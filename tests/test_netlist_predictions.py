@@ -1,0 +1,141 @@
+"""Predicted output resistance and supply current of each design against ngspice on the netlist that
+xschem wrote for it."""
+
+import json
+from pathlib import Path
+
+import pytest
+
+from pacro import kit, spice
+from pacro.ramp import design as design_file
+
+DESIGNS = ("ramp12", "ramp10")
+RUNS = Path("build/runs/tests/netlist_predictions")
+# At the hot corners the drain junction of M2 takes about half of Rout, so a factor of 2 in M1's gds
+# moves the least Rout there by only about 30%, and the bound is tight. At tt the cascode sets Rout and
+# the factor of 2 moves it by as much. A missing iref term moves the supply by about 45%.
+ROUT_BOUND = {"hot": 0.12, "tt": 0.25}
+SUPPLY_BOUND = 0.20
+
+
+def sizing(name):
+    path = Path(f"build/{name}/sizing.json")
+    if not path.is_file():
+        pytest.fail(f"no sizing at {path}; pacro size designs/{name}/design.toml writes it")
+    return json.loads(path.read_text())
+
+
+def hot_corner(figures):
+    """The hot corner with the least predicted Rout."""
+    hot = {name: min(each["rout_gohm"]) for name, each in figures["corners"].items()
+           if kit.corner(name).temp > 100}
+    return min(hot, key=hot.get)
+
+
+def cases():
+    found = []
+    for name in DESIGNS:
+        try:
+            figures = sizing(name)
+        except BaseException:
+            found.append((name, "tt"))
+            continue
+        found += [(name, "tt"), (name, hot_corner(figures))]
+    return found
+
+
+def netlists(name, *cells):
+    paths = [Path(f"build/{name}/xschem/{cell}.spice").resolve() for cell in cells]
+    for path in paths:
+        if not path.is_file():
+            pytest.fail(f"no netlist at {path}")
+    return [f".include {path}" for path in paths]
+
+
+def deck(title, corner, body, control):
+    lines = [title] + kit.corner(corner).header() + body + [".control", "set num_threads=1"] + control + [
+        ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def rout_run(name, corner, figures):
+    """Rout of the source alone, its output held at every predicted level: one over the real part of the
+    output admittance at 1 Hz."""
+    levels = figures["corners"][corner]["levels_v"]
+    vdd = kit.corner(corner).vdd
+    body = netlists(name, f"{name}_source") + [
+        f"vdd vdd 0 {vdd:g}", "vss vss 0 0", "vrst rst 0 0", f"iref iref 0 {figures['iref_ua']:.6f}u",
+        f"vout out 0 dc {levels[0]:.6f} ac 1", f"xs vdd vss iref rst out {name}_source"]
+    control = []
+    for index, level in enumerate(levels):
+        control += [f"alter vout dc = {level:.6f}", "ac lin 1 1 1",
+                    f"let y{index} = real(i(vout))", f'echo "rout{index} = $&y{index}"', "destroy all"]
+    return spice.Run(f"{name}_rout_{corner}", deck(f"pacro test {name} rout", corner, body, control),
+                     measures=tuple(f"rout{index}" for index in range(len(levels))))
+
+
+def supply_run(name, corner, figures, design):
+    """Supply current of the source alone with its output held at mid-span and rst low, then at vstart
+    with rst high. The sizing's reset-phase figure is the source's own current in both phases; its
+    charge-phase figure adds the follower's tail, which lies outside the source."""
+    vdd = kit.corner(corner).vdd
+    middle = 0.5 * (design.ramp.span_low + design.ramp.span_high)
+    body = netlists(name, f"{name}_source") + [
+        f"vdd vdd 0 {vdd:g}", "vss vss 0 0", "vrst rst 0 0", f"iref iref 0 {figures['iref_ua']:.6f}u",
+        f"vout out 0 {middle:.6f}", f"xs vdd vss iref rst out {name}_source"]
+    control = ["op", 'echo "charge = $&i(vdd)"', f"alter vrst dc = {vdd:g}",
+               f"alter vout dc = {design.ramp.vstart:g}", "op", 'echo "reset = $&i(vdd)"']
+    return spice.Run(f"{name}_supply_{corner}", deck(f"pacro test {name} supply", corner, body, control),
+                     measures=("charge", "reset"))
+
+
+@pytest.fixture(scope="module")
+def results():
+    found = {}
+    runs, keys = [], []
+    for name, corner in cases():
+        figures = sizing(name)
+        design = design_file.load(f"designs/{name}/design.toml")
+        runs += [rout_run(name, corner, figures), supply_run(name, corner, figures, design)]
+        keys += [(name, corner, "rout"), (name, corner, "supply")]
+    for key, result in zip(keys, spice.run_all(runs, root=RUNS, workers=4)):
+        found[key] = result.measures
+    return found
+
+
+def off_by(found, predicted):
+    """How far the prediction lies from ngspice, as pacro predict counts it."""
+    return predicted / found - 1
+
+
+@pytest.mark.parametrize("name, corner", cases())
+def test_least_rout_over_the_span(results, name, corner):
+    figures = sizing(name)["corners"][corner]
+    measures = results[name, corner, "rout"]
+    # the source drives current into vout, so the admittance seen from vout is negative
+    simulated = [-1 / measures[f"rout{index}"] / 1e9 for index in range(len(figures["levels_v"]))]
+    assert all(value > 0 for value in simulated), simulated
+    predicted = min(figures["rout_gohm"])
+    found = min(simulated)
+    print(f"\n  {name} {corner}: least Rout {predicted:.3f} GOhm predicted, {found:.3f} GOhm in ngspice "
+          f"({off_by(found, predicted) * 100:+.1f}%)")
+    assert abs(off_by(found, predicted)) < ROUT_BOUND["tt" if corner == "tt" else "hot"]
+
+
+@pytest.mark.parametrize("name, corner", cases())
+@pytest.mark.parametrize("phase", ["charge", "reset"])
+def test_supply_current(results, name, corner, phase):
+    figures = sizing(name)["corners"][corner]
+    found = -results[name, corner, "supply"][phase] * 1e6
+    predicted = figures["supply_reset_ua"]
+    print(f"\n  {name} {corner} {phase}: {predicted:.3f} uA predicted, {found:.3f} uA in ngspice "
+          f"({off_by(found, predicted) * 100:+.1f}%)")
+    assert abs(off_by(found, predicted)) < SUPPLY_BOUND
+
+
+def test_hot_corner_is_the_least_in_either_order():
+    figures = {"corners": {"ss_hot": {"rout_gohm": [7.0, 6.0]}, "ff_hot": {"rout_gohm": [5.0, 9.0]},
+                           "tt": {"rout_gohm": [1.0]}}}
+    assert hot_corner(figures) == "ff_hot"
+    figures["corners"]["ss_hot"]["rout_gohm"] = [4.0]
+    assert hot_corner(figures) == "ss_hot"

@@ -19,6 +19,10 @@ predicts their figures at every corner, has xschem write their schematics and ne
 Sizing the ramp generator, in `doc/`) and writes the testbenches. signoff runs the benches at every
 corner, and every binding row and own row except noise is met on the schematic (the document
 Testbenches of the ramp generator). `pacro predict` holds the sizing's predictions against those runs.
+The sizing is not tied to ramp12. A second design of the project's own, ramp10 (10 bits at 20 MHz over
+0.15 to 0.70 V, with its limits beside it in `designs/ramp10/`), is sized and drawn in xschem in CI, and
+the tests hold the predicted output resistance and supply current of both designs against ngspice on
+their netlists. ramp10 is not laid out or signed off.
 Nothing is signed off yet. The layout of ramp12_source and ramp12, the noise bench and the charge
 amplifier are not built, so `signoff run` ends in SIGNOFF OPEN, and every part that is missing or not
 met stands in `signoff/pending`.
@@ -121,7 +125,7 @@ that, with `build/venv/bin` on the PATH:
 ```
 make signoff     # main job: draw every cell into build/gds, then signoff run signoff/ramp12.toml
 make tables      # the gm/ID tables of every corner into build/tables (python3 -m pacro tables)
-make size        # pacro size designs/ramp12/design.toml: sizes, predictions, schematics and benches into build/ramp12
+make size        # pacro size designs/ramp12/design.toml and designs/ramp10/design.toml into build/ramp12 and build/ramp10
 make test        # the tests: python3 -m pytest -q, which need the tables and the sizing
 make predict     # pacro predict --check: predictions against the last signoff run, and the predict: rows
 ```

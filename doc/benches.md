@@ -91,6 +91,27 @@ out of `vstart` with a peak of 0.28 to 0.40 mA, and the window ends at 0.94 V at
 at tt and 1.10 to 1.12 V at the ff corners. Every binding row and every own row is met at every
 corner. The stretch row of 85 uV is missed at ff_hot, and node_resistance at ff_hot.
 
+After the repair of step 3a (the amplifier computed from the tables, M2 at 0.75 um, a 143 pF bank) the
+same benches were run once outside CI with `signoff run signoff/ramp12.toml` on eight cores, on the
+sizing of commit COMMIT, with the ramp bench at abstol 1e-14, chgtol 1e-16 and Gear integration (without
+them it stopped at ff_cold where `rst` falls after the first window). The verdict stayed SIGNOFF OPEN
+with every binding row and own row met on the schematic:
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| nonlinearity (uV) | 171 | 8.7 | 16.8 | 14.3 | 51.2 | 145.8 |
+| slope (%) | ±20 | -0.05 | -8.82 | -8.87 | +10.59 | +9.56 |
+| output_resistance (GOhm) | 3 | 62.6 | 63.7 | 7.66 | 66.1 | 6.54 |
+| reset (uV) | 171 | 0.27 | 1.02 | 7.24 | 0.19 | 80.3 |
+| supply_current (uA) | 20 | 4.47 | 4.53 | 4.59 | 4.35 | 4.48 |
+| phase_margin (deg) | 60 | 78.9 | 78.6 | 80.9 | 76.2 | 79.2 |
+| amp_headroom (mV) | 50 | 97.1 | 63.4 | 144.8 | 77.1 | 63.6 |
+| amp_input_margin (mV) | 0 | 214.1 | 338.4 | 142.0 | 219.0 | 13.7 |
+| load_tail_headroom (mV) | 0 | 146.5 | 73.6 | 133.8 | 172.7 | 230.5 |
+
+The full-scale shift is at most 35.2 uV (ff_hot), the 20 mismatch samples give 57.6 to 63.7 GOhm, and
+node_resistance still reads -5.32 GOhm at ff_hot.
+
 ## What the benches found
 
 **Recovery at the fast corners.** At ff_hot the residual of every pattern is 154 to 158 uV, and almost

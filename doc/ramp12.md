@@ -70,31 +70,54 @@ series² times larger and its flicker density series² times smaller. The tests 
    fixed current density. C is the least number of whole cap_cmim units, each at most 75 um square
    (5625 um², MIM.g), that keeps that part within `noise.charging_uv` (35 uV) at every corner. The
    charging current is C times the nominal slope.
-3. **M2 and the amplifier.** 54 candidates (M2 length, level-shifter length, sink current, tail width)
-   are tried at every corner with the ramp at 0.10 and 0.80 V. The one with the largest smallest margin
-   is kept, among those whose output resistance stays above 3 GOhm up to 20 mV above the span. That
-   reach covers a drop across M1 that mismatch or extraction move by 20 mV, because M2 is near its
-   vdsat at 0.80 V at the hot corners. The input margin is the Vsd of the pair's output-side device less
-   4 Ut, held to at least 50 mV, and every amplifier device must keep 50 mV above its vdsat. The replica
-   follower is resized for each candidate so that M1 gets its drop at tt.
-4. **Compensation.** The smallest cap_cmim on the gate of M2 that gives a predicted phase margin of
-   70 degrees at every corner (60 degrees plus 10 for the simple pole estimate).
-5. **M1's gate area.** The flicker drift since calibration does not depend on C, only on gate area. The
-   area of M1 is scaled until the total noise meets `noise.target_uv` (41 uV) at the worst corner, and
-   the reference keeps four times M1's area. Steps 3 to 5 then run once more on the M1 found.
-6. **M1's output conductance.** A stack of eight 10 um units has up to 37% more gds than one 10 um
+3. **M2.** M2 is `source.m2_width` wide in `source.m2_fingers` fingers, and its length is the longest
+   table length up to 2 um at which M2 still has Vsd at least its vdsat with the ramp at `span_high` at
+   every corner (the M2 headroom margin). A longer M2 needs more Vsg, which gives the amplifier's pair
+   more room above the gate of M2. For ramp12 that is 0.75 um, with 3 mV to spare at ss_hot, where the
+   replica gives M1 227 mV.
+4. **The amplifier.** Every device is computed from the tables at a pair current I (each side of the
+   pair and each level shifter carries I, the tail 2I), and each has the same gate area A.
+   - The sinks, the mirror and the replica's NMOS diode sit at a gm/ID of 12 at tt. The sinks are the
+     replica's diode scaled in width by I over the replica current, so they are an exact ratio of it.
+   - The tail is on the gate of the reference, with the W/L that carries 2I at the reference's Vsg.
+   - The pair gets the least W/L at which its vdsat is within 4 Ut at every corner, since 4 Ut is what
+     the input margin allows for its saturation.
+   - The level shifters get the W/L that centres the amplifier between its input margin and its
+     headroom, the largest least slack over the corners (a golden-section search on log W/L).
+   - A comes from the amplifier's noise share, 0.35 (in rms) of what the charging share leaves under
+     `noise.target_uv`. The amplifier noise is read at two areas, and its flicker part scales as 1/A.
+   - Each device is then drawn at its W/L with a length rounded to the tables' lengths or to whole 10 um
+     units.
+5. **The loop.** The loop must settle from a disturbance as large as the span to the recovery share in
+   the time the ramp takes from `vstart` to `span_low`, which asks for a unity frequency of
+   ln(span / recovery share) / (2 pi t) at the slowest corner (156 kHz for ramp12). The cap_cmim on the
+   gate of M2 is the one that puts the slowest corner 25% above that. I starts at 100 nA and rises until
+   the predicted phase margin is 70 degrees (60 plus 10 for the simple pole estimate) at every corner.
+   The next I comes from the poles of the level shifter's output and of the mirror, which go as I at a
+   fixed gm/ID and area, and at least 1.3 times the last. The search stops at the first I that keeps
+   every margin, or refuses once a margin that more current cannot move falls short.
+6. **M1's gate area.** The flicker drift since calibration does not depend on C, only on gate area. The
+   area of M1 is scaled until the total noise is 2% under `noise.target_uv` at the worst corner (the
+   amplifier's part grows with M1's gds, which the column runs below put above the tables' figure), and
+   the reference keeps four times M1's area. Steps 3 to 6 then run once more on the M1 found, and the
+   charging share is recomputed on M1's stack as drawn. Where it is above `noise.charging_uv`, the bank
+   grows by the ratio of the variances and the sizing runs again.
+7. **M1's output conductance.** A stack of eight 10 um units has up to 37% more gds than one 10 um
    device of its W/L (at the hot corners), so the final figures take M1's gds from ngspice runs of one
    column of its stack at its bias, one per corner.
-7. **The T-switch.** Its width comes from ngspice discharge runs of the real bank from the end-of-window
+8. **The T-switch.** Its width comes from ngspice discharge runs of the real bank from the end-of-window
    level through the 200 Ohm of `vstart` at ss_hot and ff_cold. The least width on a 0.5 um grid that
    settles within half the reset limit is kept.
-8. **The follower and the load.** The follower pair and mirror are picked for the least error at
+9. **The follower and the load.** The follower pair and mirror are picked for the least error at
    0.10 V, where the switch leaks most. The comparator load stand-in (0.57/0.35 um input pairs) is checked
    for its capacitance step, the `vstart` bound and its tail headroom.
 
 The amplifier's flicker noise reaches the ramp as a voltage on m1d divided by the output resistance of
-M1, and with small devices it took 13 to 23 uV. Its devices are therefore large (the pair is 20/2 um,
-the shifters and sinks 20 um long), which brings it to 8 to 13 uV.
+M1. A larger amplifier lets M1 shrink, but the gate of the level shifter loads m1d and costs phase
+margin. A larger M1 slows the settling of its gate after the kick at the end of a whole window (B1 in
+the document Design review of the ramp generator). With half of what the charging share leaves, M1 grew
+to 4865 um² and the ramp bench gave 211 uV at ff_hot for the spread pattern, and with 0.35 it gave
+144 uV with M1 at 3896 um² (both outside CI, on the sizing of this step).
 
 ## Result
 
@@ -183,14 +206,19 @@ Bank 140.97 pF at tt (17 cap_cmim units of 74.3 um), charging current 0.482 uA, 
 
 ## Tight margins
 
-The total noise is 40.7 uV against the 41 uV target at ff_hot, by construction, because M1's gate area
-is set to meet it there. The output resistance is 5.2 GOhm at 0.80 V at both hot corners, where the
-drain junction of M2 (about 10 GOhm) sets most of it, and 3.7 GOhm at ss_hot with the ramp 20 mV above
-the span. The amplifier's input margin is 87 mV at ff_hot and its headroom 83 mV at ss_cold, against
-50 mV each. The capacitance steps of the load and of the follower's input leave 13.8 uV against their
-25 uV share. Everything else has at least a factor of two in hand.
+Four margins are tight by construction. The total noise is 40.4 uV against the 41 uV target at ff_hot,
+because M1's gate area is set to meet it 2% under. The charging share is 34.89 uV against 35 uV at
+ff_hot, because the bank grows until it holds. M2 keeps 3.1 mV above its vdsat at 0.80 V at ss_hot,
+because it is the longest length that keeps any. The bank unit is 74.8 um square against 75 um.
 
-The bank of 141 pF is larger than the 100 pF first estimate of the plan. That estimate took M1 at
+The output resistance is 6.25 GOhm at 0.80 V at ff_hot, where the drain junction of M2 (about 10 GOhm)
+sets most of it, and 5.21 GOhm with the ramp 20 mV above the span. The amplifier's input margin is
+67 mV at ff_hot and its headroom 62 mV at ss_cold, against 50 mV each. The op bench reads 14 mV and
+63 mV for the same two (document Testbenches of the ramp generator), so the input margin is predicted
+about 4 mV high there. The capacitance steps of the load and of the follower's input leave 13.6 uV
+against their 25 uV share. Everything else has at least a factor of two in hand.
+
+The bank of 143 pF is larger than the 100 pF first estimate of the plan. That estimate took M1 at
 4/20 um, a W/L of 0.2, which is in its linear region at the hot corners with 0.18 V across it. For
 reference, the least bank that meets the 35 uV charging share at a given W/L of M1 (run of commit
 54bee8d, at 0.342 uA):
@@ -226,6 +254,68 @@ ngspice against 246 to 291 GOhm predicted, which matters little because the leas
 The transient above started from a reset, not from the end of a whole window. The benches of step 3b
 (document Testbenches of the ramp generator) run whole windows and give 158 uV at ff_hot, where the
 source leaves regulation before the window closes.
+
+The tests (tests/test_netlist_predictions.py) run the xschem netlists of ramp12_source and ramp10_source
+at tt and at the hot corner with the least predicted Rout. They read Rout at the 15 predicted levels
+from the real part of the output admittance at 1 Hz, and the supply current of the source with `rst`
+low and high. The least Rout must lie within 12% of ngspice at the hot corner, where a factor of 2 in
+M1's gds moves it by about 30%, and within 25% at tt. The supply current must lie within 20%. In the
+run of commit COMMIT:
+
+| design | corner | least Rout, predicted | ngspice | difference | source supply, predicted | ngspice, rst low / high |
+|---|---|---|---|---|---|---|
+| ramp12 | tt | 47.1 GOhm | 62.6 GOhm | -24.8% | 3.78 uA | 3.75 / 3.75 uA |
+| ramp12 | ff_hot | 6.25 GOhm | 6.54 GOhm | -4.4% | 3.73 uA | 3.70 / 3.72 uA |
+| ramp10 | tt | 538 GOhm | 436 GOhm | +23.4% | 1.58 uA | 1.58 / 1.58 uA |
+| ramp10 | ff_hot | 9.43 GOhm | 9.17 GOhm | +2.8% | 1.60 uA | 1.60 / 1.61 uA |
+
+At tt the cascode sets Rout, and ramp12's prediction is low by nearly the whole bound. In the same run
+the ramp12 rout bench reads 20 to 25% above the prediction from 0.35 to 0.80 V at tt and ss_cold, so
+the tables' gm ro of M2 at 0.75 um or the loop gain is low there. tests/test_size.py predicts ramp12 at
+ff_hot with M1's gds halved and doubled and checks that each lands outside the 12% bound.
+
+## What the sizing accepts and refuses
+
+`pacro size` takes any design file that names the kit and a limits file, and whose inputs pass the
+checks of `pacro/ramp/design.py` (4 to 16 bits, a span below vdd at the lowest corner, `vstart` under
+the span and a window that reaches `span_high` at the lowest slope, shares that add to at most the
+nonlinearity limit, and so on). A design that fails those checks is refused with the key at fault.
+Every other design is sized from the tables, or refused with the margin that falls short, the corner,
+the ramp level where that applies, the shortfall and the input that moves it. The sizing writes into
+`build/NAME`, NAME being the folder of the design file, and names its cells after it.
+
+The refusals that come from the source, in the order the sizing meets them:
+
+| refusal | what moves it |
+|---|---|
+| M2 headroom at `span_high` below 0 mV, even with M2 at 0.35 um | `ramp.span_high` or `source.m1_drop`; the message gives the highest `span_high` that the shortest M2 allows and its corner |
+| predicted phase margin or loop unity frequency, when the pole of m1d alone costs the margin | `ramp.vstart`, which sets the time the loop has to recover before `span_low` |
+| amplifier input margin or headroom, with the device named, once more current cannot help | `source.m1_drop`, which the tail, the pair and the level shift share |
+| noise, when the white parts alone exceed the target | `noise.target_uv`, `noise.charging_uv` |
+
+For ramp12 the shortest M2 allows `span_high` up to 0.8134 V (set at ff_hot). The tests refuse 1 mV
+above that with "the source has no room at the top of the span: M2 headroom is -0.2138 mV at ff_hot
+with the ramp at 0.814 V", and size the amplifier 10 mV below it (291 nA a side). A variant of ramp10 at a 25 MHz clock with `vstart` 40 mV under the
+span (tests/cases/amplifier/ramp_fast) needs a loop of about 580 kHz at the slowest corner. It is
+refused with "amplifier headroom (pair_out) is 40.07 mV at ff_hot with the ramp at 0.150 V, at least
+50 mV needed, 9.93 mV short" after two attempts (100 and 937 nA a side).
+
+## ramp10, the second design
+
+ramp10 is the project's second design of its own, kept in `designs/ramp10/` with its limits file beside
+it. It runs 0.15 to 0.70 V in 1024 counts of a 20 MHz clock (1 LSB is 537 uV), from `vstart` at
+0.09 V, with a noise target of 120 uV and a charging share of 100 uV, eight load channels and 0.20 V
+across M1. Its limits (one LSB of nonlinearity and reset, 0.3 LSB of noise, 2 GOhm) are the project's
+own, not a locked specification. CI sizes it with `make size`, and xschem writes its cells (ramp10_source,
+ramp10_tswitch, ramp10, ramp10_loadstage) into `build/ramp10/xschem`. It is not laid out, and no signoff
+configuration runs its benches.
+
+At commit COMMIT the sizing gives a bank of 13.65 pF (2 units of 67.4 um) charged at 0.147 uA, M1 of
+5 units of 6.17/10 um in one column, M2 at 1/2 um (88 mV of headroom at 0.70 V, so the longest length
+allowed), and an amplifier at 162 nA a side with every device at the 4 um² floor, because its noise
+share is loose. Its tightest margins are the amplifier headroom (50.08 mV at ss_cold against 50 mV),
+the charging share (99.6 uV against 100 uV) and the load steps (77.7 uV against 80 uV). The whole
+tables are in `build/ramp10/sizing.md`.
 
 ## What is not predicted
 

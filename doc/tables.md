@@ -51,7 +51,7 @@ Quantities that scale with width are per metre of gate width, so A/m reads direc
 
 | key | shape | unit | content |
 |---|---|---|---|
-| vgs, vds, vsb | 61, 31, 4 | V | sweep grids |
+| vgs, vds, vsb | 61, 31, 5 | V | sweep grids |
 | lengths, fingers | 15, 5 | um | sweep grids |
 | ids, gm, gmb | (finger, length, vsb, vds, vgs) | A/m, S/m | channel current and its derivatives |
 | gds, gjd | same | S/m | drain conductance as the model reports it, and the drain junction's part of it |
@@ -73,12 +73,14 @@ make tables
 ```
 
 runs `python3 -m pacro tables`, which prints each run as it ends. Corner names after the command build
-only those corners. The 65 ngspice runs go to `build/runs/tables`, one thread each and as many at a time
-as there are cores. From commit b46f852 the build took 22 s on this machine with 8 cores and 72 s with
-the same command held to two cores by taskset (one run each, as recorded in
-`build/tables/manifest.json`). The tables are not committed. A table whose corner no longer matches the
-specification, or whose lengths or fingers differ from the code, is refused on loading with a request to
-run `make tables`.
+only those corners. At each corner every device has five DC runs (one per VSB) and a junction run, and
+the NMOS has an off-current run, which makes 13 runs per corner and 65 in all. The noise runs follow,
+one per device and corner, so the build makes 75 ngspice runs. They go to `build/runs/tables`, one
+thread each and as many at a time as there are cores. `build/tables/manifest.json` records the count and
+the time of each build. The build used for the comparison figures below recorded 75 runs in 25.9 s on
+this machine with 8 cores. The tables are not committed. A table whose corner no longer matches the
+specification, or whose lengths or fingers differ from the code, is refused on loading with a request
+to run `make tables`.
 
 ## Lookup
 
@@ -114,12 +116,18 @@ reverse bias (S) and the capacitance (F) of a drain, with the area in um², the 
 counts it (gate edge included), the drawn width as the gate edge and the device's finger count.
 `Table.off_current(length, width, drains)` returns the off current in A at the given drain voltages.
 
-Each kind of lookup is compared with a direct ngspice run in `tests/test_tables.py`. On the tables of
-commit b46f852 the drain current, gm, gds and cgg at tt and ff_hot agreed within 0.1%, the junction
-slope of a 1 um PMOS drain at ff_hot within 0.1%, the off current at ff_hot within 3.4% (at a 3 um
-finger, between table fingers) and the white noise of a W/L = 4/10 um PMOS at 0.342 uA and 0.18 V within
-0.8% at tt and 1.7% at ff_hot (1.01e-25 and 1.14e-25 A²/Hz). The figures of each comparison are printed
-by `python3 -m pytest -s tests/test_tables.py`.
+Each kind of lookup is compared with a direct ngspice run in `tests/test_tables.py`. The table below
+gives the largest error of each comparison on the current build of 75 runs.
+
+| lookup | direct run | largest error |
+|---|---|---|
+| drain current, gm, gds and cgg, at tt and ff_hot, VSB = 0 | op | 0.31% (PMOS gds at ff_hot) |
+| drain junction of a W = 1 um, ng = 2 PMOS at 0.5 V, ff_hot: leakage, slope, capacitance | DC sweep, AC with the bulk driven | 0.00%, 0.01%, 0.31% |
+| off current of the NMOS switch at ff_hot, 0.05 to 0.8 V | DC sweep | 2.9% (W = 2 um, ng = 2, at 0.0975 V) |
+| white noise of a W/L = 4/10 um PMOS at 0.342 uA and 0.18 V, tt and ff_hot | .noise, floor of the spectrum | 0.8%, 1.7% |
+| flicker K of a W/L = 4/2 um PMOS at gm/ID = 17 and 0.4 V, tt | .noise, f·S(f) at 1 Hz | 1.6% |
+
+The figures of each comparison are printed by `python3 -m pytest -s tests/test_tables.py`.
 
 ## Plots
 
