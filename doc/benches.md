@@ -93,7 +93,7 @@ corner. The stretch row of 85 uV is missed at ff_hot, and node_resistance at ff_
 
 After the repair of step 3a (the amplifier computed from the tables, M2 at 0.75 um, a 143 pF bank) the
 same benches were run once outside CI with `signoff run signoff/ramp12.toml` on eight cores, on the
-sizing of commit COMMIT, with the ramp bench at abstol 1e-14, chgtol 1e-16 and Gear integration (without
+sizing of commit a2d03df, with the ramp bench at abstol 1e-14, chgtol 1e-16 and Gear integration (without
 them it stopped at ff_cold where `rst` falls after the first window). The verdict stayed SIGNOFF OPEN
 with every binding row and own row met on the schematic:
 

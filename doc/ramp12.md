@@ -5,12 +5,12 @@ ramp12 charges a grounded bank of cap_cmim units with a PMOS regulated-cascode s
 `rst` is asserted. `pacro size designs/ramp12/design.toml` turns the design file and the gm/ID tables
 into every device size, predicts the figures of the specification at every corner, refuses a design
 that breaks a margin of the plan, and writes the xschem schematics and netlists of the block. It takes
-about a minute on eight cores and writes into `build/ramp12`.
+about two minutes on eight cores and writes into `build/ramp12`.
 
 | port | function |
 |---|---|
 | vdd, vss | 1.2 V supply and ground, vss is also the substrate |
-| iref | reference current drawn out of the block, 1.961 uA in the sizing below |
+| iref | reference current drawn out of the block, 1.987 uA in the sizing below |
 | vstart | reset level, 0.065 V through at most 200 Ohm |
 | rst | reset, active high |
 | ramp | the ramp, top plate of the bank |
@@ -30,10 +30,10 @@ The amplifier that regulates M2 holds the drain of M1 (m1d) at the level of vref
 branch makes. The replica branch is one column of M1 (so it has M1's current density and the same drop),
 a PMOS follower whose gate is on `iref` and whose source is vref, and an NMOS diode that takes the
 replica current and biases every NMOS sink of the block. The drop across M1 is then the Vsg of the
-reference less the Vsg of the follower, and it tracks M1's own vdsat over the corners (148 to 226 mV).
+reference less the Vsg of the follower, and it tracks M1's own vdsat over the corners (148 to 227 mV).
 
 The amplifier cannot take m1d directly on an NMOS pair. Its common source would sit above the gate of
-M2, which it has to drive to 0.49 to 0.57 V. We shift m1d and vref down by two NMOS source followers
+M2, which it has to drive to 0.52 to 0.64 V. We shift m1d and vref down by two NMOS source followers
 (long and narrow, so about half a volt) and compare them with a PMOS pair whose tail comes from `iref`.
 The pair's output-side device drives the gate of M2 and is loaded by an NMOS mirror, and a cap_cmim on
 the gate of M2 sets the loop's dominant pole. When m1d rises, the shifted level rises, the output-side
@@ -121,55 +121,55 @@ to 4865 um² and the ramp bench gave 211 uV at ff_hot for the spread pattern, an
 
 ## Result
 
-The tables below were printed by `pacro size designs/ramp12/design.toml` at commit d11d34f.
+The tables below were printed by `pacro size designs/ramp12/design.toml` at commit a2d03df.
 
-Bank 140.97 pF at tt (17 cap_cmim units of 74.3 um), charging current 0.482 uA, iref 1.961 uA, slope 3.418 V/ms.
+Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, iref 1.987 uA, slope 3.418 V/ms.
 
 ### Sizes
 
 | part                             | device     | W/L (um)                  | fingers | gate or MIM area (um2) |
 |----------------------------------|------------|---------------------------|---------|------------------------|
-| M1                               | pmos       | 9.61/10, 8 in series x 5  | 1       | 3844                   |
-| reference                        | pmos       | 9.61/10, 8 in series x 20 | 1       | 15376                  |
-| replica column                   | pmos       | 9.61/10, 8 in series x 1  | 1       | 769                    |
+| M1                               | pmos       | 9.74/10, 8 in series x 5  | 1       | 3896                   |
+| reference                        | pmos       | 9.74/10, 8 in series x 20 | 1       | 15584                  |
+| replica column                   | pmos       | 9.74/10, 8 in series x 1  | 1       | 779                    |
 | replica follower                 | pmos       | 27/2                      | 3       |                        |
-| replica diode                    | nmos       | 1/10 x2 in series         | 1       |                        |
-| M2                               | pmos       | 1/1.5                     | 2       |                        |
-| steering twin                    | pmos       | 1/1.5                     | 2       |                        |
+| replica diode                    | nmos       | 0.56/10 x2 in series      | 1       |                        |
+| M2                               | pmos       | 1/0.75                    | 2       |                        |
+| steering twin                    | pmos       | 1/0.75                    | 2       |                        |
 | gate pull-ups of M2 and the twin | pmos       | 0.5/0.5                   | 1       |                        |
 | pass devices from the amplifier  | nmos       | 0.5/0.5                   | 1       |                        |
 | rst inverter                     | nmos, pmos | 0.5/0.13, 1/0.13          | 1       |                        |
-| level shifters                   | nmos       | 1/10 x3 in series         | 1       |                        |
-| shifter sinks                    | nmos       | 2/10 x2 in series         | 1       |                        |
-| amplifier pair                   | pmos       | 20/2                      | 2       |                        |
-| amplifier mirror                 | nmos       | 1/10                      | 1       |                        |
-| amplifier tail                   | pmos       | 16/10 x2 in series        | 2       |                        |
-| compensation                     | cap_cmim   | 60 x 60                   |         |                        |
+| level shifters                   | nmos       | 1.73/10 x2 in series      | 1       |                        |
+| shifter sinks                    | nmos       | 1.65/10 x2 in series      | 1       |                        |
+| amplifier pair                   | pmos       | 24.8/1                    | 3       |                        |
+| amplifier mirror                 | nmos       | 1.65/10 x2 in series      | 1       |                        |
+| amplifier tail                   | pmos       | 4.9/7                     | 1       |                        |
+| compensation                     | cap_cmim   | 54 x 54                   |         |                        |
 | T-switch, two devices            | nmos       | 2.5/0.13                  | 2       |                        |
 | follower pair                    | pmos       | 10/0.5                    | 1       |                        |
 | follower mirror                  | nmos       | 10/4                      | 1       |                        |
 | follower tail, enable            | pmos       | 5.3/5, 1/0.13             | 1       |                        |
-| bank                             | cap_cmim   | 17 x 74.3 x 74.3          |         | 93848                  |
+| bank                             | cap_cmim   | 17 x 74.8 x 74.8          |         | 95116                  |
 
 ### Predictions per corner (15 levels from span_low to span_high)
 
 | corner  | I1 (uA) | slope (%) | M1 drop (mV) | Rout min (GOhm at V) | Rout at 0.10 V | loop gain | input margin (mV) | headroom (mV) | phase margin (deg) | supply charge / reset (uA) | bow (uV) | switch leakage (uV) | reset settle (uV) |
 |---------|---------|-----------|--------------|----------------------|----------------|-----------|-------------------|---------------|--------------------|----------------------------|----------|---------------------|-------------------|
-| tt      | 0.482   | +0.0      | 180          | 44.51 at 0.80        | 291.4          | 104       | 277               | 118           | 79                 | 4.63 / 3.63                | 0.6      | 0.1                 | not run           |
-| ss_cold | 0.478   | -9.8      | 149          | 52.19 at 0.80        | 245.9          | 113       | 397               | 83            | 79                 | 4.65 / 3.65                | 0.7      | 0.0                 | not run           |
-| ss_hot  | 0.485   | -8.6      | 227          | 5.22 at 0.80         | 11.3           | 89        | 218               | 166           | 81                 | 4.63 / 3.63                | 8.2      | 0.2                 | 8.2               |
-| ff_cold | 0.480   | +10.6     | 148          | 53.57 at 0.80        | 248.9          | 115       | 274               | 97            | 76                 | 4.62 / 3.62                | 0.7      | 0.2                 | 0.1               |
-| ff_hot  | 0.486   | +12.0     | 223          | 5.18 at 0.80         | 9.6            | 85        | 87                | 85            | 79                 | 4.62 / 3.62                | 9.4      | 15.2                | not run           |
+| tt      | 0.488   | +0.0      | 180          | 47.12 at 0.80        | 236.7          | 115       | 265               | 96            | 78                 | 4.78 / 3.78                | 0.7      | 0.1                 | not run           |
+| ss_cold | 0.485   | -9.8      | 149          | 48.15 at 0.80        | 197.2          | 127       | 390               | 62            | 78                 | 4.85 / 3.85                | 0.8      | 0.0                 | not run           |
+| ss_hot  | 0.491   | -8.6      | 227          | 7.04 at 0.80         | 11.2           | 98        | 196               | 141           | 80                 | 4.80 / 3.80                | 8.1      | 0.2                 | 9.7               |
+| ff_cold | 0.486   | +10.5     | 148          | 50.03 at 0.80        | 203.2          | 130       | 269               | 76            | 75                 | 4.73 / 3.73                | 0.8      | 0.2                 | 0.1               |
+| ff_hot  | 0.492   | +12.0     | 223          | 6.25 at 0.80         | 9.5            | 81        | 67                | 68            | 77                 | 4.73 / 3.73                | 9.4      | 15.0                | not run           |
 
 ### Noise at the full-scale crossing, uV rms
 
 | corner  | M1 white | M1 flicker | reference white | reference flicker | amplifier | kT/C | total | drift coefficient |
 |---------|----------|------------|-----------------|-------------------|-----------|------|-------|-------------------|
-| tt      | 27.5     | 16.8       | 13.4            | 8.4               | 11.1      | 5.4  | 37.9  | 19.9              |
-| ss_cold | 24.5     | 17.4       | 12.0            | 8.6               | 12.6      | 4.6  | 36.1  | 19.7              |
-| ss_hot  | 27.8     | 16.5       | 13.5            | 8.2               | 10.6      | 6.0  | 38.0  | 19.7              |
-| ff_cold | 27.3     | 16.6       | 13.4            | 8.3               | 12.0      | 5.0  | 37.9  | 20.1              |
-| ff_hot  | 31.0     | 15.9       | 15.2            | 7.9               | 10.2      | 6.6  | 40.7  | 20.1              |
+| tt      | 27.3     | 16.7       | 13.3            | 8.3               | 10.9      | 5.4  | 37.6  | 19.9              |
+| ss_cold | 24.4     | 17.3       | 11.9            | 8.6               | 12.3      | 4.5  | 35.7  | 19.7              |
+| ss_hot  | 27.6     | 16.4       | 13.4            | 8.2               | 10.4      | 5.9  | 37.7  | 19.7              |
+| ff_cold | 27.1     | 16.5       | 13.3            | 8.2               | 11.7      | 5.0  | 37.6  | 20.1              |
+| ff_hot  | 30.8     | 15.8       | 15.1            | 7.9               | 10.0      | 6.5  | 40.4  | 20.1              |
 
 ### Load stand-in
 
@@ -185,24 +185,28 @@ Bank 140.97 pF at tt (17 cap_cmim units of 74.3 um), charging current 0.482 uA, 
 
 | margin                                 | worst  | corner  | limit    | slack  | unit   |
 |----------------------------------------|--------|---------|----------|--------|--------|
-| output resistance                      | 5.177  | ff_hot  | >= 3     | +2.18  | GOhm   |
-| amplifier input margin                 | 86.64  | ff_hot  | >= 50    | +36.6  | mV     |
-| amplifier headroom                     | 82.5   | ss_cold | >= 50    | +32.5  | mV     |
-| phase margin                           | 75.98  | ff_cold | >= 60    | +16    | deg    |
-| noise at the crossing                  | 40.66  | ff_hot  | <= 41    | +0.336 | uV     |
-| supply current                         | 4.65   | ss_cold | <= 20    | +15.3  | uA     |
-| slope error, low                       | -9.754 | ss_cold | >= -20   | +10.2  | %      |
+| output resistance                      | 6.248  | ff_hot  | >= 3     | +3.25  | GOhm   |
+| amplifier input margin                 | 67.36  | ff_hot  | >= 50    | +17.4  | mV     |
+| amplifier headroom                     | 61.53  | ss_cold | >= 50    | +11.5  | mV     |
+| M2 headroom                            | 3.098  | ss_hot  | >= 0     | +3.1   | mV     |
+| phase margin                           | 74.77  | ff_cold | >= 60    | +14.8  | deg    |
+| loop unity frequency                   | 195.4  | ss_hot  | >= 156.3 | +39    | kHz    |
+| charging share of the noise            | 34.89  | ff_hot  | <= 35    | +0.105 | uV     |
+| noise at the crossing                  | 40.37  | ff_hot  | <= 41    | +0.634 | uV     |
+| supply current                         | 4.848  | ss_cold | <= 20    | +15.2  | uA     |
+| slope error, low                       | -9.753 | ss_cold | >= -20   | +10.2  | %      |
 | slope error, high                      | 11.97  | ff_hot  | <= 20    | +8.03  | %      |
-| bow from the output resistance         | 9.436  | ff_hot  | <= 40    | +30.6  | uV     |
-| leakage of the reset switch            | 15.23  | ff_hot  | <= 40    | +24.8  | uV     |
-| load step and follower input step      | 13.79  | ss_cold | <= 25    | +11.2  | uV     |
-| full-scale shift between load patterns | 30.04  | ss_cold | <= 170.9 | +141   | uV     |
+| bow from the output resistance         | 9.41   | ff_hot  | <= 40    | +30.6  | uV     |
+| leakage of the reset switch            | 15.02  | ff_hot  | <= 40    | +25    | uV     |
+| load step and follower input step      | 13.6   | ss_cold | <= 25    | +11.4  | uV     |
+| full-scale shift between load patterns | 29.64  | ss_cold | <= 170.9 | +141   | uV     |
 | vstart below its bound                 | 8.889  | ff_hot  | >= 0     | +8.89  | mV     |
-| reset settling                         | 8.15   | ss_hot  | <= 171   | +163   | uV     |
-| output resistance 20 mV above the span | 3.693  | ss_hot  | >= 3     | +0.693 | GOhm   |
+| reset settling                         | 9.7    | ss_hot  | <= 171   | +161   | uV     |
+| output resistance 20 mV above the span | 5.21   | ff_hot  | >= 3     | +2.21  | GOhm   |
 | count window                           | 5530   | ff_hot  | <= 5632  | +102   | counts |
-| nonlinearity with the recovery share   | 59.11  | ff_hot  | <= 171   | +112   | uV     |
-| bank unit area                         | 5520   | all     | <= 5625  | +105   | um2    |
+| nonlinearity with the recovery share   | 58.82  | ff_hot  | <= 171   | +112   | uV     |
+| bank unit area                         | 5595   | all     | <= 5625  | +30    | um2    |
+
 
 ## Tight margins
 
@@ -260,7 +264,7 @@ at tt and at the hot corner with the least predicted Rout. They read Rout at the
 from the real part of the output admittance at 1 Hz, and the supply current of the source with `rst`
 low and high. The least Rout must lie within 12% of ngspice at the hot corner, where a factor of 2 in
 M1's gds moves it by about 30%, and within 25% at tt. The supply current must lie within 20%. In the
-run of commit COMMIT:
+run of commit a2d03df:
 
 | design | corner | least Rout, predicted | ngspice | difference | source supply, predicted | ngspice, rst low / high |
 |---|---|---|---|---|---|---|
@@ -310,7 +314,7 @@ own, not a locked specification. CI sizes it with `make size`, and xschem writes
 ramp10_tswitch, ramp10, ramp10_loadstage) into `build/ramp10/xschem`. It is not laid out, and no signoff
 configuration runs its benches.
 
-At commit COMMIT the sizing gives a bank of 13.65 pF (2 units of 67.4 um) charged at 0.147 uA, M1 of
+At commit a2d03df the sizing gives a bank of 13.65 pF (2 units of 67.4 um) charged at 0.147 uA, M1 of
 5 units of 6.17/10 um in one column, M2 at 1/2 um (88 mV of headroom at 0.70 V, so the longest length
 allowed), and an amplifier at 162 nA a side with every device at the 4 um² floor, because its noise
 share is loose. Its tightest margins are the amplifier headroom (50.08 mV at ss_cold against 50 mV),
