@@ -351,7 +351,7 @@ covers each.
        was 35.13 uV at ff_hot against 35 uV.
      - low
      - The charging share is a margin, recomputed on M1's stack as drawn, and the bank grows until it
-       holds (17 units of 74.8 um, 34.90 uV at ff_hot).
+       holds (17 units of 74.8 um, 34.89 uV at ff_hot).
      - the margins of ``pacro size`` (tests/test_size.py refuses each margin just past its limit).
    * - D4
      - With the new amplifier the ramp bench at ff_cold stopped with "timestep too small" on the
