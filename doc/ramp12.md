@@ -256,7 +256,7 @@ m1d moved by less than 4 mV through the reset, and the supply current of ramp12_
 with `rst` asserted as without it (3.61 uA at tt). At 0.10 V the cold corners read 124 to 259 GOhm in
 ngspice against 246 to 291 GOhm predicted, which matters little because the least figure is at 0.80 V.
 The transient above started from a reset, not from the end of a whole window. The benches of step 3b
-(document Testbenches of the ramp generator) run whole windows and give 158 uV at ff_hot, where the
+(document Testbenches of the ramp generator) run whole windows and gave 158 uV at ff_hot (CI run of 8b569c2) and 145.8 uV after the repair of step 3a (run of a2d03df), where the
 source leaves regulation before the window closes.
 
 The tests (tests/test_netlist_predictions.py) run the xschem netlists of ramp12_source and ramp10_source
@@ -324,11 +324,11 @@ tables are in `build/ramp10/sizing.md`.
 ## What is not predicted
 
 The sizing does not predict the loop's recovery after reset (30 uV of the nonlinearity budget is held
-for it, and the ramp bench gives 9.5 uV in all at tt and 158 uV at ff_hot), the gate current of the load, or the noise of the T-switch beyond kT/C. The follower's tail
+for it, and the ramp bench gives 8.7 uV in all at tt and 145.8 uV at ff_hot in the run of a2d03df), the gate current of the load, or the noise of the T-switch beyond kT/C. The follower's tail
 current is taken as 1 uA at every corner, although its tail device follows the reference's gate. The
 follower reaches a gain of only 0.875 at 0.10 V at ff_hot, against 0.995 in the review's fix of R1. What
 that gain is for is the leakage of the ramp-side switch, and the residual it leaves is predicted
-directly (15.2 uV at ff_hot, share 40 uV). `pacro predict` holds the predictions against the benches.
+directly (15.0 uV at ff_hot, share 40 uV). `pacro predict` holds the predictions against the benches.
 
 ## Files
 
