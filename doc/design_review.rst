@@ -344,8 +344,11 @@ covers each.
      - medium
      - M2 headroom at ``span_high`` is a margin (at least 0 mV at every corner), and M2 is the longest
        length up to 2 um that keeps it (0.75 um for ramp12, 3 mV to spare at ss_hot). The highest
-       ``span_high`` that the shortest M2 allows is 0.814 V for ramp12.
-     - tests/test_amplifier.py (span_high 1 mV above the bound refused at its corner, 10 mV below sized).
+       ``span_high`` that the shortest M2 allows is 0.815 V for ramp12's provisional source. 10 mV below
+       that the amplifier's tail headroom falls 1 mV short at ss_cold, so that bound is not yet the one
+       at which the source can be sized.
+     - tests/test_amplifier.py (span_high 1 mV above the bound refused, naming the bound and its corner;
+       10 mV below it is a listed miss, test:amplifier_below_headroom_bound).
    * - D3
      - The charging share was checked only on a provisional 100 pF bank, and the sizing's own figure
        was 35.13 uV at ff_hot against 35 uV.

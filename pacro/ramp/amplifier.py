@@ -142,21 +142,21 @@ def m2_for(design, sizes, corners):
     """M2 at the longest length that keeps its headroom at span_high at every corner. A longer M2 needs
     more Vsg, which gives the amplifier's pair more room, and has more gm ro where it has room."""
     fitting = None
+    biases = m1_biases(sizes, corners)
     for length in LENGTHS:
         if length > M2_LONGEST:
             break
         trial = replace(sizes, m2=Mos(design.source.m2_width, length, design.source.m2_fingers))
-        if all(each.slack >= 0 for each in m2_checks(design, trial, corners)):
+        if all(each.slack >= 0 for each in m2_checks(design, trial, corners, biases)):
             fitting = trial.m2
     return fitting or Mos(design.source.m2_width, SHORTEST, design.source.m2_fingers)
 
 
-def with_m2(design, sizes, corners, settle=None):
+def with_m2(design, sizes, corners):
+    """The sizes with M2 and its twin at the length of m2_for. M2 takes no part in the bias of M1, so M1
+    needs no settling after it."""
     m2 = m2_for(design, sizes, corners)
-    if m2 == sizes.m2:
-        return sizes
-    trial = replace(sizes, m2=m2, twin=m2)
-    return settle(trial) if settle else trial
+    return sizes if m2 == sizes.m2 else replace(sizes, m2=m2, twin=m2)
 
 
 def headroom_bound(design, sizes, corners):
@@ -164,8 +164,7 @@ def headroom_bound(design, sizes, corners):
     that sets it."""
     mos = Mos(design.source.m2_width, SHORTEST, design.source.m2_fingers)
     bound, where = math.inf, ""
-    for corner in corners:
-        _, m1, vsd1, _, _ = bias_point(sizes, corner)
+    for corner, (m1, vsd1) in m1_biases(sizes, corners).items():
         vdd = kit.corner(corner).vdd
 
         def keeps(level):
@@ -182,11 +181,15 @@ def headroom_bound(design, sizes, corners):
     return bound, where
 
 
-def m2_checks(design, sizes, corners):
+def m1_biases(sizes, corners):
+    """M1 and the drop across it at each corner, which M2 sits on."""
+    return {corner: bias_point(sizes, corner)[1:3] for corner in corners}
+
+
+def m2_checks(design, sizes, corners, biases=None):
     top = design.ramp.span_high
     checks = []
-    for corner in corners:
-        _, m1, vsd1, _, _ = bias_point(sizes, corner)
+    for corner, (m1, vsd1) in (biases or m1_biases(sizes, corners)).items():
         vdd = kit.corner(corner).vdd
         vsd2 = vdd - vsd1 - top
         try:
@@ -467,7 +470,7 @@ def size_amplifier(design, sizes, corners, bank, ramp_timing, settle, reach, say
             trial = draw(design, sizes, corners, Target(current, PROBE_AREA), settle)
             area = noise_area(design, trial, corners, bank, ramp_timing, PROBE_AREA)
             trial = draw(design, sizes, corners, Target(current, area), settle)
-            trial = with_m2(design, trial, corners, settle)
+            trial = with_m2(design, trial, corners)
             trial = compensate(design, trial, corners)
             found = checks(design, trial, corners, reach)
         except SizingError as error:

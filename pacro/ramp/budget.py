@@ -31,6 +31,12 @@ def flicker_variance(coefficient_k, ramp_time, capacitance, drift):
     return coefficient_k * (ramp_time / capacitance) ** 2 * drift
 
 
+def charging_variance(m1, reference, ramp_time, capacitance, corner):
+    """Crossing variance (V2) of the white noise of M1 and its reference with the kT/C of the reset."""
+    white = m1.noise_white + reference.noise_white * (m1.gm / reference.gm) ** 2
+    return white_variance(white, ramp_time, capacitance) + kt(corner) / capacitance
+
+
 def noise_shares(sizes, corner, m1, reference, stage, follower, capacitance, current, ro1, timing):
     from pacro.ramp.noise import drift_coefficient
 
@@ -64,8 +70,7 @@ def noise_shares(sizes, corner, m1, reference, stage, follower, capacitance, cur
         "reset_ktc": kt(corner) / capacitance,
     }
     shares = {name: math.sqrt(value) for name, value in variances.items()}
-    shares["charging"] = math.sqrt(variances["m1_white"] + variances["reference_white"]
-                                   + variances["reset_ktc"])
+    shares["charging"] = math.sqrt(charging_variance(m1, reference, ramp_time, capacitance, corner))
     shares["total"] = math.sqrt(sum(variances.values()))
     shares["ramp_time"] = ramp_time
     shares["drift"] = drift

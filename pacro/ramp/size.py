@@ -145,8 +145,7 @@ def charging_variance(design, corner, ratio, current, capacitance):
     m1 = equivalent(corner, ratio, current, design.source.m1_drop)
     reference = equivalent(corner, ratio * ratio_ref, current * ratio_ref, 0.5)
     ramp_time = design.integrated_span_v * capacitance / current
-    white = m1.noise_white + reference.noise_white * (m1.gm / reference.gm) ** 2
-    return budget.white_variance(white, ramp_time, capacitance) + budget.kt(corner) / capacitance
+    return budget.charging_variance(m1, reference, ramp_time, capacitance, corner)
 
 
 def charging_share(design, sizes, capacitance, corner):
@@ -154,8 +153,7 @@ def charging_share(design, sizes, capacitance, corner):
     reference, m1, _, _, _ = bias_point(sizes, corner)
     bank = corner_capacitance(capacitance, corner)
     ramp_time = design.integrated_span_v * bank / m1.ids
-    white = m1.noise_white + reference.noise_white * (m1.gm / reference.gm) ** 2
-    return math.sqrt(budget.white_variance(white, ramp_time, bank) + budget.kt(corner) / bank)
+    return math.sqrt(budget.charging_variance(m1, reference, ramp_time, bank, corner))
 
 
 def corner_capacitance(capacitance, corner):
@@ -249,15 +247,16 @@ def flicker_scale(design, sizes, capacitance, corners):
 
 
 def provisional(design, capacitance, area=PROVISIONAL_AREA):
-    """The source on a provisional M1 for a bank, as the amplifier search first sees it, and the function
-    that puts M1 back at its drop and current after a change."""
+    """The source on a provisional M1 for a bank, as the amplifier search first sees it (M1 at its current,
+    not yet at its drop), and the function that puts M1 back at its drop and current after a change."""
+    first = PROVISIONAL_C * design.slope_v_per_s
+    density = first / m1_ratio(design, first)
     current = capacitance * design.slope_v_per_s
-    ratio = current / (PROVISIONAL_C * design.slope_v_per_s) * m1_ratio(design, PROVISIONAL_C * design.slope_v_per_s)
 
     def settle(trial):
         return set_iref(set_drop(design, trial), current)
 
-    return settle(sources(design, ratio, area, current)), settle
+    return set_iref(sources(design, current / density, area, current), current), settle
 
 
 def size_source(design, progress=None):
@@ -286,12 +285,9 @@ def size_source(design, progress=None):
         ratio = current / density
         say(f"bank of {units} units of {side:g} um, {capacitance * 1e12:.2f} pF, charging {current * 1e6:.3f} uA")
 
-        def settle(trial):
-            return set_iref(set_drop(design, trial), current)
-
         # amplifier and M2 on a provisional M1, then M1's gate area from what the flicker share may take,
         # and both once more on the M1 found
-        sizes = set_iref(sources(design, ratio, area, current), current)
+        sizes, settle = provisional(design, capacitance, area)
         for _ in range(2):
             sizes, _, start = amplifier.size_amplifier(design, sizes, corners, capacitance, timing(design), settle,
                                                        ROUT_REACH, say, start=start)

@@ -297,9 +297,14 @@ The refusals that come from the source, in the order the sizing meets them:
 | amplifier input margin or headroom, with the device named, once more current cannot help | `source.m1_drop`, which the tail, the pair and the level shift share |
 | noise, when the white parts alone exceed the target | `noise.target_uv`, `noise.charging_uv` |
 
-For ramp12 the shortest M2 allows `span_high` up to 0.8134 V (set at ff_hot). The tests refuse 1 mV
-above that with "the source has no room at the top of the span: M2 headroom is -0.2138 mV at ff_hot
-with the ramp at 0.814 V", and size the amplifier 10 mV below it (291 nA a side). A variant of ramp10 at a 25 MHz clock with `vstart` 40 mV under the
+For ramp12's source on its provisional M1 the shortest M2 allows `span_high` up to 0.8153 V (set at
+ff_hot, with ss_hot within 1 mV of it). The tests refuse 1 mV above that with "the source has no room
+at the top of the span: M2 headroom is -0.9011 mV at ss_hot with the ramp at 0.816 V … even the
+shortest M2 (0.35 um) needs span_high at or below 0.815 V, set at ff_hot". 10 mV below the bound the
+amplifier is refused too, 0.975 mV short of its tail headroom at ss_cold, so the amplifier's window
+closes before M2 leaves saturation. That case is a listed miss (pending row
+test:amplifier_below_headroom_bound), and it is the same window that leaves ramp12 itself 11.5 mV of
+tail headroom at 0.80 V. A variant of ramp10 at a 25 MHz clock with `vstart` 40 mV under the
 span (tests/cases/amplifier/ramp_fast) needs a loop of about 580 kHz at the slowest corner. It is
 refused with "amplifier headroom (pair_out) is 40.07 mV at ff_hot with the ramp at 0.150 V, at least
 50 mV needed, 9.93 mV short" after two attempts (100 and 937 nA a side).
