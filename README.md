@@ -136,7 +136,7 @@ is rebuilt from source under `build/`.
 ## CI time
 
 CI prints the wall time of every stage. The figures below are from one run of `.ci/run` on a clean
-clone of commit ca0e9a4 with an empty HOME on eight cores (713 s in all). An earlier run, of commit
+clone of commit fc56a62 with an empty HOME on eight cores (697 s in all). An earlier run, of commit
 8b569c2 held to two cores with taskset, took 1100 s, with 552 s in the signoff stage. The sizing runs
 in its own stage for ramp12 and ramp10, and again in the tests of `tests/test_size.py` and
 `tests/test_amplifier.py`. The signoff stage runs the eight benches at five corners and the 20 mismatch
@@ -145,12 +145,12 @@ samples of the rout bench.
 | stage | wall time on 8 cores |
 |---|---|
 | Debian packages | 2 s |
-| Python environment | 25 s |
-| tables (75 ngspice runs) | 34 s |
-| sizing, schematics and benches of ramp12 and ramp10 (`make size`) | 237 s |
-| tests (683 passed, 2 listed misses) | 243 s |
-| layout | 0 s |
-| signoff run (lock, DRC, LVS, extraction, benches at every corner, mismatch, two faults) | 169 s |
+| Python environment | 24 s |
+| tables (75 ngspice runs) | 32 s |
+| sizing, schematics and benches of ramp12 and ramp10 (`make size`) | 206 s |
+| tests (682 passed, 3 listed misses) | 266 s |
+| layout | 1 s |
+| signoff run (lock, DRC, LVS, extraction, benches at every corner, mismatch, two faults) | 163 s |
 | predictions against the benches (`pacro predict --check`) | 3 s |
 
 ## Packages
