@@ -5,7 +5,7 @@ CONFIG ?= signoff/ramp12.toml
 
 all: signoff
 
-# the T-switch is drawn at the width in build/ramp12/sizing.json, so size comes first
+# the cells are drawn from build/ramp12/sizing.json and the cell description build/ramp12/cells.json, so size comes first
 layout:
 	$(PYTHON) -m pacro layout --out build/gds
 

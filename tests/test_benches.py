@@ -11,7 +11,9 @@ from pacro import kit, spice
 from pacro.ramp import benches, load, measure
 from pacro.ramp import design as design_file
 from pacro.ramp.benches import Bench, BenchError
+from pacro.ramp.cells import add_mos
 from pacro.ramp.circuit import Cell
+from pacro.ramp.source import Mos
 from pacro.spice import Run, SimulationError
 
 REPO = Path(__file__).resolve().parents[1]
@@ -32,15 +34,22 @@ LOW, HIGH = 0.10, 0.80
 CHANNELS = 16
 SHORT_LEVELS = [round(LOW + 0.05 * index, 6) for index in range(15)]
 
-AMPLIFIER = (("MKA", "nmos"), ("MKB", "nmos"), ("MSA", "nmos"), ("MSB", "nmos"), ("MPA", "pmos"),
-             ("MPB", "pmos"), ("MNB", "nmos"), ("MTL1", "pmos"))
+# amplifier groups of the stand-in cell: group, kind, w and l in um, fingers, units in series, source net
+AMPLIFIER = (("MKA", "nmos", 1.1, 20.0, 1, 2, "vss"), ("MKB", "nmos", 1.2, 1.0, 1, 1, "mkb_s"),
+             ("MSA", "nmos", 2.6, 2.0, 2, 1, "msa_s"), ("MSB", "nmos", 1.4, 0.5, 1, 1, "msb_s"),
+             ("MPA", "pmos", 6.0, 1.0, 3, 1, "mpa_s"), ("MPB", "pmos", 2.1, 1.5, 1, 1, "mpb_s"),
+             ("MNB", "nmos", 1.5, 30.0, 1, 3, "vss"), ("MTL1", "pmos", 2.2, 7.0, 1, 1, "vdd"))
+LABELS = ["sink_m1d", "sink_vref", "shifter_m1d", "shifter_vref", "pair_in", "pair_out", "mirror_out", "tail1"]
 
 
-def amplifier_cell():
+def amplifier_cell(without=()):
     cell = Cell("ramp12_source", ["vdd", "vss", "iref", "rst", "out"])
-    for group, kind in AMPLIFIER:
+    for group, kind, w, l, ng, _, source in AMPLIFIER:
+        if group in without:
+            continue
         name = group.lower()
-        cell.add(group, kind, 1.0, 1.0, d=f"{name}_d", g=f"{name}_g", s=f"{name}_s", b="vss")
+        bulk = "vss" if kind == "nmos" else "vdd"
+        add_mos(cell, group, kind, Mos(w, l, ng), d=f"{name}_d", g=f"{name}_g", s=source, b=bulk)
     return cell
 
 
@@ -163,6 +172,113 @@ def test_drain_unit_two_drain_ends():
     cell.add("MKA_3", "nmos", 1.0, 10.0, d="other", g="gate", s="MKA_mid1", b="vss")
     with pytest.raises(BenchError, match="MKA has 2 drain-end units, not one"):
         benches.drain_unit(cell, "MKA")
+
+
+def test_source_end_twice():
+    cell = Cell("small", ["out", "vss"])
+    column(cell, "MKA", 2)
+    cell.add("MKA_3", "nmos", 1.0, 10.0, d="MKA_mid1", g="gate", s="vss", b="vss")
+    with pytest.raises(BenchError, match="MKA has 2 source-end units, not one"):
+        benches.group_terminals(cell, "MKA")
+
+
+# op bench copies
+def units(group):
+    """Drawn units of a group of the stand-in cell, source end first, and their length."""
+    _, _, _, length, _, count, _ = next(row for row in AMPLIFIER if row[0] == group)
+    names = [group] if count == 1 else [f"{group}_{index}" for index in range(1, count + 1)]
+    return names, length / count
+
+
+def copy_elements(text, group):
+    parts = dict(elements(text))
+    prefix = f"copy_{group.lower()}"
+    names, _ = units(group)
+    lines = [parts.get(f"x{prefix}{name[len(group):].lower()}") for name in names]
+    drives = {pin: parts.get(f"e{prefix}_{pin}") for pin in "dgsb"}
+    return lines, drives
+
+
+@pytest.mark.parametrize("form", ["short", "full"])
+@pytest.mark.parametrize("row", AMPLIFIER, ids=[row[0] for row in AMPLIFIER])
+def test_op_copy_has_cell_sizes(decks, form, row):
+    group, kind, w, _, ng, _, source = row
+    lines, drives = copy_elements(decks[(form, "op")].read_text(), group)
+    names, length = units(group)
+    prefix = f"copy_{group.lower()}"
+    assert None not in lines, names
+    model = "sg13_lv_nmos" if kind == "nmos" else "sg13_lv_pmos"
+    for words in lines:
+        assert words[5:] == [model, f"w={w:g}u", f"l={length:g}u", f"ng={ng}", "m=1"], words
+        assert words[2] == f"{prefix}_g" and words[4] == f"{prefix}_b", words
+
+    # units chained from the copy's source to its drain through nets of its own
+    assert lines[0][3] == f"{prefix}_s" and lines[-1][1] == f"{prefix}_d"
+    for lower, upper in zip(lines, lines[1:]):
+        assert lower[1] == upper[3] and lower[1].startswith(f"{prefix}_mid"), (lower, upper)
+
+    name = group.lower()
+    nodes = {"vss": "0", "vdd": "vdd"}
+    hand = {"d": f"xdut.{name}_d", "g": f"xdut.{name}_g", "s": nodes.get(source, f"xdut.{source}"),
+            "b": "0" if kind == "nmos" else "vdd"}
+    for pin, words in drives.items():
+        assert words == [f"e{prefix}_{pin}", f"{prefix}_{pin}", "0", hand[pin], "0", "1"], pin
+
+
+def test_op_reads_drain_end_copies(decks):
+    text = decks[("full", "op")].read_text()
+    rooms = re.findall(r"^  let rooms\[(\d)\] = abs\((\S+)\[vds\]\) - abs\((\S+)\[vdss\]\)$", text, re.MULTILINE)
+    drains = []
+    for group, kind, *_ in AMPLIFIER:
+        names, _ = units(group)
+        drains.append(f"@n.xcopy_{names[-1].lower()}.nsg13_lv_{kind}")
+    assert [int(index) for index, _, _ in rooms] == list(range(len(AMPLIFIER)))
+    assert [vds for _, vds, _ in rooms] == drains
+    assert [vdss for _, _, vdss in rooms] == drains
+    printed = re.findall(r'^  echo "headroom_(\w+)_mv = \$&room"$', text, re.MULTILINE)
+    assert printed == LABELS
+
+
+@pytest.mark.parametrize("form", ["short", "full"])
+def test_op_probes_no_device_of_dut(decks, form):
+    text = decks[(form, "op")].read_text().lower()
+    assert "@n.xdut." not in text and "@m.xdut." not in text
+    assert "@n.xcopy_" in text
+    assert re.search(r"^xdut vdd 0 iref rst out ramp12_source$", text, re.MULTILINE)
+    assert re.search(r"^vrst rst 0 dc 0$", text, re.MULTILINE)
+
+
+@pytest.mark.parametrize("group", ["MPB", "MTL1"])
+def test_op_missing_group(design, tmp_path, group):
+    cell = amplifier_cell(without=(group,))
+    message = "ramp12_source has no amplifier tail" if group == "MTL1" else "ramp12_source has no device MPB"
+    with pytest.raises(BenchError, match=message):
+        benches.write(design, sizing(), [cell, load.stage_cell()], netlists(tmp_path), tmp_path / "decks", COMMAND)
+
+
+def test_op_copy_of_column_with_two_gates():
+    cell = amplifier_cell()
+    unit = next(device for device in cell.devices if device.name == "MKA_2")
+    unit.pins["g"] = "other"
+    with pytest.raises(BenchError, match="the units of MKA have the g nets mka_g, other"):
+        benches.copy_group(cell, "MKA", "sink_m1d", {})
+
+
+def test_op_copy_driven_from_column_net():
+    cell = amplifier_cell()
+    pair = next(device for device in cell.devices if device.name == "MPB")
+    pair.pins["g"] = "MNB_mid2"
+    with pytest.raises(BenchError, match="MPB would be driven from MNB_mid2, a net inside a series column"):
+        benches.copy_group(cell, "MPB", "pair_out", {})
+
+
+def test_op_unknown_port(bench):
+    cell = amplifier_cell()
+    cell.ports.append("trim")
+    other = Bench(design=bench.design, iref=IREF, source_cell=cell, stage_cell=bench.stage_cell,
+                  stage_netlist=bench.stage_netlist, stage_sizes=load.SIZES)
+    with pytest.raises(BenchError, match="ports trim that the op bench does not connect"):
+        other.amplifier_copies
 
 
 # writer
@@ -301,6 +417,16 @@ LOOP_POLES = (1e3, 1e6)
 LOOP_TARGETS = {"100mv": 50.0, "800mv": 70.0}
 
 
+# op, held nets of the stand-in in V: one group at a time is squeezed, the sink's drain towards ground and
+# the tail's towards vdd
+OP_SQUEEZES = {"op_sink_squeezed": {"mka_d": 0.15, "mtl1_d": 0.5},
+               "op_tail_squeezed": {"mka_d": 0.6, "mtl1_d": 1.05}}
+OP_LEAST = {"op_sink_squeezed": "sink_m1d", "op_tail_squeezed": "tail1"}
+OP_CS, OP_G2 = 0.9, 0.5
+INPUT_NEED_MV = 50.0
+OP_FIGURES = ["input_margin_mv", "headroom_mv"] + [f"headroom_{label}_mv" for label in LABELS]
+
+
 def crossover(gain, first, second):
     def excess(log):
         frequency = math.exp(log)
@@ -336,6 +462,38 @@ def loop_hand(tag):
     return margin(forward * values["r2"] * values["backward"] * values["r1"], first, second)
 
 
+def renumbered(cell):
+    """Device lines of a cell under the names that an extraction gives them (X0, X1, ... and inner nets n0,
+    n1, ...), and the name that each device took."""
+    inner = sorted({net for device in cell.devices for net in device.pins.values() if "_mid" in net})
+    nets = {net: f"n{index}" for index, net in enumerate(inner)}
+    lines, names = [], {}
+    for index, device in enumerate(cell.devices):
+        pins = " ".join(nets.get(net, net) for net in device.pins.values())
+        lines.append(f"x{index} {pins} {device.model} w={device.w:g}u l={device.l:g}u ng={device.ng} m=1")
+        names[device.name] = f"x{index}"
+    return "\n".join(lines), names
+
+
+def op_stand_in(squeeze):
+    devices, _ = renumbered(amplifier_cell())
+    text = (CASES / "op_amplifier.spice").read_text()
+    return string.Template(text).substitute(devices=devices, **{net: f"{volts:g}" for net, volts in squeeze.items()})
+
+
+def direct_deck(decks):
+    """The full op deck with every probe moved from a copy to the stand-in's own device."""
+    deck = decks[("full", "op")]
+    _, names = renumbered(amplifier_cell())
+    text = deck.read_text()
+    for group, *_ in AMPLIFIER:
+        drain = units(group)[0][-1]
+        text = text.replace(f"@n.xcopy_{drain.lower()}.", f"@n.xdut.{names[drain]}.")
+    path = deck.parent.parent / "op_direct.sp"
+    path.write_text(text)
+    return path
+
+
 def stand_in_runs(decks):
     short = {name: decks[("short", name)] for name in benches.NAMES}
     runs = []
@@ -360,6 +518,10 @@ def stand_in_runs(decks):
     for name, (always, phase) in SUPPLY_RUNS.items():
         runs.append(Run(name, assemble(short["supply"], stand_in(name, always_ohm=always, phase_ohm=phase)),
                         measures=("idd_ua", "idd_charge_ua", "idd_reset_ua")))
+    direct = direct_deck(decks)
+    for name, squeeze in OP_SQUEEZES.items():
+        runs.append(Run(name, assemble(decks[("full", "op")], op_stand_in(squeeze))))
+        runs.append(Run(f"{name}_direct", assemble(direct, op_stand_in(squeeze))))
     return runs
 
 
@@ -465,6 +627,45 @@ def test_supply_phases(results, name):
     assert measures["idd_reset_ua"] == pytest.approx(reset, rel=5e-3)
     assert measures["idd_ua"] == pytest.approx(max(charge, reset), rel=5e-3)
     assert measures["idd_ua"] == max(measures["idd_charge_ua"], measures["idd_reset_ua"])
+
+
+# op
+def op_figures(result):
+    return {figure: series(result, figure, 15) for figure in OP_FIGURES}
+
+
+@pytest.mark.parametrize("name", list(OP_SQUEEZES))
+def test_op_copies_read_as_devices(results, name):
+    copies, direct = op_figures(results[name]), op_figures(results[f"{name}_direct"])
+    assert "@n.xdut." not in results[name].run.deck.lower()
+    assert "@n.xdut.x" in results[f"{name}_direct"].run.deck.lower()
+    for figure in OP_FIGURES:
+        assert copies[figure] == direct[figure], figure
+
+
+@pytest.mark.parametrize("name", list(OP_SQUEEZES))
+def test_op_headroom_least_group(results, name):
+    figures = op_figures(results[name])
+    least = OP_LEAST[name]
+    for level in range(15):
+        rooms = {label: figures[f"headroom_{label}_mv"][level] for label in LABELS}
+        others = [room for label, room in rooms.items() if label != least]
+        assert rooms[least] < min(others) - 50, rooms
+        assert figures["headroom_mv"][level] == rooms[least]
+
+
+def test_op_input_margin(results):
+    hand = (OP_CS - OP_G2 - 4 * 8.617333e-5 * (27 + 273.15)) * 1e3 - INPUT_NEED_MV
+    for name in OP_SQUEEZES:
+        assert series(results[name], "input_margin_mv", 15) == pytest.approx([hand] * 15, abs=1e-3), name
+
+
+def test_op_net_lost_in_extraction(decks):
+    # a net that the copies read but the netlist no longer has leaves the E source's input floating
+    cells = op_stand_in(OP_SQUEEZES["op_sink_squeezed"]).replace("msa_s", "n99")
+    run = Run("op_net_lost", assemble(decks[("short", "op")], cells))
+    with pytest.raises(SimulationError, match="ngspice reported a failure"):
+        spice.run_one(run, root=RUNS)
 
 
 # read-out

@@ -1,7 +1,9 @@
+from types import SimpleNamespace
+
 import pytest
 
-from drawn_cells import schematic
 from pacro.layout import cunit
+from pacro.ramp import cells
 from pacro.layout.draw import METALS, VIAS, LayoutError, new_layout, region
 from pacro.layout.layers import ACTIV, METAL1_TEXT, MIM, RULES, TOPMETAL1_TEXT
 from pacro.layout.ring import MIN_WIDTH
@@ -69,8 +71,12 @@ def test_limits_and_garbled_sizes():
         drawn(ring_width="wide")
 
 
-def test_schematic_matches_default_size():
-    ports, devices = schematic(cunit.CELL)
-    assert ports == ["ramp", "vss"]
-    assert [(model, values) for _, model, values in devices] == [
-        ("cap_cmim", {"w": cunit.WIDTH, "l": cunit.LENGTH})]
+def test_unit_of_the_sizing_is_the_unit_drawn():
+    sizing = SimpleNamespace(design=SimpleNamespace(name="ramp12"), side=74.8)
+    cell = cells.unit_cell(sizing)
+    assert (cell.name, cell.ports) == (cunit.CELL, ["ramp", "vss"])
+    [device] = cell.devices
+    assert (device.kind, device.w, device.l, device.pins) == ("cmim", 74.8, 74.8, {"plus": "ramp", "minus": "vss"})
+    layout, drawn_cell = drawn(width=device.w, length=device.l)
+    mim = region(drawn_cell, MIM).bbox().to_dtype(layout.dbu)
+    assert (mim.width(), mim.height()) == (pytest.approx(74.8, abs=1e-9), pytest.approx(74.8, abs=1e-9))

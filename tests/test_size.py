@@ -1,6 +1,7 @@
 import dataclasses
 import json
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -207,9 +208,9 @@ def test_stack_against_direct_ngspice(corner):
 # the generated cells and the netlist xschem wrote
 
 def test_cells_hold_every_device_once(sizing):
-    source, switch, ramp, stage = cells.cells(sizing)
+    source, switch, unit, ramp, stage = cells.cells(sizing)
     m1 = sizing.source.m1
-    assert sum(name.startswith("M1_") for name in source.names()) == m1.series * m1.parallel
+    assert sum(bool(re.fullmatch(r"M1_\d+_\d+", name)) for name in source.names()) == m1.series * m1.parallel
     assert sum(name.startswith("CB") for name in ramp.names()) == sizing.units
     assert [instance.cell for instance in ramp.instances] == ["ramp12_source", "ramp12_tswitch"]
     assert [(device.w, device.ng, device.pins["d"]) for device in switch.devices] == [
@@ -219,6 +220,15 @@ def test_cells_hold_every_device_once(sizing):
             assert device.w / device.ng <= 10.0 + 1e-9
     m2 = next(device for device in source.devices if device.name == "M2")
     assert m2.ng % 2 == 0 and m2.pins["d"] == "out"
+    assert [(device.kind, device.w, device.l) for device in unit.devices] == [("cmim", sizing.side, sizing.side)]
+
+    # dummies: off, both strips on one net, and none with every terminal on one net
+    dummies = [device for device in source.devices if re.fullmatch(r".*_D[LR]?|MD[AB]_\d+", device.name)]
+    assert sum(device.name.startswith("M1_") and device.name.endswith("_D") for device in dummies) == m1.parallel
+    assert sum(device.name.startswith(("MDA_", "MDB_")) for device in dummies) == 2 * m1.series
+    for device in dummies:
+        assert device.pins["d"] == device.pins["s"]
+        assert len(set(device.pins.values())) == 2
 
 
 @pytest.mark.parametrize("corner", ["tt", "ff_hot"])

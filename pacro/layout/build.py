@@ -1,7 +1,6 @@
 """Write the GDS of every drawn cell."""
 
 import argparse
-import importlib
 import json
 import pathlib
 import sys
@@ -9,12 +8,8 @@ import sys
 from pacro.layout.draw import LayoutError, new_layout
 
 SIZING = pathlib.Path("build/ramp12/sizing.json")
-
-CELL_MODULES = [
-    "pacro.layout.mirror",
-    "pacro.layout.tswitch",
-    "pacro.layout.cunit",
-]
+DESCRIPTION = pathlib.Path("build/ramp12/cells.json")
+DESIGN = "ramp12"
 
 
 def sized(sizing=SIZING):
@@ -23,35 +18,48 @@ def sized(sizing=SIZING):
     if not path.is_file():
         raise LayoutError(f"no sizing at {path}; run pacro size first")
     try:
-        switch = json.loads(path.read_text())["switch"]
+        found = json.loads(path.read_text())
+        switch = found["switch"]
         width, fingers = float(switch["width_um"]), switch["fingers"]
+        side = float(found["side_um"])
     except (ValueError, KeyError, TypeError) as error:
-        raise LayoutError(f"{path} holds no switch width and finger count ({error})") from None
+        raise LayoutError(f"{path} holds no switch width and finger count or unit side ({error})") from None
     if not isinstance(fingers, int) or isinstance(fingers, bool):
         raise LayoutError(f"{path}: switch fingers = {fingers!r} is not a whole number")
-    return {"ramp12_tswitch": dict(width=width, fingers=fingers)}
+    return {f"{DESIGN}_tswitch": dict(width=width, fingers=fingers),
+            f"{DESIGN}_cunit": dict(width=side, length=side)}
 
 
-def build(out_dir, names=None, sizing=SIZING):
-    out_dir = pathlib.Path(out_dir)
+def drawers(sizing, description):
+    from pacro.layout import cunit, source, tswitch
+
     sizes = sized(sizing)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    written = []
-    for module_name in CELL_MODULES:
-        module = importlib.import_module(module_name)
-        if names and module.CELL not in names:
-            continue
-        layout = new_layout()
-        cell = module.draw(layout, **sizes.get(module.CELL, {}))
-        if cell.name != module.CELL:
-            raise RuntimeError(f"{module_name} drew {cell.name}, not {module.CELL}")
-        path = out_dir / f"{module.CELL}.gds"
-        layout.write(str(path))
-        written.append(path)
+    return {
+        f"{DESIGN}_tswitch": lambda layout: tswitch.draw(layout, **sizes[f"{DESIGN}_tswitch"]),
+        f"{DESIGN}_cunit": lambda layout: cunit.draw(layout, **sizes[f"{DESIGN}_cunit"]),
+        f"{DESIGN}_source": lambda layout: source.draw_from(layout, description, f"{DESIGN}_source"),
+    }
+
+
+def build(out_dir, names=None, sizing=SIZING, description=DESCRIPTION):
+    out_dir = pathlib.Path(out_dir)
+    found = drawers(sizing, description)
     if names:
-        missing = set(names) - {path.stem for path in written}
+        missing = set(names) - set(found)
         if missing:
             raise RuntimeError(f"no drawn cell named {', '.join(sorted(missing))}")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, draw in found.items():
+        if names and name not in names:
+            continue
+        layout = new_layout()
+        cell = draw(layout)
+        if cell.name != name:
+            raise RuntimeError(f"the drawing of {name} made {cell.name}")
+        path = out_dir / f"{name}.gds"
+        layout.write(str(path))
+        written.append(path)
     return written
 
 
@@ -59,9 +67,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="pacro layout", description=__doc__)
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("--sizing", default=str(SIZING), help="sizing.json written by pacro size")
+    parser.add_argument("--description", default=str(DESCRIPTION), help="cells.json written by pacro size")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
-    for path in build(args.out, args.cells, args.sizing):
+    for path in build(args.out, args.cells, args.sizing, args.description):
         print(f"wrote {path}")
     return 0
 

@@ -15,6 +15,7 @@ LENGTHS = tuple(length for length in tables.LENGTHS if length >= SHORTEST) + tup
     UNIT_LENGTH * count for count in range(2, int(LONGEST / UNIT_LENGTH) + 1))
 MIN_WIDTH = 0.5
 MAX_FINGER = 10.0
+DRAWING_GRID = 0.005      # um
 # of the noise that the charging share leaves, in rms. M1 takes the rest as flicker, and a larger M1
 # slows the settling of its gate after the kick at the end of a whole window (B1), so the amplifier
 # takes the smaller part
@@ -98,7 +99,11 @@ def shape(ratio, area):
     """A device of W/L ratio and roughly the given gate area, fingers no wider than 10 um."""
     length = snap(max(math.sqrt(area / ratio), MIN_WIDTH / ratio))
     width = max(round(ratio * length, 2), MIN_WIDTH)
-    return Mos(width, length, max(1, math.ceil(width / MAX_FINGER - 1e-9)))
+    fingers = max(1, math.ceil(width / MAX_FINGER - 1e-9))
+
+    # the layout draws every finger on its 5 nm grid
+    finger = max(round(width / fingers / DRAWING_GRID) * DRAWING_GRID, MIN_WIDTH)
+    return Mos(round(finger * fingers, 6), length, fingers)
 
 
 def ratio_for(test, low=1e-3, high=100.0):

@@ -9,8 +9,9 @@ import numpy as np
 
 from pacro import tables
 from pacro.ramp import load as load_stand_in
+from pacro.ramp.circuit import Device
 from pacro.ramp.schematic import TEMPLATES as SCHEMATIC_TEMPLATES
-from pacro.ramp.schematic import SchematicError, netlist_name, read_blocks, templates
+from pacro.ramp.schematic import SchematicError, netlist_name, number, read_blocks, templates
 
 TEMPLATES = SCHEMATIC_TEMPLATES.parent / "benches"
 
@@ -35,29 +36,115 @@ AMPLIFIER = (("sink_m1d", "MKA", "nmos"), ("sink_vref", "MKB", "nmos"), ("shifte
              ("shifter_vref", "MSB", "nmos"), ("pair_in", "MPA", "pmos"), ("pair_out", "MPB", "pmos"),
              ("mirror_out", "MNB", "nmos"))
 
+# testbench nets on the ports of the source cell in the op bench
+SOURCE_NETS = {"vdd": "vdd", "vss": "0", "iref": "iref", "rst": "rst", "out": "out"}
+
 
 class BenchError(RuntimeError):
     pass
 
 
-def drain_unit(cell, group):
-    """Name of the drain-end device of a group that cells.add_mos drew, one device or a series column."""
+def group_units(cell, group):
+    """The devices of a group that cells.add_mos drew, one device or the units of a series column."""
     names = {device.name: device for device in cell.devices}
     if group in names:
-        return names[group]
+        return [names[group]]
     units = [device for name, device in names.items() if name.startswith(f"{group}_")
              and name[len(group) + 1:].isdigit()]
     if not units:
         raise BenchError(f"{cell.name} has no device {group}")
-    inner = {f"{group}_mid{index}" for index in range(1, len(units))}
-    ends = [device for device in units if device.pins["d"] not in inner]
+    return units
+
+
+def inner_nets(group, units):
+    return {f"{group}_mid{index}" for index in range(1, len(units))}
+
+
+def column_end(cell, group, units, pin):
+    inner = inner_nets(group, units)
+    ends = [device for device in units if device.pins[pin] not in inner]
     if len(ends) != 1:
-        raise BenchError(f"{cell.name}: {group} has {len(ends)} drain-end units, not one")
+        end = {"d": "drain", "s": "source"}[pin]
+        raise BenchError(f"{cell.name}: {group} has {len(ends)} {end}-end units, not one")
     return ends[0]
+
+
+def drain_unit(cell, group):
+    """The drain-end device of a group, the one device or the unit of a series column at its drain."""
+    return column_end(cell, group, group_units(cell, group), "d")
+
+
+def group_terminals(cell, group):
+    """Drain, gate, source and bulk nets of a group as a whole."""
+    units = group_units(cell, group)
+    for pin in ("g", "b"):
+        nets = sorted({device.pins[pin] for device in units})
+        if len(nets) != 1:
+            raise BenchError(f"{cell.name}: the units of {group} have the {pin} nets {', '.join(nets)}")
+    return {"d": column_end(cell, group, units, "d").pins["d"], "g": units[0].pins["g"],
+            "s": column_end(cell, group, units, "s").pins["s"], "b": units[0].pins["b"]}
 
 
 def probe(path, device):
     return tables.internal(f"{path}.{netlist_name(device).lower()}", device.kind)
+
+
+@dataclass
+class Copy:
+    """Testbench copy of a device group of the DUT. drives maps each terminal net of the copy to the DUT's
+    node that its E source follows."""
+
+    label: str
+    devices: list
+    drives: dict
+    drain: object
+
+    @property
+    def probe(self):
+        return tables.internal(f"x{self.drain.name}", self.drain.kind)
+
+    def lines(self):
+        found = [f"e{net} {net} 0 {node} 0 1" for net, node in self.drives.items()]
+        for device in self.devices:
+            found.append(f"x{device.name} {' '.join(device.pins.values())} {device.model} "
+                         f"w={number(device.w)}u l={number(device.l)}u ng={device.ng} m=1")
+        return found
+
+
+def column_nets(cell):
+    """Nets inside the series columns of a cell, which an extracted netlist need not keep."""
+    found = set()
+    for device in cell.devices:
+        stem, _, index = device.name.rpartition("_")
+        if stem and index.isdigit() and int(index) > 1:
+            found.add(f"{stem}_mid{int(index) - 1}")
+    return found
+
+
+def copy_group(cell, group, label, ports):
+    """Copy of a group whose terminals follow the DUT's nodes. ports maps the cell's ports to testbench
+    nets, and every other net of the DUT is read as xdut.NET."""
+    units = group_units(cell, group)
+    drain = drain_unit(cell, group)
+    inner = inner_nets(group, units)
+    prefix = f"copy_{group.lower()}"
+
+    drives = {}
+    hidden = column_nets(cell)
+    for pin, net in group_terminals(cell, group).items():
+        if net in hidden:
+            raise BenchError(f"{cell.name}: {group} would be driven from {net}, a net inside a series column")
+        drives[f"{prefix}_{pin}"] = ports.get(net, f"xdut.{net}")
+
+    def copied(pin, net):
+        if net in inner:
+            return f"{prefix}_{net[len(group) + 1:].lower()}"
+        return f"{prefix}_{pin}"
+
+    devices = [Device(f"copy_{device.name.lower()}", device.kind,
+                      {pin: copied(pin, net) for pin, net in device.pins.items()}, device.w, device.l, device.ng)
+               for device in units]
+    return Copy(label, devices, drives, devices[units.index(drain)])
 
 
 @dataclass
@@ -227,14 +314,28 @@ class Bench:
 
     # amplifier
     @property
-    def amplifier_probes(self):
-        found = [(label, probe("xdut", drain_unit(self.source_cell, group))) for label, group, _ in AMPLIFIER]
+    def dut_nets(self):
+        """Testbench nets on the ports of the source cell, in the order of its ports."""
+        unknown = [port for port in self.source_cell.ports if port not in SOURCE_NETS]
+        if unknown:
+            raise BenchError(f"{self.source_cell.name} has ports {', '.join(unknown)} that the op bench does not "
+                             "connect")
+        return [SOURCE_NETS[port] for port in self.source_cell.ports]
+
+    @property
+    def amplifier_groups(self):
+        """(label, group) of every device group whose headroom the op bench reads, tails last."""
+        found = [(label, group) for label, group, _ in AMPLIFIER]
         tails = sorted({device.name.split("_")[0] for device in self.source_cell.devices
                         if device.name.startswith("MTL")})
         if not tails:
             raise BenchError(f"{self.source_cell.name} has no amplifier tail")
-        found += [(f"tail{tail[3:]}", probe("xdut", drain_unit(self.source_cell, tail))) for tail in tails]
-        return found
+        return found + [(f"tail{tail[3:]}", tail) for tail in tails]
+
+    @property
+    def amplifier_copies(self):
+        ports = dict(zip(self.source_cell.ports, self.dut_nets))
+        return [copy_group(self.source_cell, group, label, ports) for label, group in self.amplifier_groups]
 
 
 def stage_block(netlist, name):

@@ -6,6 +6,7 @@ from pacro.ramp.source import Mos
 SOURCE_PORTS = ["vdd", "vss", "iref", "rst", "out"]
 SWITCH_PORTS = ["ramp", "mid", "vstart", "rst", "vss"]
 RAMP_PORTS = ["vdd", "vss", "iref", "vstart", "rst", "ramp"]
+UNIT_PORTS = ["ramp", "vss"]
 
 
 def add_mos(cell, name, kind, mos, d, g, s, b):
@@ -27,6 +28,39 @@ def add_stack(cell, name, stack, d, g, s, b):
                 Mos(stack.unit_width, stack.unit_length * stack.series), d, g, s, b)
 
 
+# Dummies that the layout draws beside its devices. A dummy whose terminals all sit on one net is left
+# out, because LVS drops it; every other one is a device of the cell, in its schematic as in its layout.
+
+def add_stack_dummies(cell, name, stack, d, rail):
+    """The unit at the drain end of each column of a stack, off, with both its strips on the drain."""
+    for column in range(1, stack.parallel + 1):
+        cell.add(f"{name}_{column}_D", stack.device, stack.unit_width, stack.unit_length, 1, d=d, g=rail, s=d,
+                 b=rail)
+
+
+def add_dummy_column(cell, name, stack, g, rail):
+    """A column at an end of the array: units with their strips on the rail, their gates on the bars
+    that they share with the column beside them."""
+    for unit in range(1, stack.series + 1):
+        cell.add(f"{name}_{unit}", stack.device, stack.unit_width, stack.unit_length, 1, d=rail, g=g, s=rail,
+                 b=rail)
+
+
+def add_end_dummies(cell, name, kind, mos, left, right, rail):
+    """One finger at each end of a device's island, off, with both its strips on the net of the strip
+    inside it."""
+    width = mos.w / mos.ng
+    for side, net in (("L", left), ("R", right)):
+        if net != rail:
+            cell.add(f"{name}_D{side}", kind, width, mos.l, 1, d=net, g=rail, s=net, b=rail)
+
+
+def pair_ends(first, second, fingers):
+    """Nets at the two ends of an interdigitated pair that is drawn drain strips first, alternating: the
+    first device's drain at the left, and at the right the first's for an even finger count."""
+    return first, first if fingers % 2 == 0 else second
+
+
 def fingered(size):
     """A (width, length) of the follower with the finger count that its benches used."""
     from pacro.ramp.switch import device_fingers
@@ -44,6 +78,11 @@ def source_cell(sizing):
     add_stack(cell, "M1", sizes.m1, d="m1d", g="iref", s="vdd", b="vdd")
     add_stack(cell, "MR", sizes.reference, d="iref", g="iref", s="vdd", b="vdd")
     add_stack(cell, "MC", sizes.replica, d="vref", g="iref", s="vdd", b="vdd")
+    add_stack_dummies(cell, "M1", sizes.m1, "m1d", "vdd")
+    add_stack_dummies(cell, "MR", sizes.reference, "iref", "vdd")
+    add_stack_dummies(cell, "MC", sizes.replica, "vref", "vdd")
+    add_dummy_column(cell, "MDA", sizes.m1, "iref", "vdd")
+    add_dummy_column(cell, "MDB", sizes.m1, "iref", "vdd")
     add_mos(cell, "MF", "pmos", sizes.follower, d="vbn", g="iref", s="vref", b="vdd")
     add_mos(cell, "MB", "nmos", sizes.bias, d="vbn", g="vbn", s="vss", b="vss")
 
@@ -51,6 +90,8 @@ def source_cell(sizing):
     # twin during reset, so m1d stays regulated through the reset and M1 never leaves its bias
     add_mos(cell, "M2", "pmos", sizes.m2, d="out", g="g2", s="m1d", b="vdd")
     add_mos(cell, "MT", "pmos", sizes.twin, d="vss", g="gt", s="m1d", b="vdd")
+    add_end_dummies(cell, "M2", "pmos", sizes.m2, "m1d", "m1d" if sizes.m2.ng % 2 == 0 else "out", "vdd")
+    add_end_dummies(cell, "MT", "pmos", sizes.twin, "m1d", "m1d" if sizes.twin.ng % 2 == 0 else "vss", "vdd")
     add_mos(cell, "MG2", "nmos", sizes.pass_gate, d="g2", g="rstb", s="ga", b="vss")
     add_mos(cell, "MGT", "nmos", sizes.pass_gate, d="gt", g="rst", s="ga", b="vss")
     add_mos(cell, "MU", "pmos", sizes.pullup, d="g2", g="rstb", s="vdd", b="vdd")
@@ -65,6 +106,7 @@ def source_cell(sizing):
     add_mos(cell, "MKB", "nmos", amp.sink, d="lsr", g="vbn", s="vss", b="vss")
     add_mos(cell, "MPA", "pmos", amp.pair, d="na", g="lsr", s="cs", b="vdd")
     add_mos(cell, "MPB", "pmos", amp.pair, d="ga", g="lsm", s="cs", b="vdd")
+    add_end_dummies(cell, "MPA", "pmos", amp.pair, *pair_ends("na", "ga", amp.pair.ng), "vdd")
     add_mos(cell, "MNA", "nmos", amp.mirror, d="na", g="na", s="vss", b="vss")
     add_mos(cell, "MNB", "nmos", amp.mirror, d="ga", g="na", s="vss", b="vss")
     for index in range(1, amp.tails + 1):
@@ -83,6 +125,13 @@ def switch_cell(sizing):
     width, fingers = sizing.switch.width, sizing.switch.fingers
     cell.add("MS1", "nmos", width, LENGTH, fingers, d="ramp", g="rst", s="mid", b="vss")
     cell.add("MS2", "nmos", width, LENGTH, fingers, d="mid", g="rst", s="vstart", b="vss")
+    return cell
+
+
+def unit_cell(sizing):
+    """One unit of the bank, top plate on the ramp."""
+    cell = Cell(f"{sizing.design.name}_cunit", list(UNIT_PORTS))
+    cell.add("CU", "cmim", sizing.side, sizing.side, plus="ramp", minus="vss")
     return cell
 
 
@@ -111,5 +160,5 @@ def ramp_cell(sizing):
 def cells(sizing):
     from pacro.ramp import load
 
-    return [source_cell(sizing), switch_cell(sizing), ramp_cell(sizing),
+    return [source_cell(sizing), switch_cell(sizing), unit_cell(sizing), ramp_cell(sizing),
             load.stage_cell(sizing.load.sizes, sizing.design.name)]

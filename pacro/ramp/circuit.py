@@ -95,3 +95,21 @@ class Cell:
             lines.append(f"X{instance.name} {' '.join(instance.pins.values())} {instance.cell}")
         lines.append(".ends")
         return "\n".join(lines) + "\n"
+
+
+def write_description(cells, path, command):
+    """Write the cells as JSON, the description that the layout is drawn from."""
+    import json
+
+    found = {"generator": f"written by {command}; the layout of each drawn cell is drawn from this file",
+             "cells": {}}
+    for cell in cells:
+        found["cells"][cell.name] = {
+            "ports": list(cell.ports),
+            "devices": [{"name": device.name, "kind": device.kind, "w": device.w, "l": device.l,
+                         "ng": device.ng, "pins": dict(device.pins)} for device in cell.devices],
+            "instances": [{"name": each.name, "cell": each.cell, "pins": dict(each.pins)}
+                          for each in cell.instances],
+        }
+    path.write_text(json.dumps(found, indent=1) + "\n")
+    return path

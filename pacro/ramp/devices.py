@@ -230,18 +230,21 @@ class Stack:
         return f"{self.series}x{self.parallel} of {self.unit_width:g}/{self.unit_length:g}"
 
 
-def pmos_drain_junction(corner, width, fingers, reverse):
-    """Leakage slope (S) and capacitance (F) of the drain of an sg13_lv_pmos drawn by the kit's model
-    from w and ng alone: for an even ng the drain is the shared inner diffusion."""
+def pmos_drain(width, fingers):
+    """Drain area (um2) and perimeter (um, gate edge included) of an sg13_lv_pmos as the kit's model
+    draws it from w and ng alone: for an even ng the drain is the shared inner diffusion."""
     z1, z2 = (kit.model_parameter("sg13g2_moslv_mod.lib", ".subckt sg13_lv_pmos", name) * 1e6
               for name in ("z1", "z2"))
     finger = width / fingers
     if fingers % 2 == 0:
-        area = finger * z2 / 2 * fingers
-        perimeter = (finger + z2) * fingers
-    else:
-        area = finger * (z1 + (fingers - 1) / 2 * z2)
-        perimeter = 2 * (finger * ((fingers - 1) / 2 + 1) + z1 + (fingers - 1) / 2 * z2)
+        return finger * z2 / 2 * fingers, (finger + z2) * fingers
+    return (finger * (z1 + (fingers - 1) / 2 * z2),
+            2 * (finger * ((fingers - 1) / 2 + 1) + z1 + (fingers - 1) / 2 * z2))
+
+
+def pmos_drain_junction(corner, width, fingers, reverse):
+    """Leakage slope (S) and capacitance (F) of the drain of an sg13_lv_pmos drawn by the kit's model."""
+    area, perimeter = pmos_drain(width, fingers)
     _, slope, capacitance = tables.load("pmos", corner).junction(reverse, area, perimeter, width, fingers)
     return slope, capacitance
 

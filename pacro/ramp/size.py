@@ -565,6 +565,7 @@ def main(argv):
     from pacro.ramp import cells as ramp_cells
     from pacro.ramp import design as design_file
     from pacro.ramp import report, schematic
+    from pacro.ramp.circuit import write_description
 
     parser = argparse.ArgumentParser(prog="pacro size", description="size a ramp design from its design file")
     parser.add_argument("design", help="design file, for example designs/ramp12/design.toml")
@@ -590,6 +591,7 @@ def main(argv):
     (out / "sizing.md").write_text(text)
     (out / "sizing.json").write_text(json.dumps(summary(sizing), indent=1) + "\n")
     cell_list = ramp_cells.cells(sizing)
+    write_description(cell_list, out / "cells.json", command)
     netlists = schematic.write_netlists(cell_list, out / "xschem", command=command)
     for name, path in netlists.items():
         print(f"  {name}: {path}")

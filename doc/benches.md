@@ -22,7 +22,7 @@ tail each) sit on a supply of their own, with their tails biased from diodes of 
 | node | ramp12 | rst low, the ramp held at 15 levels with the 16 stages on the spread pattern, the resistance of the whole node as for rout | rnode_min_gohm, rnode_gohm per level |
 | reset | ramp12 | one whole window, then rst asserted for 2 us | settle_uv, peak_ma, charge_pc, end_level_v |
 | supply | ramp12 | mean current from vdd over one whole window and over the reset after it | idd_ua (the larger), idd_charge_ua, idd_reset_ua |
-| op | ramp12_source | operating point with the output at 0.10 and 0.80 V | input_margin_mv, headroom_mv per level |
+| op | ramp12_source | operating point with the output at 0.10 and 0.80 V, and once more in reset | input_margin_mv, headroom_mv per level, source_idd_ua |
 | loop | ramp12_source | loop gain of the regulation from two AC runs with currents injected into m1d and into the gate of M2 | phase_margin_deg, crossover_khz, loop_gain_db per level |
 | switch | ramp12_tswitch | Ron between ramp and vstart with rst asserted, and the off resistance of the ramp side with the middle node held at the ramp level | ron_kohm, roff_gohm (least of 15 levels) |
 
@@ -63,7 +63,16 @@ this against the analytic margin of a two-pole stand-in.
 
 The op bench reads the input margin as the Vsd of the pair's output device (its common source less the
 gate of M2) less 4 Ut and 50 mV, so its row's limit is 0 mV. The headroom is read on the drain-end unit
-of every series column, which is the unit that leaves saturation first.
+of every series column, which is the unit that leaves saturation first. An extracted netlist numbers
+its devices afresh, so the bench cannot probe the amplifier's devices by name. It holds a copy of each
+amplifier device group instead, at the sizes of the cell description and with its own series units,
+whose four terminals follow the cell's nodes through E sources of gain 1. The copy sits at the same
+bias, its current flows in the E sources and not in the cell, and its Vds and Vdsat are read. On the
+schematic the copies read the same headroom and input margin as direct probes, within 1 uV at tt,
+ss_cold and ff_hot (runs outside CI, on the netlists of the sizing before the layout of the source).
+The bench also reads the current from vdd at each level and once more with `rst` asserted, where the
+twin takes the charging current, and prints the larger as source_idd_ua, the stretch row
+source_supply_current.
 
 ## Results on the schematic
 
