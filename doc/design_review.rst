@@ -51,8 +51,11 @@ list until it runs.
      - Junction leakage per area and perimeter in the tables and the prediction. M2 about 1 um wide
        with an even finger count and the ramp on the shared inner drain, with extracted drain area
        matching the sizing.
-     - output_resistance at ss_hot and ff_hot on the extracted netlist (step 4) and a table test of
-       the leakage slope of a 1 um drain at ff_hot (step 2), both pending.
+     - output_resistance on the extracted netlist of ramp12_source at every corner, least 6.38 GOhm at
+       ff_hot and 7.45 GOhm at ss_hot (CI run of commit 7c7ba8c, document Layout of the ramp
+       source), the drain of M2 on out in that netlist against the sizing's (0.19 um2 and 1.76 um, in
+       tests/test_source_layout.py) and a table test of the leakage slope of a 1 um drain at ff_hot
+       (step 2).
    * - R3
      - At ss_hot with the wcs bank (110 pF) and a 2.4 kOhm switch carrying the charging current, the
        ramp is 1.2 mV from ``vstart`` after 2 us. The ramp also starts from the end-of-window level
@@ -80,7 +83,7 @@ list until it runs.
        164 uV for 10 pF and 73 uV for 50 pF at 125 °C, and the noise bench would not see it.
      - high
      - No gate filter. The reference device runs at four times the current and width of M1. The
-       mirror cell (ramp12_mirror) draws that ratio.
+       array of ramp12_source draws that ratio, 20 reference columns to 5 of M1.
      - .noise of the ramp current from 0.1 Hz weighted by the integration window, compared with the
        noise bench at ss_hot and ff_hot (step 5, pending).
    * - R6

@@ -4,7 +4,6 @@ import shutil
 import subprocess
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 from pacro.layout import description, source

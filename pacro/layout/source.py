@@ -80,6 +80,7 @@ class Stack:
     drain: str
     active: db.DBox
     gates: list = field(default_factory=list)
+    columns: object = None
 
 
 @dataclass
@@ -249,7 +250,6 @@ def draw_array(layout, name, cell, used):
     groups, unit, units = array_columns(cell)
     for found in groups.values():
         used.update(device.name for column in found for device in column)
-    ends = []
     for label in DUMMY_COLUMNS:
         column = [device for device in cell.devices if device.name.startswith(label + "_")]
         names = sorted(device.name for device in column)
@@ -261,7 +261,6 @@ def draw_array(layout, name, cell, used):
             if (device.kind, device.w, device.l, device.ng, device.pins) != (unit.kind, unit.w, unit.l, 1, wanted):
                 raise LayoutError(f"{cell.name}: {device.name} is not a unit of {unit.name}'s size on the rail")
         used.update(names)
-        ends.append(label)
     part = layout.create_cell(f"{name}_array")
     counts = {label: len(found) for label, found in groups.items()}
     order = [None] + centroid_order(counts) + [None]
@@ -287,8 +286,8 @@ def draw_array(layout, name, cell, used):
                 dummy(cell, f"{column_name(column)}_D", unit.kind, unit.w, unit.l, drain, rail, used)
             columns = strip_columns(part, 0.0, bottom, unit.w, unit.l, gates, contacted)
             stack = Stack(label, drain, columns.active,
-                          [db.DBox(left, bottom, snap(left + unit.l), columns.active.top) for left in columns.gate_left])
-            stack.columns = columns
+                          [db.DBox(left, bottom, snap(left + unit.l), columns.active.top) for left in columns.gate_left],
+                          columns)
             chunk.append(stack)
             metals = columns.strip_metal
             middle = snap((columns.active.bottom + columns.active.top) / 2)

@@ -10,22 +10,24 @@ shaper from schematic benches.
 
 ## What is built today
 
-Three cells of the ramp generator are drawn: the charging-current mirror, the reset T-switch and one
-unit of the cap bank. Each is clean in the kit's KLayout DRC, matches its schematic in LVS and is
-extracted by `signoff run`. The ngspice runner and the gm/ID tables of both devices at every corner are
-built, and their lookups are compared with direct ngspice runs in the tests. The sizing of the whole
-ramp generator is built: `pacro size` sizes ramp12_source, ramp12_tswitch and ramp12 from the tables,
-predicts their figures at every corner, has xschem write their schematics and netlists (the document
-Sizing the ramp generator, in `doc/`) and writes the testbenches. signoff runs the benches at every
-corner, and every binding row and own row except noise is met on the schematic (the document
-Testbenches of the ramp generator). `pacro predict` holds the sizing's predictions against those runs.
+The ngspice runner and the gm/ID tables of both devices at every corner are built, and their lookups
+are compared with direct ngspice runs in the tests. `pacro size` sizes ramp12_source, ramp12_tswitch and
+ramp12 from the tables, predicts their figures at every corner, has xschem write their schematics and
+netlists (the document Sizing the ramp generator, in `doc/`), writes the testbenches and writes the cell
+description (`build/ramp12/cells.json`) from which both the schematics and the layout are drawn.
+Three cells are drawn from the sizing: ramp12_source, the charging source with its regulation
+amplifier (the document Layout of the ramp source), the reset T-switch and one unit of the cap bank.
+Each is clean in the kit's KLayout DRC, matches its schematic in LVS and is extracted by `signoff run`.
+The rows of ramp12_source are met on its extracted netlist at every corner. The rows of the whole
+ramp12 are met on the schematic (the document Testbenches of the ramp generator) and wait for its
+layout. `pacro predict` holds the sizing's predictions against those runs.
 The sizing is not tied to ramp12. A second design of the project's own, ramp10 (10 bits at 20 MHz over
 0.15 to 0.70 V, with its limits beside it in `designs/ramp10/`), is sized and drawn in xschem in CI, and
 the tests hold the predicted output resistance and supply current of both designs against ngspice on
-their netlists. ramp10 is not laid out or signed off.
-Nothing is signed off yet. The layout of ramp12_source and ramp12, the noise bench and the charge
-amplifier are not built, so `signoff run` ends in SIGNOFF OPEN, and every part that is missing or not
-met stands in `signoff/pending`.
+their netlists and draw the layout of its source. ramp10 is not signed off.
+Nothing is signed off yet. The layout of ramp12, the noise bench and the charge amplifier are not
+built, so `signoff run` ends in SIGNOFF OPEN, and every part that is missing or not met stands in
+`signoff/pending`.
 
 ## Ramp generator cells
 
@@ -37,29 +39,21 @@ The layout is built from primitives in `pacro/layout/`, each a function of its s
 | cmim | `pacro/layout/cmim.py` | one cap_cmim unit with its Metal5 and TopMetal1 plates, at most 5625 um2 (MIM.g) |
 | ring | `pacro/layout/ring.py` | closed ptap or ntap guard ring |
 
-ramp12_mirror and ramp12_cunit are drawn at the first-estimate sizes of the plan, each with a
-hand-written SPICE schematic in `cells/`, and will be redrawn from the sizing in step 4. ramp12_tswitch
-is drawn at the width and finger count that `pacro size` writes into `build/ramp12/sizing.json`, and its
-schematic is the xschem netlist of the sizing.
+Every cell is drawn from the sizing and its schematic is the xschem netlist of the sizing:
+ramp12_tswitch and ramp12_cunit at the switch width and unit side in `build/ramp12/sizing.json`, and
+ramp12_source from the cell description. The first-estimate mirror cell of step 1 is retired, because
+M1 and its reference are now drawn in the array of ramp12_source.
 
 | cell | content | ports |
 |---|---|---|
-| ramp12_mirror | M1 (4/20 um) and its reference device (16/20 um in four fingers) in a common-centroid row of three islands with a dummy at each island end, in an ntap ring | vdd iref m1d |
+| ramp12_source | the mirror array of M1, its reference and the replica column in common centroid, M2 and the steering twin, the interdigitated amplifier pair, the amplifier's other devices and its logic, each group in its own ring, and the compensation cap over the array (120 x 379 um) | vdd vss iref rst out |
 | ramp12_tswitch | the reset T-switch, two sg13_lv_nmos of the sized width (2.5/0.13 um in two fingers) in series, the ramp on the shared inner diffusion, in a ptap ring | ramp mid vstart rst vss |
-| ramp12_cunit | one cap_cmim unit of the bank (74.5 x 74.5 um), bottom plate on vss, in a ptap ring | ramp vss |
-| ramp12_source | the charging source with its regulation amplifier, sized by `pacro size`, not drawn yet | vdd vss iref rst out |
+| ramp12_cunit | one cap_cmim unit of the bank at the sized side (74.8 x 74.8 um), bottom plate on vss, in a ptap ring | ramp vss |
 | ramp12 | the whole ramp generator, sized by `pacro size`, not drawn yet | vdd vss iref vstart rst ramp |
-
-The mirror row reads [D R R D] [D M D] [D R R D], with M1 (M) between the two halves of the reference
-(R). Every real finger has a gate beyond each of its diffusion strips, so M1 sees the same source and
-drain diffusion as a reference finger. In the extraction of the CI run of commit 8fe25fd, M1 and each
-of the four reference fingers have ad = as = 0.76 um2. The dummy on M1's drain side has both its
-strips on m1d, so it adds no channel path to M1. It is in the schematic, while the five dummies with
-every terminal on vdd are not.
 
 Our own ring check, `ring_is_closed` in `pacro/rules.py`, finds whether a cell's Activ holds exactly one
 closed ring, at least as wide as the narrowest ring that the primitive draws (0.30 um), around all
-other Activ. The tests run it on the mirror and the T-switch. The cap unit has no Activ inside its
+other Activ. The tests run it on the T-switch. The cap unit has no Activ inside its
 ring, so its test checks instead that the ring encloses the MIM.
 
 ## Tables
@@ -99,17 +93,17 @@ The project's `signoff/pending` narrows the locked pending list and is never ove
 The lock is compared only where the locked specification sits beside the checkout. In a clone
 elsewhere the verdict line counts the lock as not applicable.
 
-`signoff run` also says, in its `note:` lines, what it did not judge. In the CI run of commit 8b569c2
+`signoff run` also says, in its `note:` lines, what it did not judge. In the CI run of commit 7c7ba8c
 these were:
 
 | note | what it leaves out |
 |---|---|
-| stretch row ..., missed on the schematic | nonlinearity_stretch (158.2 uV at ff_hot against 85 uV) and node_resistance (-5.28 GOhm at ff_hot), which gate nothing |
+| stretch row ..., missed on the schematic | nonlinearity_stretch (144.8 uV at ff_hot against 85 uV) and node_resistance (-5.12 GOhm at ff_hot), which gate nothing |
 | stretch row area, not measured | the area row, for lack of the ramp12 layout |
-| stretch row switch_ron, switch_roff, measured | the switch figures, printed without a limit |
-| decks with kit devices that are in no layout | the bias diodes and the 16 load stages that stand in for the comparators in the ramp, reset, supply and node benches |
-| cells that no bench measured | ramp12_mirror and ramp12_cunit, the first-estimate cells that step 4 redraws from the sizing |
-| not laid out, so not checked | ramp12_source and ramp12 in DRC, LVS and extraction, whose rows are met on the schematic only |
+| stretch row source_supply_current, switch_ron, switch_roff, measured | the current of ramp12_source alone (3.70 to 3.84 uA on its extracted netlist) and the switch figures, printed without a limit |
+| decks with kit devices that are in no layout | the bias diodes and the 16 load stages that stand in for the comparators in the ramp, reset, supply and node benches, and the copies of the amplifier devices that the op bench reads (the document Testbenches of the ramp generator) |
+| cells that no bench measured | ramp12_cunit, which the benches reach only inside ramp12, where the bank is drawn as cap_cmim devices until step 4b |
+| not laid out, so not checked | ramp12 in DRC, LVS and extraction, whose rows are met on the schematic only |
 | density rules run only on cells with density = true | density and fill, which are checked only on a finished tile |
 | antenna rules are not run | the kit's antenna rules, which no check of the project runs in CI yet (pending row test:antenna_rules) |
 
@@ -136,21 +130,22 @@ is rebuilt from source under `build/`.
 ## CI time
 
 CI prints the wall time of every stage. The figures below are from one run of `.ci/run` on a clean
-clone of commit fc56a62 with an empty HOME on eight cores (697 s in all). An earlier run, of commit
+clone of commit 7c7ba8c with an empty HOME on eight cores (916 s in all). An earlier run, of commit
 8b569c2 held to two cores with taskset, took 1100 s, with 552 s in the signoff stage. The sizing runs
-in its own stage for ramp12 and ramp10, and again in the tests of `tests/test_size.py` and
-`tests/test_amplifier.py`. The signoff stage runs the eight benches at five corners and the 20 mismatch
-samples of the rout bench.
+in its own stage for ramp12 and ramp10, again in the tests of `tests/test_size.py` and
+`tests/test_amplifier.py`, and once more in each of the two faults that change the cell description.
+The signoff stage runs the eight benches at five corners, the 20 mismatch samples of the rout bench and
+five faults.
 
 | stage | wall time on 8 cores |
 |---|---|
 | Debian packages | 2 s |
-| Python environment | 24 s |
+| Python environment | 23 s |
 | tables (75 ngspice runs) | 32 s |
-| sizing, schematics and benches of ramp12 and ramp10 (`make size`) | 206 s |
-| tests (682 passed, 3 listed misses) | 266 s |
+| sizing, schematics and benches of ramp12 and ramp10 (`make size`) | 213 s |
+| tests (732 passed, 3 listed misses) | 239 s |
 | layout | 1 s |
-| signoff run (lock, DRC, LVS, extraction, benches at every corner, mismatch, two faults) | 163 s |
+| signoff run (lock, DRC, LVS, extraction, benches at every corner, mismatch, five faults in 220 s) | 403 s |
 | predictions against the benches (`pacro predict --check`) | 3 s |
 
 ## Packages

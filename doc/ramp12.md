@@ -121,7 +121,7 @@ to 4865 um² and the ramp bench gave 211 uV at ff_hot for the spread pattern, an
 
 ## Result
 
-The tables below were printed by `pacro size designs/ramp12/design.toml` at commit a2d03df.
+The tables below were printed by `pacro size designs/ramp12/design.toml` at commit 7c7ba8c.
 
 Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, iref 1.987 uA, slope 3.418 V/ms.
 
@@ -141,7 +141,7 @@ Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, 
 | rst inverter                     | nmos, pmos | 0.5/0.13, 1/0.13          | 1       |                        |
 | level shifters                   | nmos       | 1.73/10 x2 in series      | 1       |                        |
 | shifter sinks                    | nmos       | 1.65/10 x2 in series      | 1       |                        |
-| amplifier pair                   | pmos       | 24.8/1                    | 3       |                        |
+| amplifier pair                   | pmos       | 24.795/1                  | 3       |                        |
 | amplifier mirror                 | nmos       | 1.65/10 x2 in series      | 1       |                        |
 | amplifier tail                   | pmos       | 4.9/7                     | 1       |                        |
 | compensation                     | cap_cmim   | 54 x 54                   |         |                        |
@@ -155,10 +155,10 @@ Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, 
 
 | corner  | I1 (uA) | slope (%) | M1 drop (mV) | Rout min (GOhm at V) | Rout at 0.10 V | loop gain | input margin (mV) | headroom (mV) | phase margin (deg) | supply charge / reset (uA) | bow (uV) | switch leakage (uV) | reset settle (uV) |
 |---------|---------|-----------|--------------|----------------------|----------------|-----------|-------------------|---------------|--------------------|----------------------------|----------|---------------------|-------------------|
-| tt      | 0.488   | +0.0      | 180          | 47.12 at 0.80        | 236.7          | 115       | 265               | 96            | 78                 | 4.78 / 3.78                | 0.7      | 0.1                 | not run           |
-| ss_cold | 0.485   | -9.8      | 149          | 48.15 at 0.80        | 197.2          | 127       | 390               | 62            | 78                 | 4.85 / 3.85                | 0.8      | 0.0                 | not run           |
+| tt      | 0.488   | +0.0      | 180          | 47.11 at 0.80        | 236.8          | 115       | 265               | 96            | 78                 | 4.78 / 3.78                | 0.7      | 0.1                 | not run           |
+| ss_cold | 0.485   | -9.8      | 149          | 48.15 at 0.80        | 197.1          | 127       | 390               | 62            | 78                 | 4.85 / 3.85                | 0.8      | 0.0                 | not run           |
 | ss_hot  | 0.491   | -8.6      | 227          | 7.04 at 0.80         | 11.2           | 98        | 196               | 141           | 80                 | 4.80 / 3.80                | 8.1      | 0.2                 | 9.7               |
-| ff_cold | 0.486   | +10.5     | 148          | 50.03 at 0.80        | 203.2          | 130       | 269               | 76            | 75                 | 4.73 / 3.73                | 0.8      | 0.2                 | 0.1               |
+| ff_cold | 0.486   | +10.5     | 148          | 50.02 at 0.80        | 203.2          | 130       | 269               | 76            | 75                 | 4.73 / 3.73                | 0.8      | 0.2                 | 0.1               |
 | ff_hot  | 0.492   | +12.0     | 223          | 6.25 at 0.80         | 9.5            | 81        | 67                | 68            | 77                 | 4.73 / 3.73                | 9.4      | 15.0                | not run           |
 
 ### Noise at the full-scale crossing, uV rms
@@ -166,7 +166,7 @@ Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, 
 | corner  | M1 white | M1 flicker | reference white | reference flicker | amplifier | kT/C | total | drift coefficient |
 |---------|----------|------------|-----------------|-------------------|-----------|------|-------|-------------------|
 | tt      | 27.3     | 16.7       | 13.3            | 8.3               | 10.9      | 5.4  | 37.6  | 19.9              |
-| ss_cold | 24.4     | 17.3       | 11.9            | 8.6               | 12.3      | 4.5  | 35.7  | 19.7              |
+| ss_cold | 24.4     | 17.3       | 11.9            | 8.6               | 12.3      | 4.5  | 35.8  | 19.7              |
 | ss_hot  | 27.6     | 16.4       | 13.4            | 8.2               | 10.4      | 5.9  | 37.7  | 19.7              |
 | ff_cold | 27.1     | 16.5       | 13.3            | 8.2               | 11.7      | 5.0  | 37.6  | 20.1              |
 | ff_hot  | 30.8     | 15.8       | 15.1            | 7.9               | 10.0      | 6.5  | 40.4  | 20.1              |
@@ -186,11 +186,11 @@ Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, 
 | margin                                 | worst  | corner  | limit    | slack  | unit   |
 |----------------------------------------|--------|---------|----------|--------|--------|
 | output resistance                      | 6.248  | ff_hot  | >= 3     | +3.25  | GOhm   |
-| amplifier input margin                 | 67.36  | ff_hot  | >= 50    | +17.4  | mV     |
+| amplifier input margin                 | 67.37  | ff_hot  | >= 50    | +17.4  | mV     |
 | amplifier headroom                     | 61.53  | ss_cold | >= 50    | +11.5  | mV     |
 | M2 headroom                            | 3.098  | ss_hot  | >= 0     | +3.1   | mV     |
 | phase margin                           | 74.77  | ff_cold | >= 60    | +14.8  | deg    |
-| loop unity frequency                   | 195.4  | ss_hot  | >= 156.3 | +39    | kHz    |
+| loop unity frequency                   | 195.4  | ss_hot  | >= 156.3 | +39.1  | kHz    |
 | charging share of the noise            | 34.89  | ff_hot  | <= 35    | +0.105 | uV     |
 | noise at the crossing                  | 40.37  | ff_hot  | <= 41    | +0.634 | uV     |
 | supply current                         | 4.848  | ss_cold | <= 20    | +15.2  | uA     |
@@ -202,11 +202,12 @@ Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, 
 | full-scale shift between load patterns | 29.64  | ss_cold | <= 170.9 | +141   | uV     |
 | vstart below its bound                 | 8.889  | ff_hot  | >= 0     | +8.89  | mV     |
 | reset settling                         | 9.7    | ss_hot  | <= 171   | +161   | uV     |
-| output resistance 20 mV above the span | 5.21   | ff_hot  | >= 3     | +2.21  | GOhm   |
+| output resistance 20 mV above the span | 5.209  | ff_hot  | >= 3     | +2.21  | GOhm   |
 | count window                           | 5530   | ff_hot  | <= 5632  | +102   | counts |
 | nonlinearity with the recovery share   | 58.82  | ff_hot  | <= 171   | +112   | uV     |
 | bank unit area                         | 5595   | all     | <= 5625  | +30    | um2    |
 
+The pair's width is rounded so that each of its fingers lies on the layout's 5 nm grid.
 
 ## Tight margins
 
@@ -338,10 +339,11 @@ directly (15.0 uV at ff_hot, share 40 uV). `pacro predict` holds the predictions
 ## Files
 
 `pacro size` writes `build/ramp12/sizing.md` (these tables), `build/ramp12/sizing.json` (the predictions
-that the benches will be held against) and, in `build/ramp12/xschem`, the schematic, symbol and netlist
-of ramp12_source, ramp12_tswitch, ramp12 and the load stage ramp12_loadstage, and in `build/ramp12/benches`
-the testbenches in their short and full forms. xschem writes each netlist from its
-schematic, one at a time, with a HOME of its own and the kit's xschemrc. Each netlist is then read back
-and compared with the sizing's own device list, count, names, nets and sizes. `signoff/ramp12.toml`
-takes the netlists of ramp12_source, ramp12_tswitch and ramp12 as their schematics, and `pacro layout`
-draws ramp12_tswitch at the switch size in `sizing.json`.
+that the benches will be held against), `build/ramp12/cells.json` (the cell description) and, in
+`build/ramp12/xschem`, the schematic, symbol and netlist of ramp12_source, ramp12_tswitch,
+ramp12_cunit, ramp12 and the load stage ramp12_loadstage, and in `build/ramp12/benches` the testbenches
+in their short and full forms. xschem writes each netlist from its schematic, one at a time, with a HOME
+of its own and the kit's xschemrc. Each netlist is then read back and compared with the sizing's own
+device list, count, names, nets and sizes. `signoff/ramp12.toml` takes the netlists as the cells'
+schematics, and `pacro layout` draws ramp12_source from the cell description and ramp12_tswitch and
+ramp12_cunit at the switch size and unit side in `sizing.json` (the document Layout of the ramp source).

@@ -1,0 +1,136 @@
+# Layout of the ramp source
+
+ramp12_source, the regulated-cascode source with its amplifier, replica branch and steering twin, is
+drawn by `pacro/layout/source.py` from the cell description that `pacro size` writes beside the
+schematics (`build/ramp12/cells.json`). The xschem schematic is written from the same description, so
+every width, length, finger count and net of the layout is the schematic's, and no size is typed in the
+layout code. `make layout` draws the cell into `build/gds/ramp12_source.gds`.
+
+The layout code knows the roles of the device groups by the names that `pacro/ramp/cells.py` gives
+them (M1, MR and MC for the array, M2 and MT for the cascode, MPA and MPB for the pair, and so on), and
+takes every size and net from the description. It refuses a description with a device missing, a device
+it has no place for, a size that is not a number or a finger off the 5 nm grid, and says which device.
+The sizing draws its amplifier devices with fingers on that grid for this reason (the pair is now
+24.795 um in three fingers of 8.265 um, where it was 24.8 um).
+
+## Floor plan
+
+From the bottom up:
+
+| part | ring | content |
+|---|---|---|
+| array | ntap | M1, its reference and the replica column, 26 columns of eight 9.74/10 um units, a dummy column at each end |
+| cascode | ntap | M2 and the steering twin, each two fingers of 0.5/0.75 um with a dummy at each end |
+| pair | ntap | the amplifier pair, interdigitated on one diffusion with a dummy at each end |
+| pmos | ntap | the amplifier tail, the replica follower, the gate pull-ups and the PMOS of the rst inverter |
+| mirror | ptap | the amplifier's NMOS mirror and the shifter sinks |
+| shifters | ptap | the level shifters and the replica's NMOS diode |
+| logic | ptap | the pass devices and the NMOS of the rst inverter |
+
+The 54 x 54 um compensation cap sits over the array, which is wired on Metal1 and Metal2 alone, so it
+takes no area of its own. Its bottom plate is on vss and shields the array from the top plate on ga.
+Each group above the array has a routing channel over its ring. A Metal2 stub rises from every
+contacted strip, gate strap and ring to the Metal3 track of its net in that channel, and every track
+runs right to a Metal4 spine of its net. The array's drains, its gate straps and its ring leave on
+Metal2 lines straight to the spines. The ports vdd, vss, iref, rst and out are labelled on their
+spines at the bottom of the cell.
+
+The cell is 120.4 x 378.7 um, 45,602 um2 (CI run of commit 7c7ba8c). Of that, the array with its
+ring takes 106 x 306 um.
+
+## The array
+
+Each column is one diffusion strip of ten gates in series: the eight units and a dummy unit at each
+end. Only the source strip, the drain strip and the two outer strips are contacted, and the strips
+between the units are left bare. The columns are ordered in common centroid, mirrored about the middle
+of the array, with the labels of each half spread in proportion to their counts and an odd count's last
+column in the middle. For ramp12 (R reference, M M1, C replica) the order is
+
+```
+D  R R M R R R R R M R R R M C R R R M R R R R R M R R  D
+```
+
+The centroid of M1's units lies a tenth of a column pitch from that of the reference, and every real unit has a
+unit beside it along its column and a column above and below it.
+
+The columns stand in pairs. Both columns of a pair share their ten poly gate bars, the eight of the
+units strapped above the pair to iref and the two of the end dummies tied below it to vdd. An ntap
+stripe runs between every two pairs, because a 104 um strip tied only by the ring would leave P+
+50 um from a tie, against the 20 um of LU.a. The outer strip on the source side is tied to the source
+strip over the dummy gate, and a Metal1 rail runs up through every column and stripe to the ring.
+
+## Dummies
+
+A dummy whose every terminal sits on one net is dropped by LVS, and every other one is a device of the
+cell, in its schematic as in its layout. `pacro/ramp/cells.py` therefore adds to the description:
+
+- the drain-end dummy of each array column (M1_n_D, MR_n_D, MC_1_D), off, both strips on the column's drain;
+- the units of the two dummy columns (MDA_n, MDB_n), both strips on vdd, gates on the iref bars that
+  they share with the column beside them;
+- the end dummies of M2 and the twin (both strips on m1d) and of the pair (on na at the left and ga at
+  the right, because the pair's island starts and ends on a drain for its odd finger count).
+
+The layout checks each of them against what it draws and refuses a description where one is missing or
+on the wrong net. The dummies add their junctions and gate capacitance to the schematic benches too.
+
+## M2, the twin and the pair
+
+M2 and the twin each have their two fingers around a shared inner strip, M2's on out and the twin's on
+vss, with m1d on both outer strips. In the extracted netlist the drain of M2 on out has 0.19 um2 and
+1.76 um (gate edges included), the same as the kit's model gives for w = 1 um and ng = 2, which is what
+the sizing assumed for the junction leakage (`tests/test_source_layout.py`). The same test draws M2 in
+one finger with out at the end of its diffusion, next to its dummy, and the netlist then puts 0.38 um2
+and 2.76 um on out, twice the sized area, so the test fails as it should. The drawn p+ on out is larger
+still there, because the dummy's outer strip, 0.34 um2 more, is lost as described below.
+
+The pair is drawn drain strips first: the drains alternate between the two devices and the common
+source lies between them, so each device gets its three fingers (MPA MPB MPB MPA MPA MPB). Where the
+pair's gates are too short to carry a Via1 stub over them, the island is cut between its runs of gates
+so that each strap can reach past its right end.
+
+## On the extracted netlist
+
+signoff extracts the cell with Magic (`parasitics = "rc"`) and runs the rout, op and loop benches on
+that netlist at every corner. The extracted figures below are from the CI run of commit 7c7ba8c. The schematic figures are from
+`signoff sim signoff/ramp12.toml rout op loop --schematic`, run outside CI on the same sizing and
+netlists.
+
+| row | limit | schematic, worst | extracted, worst |
+|---|---|---|---|
+| output_resistance | at least 3 GOhm | 6.34 GOhm, ff_hot | 6.38 GOhm, ff_hot |
+| output_resistance_mismatch (20 samples, tt) | at least 3 GOhm | 55.6 GOhm | 56.0 GOhm |
+| phase_margin | at least 60 deg | 75.4 deg, ff_cold | 71.2 deg, ff_cold |
+| amp_headroom | at least 50 mV | 63.0 mV, ff_hot | 63.1 mV, ff_hot |
+| amp_input_margin | at least 0 mV | 13.2 mV, ff_hot | 13.3 mV, ff_hot |
+| source_supply_current (stretch) | none | 3.84 uA, ss_cold | 3.84 uA, ss_cold |
+
+The phase margin falls by 3.7 to 4.2 degrees at every corner. The wiring adds 70 to 130 fF to each node
+of the loop (m1d 114 fF, g2 80 fF, na 82 fF, lsm 77 fF and lsr 82 fF), which lowers the amplifier's
+inner poles, and the sizing's phase estimate holds no wiring. The least output resistance moves by less
+than 1%, because at the hot corners it is set by M2's drain junction, which the layout draws as sized.
+
+In the rc netlist a dummy with both strips on one net keeps its inner strip as its drain area and
+loses its outer strip, so of the 36.5 um2 of p+ drawn on m1d the netlist holds 19.4 um2. This stands in
+`signoff/pending` as the row test:extracted_dummy_area. m1d is held by the loop, so only its leakage
+and capacitance are understated, and out has no dummy beside it.
+
+## Faults
+
+| fault | patch | caught by |
+|---|---|---|
+| amp_input_shrunk | the pair shrunk to 0.5/0.13 um in one finger in the cell description | output_resistance, 2.59 GOhm at ss_hot |
+| cascode_length_cut | M2 drawn at half its length in the layout alone | lvs of ramp12_source |
+| cascode_length_cut_everywhere | M2 at half its length in the cell description, so schematic and layout agree | amp_input_margin, -15.2 mV at ff_hot |
+
+The figures in the last column are from the CI run of commit 7c7ba8c.
+
+With M2 at half its length in schematic and layout, the output resistance stays above its limit at
+every corner (6.02 GOhm at ff_hot and 7.75 GOhm at ss_hot, in runs outside CI on an earlier floor plan
+of this layout, with the cap above the groups), so that row does not catch it. The shorter M2 needs less Vsg, which takes the room of the amplifier's input pair, and both
+amp_input_margin and amp_headroom (34.7 mV at ff_hot in the same runs) fail.
+
+## What is not checked
+
+The layout of ramp10_source (99.7 x 157.7 um) is drawn by the same code in the tests, which check its
+array and extract nothing. It was clean in the kit's DRC and LVS in one run outside CI. The kit's
+antenna rules are not run on ramp12_source (pending row test:antenna_rules).
