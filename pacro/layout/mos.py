@@ -117,6 +117,75 @@ def ring_opening(cell):
     return clearance_box(bounds)
 
 
+@dataclass
+class Columns:
+    active: db.DBox
+    strips: list
+    strip_metal: list
+    gate_left: list
+    metal_bottom: float
+    metal_top: float
+
+
+def strip_columns(cell, x, y, width, length, gates, contacted):
+    """Activ of a row of gates with the contact column and Metal1 of every contacted strip."""
+    pitch = snap(length + INNER_STRIP)
+    gate_left = [snap(x + END_STRIP + index * pitch) for index in range(gates)]
+    right = snap(gate_left[-1] + length + END_STRIP)
+    top = snap(y + width)
+    active = box(cell, ACTIV, x, y, right, top)
+
+    rows = cut_count(width, RULES["Cnt.a"], RULES["Cnt.b"], RULES["Cnt.c"])
+    column = rows * RULES["Cnt.a"] + (rows - 1) * RULES["Cnt.b"]
+    cut_bottom = snap_down(y + (width - column) / 2)
+    cut_top = snap(cut_bottom + column)
+    metal_bottom = cut_bottom - RULES["M1.c1"]
+    metal_top = cut_top + RULES["M1.c1"]
+    shortfall = RULES["M1.d"] / STRIP_METAL - (metal_top - metal_bottom)
+    if shortfall > 0:
+        metal_bottom = snap_down(metal_bottom - shortfall / 2)
+        metal_top = snap_up(metal_top + shortfall / 2)
+
+    strips, strip_metal = [], []
+    edges = [x] + [edge for left in gate_left for edge in (left, snap(left + length))] + [right]
+    for index in range(gates + 1):
+        x1, x2 = edges[2 * index], edges[2 * index + 1]
+        strips.append((x1, x2))
+        if index not in contacted:
+            strip_metal.append(None)
+            continue
+        if index == 0:
+            cut_left = snap(x2 - RULES["Cnt.f"] - RULES["Cnt.a"])
+        else:
+            cut_left = snap(x1 + RULES["Cnt.f"])
+        contacts(cell, cut_left, cut_bottom, cut_left + RULES["Cnt.a"], cut_top, enclosure=0.0)
+        centre = cut_left + RULES["Cnt.a"] / 2
+        strip_metal.append(box(cell, METAL1, centre - STRIP_METAL / 2, metal_bottom, centre + STRIP_METAL / 2,
+                               metal_top))
+    return Columns(active, strips, strip_metal, gate_left, metal_bottom, metal_top)
+
+
+def pad_rows(bottom, top, metal_bottom, metal_top):
+    """Rows above and below a strip of Activ for contacted poly pads, clear of the strips' contacts and metal."""
+    gap_top = snap_up(max(RULES["Cnt.e"] - RULES["Cnt.d"], metal_top - top + RULES["M1.e"]))
+    gap_bottom = snap_up(max(RULES["Cnt.e"] - RULES["Cnt.d"], bottom - metal_bottom + RULES["M1.e"]))
+    return {
+        "top": (snap(top + gap_top), snap(top + gap_top + PAD)),
+        "bottom": (snap(bottom - gap_bottom - PAD), snap(bottom - gap_bottom)),
+    }
+
+
+def contacted_pad(cell, x1, x2, row):
+    """A poly pad over x1..x2 in a pad row, at least PAD wide, with its contacts and Metal1."""
+    middle = (x1 + x2) / 2
+    if x2 - x1 < PAD:
+        x1, x2 = snap_down(middle - PAD / 2), snap_up(middle + PAD / 2)
+    y1, y2 = row
+    poly = box(cell, GATPOLY, x1, y1, x2, y2)
+    contacts(cell, x1, y1, x2, y2, enclosure=RULES["Cnt.d"])
+    return poly, box(cell, METAL1, x1, y1, x2, y2)
+
+
 def mos(cell, kind, width, length, fingers, x=0, y=0, dummies=0, strap="top", dummy_pad=None):
     """Draw one transistor row with (x, y) at the lower left of its Activ and return its geometry.
 
@@ -147,61 +216,25 @@ def mos(cell, kind, width, length, fingers, x=0, y=0, dummies=0, strap="top", du
             bounds[key] = shape if bounds[key] is None else bounds[key] + shape
         return shape
 
-    # gate positions
     total = left_dummies + fingers + right_dummies
-    pitch = snap(length + INNER_STRIP)
-    gate_left = [snap(x + END_STRIP + index * pitch) for index in range(total)]
-    right = snap(gate_left[-1] + length + END_STRIP)
-    top = snap(y + width)
-    active = draw(ACTIV, "active", x, y, right, top)
-
-    # contact column and metal of each strip
-    rows = cut_count(width, RULES["Cnt.a"], RULES["Cnt.b"], RULES["Cnt.c"])
-    column = rows * RULES["Cnt.a"] + (rows - 1) * RULES["Cnt.b"]
-    cut_bottom = snap_down(y + (width - column) / 2)
-    cut_top = snap(cut_bottom + column)
-    metal_bottom = cut_bottom - RULES["M1.c1"]
-    metal_top = cut_top + RULES["M1.c1"]
-    shortfall = RULES["M1.d"] / STRIP_METAL - (metal_top - metal_bottom)
-    if shortfall > 0:
-        metal_bottom = snap_down(metal_bottom - shortfall / 2)
-        metal_top = snap_up(metal_top + shortfall / 2)
-
-    strips, strip_metal = [], []
-    edges = [x] + [edge for left in gate_left for edge in (left, snap(left + length))] + [right]
-    for index in range(total + 1):
-        x1, x2 = edges[2 * index], edges[2 * index + 1]
-        if index == 0:
-            cut_left = snap(x2 - RULES["Cnt.f"] - RULES["Cnt.a"])
-        else:
-            cut_left = snap(x1 + RULES["Cnt.f"])
-        contacts(cell, cut_left, cut_bottom, cut_left + RULES["Cnt.a"], cut_top, enclosure=0.0)
-        centre = cut_left + RULES["Cnt.a"] / 2
-        strips.append((x1, x2))
-        strip_metal.append(draw(METAL1, "metal1", centre - STRIP_METAL / 2, metal_bottom,
-                                centre + STRIP_METAL / 2, metal_top))
-
-    # strap and pad rows keep contact and metal spacing to the strips
-    gap_top = snap_up(max(RULES["Cnt.e"] - RULES["Cnt.d"], metal_top - top + RULES["M1.e"]))
-    gap_bottom = snap_up(max(RULES["Cnt.e"] - RULES["Cnt.d"], y - metal_bottom + RULES["M1.e"]))
-    pad_rows = {
-        "top": (snap(top + gap_top), snap(top + gap_top + PAD)),
-        "bottom": (snap(y - gap_bottom - PAD), snap(y - gap_bottom)),
-    }
+    columns = strip_columns(cell, x, y, width, length, total, range(total + 1))
+    active, strips, strip_metal, gate_left = columns.active, columns.strips, columns.strip_metal, columns.gate_left
+    top = active.top
+    bounds["active"] = active
+    for metal in strip_metal:
+        bounds["metal1"] = metal if bounds["metal1"] is None else bounds["metal1"] + metal
+    rows = pad_rows(y, top, columns.metal_bottom, columns.metal_top)
     cap = RULES["Gat.c"]
 
-    def contacted_pad(x1, x2, side):
-        middle = (x1 + x2) / 2
-        if x2 - x1 < PAD:
-            x1, x2 = snap_down(middle - PAD / 2), snap_up(middle + PAD / 2)
-        y1, y2 = pad_rows[side]
-        draw(GATPOLY, "poly", x1, y1, x2, y2)
-        contacts(cell, x1, y1, x2, y2, enclosure=RULES["Cnt.d"])
-        return draw(METAL1, "metal1", x1, y1, x2, y2)
+    def pad(x1, x2, side):
+        poly, metal = contacted_pad(cell, x1, x2, rows[side])
+        for key, shape in (("poly", poly), ("metal1", metal)):
+            bounds[key] = shape if bounds[key] is None else bounds[key] + shape
+        return metal
 
     def finger(left, sides):
-        y1 = pad_rows["bottom"][1] if "bottom" in sides else y - cap
-        y2 = pad_rows["top"][0] if "top" in sides else top + cap
+        y1 = rows["bottom"][1] if "bottom" in sides else y - cap
+        y2 = rows["top"][0] if "top" in sides else top + cap
         draw(GATPOLY, "poly", left, y1, left + length, y2)
         return db.DBox(left, y, snap(left + length), top)
 
@@ -214,11 +247,11 @@ def mos(cell, kind, width, length, fingers, x=0, y=0, dummies=0, strap="top", du
 
     straps = {}
     for side in strap_sides:
-        straps[side] = contacted_pad(gates[0].left, gates[-1].right, side)
+        straps[side] = pad(gates[0].left, gates[-1].right, side)
     dummy_pads = {}
     for group, name in ((dummy_gates[:left_dummies], "left"), (dummy_gates[left_dummies:], "right")):
         if group:
-            dummy_pads[name] = contacted_pad(group[0].left, group[-1].right, dummy_pad)
+            dummy_pads[name] = pad(group[0].left, group[-1].right, dummy_pad)
 
     # implants and well
     poly_bounds = bounds["poly"]

@@ -4,9 +4,10 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from pacro.layout.draw import LayoutError, box, contacts, coordinate, cut_count, on_grid, size, snap, snap_down, snap_up
-from pacro.layout.layers import ACTIV, GATPOLY, MAX_FINGER_WIDTH, METAL1, NWELL, PSD, RULES
-from pacro.layout.mos import END_STRIP, INNER_STRIP, KINDS, MIN_LENGTH, MIN_WIDTH, PAD, STRIP_METAL, clearance_box
+from pacro.layout.draw import LayoutError, box, coordinate, on_grid, size, snap
+from pacro.layout.layers import GATPOLY, MAX_FINGER_WIDTH, NWELL, PSD, RULES
+from pacro.layout.mos import (INNER_STRIP, KINDS, MIN_LENGTH, MIN_WIDTH, STRIP_METAL, clearance_box,
+                              contacted_pad, pad_rows, strip_columns)
 
 # a strap's Via1 stub may sit over its gate where the gate leaves Metal2 spacing to the strip stubs beside it
 STUB_OVER_GATE = 2 * (STRIP_METAL + RULES["M2.b"] + 0.01 - INNER_STRIP / 2)
@@ -49,75 +50,6 @@ def runs(labels):
         else:
             found.append((label, [index]))
     return found
-
-
-@dataclass
-class Columns:
-    active: db.DBox
-    strips: list
-    strip_metal: list
-    gate_left: list
-    metal_bottom: float
-    metal_top: float
-
-
-def strip_columns(cell, x, y, width, length, gates, contacted):
-    """Activ of a row of gates with the contact column and Metal1 of every contacted strip."""
-    pitch = snap(length + INNER_STRIP)
-    gate_left = [snap(x + END_STRIP + index * pitch) for index in range(gates)]
-    right = snap(gate_left[-1] + length + END_STRIP)
-    top = snap(y + width)
-    active = box(cell, ACTIV, x, y, right, top)
-
-    rows = cut_count(width, RULES["Cnt.a"], RULES["Cnt.b"], RULES["Cnt.c"])
-    column = rows * RULES["Cnt.a"] + (rows - 1) * RULES["Cnt.b"]
-    cut_bottom = snap_down(y + (width - column) / 2)
-    cut_top = snap(cut_bottom + column)
-    metal_bottom = cut_bottom - RULES["M1.c1"]
-    metal_top = cut_top + RULES["M1.c1"]
-    shortfall = RULES["M1.d"] / STRIP_METAL - (metal_top - metal_bottom)
-    if shortfall > 0:
-        metal_bottom = snap_down(metal_bottom - shortfall / 2)
-        metal_top = snap_up(metal_top + shortfall / 2)
-
-    strips, strip_metal = [], []
-    edges = [x] + [edge for left in gate_left for edge in (left, snap(left + length))] + [right]
-    for index in range(gates + 1):
-        x1, x2 = edges[2 * index], edges[2 * index + 1]
-        strips.append((x1, x2))
-        if index not in contacted:
-            strip_metal.append(None)
-            continue
-        if index == 0:
-            cut_left = snap(x2 - RULES["Cnt.f"] - RULES["Cnt.a"])
-        else:
-            cut_left = snap(x1 + RULES["Cnt.f"])
-        contacts(cell, cut_left, cut_bottom, cut_left + RULES["Cnt.a"], cut_top, enclosure=0.0)
-        centre = cut_left + RULES["Cnt.a"] / 2
-        strip_metal.append(box(cell, METAL1, centre - STRIP_METAL / 2, metal_bottom, centre + STRIP_METAL / 2,
-                               metal_top))
-    return Columns(active, strips, strip_metal, gate_left, metal_bottom, metal_top)
-
-
-def pad_rows(bottom, top, metal_bottom, metal_top):
-    """Rows above and below a strip of Activ for contacted poly pads, clear of the strips' contacts and metal."""
-    gap_top = snap_up(max(RULES["Cnt.e"] - RULES["Cnt.d"], metal_top - top + RULES["M1.e"]))
-    gap_bottom = snap_up(max(RULES["Cnt.e"] - RULES["Cnt.d"], bottom - metal_bottom + RULES["M1.e"]))
-    return {
-        "top": (snap(top + gap_top), snap(top + gap_top + PAD)),
-        "bottom": (snap(bottom - gap_bottom - PAD), snap(bottom - gap_bottom)),
-    }
-
-
-def contacted_pad(cell, x1, x2, row):
-    """A poly pad over x1..x2 in a pad row, at least PAD wide, with its contacts and Metal1."""
-    middle = (x1 + x2) / 2
-    if x2 - x1 < PAD:
-        x1, x2 = snap_down(middle - PAD / 2), snap_up(middle + PAD / 2)
-    y1, y2 = row
-    poly = box(cell, GATPOLY, x1, y1, x2, y2)
-    contacts(cell, x1, y1, x2, y2, enclosure=RULES["Cnt.d"])
-    return poly, box(cell, METAL1, x1, y1, x2, y2)
 
 
 def island(cell, kind, width, length, gate_nets, nets, contacted=None, x=0, y=0):

@@ -14,9 +14,9 @@ from pacro.layout.cmim import cmim
 from pacro.layout.draw import LayoutError, box, contacts, cut_row, pin, snap, snap_up
 from pacro.layout.layers import (ACTIV, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, RULES, TOPMETAL1,
                                  TOPVIA1, VIA1, VIA2, VIA3, VIA4)
-from pacro.layout.mos import STRIP_METAL, ring_opening
+from pacro.layout.mos import STRIP_METAL, contacted_pad, pad_rows, ring_opening, strip_columns
 from pacro.layout.ring import ring
-from pacro.layout.row import STUB_OVER_GATE, contacted_pad, island, pad_rows, runs, strip_columns, stub_x
+from pacro.layout.row import STUB_OVER_GATE, island, runs, stub_x
 
 PORTS = ("vdd", "vss", "iref", "rst", "out")
 RING_WIDTH = 0.36
