@@ -4,6 +4,7 @@ import string
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 from scipy.optimize import brentq
 
@@ -64,7 +65,7 @@ def design():
 def bench(design):
     stage = load.stage_cell()
     return Bench(design=design, iref=IREF, source_cell=amplifier_cell(), stage_cell=stage,
-                 stage_netlist=stage.spice(), stage_sizes=load.SIZES)
+                 stage_netlist=stage.spice(), stage_sizes=load.SIZES, latest_sigma=LATEST_SIGMA)
 
 
 def netlists(folder):
@@ -76,8 +77,14 @@ def netlists(folder):
     return found
 
 
+# offset sigma of the pair active at the test input, so that the latest crossing is at 0.806 V
+LATEST_SIGMA = 26e-3 / 3
+LATEST_LEVEL = 0.806
+
+
 def sizing():
-    return SimpleNamespace(source=SimpleNamespace(iref=IREF), load=SimpleNamespace(sizes=load.SIZES))
+    return SimpleNamespace(source=SimpleNamespace(iref=IREF),
+                           load=SimpleNamespace(sizes=load.SIZES, sigma_at={"test_input": LATEST_SIGMA}.__getitem__))
 
 
 @pytest.fixture(scope="module")
@@ -95,6 +102,22 @@ def test_window_times(bench):
     assert bench.window_end(2) == pytest.approx(2 * (RESET + WINDOW), abs=1e-15)
     assert bench.stop(2) == pytest.approx(567.2e-6, abs=1e-15)
     assert bench.stop(1, reset=True) == pytest.approx(285.6e-6, abs=1e-15)
+
+
+def test_read_times(bench):
+    # calibration ended at count 3614 (2.01 + 180.7 us), 2 us of reset, then 3766 counts
+    times = bench.read_times(3614, 3766)
+    assert times["fall"] == pytest.approx(184.71e-6, abs=1e-15)
+    assert times["origin"] == pytest.approx(184.72e-6, abs=1e-15)
+    assert times["rise"] == pytest.approx(373.02e-6, abs=1e-15)
+    assert times["stop"] == pytest.approx(375.03e-6, abs=1e-15)
+    assert bench.probe_stop == pytest.approx(283.61e-6, abs=1e-15)
+
+
+def test_latest_and_end_level(bench):
+    assert bench.latest_level == pytest.approx(LATEST_LEVEL, abs=1e-12)
+    # 0.837091 V plus two counts at 20% fast, rounded up to 10 mV
+    assert bench.end_level == 0.84
 
 
 def test_rst_points(bench):
@@ -232,6 +255,9 @@ def test_op_reads_drain_end_copies(decks):
     for group, kind, *_ in AMPLIFIER:
         names, _ = units(group)
         drains.append(f"@n.xcopy_{names[-1].lower()}.nsg13_lv_{kind}")
+    # once for the levels of the span and once at the end level of a calibrated window
+    assert rooms[len(AMPLIFIER):] == rooms[:len(AMPLIFIER)]
+    rooms = rooms[:len(AMPLIFIER)]
     assert [int(index) for index, _, _ in rooms] == list(range(len(AMPLIFIER)))
     assert [vds for _, vds, _ in rooms] == drains
     assert [vdss for _, _, vdss in rooms] == drains
@@ -284,7 +310,7 @@ def test_op_unknown_port(bench):
 # writer
 def test_write_renders_every_deck(decks):
     assert sorted(decks) == sorted((form, name) for form in ("short", "full") for name in benches.NAMES)
-    assert len(decks) == 16
+    assert len(decks) == 18
     for (form, name), path in decks.items():
         assert path.name == f"{name}.sp" and path.parent.name == form
         assert path.read_text().rstrip().endswith(".end")
@@ -337,7 +363,23 @@ def test_vstart_through_resistance(decks):
         sources = [words for element, words in parts if element.startswith("v") and far in words[1:3]]
         assert len(sources) == 1, path
         assert sources[0][1:3] == [far, "0"] and float(sources[0][-1]) == VSTART, path
-    assert users == {"ramp", "node", "reset", "supply"}
+    assert users == {"ramp", "whole", "node", "reset", "supply"}
+
+
+def test_ramp_deck_calibrates_its_window(decks, bench):
+    for form in ("short", "full"):
+        text = decks[(form, "ramp")].read_text()
+        control = text[text.index(".control"):]
+        assert "\n".join(bench.window.control_lines("crossed", 2.01e-6)) in control
+        assert f"meas tran crossed when v(ramp)=0.806 rise=1 from=2.01e-06 to=0.00028361" in control
+        assert control.count("reset\n") == 4
+        assert "v(xdut.xsource.m1d)" in control
+
+
+def test_op_deck_reads_window_end(decks):
+    text = decks[("short", "op")].read_text()
+    assert "alter vout dc = 0.84" in text
+    assert text.count("let headroom = vecmin(rooms) * 1e3") == 2
 
 
 def test_reset_sample_times(decks):
@@ -405,6 +447,11 @@ NODE_ALONE_OHM = 1e18
 
 # reset
 BANK, CHARGE, RESET_ON = 100e-12, 0.25e-6, 2300.0
+
+# ramp: a nominal slope on the bank, and the drain of M1 kicked while rst is asserted
+RAMP_CHARGE = 0.7 / 204.8e-6 * BANK
+M1D_LEVEL, M1D_KICK = 1.02, 7e-3
+PATTERNS = ("spread", "third", "two_thirds", "test_input")
 
 # supply, Ohm always and Ohm in the phase that the stand-in names
 SUPPLY_RUNS = {"supply_reset_high": (12e3, 24e3), "supply_charge_high": (24e3, 12e3)}
@@ -511,6 +558,9 @@ def stand_in_runs(decks):
                     measures=("ron_kohm", "roff_gohm")))
     runs.append(Run("loop", assemble(short["loop"], stand_in("loop_two_pole", **loop_values())),
                     raws=("loop_100mv.raw", "loop_800mv.raw")))
+    ramp_bank = stand_in("ramp_bank", farad=BANK, ampere=RAMP_CHARGE, on_ohm=RESET_ON, m1d=M1D_LEVEL, kick=M1D_KICK)
+    runs.append(Run("ramp", assemble(short["ramp"], ramp_bank), measures=("latest_count", "end_count"),
+                    raws=tuple(f"ramp_{name}.raw" for name in PATTERNS)))
     bank = stand_in("reset_bank", farad=BANK, ampere=CHARGE, on_ohm=RESET_ON)
     reset_figures = ("settle_uv", "peak_ma", "charge_pc", "end_level_v")
     runs.append(Run("reset", assemble(short["reset"], bank), measures=reset_figures))
@@ -608,6 +658,45 @@ def test_reset_settle(results):
 
 def test_reset_settle_full_form(results):
     assert results["reset_full"].measures["settle_uv"] == pytest.approx(reset_hand()["settle_uv"], rel=2e-2)
+
+
+# ramp
+def test_ramp_window_counts(results, bench):
+    measures = results["ramp"].measures
+    # the 0.806 V crossing at the nominal slope is 216.8 us after rst falls, count 4336; the gates of the load
+    # stages slow the ramp by a few counts
+    latest = int(measures["latest_count"])
+    assert latest == measures["latest_count"] and abs(latest - 4336) <= 3
+    assert measures["end_count"] == bench.window.end_count([latest])
+    assert bench.window.end_count([4336]) == 4518
+
+
+def test_ramp_read_window_on_stand_in(results, bench):
+    measures = results["ramp"].measures
+    times = bench.read_times(int(measures["latest_count"]), int(measures["end_count"]))
+    for name in PATTERNS:
+        plot = results["ramp"].plots[f"ramp_{name}.raw"]
+        time, rst = np.real(plot["time"]), np.real(plot["v(rst)"])
+        assert measure.falls(time, rst)[1] == pytest.approx(times["fall"] + EDGE / 2, abs=1e-9), name
+        assert measure.rises(time, rst)[-1] == pytest.approx(times["rise"] + EDGE / 2, abs=1e-9), name
+        assert time[-1] == pytest.approx(times["stop"], abs=1e-9), name
+        levels = np.real(plot["v(level1)"])
+        assert levels[0] == pytest.approx(0.78, abs=1e-9)
+        assert levels[-1] == pytest.approx(bench.patterns[name][0], abs=1e-9)
+
+
+def test_ramp_command_on_stand_in(results, monkeypatch, capsys):
+    monkeypatch.chdir(REPO)
+    monkeypatch.setenv("SIGNOFF_DIR", str(results["ramp"].folder))
+    code = measure.main(["ramp", DESIGN])
+    out, err = capsys.readouterr()
+    assert code == 0, err
+    read = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+    measures = results["ramp"].measures
+    # the window ends end_count counts after rst falls, on a ramp of the nominal slope from vstart
+    level = VSTART + RAMP_CHARGE / BANK * measures["end_count"] / 20e6
+    assert read["end_level_v"] == pytest.approx(level, abs=3e-3)
+    assert read["m1d_excursion_mv"] == pytest.approx(M1D_KICK * 1e3, abs=1e-3)
 
 
 # supply

@@ -167,6 +167,8 @@ def test_span_against_the_lowest_supply_in_either_order(order, corner):
     ("charging_above_target", ("noise.charging_uv = 42",)),
     ("shares_above_limit", ("margins.recovery_share_uv", "172 uV", "171 uV")),
     ("phase_margin_zero", ("margins.phase_margin_deg = 0",)),
+    ("window_end_zero", ("margins.window_end_mv = 0", "must be positive")),
+    ("window_end_at_vdd", ("margins.window_end_mv = 1.2 V", "below vdd (1.2 V at tt)")),
 ])
 def test_value_out_of_range(case, names):
     fails(case, *names)
@@ -188,6 +190,7 @@ def test_other_values_inside_range():
     assert design.load(CASES / "channels_one.toml").load.channels == 1
     assert design.load(CASES / "noise_at_limit.toml").noise.target_uv == 51.0
     assert design.load(CASES / "shares_at_limit.toml").margins.recovery_share_uv == 66.0
+    assert design.load(CASES / "window_end_inside.toml").margins.window_end_mv == 399.0
 
 
 def test_window_at_16_bits_is_exactly_what_it_needs():

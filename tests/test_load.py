@@ -387,3 +387,29 @@ def test_overlap_sweep_missing_vector():
     result.plots["overlap.raw"]["v(v-sweep)"] = gate[:-5]
     with pytest.raises(LoadError, match="does not run"):
         load.Overlap(result, "nmos", 1.2)
+
+
+# offset sigma at the test input, which sets the latest crossing of a calibration
+def corner_load(name, headroom, sigma):
+    return load.CornerLoad(name, 16, {}, {"test_input": headroom}, sigma, {})
+
+
+@pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
+def test_sigma_at_takes_largest_active_pair(order):
+    corners = {"tt": corner_load("tt", {"nmos": 0.02, "pmos": -0.01}, {"nmos": 9e-3, "pmos": 20e-3}),
+               "ff_hot": corner_load("ff_hot", {"nmos": 0.03, "pmos": 0.01}, {"nmos": 11e-3, "pmos": 7e-3})}
+    found = load.Load.sigma_at(SimpleNamespace(corners={name: corners[name] for name in order}), "test_input")
+    # the inactive PMOS pair at tt is left out, though its sigma is the largest
+    assert found == 11e-3
+
+
+def test_sigma_at_refuses_a_level_with_no_active_pair():
+    corners = {"tt": corner_load("tt", {"nmos": -0.02, "pmos": -0.01}, {"nmos": 9e-3, "pmos": 7e-3})}
+    with pytest.raises(LoadError, match="no pair is active at test_input at tt"):
+        load.Load.sigma_at(SimpleNamespace(corners=corners), "test_input")
+
+
+def test_sigma_at_refuses_an_unknown_level():
+    corners = {"tt": corner_load("tt", {"nmos": 0.02, "pmos": 0.01}, {"nmos": 9e-3, "pmos": 7e-3})}
+    with pytest.raises(LoadError, match="no tail headroom figures at span_top at tt"):
+        load.Load.sigma_at(SimpleNamespace(corners=corners), "span_top")

@@ -2,6 +2,7 @@ import math
 import re
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -23,14 +24,19 @@ SUPPLY = 1.2
 CHANNELS = 16
 PATTERNS = ("spread", "third", "two_thirds", "test_input")
 
-# synthetic transients: rst falls half way down its 0.1 us edges at FIRST and SECOND
+# synthetic transients: rst falls half way down its 0.1 us edges at FIRST and SECOND, and rises at END, which
+# ends the read window; the reset after it lasts RESET_TIME
 TIME = np.linspace(0, 600e-6, 6001)
-FIRST, RESET, SECOND = 1.05e-6, 250e-6, 252.05e-6
+FIRST, RESET, SECOND, END = 1.05e-6, 250e-6, 252.05e-6, 590.05e-6
+RESET_TIME = 2e-6
+M1D = "v(xdut.xsource.m1d)"
+M1D_LEVEL = 0.98
 
 
 def rst_wave(falls=2):
-    corners = [0, 1e-6, 1.1e-6, 250e-6, 250.1e-6, 252e-6, 252.1e-6, 600e-6]
-    levels = {2: [SUPPLY, SUPPLY, 0, 0, SUPPLY, SUPPLY, 0, 0], 1: [SUPPLY, SUPPLY, 0, 0, 0, 0, 0, 0]}[falls]
+    corners = [0, 1e-6, 1.1e-6, 250e-6, 250.1e-6, 252e-6, 252.1e-6, 590e-6, 590.1e-6, 600e-6]
+    levels = {2: [SUPPLY, SUPPLY, 0, 0, SUPPLY, SUPPLY, 0, 0, SUPPLY, SUPPLY],
+              1: [SUPPLY, SUPPLY, 0, 0, 0, 0, 0, 0, 0, 0]}[falls]
     return np.interp(TIME, corners, levels)
 
 
@@ -38,10 +44,22 @@ def ramp_wave(shape):
     """START in reset and shape(tau) in each conversion, with tau the time since rst fell."""
     ramp = np.full_like(TIME, START)
     first = (TIME >= FIRST) & (TIME < RESET)
-    second = TIME >= SECOND
+    second = (TIME >= SECOND) & (TIME < END + 0.1e-6)
     ramp[first] = shape(TIME[first] - FIRST)
     ramp[second] = shape(TIME[second] - SECOND)
     return ramp
+
+
+def m1d_wave(steps=()):
+    """M1D_LEVEL where the read ramp crosses 0.10 V. A step (moment, height) before that crossing sets the level
+    before its moment lower by height, and one after it moves the level after its moment by height."""
+    node = np.full_like(TIME, M1D_LEVEL)
+    for moment, height in steps:
+        if moment < SECOND + (LOW - START) / SLOPE:
+            node -= np.where(TIME < moment, height, 0.0)
+        else:
+            node += np.where(TIME >= moment, height, 0.0)
+    return node
 
 
 def straight(slope=SLOPE, delay=0.0):
@@ -83,14 +101,14 @@ def add_stage(plot, stage, level, n_room, p_room, moment=0.0, drift=0.0):
 
 def make_plot(shape=None, stages=((0.45, 0.05, 0.02),), rst=2):
     plot = {"time": TIME.copy(), "v(ramp)": ramp_wave(shape or straight()), "v(rst)": rst_wave(rst),
-            "v(load_vdd)": np.full_like(TIME, SUPPLY)}
+            "v(load_vdd)": np.full_like(TIME, SUPPLY), M1D: m1d_wave()}
     for stage, (level, n_room, p_room) in enumerate(stages, 1):
         add_stage(plot, stage, level, n_room, p_room)
     return plot
 
 
 def figures(plots, channels=1):
-    return measure.ramp_figures(plots, LOW, HIGH, SLOPE, channels)
+    return measure.ramp_figures(plots, LOW, HIGH, SLOPE, channels, M1D, RESET_TIME)
 
 
 def moment_of(level):
@@ -309,7 +327,7 @@ def test_tail_headroom_least_pattern(order):
     assert result["tail_headroom_mv"] == pytest.approx(12.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("vector", ["time", "v(ramp)", "v(rst)", "v(load_vdd)", "v(level2)", "v(xload2.ncommon)",
+@pytest.mark.parametrize("vector", ["time", "v(ramp)", "v(rst)", "v(load_vdd)", M1D, "v(level2)", "v(xload2.ncommon)",
                                     "v(xload2.pcommon)", tails(2)["n"], tails(2)["p"]])
 def test_missing_vector(vector):
     plot = make_plot(stages=[(0.3, 0.05, 0.02), (0.5, 0.05, 0.02)])
@@ -330,6 +348,79 @@ def test_rst_never_switching():
         figures({"spread": plot})
 
 
+# window end and m1d
+def test_end_level_of_window():
+    result = figures({"fast": make_plot(straight(1.01 * SLOPE)), "nominal": make_plot()})
+    for name, gain in (("fast", 1.01), ("nominal", 1.0)):
+        assert result[f"end_level_{name}_v"] == pytest.approx(START + gain * SLOPE * (END - SECOND), abs=1e-4)
+    assert result["end_level_v"] == result["end_level_fast_v"]
+
+
+def with_m1d(steps):
+    plot = make_plot()
+    plot[M1D] = m1d_wave(steps)
+    return plot
+
+
+@pytest.mark.parametrize("before, after", [(6e-3, 0.0), (0.0, 4e-3), (6e-3, 3e-3), (3e-3, 6e-3), (-5e-3, 2e-3)])
+def test_m1d_excursion_of_known_steps(before, after):
+    # a step 2 us after the read ramp starts, before its 0.10 V crossing, and one 0.5 us into the reset after it
+    steps = [(SECOND + 2e-6, before), (END + 0.5e-6, after)]
+    result = figures({"spread": with_m1d(steps)})
+    assert result["m1d_excursion_spread_mv"] == pytest.approx(max(abs(before), abs(after)) * 1e3, abs=1e-9)
+
+
+def test_m1d_steps_outside_the_read_conversion_ignored():
+    # a large step in the calibration ramp and one after the reset that follows the read window
+    plot = with_m1d([])
+    plot[M1D] = plot[M1D] + np.where((TIME > 100e-6) & (TIME < 120e-6), 0.03, 0.0)
+    plot[M1D] = plot[M1D] + np.where(TIME > END + RESET_TIME + 1e-6, 0.03, 0.0)
+    plot[M1D] = plot[M1D] + np.where((TIME > 400e-6) & (TIME < 401e-6), 0.0151, 0.0)
+    assert figures({"spread": plot})["m1d_excursion_mv"] == pytest.approx(15.1, abs=1e-9)
+
+
+@pytest.mark.parametrize("height, limit", [(25.1e-3, 25.0), (24.9e-3, 25.0)])
+@pytest.mark.parametrize("order", [("quiet", "kicked"), ("kicked", "quiet")])
+def test_m1d_excursion_read_out(height, limit, order):
+    plots = {"quiet": with_m1d([(END + 1e-6, 2e-3)]), "kicked": with_m1d([(300e-6, height)])}
+    result = figures({name: plots[name] for name in order})
+    assert result["m1d_excursion_quiet_mv"] == pytest.approx(2.0, abs=1e-9)
+    assert result["m1d_excursion_mv"] == pytest.approx(height * 1e3, abs=1e-9)
+    assert (result["m1d_excursion_mv"] > limit) == (height * 1e3 > limit)
+
+
+def test_excursion_refuses_span_outside_run():
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.excursion(TIME, m1d_wave(), ramp_wave(straight()), LOW, SECOND, 700e-6)
+
+
+def test_excursion_refuses_unequal_vectors():
+    with pytest.raises(MeasureError, match="point for point"):
+        measure.excursion(TIME, m1d_wave()[:-1], ramp_wave(straight()), LOW, SECOND, END)
+
+
+def test_window_not_ended():
+    plot = make_plot()
+    plot["v(rst)"] = np.interp(TIME, [0, 1e-6, 1.1e-6, 250e-6, 250.1e-6, 252e-6, 252.1e-6, 600e-6],
+                               [SUPPLY, SUPPLY, 0, 0, SUPPLY, SUPPLY, 0, 0])
+    with pytest.raises(MeasureError, match="rst rises 0 times after the read conversion starts"):
+        figures({"spread": plot})
+
+
+def test_run_stops_inside_the_reset():
+    plot = {name: values[TIME <= END + 1.5e-6] for name, values in make_plot().items()}
+    with pytest.raises(MeasureError, match="before its 2 us"):
+        figures({"spread": plot})
+
+
+def test_window_ended_before_span_high():
+    # a ramp that the reset does not stop, too slow to reach 0.80 V inside its window
+    plot = make_plot()
+    plot["v(ramp)"] = np.where(TIME >= SECOND, START + 0.625 * SLOPE * (TIME - SECOND), plot["v(ramp)"])
+    with pytest.raises(MeasureError, match="the window ends at 0.7870 V, before the ramp reaches 0.8 V"):
+        figures({"spread": plot})
+
+
 def test_ramp_short_of_span_high():
     short = lambda tau: np.minimum(START + SLOPE * tau, 0.79)
     with pytest.raises(MeasureError, match="does not rise through 0.8 V"):
@@ -344,6 +435,8 @@ def test_no_pattern():
 # command on real ngspice raw files
 RAMP_RUNS = {"spread": (1.000, 3000.0, 0.60), "third": (0.985, -9000.0, 0.55),
              "two_thirds": (1.010, 12000.0, 0.65), "test_input": (0.995, 0.0, 0.58)}  # gain, curve V/s^2, biasn V
+M1D_KICKS = {"spread": 4e-3, "third": 11e-3, "two_thirds": -2e-3, "test_input": 7e-3}
+READ_END = 476.005e-6 - 252.005e-6  # rst rises this long after it falls for the read ramp
 # drain nets of the n and p tails (V) of each stage
 STAGE_NETS = [(0.30 + 0.006 * ((5 * stage) % 16), 0.86 + 0.008 * ((3 * stage) % 16)) for stage in range(1, 17)]
 LOOP_RUNS = {"100mv": (1000.0, 59.5), "800mv": (3000.0, 60.5)}  # A0, phase margin
@@ -361,12 +454,13 @@ def ramp_deck():
     for stage, (ndrain, pdrain) in enumerate(STAGE_NETS, 1):
         stages += [f"vlevel{stage} level{stage} 0 dc 0.45",
                    f"xload{stage} load_vdd biasn biasp stage ndrain={ndrain:.4f} pdrain={pdrain:.4f}"]
-    vectors = ["v(ramp)", "v(rst)", "v(load_vdd)"]
+    vectors = ["v(ramp)", "v(rst)", "v(load_vdd)", M1D]
     for stage in range(1, CHANNELS + 1):
         vectors += [f"v(level{stage})", f"v(xload{stage}.ncommon)", f"v(xload{stage}.pcommon)", *tails(stage).values()]
     runs = []
     for name, (gain, curve, bias) in RAMP_RUNS.items():
-        runs += [f"alter vgain dc = {gain}", f"alter vcurve dc = {curve}", f"alter vbiasn dc = {bias}"]
+        runs += [f"alter vgain dc = {gain}", f"alter vcurve dc = {curve}", f"alter vbiasn dc = {bias}",
+                 f"alter vkick dc = {M1D_KICKS[name]}"]
         runs += [f"alter vlevel{stage} dc = {level:.6f}" for stage, level in enumerate(pattern_levels(name), 1)]
         runs += ["tran 1u 480u 0 1u", f"write ramp_{name}.raw", "destroy all"]
     text = (CASES / "ramp.cir").read_text()
@@ -393,7 +487,14 @@ def benches(tmp_path_factory):
     root = tmp_path_factory.mktemp("measure")
     runs = [Run("ramp", ramp_deck(), raws=tuple(f"ramp_{name}.raw" for name in PATTERNS)),
             Run("loop", loop_deck(), raws=("loop_100mv.raw", "loop_800mv.raw"))]
-    return dict(zip(("ramp", "loop"), spice.run_all(runs, root=root, workers=2)))
+    found = dict(zip(("ramp", "loop"), spice.run_all(runs, root=root, workers=2)))
+    # the whole-window bench reads the same second ramp, from raw files of its own name
+    whole = root / "whole"
+    whole.mkdir()
+    for name in PATTERNS:
+        shutil.copyfile(found["ramp"].folder / f"ramp_{name}.raw", whole / f"whole_{name}.raw")
+    found["whole"] = SimpleNamespace(folder=whole)
+    return found
 
 
 def run_main(command, folder, monkeypatch, capsys):
@@ -434,6 +535,8 @@ def ramp_expected(plots):
         expected[f"inl_{name}_uv"] = abs(curve) * (high - low) ** 2 / 6 * 1e6
         expected[f"slope_error_{name}_pct"] = (slopes[name] / SLOPE - 1) * 100
         expected[f"fullscale_{name}_us"] = high * 1e6
+        expected[f"end_level_{name}_v"] = START + rate * READ_END + curve * READ_END ** 2
+        expected[f"m1d_excursion_{name}_mv"] = abs(M1D_KICKS[name]) * 1e3
 
         plot, rooms = plots[f"ramp_{name}.raw"], []
         for stage in range(1, CHANNELS + 1):
@@ -448,6 +551,8 @@ def ramp_expected(plots):
     expected["inl_uv"] = max(expected[f"inl_{name}_uv"] for name in PATTERNS)
     expected["slope_error_pct"] = max((expected[f"slope_error_{name}_pct"] for name in PATTERNS), key=abs)
     expected["tail_headroom_mv"] = min(expected[f"tail_headroom_{name}_mv"] for name in PATTERNS)
+    expected["end_level_v"] = max(expected[f"end_level_{name}_v"] for name in PATTERNS)
+    expected["m1d_excursion_mv"] = max(expected[f"m1d_excursion_{name}_mv"] for name in PATTERNS)
     expected["fullscale_shift_uv"] = ((max(full_scale.values()) - min(full_scale.values()))
                                       * sum(slopes.values()) / len(slopes) * 1e6)
     return expected
@@ -472,8 +577,22 @@ def test_ramp_command(benches, monkeypatch, capsys):
 
     # the worst patterns are not the first ones
     assert read["inl_uv"] == read["inl_two_thirds_uv"]
+    assert read["m1d_excursion_mv"] == read["m1d_excursion_third_mv"]
+    assert read["end_level_v"] == read["end_level_two_thirds_v"]
     assert read["slope_error_pct"] == read["slope_error_third_pct"] < -1.5
     assert read["tail_headroom_mv"] < read["tail_headroom_spread_mv"]
+
+
+def test_whole_command(benches, monkeypatch, capsys):
+    code, out, err = run_main("whole", benches["whole"].folder, monkeypatch, capsys)
+    assert code == 0, err
+    read = dict(printed(out))
+    expected = {name: value for name, value in ramp_expected(benches["ramp"].plots).items()
+                if name.startswith("inl")}
+    assert set(read) == set(expected)
+    for name, value in expected.items():
+        assert read[name] == pytest.approx(value, rel=1e-3, abs=0.01), name
+    assert read["inl_uv"] == read["inl_two_thirds_uv"]
 
 
 def test_loop_command(benches, monkeypatch, capsys):
@@ -503,7 +622,7 @@ def test_loop_command(benches, monkeypatch, capsys):
     assert margins[0] < 60 < margins[1]
 
 
-@pytest.mark.parametrize("command", ["ramp", "loop"])
+@pytest.mark.parametrize("command", ["ramp", "whole", "loop"])
 def test_folder_unset(command, monkeypatch, capsys):
     code, out, err = run_main(command, None, monkeypatch, capsys)
     assert code != 0
@@ -513,6 +632,7 @@ def test_folder_unset(command, monkeypatch, capsys):
 
 @pytest.mark.parametrize("command, missing, message", [
     ("ramp", "ramp_two_thirds.raw", "ramp_two_thirds.raw was not written"),
+    ("whole", "whole_spread.raw", "whole_spread.raw was not written"),
     ("loop", "loop_800mv.raw", "no loop run at 800mv"),
 ])
 def test_raw_file_missing(benches, tmp_path, monkeypatch, capsys, command, missing, message):
@@ -524,6 +644,7 @@ def test_raw_file_missing(benches, tmp_path, monkeypatch, capsys, command, missi
 
 
 @pytest.mark.parametrize("command, message", [("ramp", "ramp_spread.raw was not written"),
+                                              ("whole", "whole_spread.raw was not written"),
                                               ("loop", "no loop_*mv.raw")])
 def test_empty_folder(tmp_path, monkeypatch, capsys, command, message):
     code, out, err = run_main(command, tmp_path, monkeypatch, capsys)
@@ -533,7 +654,8 @@ def test_empty_folder(tmp_path, monkeypatch, capsys, command, message):
 
 
 @pytest.mark.parametrize("damage", ["half", "text"])
-@pytest.mark.parametrize("command, garbled", [("ramp", "ramp_third.raw"), ("loop", "loop_100mv.raw")])
+@pytest.mark.parametrize("command, garbled", [("ramp", "ramp_third.raw"), ("whole", "whole_two_thirds.raw"),
+                                             ("loop", "loop_100mv.raw")])
 def test_raw_file_garbled(benches, tmp_path, monkeypatch, capsys, command, garbled, damage):
     copy_raws(benches[command], tmp_path)
     path = tmp_path / garbled

@@ -1,5 +1,6 @@
 """ngspice testbenches of a ramp design, written from the design and its sizing for signoff to run."""
 
+import math
 from dataclasses import dataclass
 from functools import cached_property
 from pathlib import Path
@@ -9,13 +10,15 @@ import numpy as np
 
 from pacro import tables
 from pacro.ramp import load as load_stand_in
+from pacro.ramp import window as windows
+from pacro.ramp.cells import SOURCE_INSTANCE
 from pacro.ramp.circuit import Device
 from pacro.ramp.schematic import TEMPLATES as SCHEMATIC_TEMPLATES
 from pacro.ramp.schematic import SchematicError, netlist_name, number, read_blocks, templates
 
 TEMPLATES = SCHEMATIC_TEMPLATES.parent / "benches"
 
-NAMES = ("ramp", "rout", "node", "reset", "supply", "op", "loop", "switch")
+NAMES = ("ramp", "whole", "rout", "node", "reset", "supply", "op", "loop", "switch")
 FORMS = ("short", "full")
 
 # counts of each form: transient steps in one window, levels across the span, AC points per decade
@@ -27,6 +30,7 @@ RESET_SAMPLES = 40
 RESET_STEPS = 200       # time points forced through the reset that the reset bench measures
 
 EDGE = 10e-9          # s, rise and fall of rst
+END_LEVEL_STEP = 0.01  # V, the op bench's level at the end of a calibrated window is rounded up to this
 AC_HZ = 1e-3          # admittances are read far below every pole
 LOOP_START_HZ = 1.0
 LOOP_STOP_HZ = 1e9
@@ -35,6 +39,9 @@ LOOP_STOP_HZ = 1e9
 AMPLIFIER = (("sink_m1d", "MKA", "nmos"), ("sink_vref", "MKB", "nmos"), ("shifter_m1d", "MSA", "nmos"),
              ("shifter_vref", "MSB", "nmos"), ("pair_in", "MPA", "pmos"), ("pair_out", "MPB", "pmos"),
              ("mirror_out", "MNB", "nmos"))
+
+# drain of M1, probed in the ramp cell
+M1D = f"v(xdut.x{SOURCE_INSTANCE}.m1d)"
 
 # testbench nets on the ports of the source cell in the op bench
 SOURCE_NETS = {"vdd": "vdd", "vss": "0", "iref": "iref", "rst": "rst", "out": "out"}
@@ -157,6 +164,7 @@ class Bench:
     stage_cell: object
     stage_netlist: str
     stage_sizes: object
+    latest_sigma: float = 0.0
 
     # cell names, all after the design
     @property
@@ -184,6 +192,10 @@ class Bench:
     def window_s(self):
         return self.design.window_s
 
+    @property
+    def edge(self):
+        return EDGE
+
     def window_start(self, cycle):
         return (cycle - 1) * (self.reset_s + self.window_s) + self.reset_s + EDGE
 
@@ -204,6 +216,48 @@ class Bench:
 
     def step(self, form):
         return self.window_s / WINDOW_STEPS[form]
+
+    # calibrated window
+    @cached_property
+    def window(self):
+        return windows.of(self.design)
+
+    @property
+    def count_period(self):
+        return 1 / self.design.clock_hz
+
+    @property
+    def latest_level(self):
+        return windows.latest_level(self.inputs.test_input, self.latest_sigma)
+
+    @property
+    def probe_stop(self):
+        """End of the calibration run that finds the latest crossing, a whole window after rst falls."""
+        return self.window_start(1) + self.window.cap * self.count_period
+
+    def read_times(self, latest, end):
+        """Fall of rst and start of the count of the conversion that is read, the rise that ends its window
+        and the end of the whole reset after it, for a calibration that ended at count latest."""
+        calibration_end = self.window_start(1) + latest * self.count_period
+        fall = calibration_end + self.reset_s
+        origin = fall + EDGE
+        rise = origin + end * self.count_period
+        return {"fall": fall, "origin": origin, "rise": rise, "stop": rise + EDGE + self.reset_s}
+
+    @property
+    def window_lines(self):
+        return self.window.control_lines("crossed", self.window_start(1))
+
+    @property
+    def end_level(self):
+        """The highest level at which a calibrated window ends, rounded up, where the op bench reads the
+        amplifier once more."""
+        slope = self.design.slope_v_per_s
+        spec = self.design.spec
+        level = self.window.end_level(self.latest_level, slope * (1 + spec.slope_min_pct / 100),
+                                      slope * (1 + spec.slope_max_pct / 100))
+        return round(math.ceil(round(level / END_LEVEL_STEP, 6)) * END_LEVEL_STEP, 6)
+
 
     def reset_ticks(self):
         """Times of equal steps through the last reset of one cycle, for a source whose corners force the
@@ -303,9 +357,16 @@ class Bench:
 
     @property
     def ramp_saves(self):
+        return self.saves(["v(ramp)", "v(rst)", "v(load_vdd)", M1D])
+
+    @property
+    def whole_saves(self):
+        return self.saves(["v(ramp)", "v(rst)", "v(load_vdd)"])
+
+    def saves(self, vectors):
         from pacro import spice
 
-        vectors = ["v(ramp)", "v(rst)", "v(load_vdd)"]
+        vectors = list(vectors)
         for stage in range(1, self.inputs.channels + 1):
             tails = self.tail_probes(stage)
             vectors += [f"v(level{stage})", f"v(xload{stage}.ncommon)", f"v(xload{stage}.pcommon)",
@@ -360,8 +421,12 @@ def write(design, sizing, cells, netlists, out, command):
         stage_netlist = stage_block(netlists[stage], stage)
     except SchematicError as error:
         raise BenchError(str(error)) from None
+    try:
+        latest_sigma = sizing.load.sigma_at("test_input")
+    except load_stand_in.LoadError as error:
+        raise BenchError(str(error)) from None
     bench = Bench(design=design, iref=sizing.source.iref, source_cell=by_name[source], stage_cell=by_name[stage],
-                  stage_netlist=stage_netlist, stage_sizes=sizing.load.sizes)
+                  stage_netlist=stage_netlist, stage_sizes=sizing.load.sizes, latest_sigma=latest_sigma)
     written = {}
     for form in FORMS:
         folder = Path(out) / form

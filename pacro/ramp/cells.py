@@ -8,6 +8,9 @@ SWITCH_PORTS = ["ramp", "mid", "vstart", "rst", "vss"]
 RAMP_PORTS = ["vdd", "vss", "iref", "vstart", "rst", "ramp"]
 UNIT_PORTS = ["ramp", "vss"]
 
+# instance of the source in the ramp cell, through which the benches probe its inner nets
+SOURCE_INSTANCE = "source"
+
 
 def add_mos(cell, name, kind, mos, d, g, s, b):
     """One device, or a column of units in series where its length is beyond one unit."""
@@ -138,7 +141,7 @@ def unit_cell(sizing):
 def ramp_cell(sizing):
     name = sizing.design.name
     cell = Cell(name, list(RAMP_PORTS))
-    cell.place("source", f"{name}_source", vdd="vdd", vss="vss", iref="iref", rst="rst", out="ramp")
+    cell.place(SOURCE_INSTANCE, f"{name}_source", vdd="vdd", vss="vss", iref="iref", rst="rst", out="ramp")
     cell.place("switch", f"{name}_tswitch", ramp="ramp", mid="mid", vstart="vstart", rst="rst", vss="vss")
 
     # follower of the ramp on the middle node, off while rst is asserted

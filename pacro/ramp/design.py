@@ -50,6 +50,7 @@ class Margins:
     load_share_uv: float
     leakage_share_uv: float
     recovery_share_uv: float
+    window_end_mv: float
 
 
 @dataclass(frozen=True)
@@ -334,6 +335,12 @@ def _check(design):
     for key in shares:
         if getattr(margins, key) <= 0:
             fail(f"margins.{key} = {getattr(margins, key):g} must be positive")
+    if margins.window_end_mv <= 0:
+        fail(f"margins.window_end_mv = {margins.window_end_mv:g} must be positive, so that every calibrated "
+             f"window carries the ramp past ramp.span_high")
+    if ramp.span_high + margins.window_end_mv / 1e3 >= supply.vdd:
+        fail(f"ramp.span_high + margins.window_end_mv = {ramp.span_high + margins.window_end_mv / 1e3:g} V must lie "
+             f"below vdd ({supply.vdd:g} V at {supply.name})")
     total = sum(getattr(margins, key) for key in shares)
     if total > spec.nonlinearity_max_uv:
         fail(f"margins shares ({', '.join('margins.' + key for key in shares)}) add to {total:g} uV, "

@@ -527,6 +527,18 @@ class Load:
     sigma: float
     vstart_bound: float
 
+    def sigma_at(self, level):
+        """Largest offset sigma (V) over the corners of the pairs that are active at a level of the patterns."""
+        found = {}
+        for name, figures in self.corners.items():
+            if level not in figures.headroom:
+                raise LoadError(f"no tail headroom figures at {level} at {name}")
+            active = figures.active(level)
+            if not active:
+                raise LoadError(f"tail headroom margin: no pair is active at {level} at {name}")
+            found[name] = max(figures.sigma[device] for device in active)
+        return max(found.values())
+
     def vstart_bounds(self):
         return {name: vstart_bound(self.inputs.span_low, figures.vstart_sigma, self.inputs.vstart_margin)
                 for name, figures in self.corners.items()}

@@ -36,15 +36,40 @@ def crossing(time, voltage, level, after=0.0):
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
 
 
-def falls(time, signal):
-    """Times at which a logic signal falls through half its swing."""
+def edges(time, signal, falling=True):
+    """Times at which a logic signal falls (or rises) through half its swing."""
     time, signal = finite("time", time), finite("signal", signal)
     middle = 0.5 * (signal.min() + signal.max())
     if signal.max() - signal.min() <= 0:
         raise MeasureError("the signal never switches")
-    index = np.flatnonzero((signal[:-1] >= middle) & (signal[1:] < middle))
+    if falling:
+        index = np.flatnonzero((signal[:-1] >= middle) & (signal[1:] < middle))
+    else:
+        index = np.flatnonzero((signal[:-1] < middle) & (signal[1:] >= middle))
     return [float(time[each] + (middle - signal[each]) * (time[each + 1] - time[each])
                   / (signal[each + 1] - signal[each])) for each in index]
+
+
+def falls(time, signal):
+    return edges(time, signal, falling=True)
+
+
+def rises(time, signal):
+    return edges(time, signal, falling=False)
+
+
+def excursion(time, node, ramp, low, start, stop):
+    """Largest distance (V) of a node from its level where the ramp first rises through low after start, over
+    start to stop, with both ends interpolated."""
+    time, node = finite("time", time), finite("node", node)
+    if node.size != time.size:
+        raise MeasureError("the node must match the time point for point")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the span {start * 1e6:g} to {stop * 1e6:g} us lies outside the run")
+    level = at(time, node, crossing(time, ramp, low, start))
+    inside = (time > start) & (time < stop)
+    values = np.concatenate([[at(time, node, start), at(time, node, stop)], node[inside]])
+    return float(np.max(np.abs(values - level)))
 
 
 def fit(time, voltage, start, stop, points=FIT_POINTS):
@@ -107,22 +132,45 @@ def tail_headroom(plot, stage, moment, tails):
     return n_room, p_room
 
 
-def ramp_figures(plots, span_low, span_high, slope, channels):
-    """Figures of the ramp bench from one transient plot per load pattern (name -> vectors)."""
+def second_ramp(name, plot, vectors):
+    """Time, ramp and the fall of rst that starts the second conversion of one pattern's plot."""
+    for vector in ("time", "v(ramp)", "v(rst)", *vectors):
+        if vector not in plot:
+            raise MeasureError(f"pattern {name}: vector {vector} is missing")
+    time = np.real(plot["time"])
+    starts = falls(time, np.real(plot["v(rst)"]))
+    if len(starts) != 2:
+        raise MeasureError(f"pattern {name}: rst falls {len(starts)} times, not twice")
+    return time, np.real(plot["v(ramp)"]), starts[1]
+
+
+def read_window(name, time, rst, second, reset_s):
+    """The rise of rst that ends the window read after second, checked to be followed by a whole reset."""
+    ends = [moment for moment in rises(time, rst) if moment > second]
+    if len(ends) != 1:
+        raise MeasureError(f"pattern {name}: rst rises {len(ends)} times after the read conversion starts, not once")
+    if time[-1] < ends[0] + reset_s * (1 - 1e-6):
+        raise MeasureError(f"pattern {name}: the run stops {(time[-1] - ends[0]) * 1e6:.3g} us into the reset after "
+                           f"the read conversion, before its {reset_s * 1e6:g} us")
+    return ends[0]
+
+
+def ramp_figures(plots, span_low, span_high, slope, channels, m1d, reset_s):
+    """Figures of the ramp bench from one transient plot per load pattern (name -> vectors). m1d names the
+    vector of M1's drain, and reset_s is the reset that follows the read window."""
     if not plots:
         raise MeasureError("no load pattern was run")
     figures, slopes, crossings, rooms, errors, residuals = {}, {}, {}, {}, {}, {}
+    levels, excursions = {}, {}
     for name, plot in plots.items():
-        for vector in ("time", "v(ramp)", "v(rst)", "v(load_vdd)"):
-            if vector not in plot:
-                raise MeasureError(f"pattern {name}: vector {vector} is missing")
-        time = np.real(plot["time"])
-        ramp = np.real(plot["v(ramp)"])
-        starts = falls(time, np.real(plot["v(rst)"]))
-        if len(starts) != 2:
-            raise MeasureError(f"pattern {name}: rst falls {len(starts)} times, not twice")
-        second = starts[1]
+        time, ramp, second = second_ramp(name, plot, ["v(load_vdd)", m1d])
         fitted, residual, start, stop = linearity(time, ramp, span_low, span_high, second)
+        end = read_window(name, time, np.real(plot["v(rst)"]), second, reset_s)
+        if stop >= end:
+            raise MeasureError(f"pattern {name}: the window ends at {at(time, ramp, end):.4f} V, before the ramp "
+                               f"reaches {span_high:g} V")
+        levels[name] = at(time, ramp, end)
+        excursions[name] = excursion(time, np.real(plot[m1d]), ramp, span_low, second, end + reset_s) * 1e3
         slopes[name] = fitted
         crossings[name] = stop - second
         errors[name] = (fitted / slope - 1) * 100
@@ -137,7 +185,7 @@ def ramp_figures(plots, span_low, span_high, slope, channels):
                            *names.values()):
                 if vector not in plot:
                     raise MeasureError(f"pattern {name}: vector {vector} is missing")
-            level = float(np.median(np.real(plot[f"v(level{stage})"])))
+            level = at(time, np.real(plot[f"v(level{stage})"]), second)
             moment = crossing(time, ramp, level, second)
             found.append(max(tail_headroom(vectors, stage, moment, names)))
         rooms[name] = min(found) * 1e3
@@ -147,11 +195,28 @@ def ramp_figures(plots, span_low, span_high, slope, channels):
         figures[f"slope_error_{name}_pct"] = errors[name]
         figures[f"tail_headroom_{name}_mv"] = rooms[name]
         figures[f"fullscale_{name}_us"] = crossings[name] * 1e6
+        figures[f"end_level_{name}_v"] = levels[name]
+        figures[f"m1d_excursion_{name}_mv"] = excursions[name]
     figures["inl_uv"] = worst(residuals, "max")[1]
     figures["slope_error_pct"] = worst(errors, "abs")[1]
     figures["tail_headroom_mv"] = worst(rooms, "min")[1]
     if len(plots) > 1:
         figures["fullscale_shift_uv"] = full_scale_shift(crossings, slopes) * 1e6
+    figures["end_level_v"] = worst(levels, "max")[1]
+    figures["m1d_excursion_mv"] = worst(excursions, "max")[1]
+    return figures
+
+
+def whole_figures(plots, span_low, span_high):
+    """Nonlinearity of the ramp that follows a whole window, per load pattern and the worst."""
+    if not plots:
+        raise MeasureError("no load pattern was run")
+    residuals = {}
+    for name, plot in plots.items():
+        time, ramp, second = second_ramp(name, plot, [])
+        residuals[name] = linearity(time, ramp, span_low, span_high, second)[1] * 1e6
+    figures = {f"inl_{name}_uv": value for name, value in residuals.items()}
+    figures["inl_uv"] = worst(residuals, "max")[1]
     return figures
 
 
@@ -213,11 +278,19 @@ def read_plots(folder, stem, names):
 
 def ramp_command(folder, design):
     from pacro.ramp import load
+    from pacro.ramp.benches import M1D
 
     inputs = load.read_inputs(design)
     plots = read_plots(folder, "ramp", load.patterns(inputs))
     return ramp_figures(plots, design.ramp.span_low, design.ramp.span_high, design.slope_v_per_s,
-                        design.load.channels)
+                        design.load.channels, m1d=M1D, reset_s=design.ramp.reset_us * 1e-6)
+
+
+def whole_command(folder, design):
+    from pacro.ramp import load
+
+    plots = read_plots(folder, "whole", load.patterns(load.read_inputs(design)))
+    return whole_figures(plots, design.ramp.span_low, design.ramp.span_high)
 
 
 def loop_command(folder, design):
@@ -244,7 +317,7 @@ def loop_command(folder, design):
     return figures
 
 
-COMMANDS = {"ramp": ramp_command, "loop": loop_command}
+COMMANDS = {"ramp": ramp_command, "whole": whole_command, "loop": loop_command}
 
 
 def main(argv=None):

@@ -15,15 +15,21 @@ vrst rst 0 pwl(0 {vdd}{% for time, level in bench.rst_points(cycles) %} {{ time 
 {% endmacro %}
 
 {% macro load(bench, levels) %}
+{{ stages(bench) }}
+{% for level in levels %}
+vlevel{{ loop.index }} level{{ loop.index }} 0 dc {{ level | number }}
+{% endfor %}
+{% endmacro %}
+
+{% macro stages(bench) %}
 * comparator stand-ins on a supply of their own, tails biased from diodes of the tail size
 vload load_vdd 0 {vdd}
 ibiasn load_vdd biasn {{ bench.tail_current | number }}
 xbiasn biasn biasn 0 0 sg13_lv_nmos w={{ bench.tail_n[0] | number }}u l={{ bench.tail_n[1] | number }}u ng=1
 ibiasp biasp 0 {{ bench.tail_current | number }}
 xbiasp biasp biasp load_vdd load_vdd sg13_lv_pmos w={{ bench.tail_p[0] | number }}u l={{ bench.tail_p[1] | number }}u ng=1
-{% for level in levels %}
-vlevel{{ loop.index }} level{{ loop.index }} 0 dc {{ level | number }}
-xload{{ loop.index }} load_vdd 0 ramp level{{ loop.index }} biasn biasp {{ bench.stage_name }}
+{% for stage in range(1, bench.inputs.channels + 1) %}
+xload{{ stage }} load_vdd 0 ramp level{{ stage }} biasn biasp {{ bench.stage_name }}
 {% endfor %}
 
 {{ bench.stage_netlist }}

@@ -4,7 +4,8 @@
 * 4 Ut + {{ bench.input_need_mv | number }} mV. The headroom is the least Vds - Vdsat of the amplifier
 * devices, each stack read at its drain-end unit, which is the one that leaves saturation first.
 * The source's own supply current is the larger of the charge phase at every level and the reset
-* phase, where rst steers the current into the twin.
+* phase, where rst steers the current into the twin. The margin and headroom are printed once more at
+* the end level of a calibrated window.
 xdut {{ bench.dut_nets | join(" ") }} {{ bench.source }}
 vdd vdd 0 {vdd}
 iref iref 0 {{ bench.iref | number }}
@@ -22,18 +23,21 @@ rthermal thermal 0 1meg
 {{ line }}
 {% endfor %}
 {% endfor %}
-.control
-set num_threads=1
-set supply_ua = 0
-foreach level {{ bench.op_levels(form) | join(" ") }}
-  alter vout dc = $level
-  op
+{% macro amplifier_rooms() %}
   let margin = (v(xdut.cs) - v(xdut.g2) - 4 * v(thermal)) * 1e3 - {{ bench.input_need_mv | number }}
   let rooms = vector({{ bench.amplifier_copies | length }})
 {% for copy in bench.amplifier_copies %}
   let rooms[{{ loop.index0 }}] = abs({{ copy.probe }}[vds]) - abs({{ copy.probe }}[vdss])
 {% endfor %}
   let headroom = vecmin(rooms) * 1e3
+{% endmacro %}
+.control
+set num_threads=1
+set supply_ua = 0
+foreach level {{ bench.op_levels(form) | join(" ") }}
+  alter vout dc = $level
+  op
+{{ amplifier_rooms() }}
   echo "level_v = $level"
   echo "input_margin_mv = $&margin"
   echo "headroom_mv = $&headroom"
@@ -48,6 +52,14 @@ foreach level {{ bench.op_levels(form) | join(" ") }}
 {% endfor %}
 {% endif %}
 end
+* the highest level at which a calibrated window ends, printed without a limit, because the m1d excursion
+* of the ramp bench bounds the regulation there
+alter vout dc = {{ bench.end_level | number }}
+op
+{{ amplifier_rooms() }}
+echo "window_end_level_v = {{ bench.end_level | number }}"
+echo "input_margin_end_mv = $&margin"
+echo "headroom_end_mv = $&headroom"
 let high = v(vdd)
 alter vrst dc = $&high
 op

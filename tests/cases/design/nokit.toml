@@ -31,6 +31,7 @@ rout_share_uv = 40.0       # nonlinearity shares of the budget
 load_share_uv = 25.0
 leakage_share_uv = 40.0
 recovery_share_uv = 30.0
+window_end_mv = 10.0
 
 [source]
 m1_drop = 0.18

@@ -31,6 +31,7 @@ rout_share_uv = 120.0      # nonlinearity shares of the budget
 load_share_uv = 80.0
 leakage_share_uv = 120.0
 recovery_share_uv = 90.0
+window_end_mv = 10.0
 
 [source]
 m1_drop = 0.20             # V across M1 at tt, set by the replica

@@ -1,0 +1,40 @@
+# margins.window_end_mv that carries the ramp to vdd
+kit = "ihp-sg13g2"
+limits = "signoff/ramp12.limits.toml"
+
+[ramp]
+span_low = 0.10            # V
+span_high = 0.80           # V
+clock_mhz = 20.0
+bits = 12
+window_counts = 5632
+vstart = 0.065             # V
+vstart_resistance = 200.0  # Ohm, largest source resistance of vstart
+reset_us = 2.0
+
+[noise]
+target_uv = 41.0           # design target of the crossing noise, rms
+charging_uv = 35.0         # white noise of M1 and its reference with kT/C, rms
+calibration_interval_s = 1.0
+
+[load]
+channels = 16
+test_input = 0.78          # V, input of the gain calibration near full scale
+tail_current_ua = 0.5      # each pair of a stand-in stage
+
+[margins]
+amp_input_mv = 50.0        # above 4 Ut, Vgs of the amplifier input less Vsg of M2
+amp_headroom_mv = 50.0     # Vds less Vdsat of every amplifier device
+phase_margin_deg = 60.0
+vstart_mv = 5.0            # settling room between vstart and three sigma of load offset
+rout_share_uv = 40.0       # nonlinearity shares of the budget
+load_share_uv = 25.0
+leakage_share_uv = 40.0
+recovery_share_uv = 30.0
+window_end_mv = 400.0
+
+[source]
+m1_drop = 0.18
+m2_width = 1.0
+m2_fingers = 2
+mirror_ratio = 4

@@ -17,12 +17,13 @@ tail each) sit on a supply of their own, with their tails biased from diodes of 
 
 | bench | cell | what it does | figures |
 |---|---|---|---|
-| ramp | ramp12 | two conversions of a whole 5632-count window after a 2 us reset each, once for each of the four load patterns; pacro.ramp.measure fits a least-squares line to the second ramp from 0.10 to 0.80 V | inl_uv, slope_error_pct, fullscale_shift_uv, tail_headroom_mv, and each per pattern |
+| ramp | ramp12 | a gain calibration that ends its own window, then the conversion that is read, ended at the calibrated count and followed by a reset, once for each of the four load patterns; pacro.ramp.measure fits a least-squares line to the second ramp from 0.10 to 0.80 V | inl_uv, slope_error_pct, fullscale_shift_uv, tail_headroom_mv, m1d_excursion_mv, end_level_v, and each per pattern; latest_count, end_count |
+| whole | ramp12 | two conversions of a whole 5632-count window after a 2 us reset each, once for each load pattern, and the same fit on the second ramp | inl_uv and each per pattern |
 | rout | ramp12_source | output held at 15 levels from 0.10 to 0.80 V, Rout from the real part of the output admittance at 1 mHz | rout_min_gohm; per level current_ua, m1_drop_mv, rout_gohm |
 | node | ramp12 | rst low, the ramp held at 15 levels with the 16 stages on the spread pattern, the resistance of the whole node as for rout | rnode_min_gohm, rnode_gohm per level |
 | reset | ramp12 | one whole window, then rst asserted for 2 us | settle_uv, peak_ma, charge_pc, end_level_v |
 | supply | ramp12 | mean current from vdd over one whole window and over the reset after it | idd_ua (the larger), idd_charge_ua, idd_reset_ua |
-| op | ramp12_source | operating point with the output at 0.10 and 0.80 V, and once more in reset | input_margin_mv, headroom_mv per level, source_idd_ua |
+| op | ramp12_source | operating point with the output at 0.10 and 0.80 V, at the highest end level of a calibrated window, and once more in reset | input_margin_mv, headroom_mv per level, input_margin_end_mv, headroom_end_mv, source_idd_ua |
 | loop | ramp12_source | loop gain of the regulation from two AC runs with currents injected into m1d and into the gate of M2 | phase_margin_deg, crossover_khz, loop_gain_db per level |
 | switch | ramp12_tswitch | Ron between ramp and vstart with rst asserted, and the off resistance of the ramp side with the middle node held at the ramp level | ron_kohm, roff_gohm (least of 15 levels) |
 
@@ -45,9 +46,31 @@ netlists of this step).
 
 ## How the figures are read
 
+The converter ends every window at the count of its last gain calibration, so that the ramp stops a
+little above the span and the source stays in regulation. The ramp bench does the same. Its first run
+holds every stand-in at the test input (0.78 V) for a whole window and measures when the ramp passes the
+test input plus three sigma of the offset of the pair that is active there, the latest crossing that a
+channel can have. For ramp12 that pair is the NMOS pair, whose sigma is 12.4 mV in the sizing, so the
+level is 0.817 V. The raw count X_max of that crossing, counted from the fall of `rst`, gives the end of
+later windows as N_end = ceil(X_max (0.81 - vstart) / (0.78 - vstart)), capped at 5632 counts, where
+0.81 V is `span_high` plus `margins.window_end_mv` of the design file. The computation is
+`pacro.ramp.window`, which writes the control lines of the deck too, so the bench and the converter
+model share it. The bench prints X_max and N_end as latest_count and end_count. Each load pattern then
+runs a calibration whose window ends at X_max, a reset in which the stand-ins move from the test input
+to the levels of the pattern, the conversion that is read with `rst` asserted at N_end, and one more
+reset. The runs restart from the deck with `alterparam` and `reset`, so no run starts from `.ic`.
+
 The ramp bench writes one raw file per load pattern. The second ramp starts where `rst` falls for the
 second time, and the fit runs on 4001 equal time steps between its crossings of 0.10 and 0.80 V. The
-slope error is the fitted slope against 3.418 V/ms. The full-scale crossing of a pattern is the time
+slope error is the fitted slope against 3.418 V/ms. The end level is the ramp where `rst` rises to end
+that window. The m1d excursion is the largest distance of the drain of M1 (read as
+`v(xdut.xsource.m1d)`) from its level where the second ramp crosses 0.10 V, from the fall of `rst` that
+starts it through the whole reset after its window. In the rc netlist of ramp12_source (CI run of
+bd5539f) one piece of that net keeps the name m1d and the others are named m1d__*, and the op bench's
+copies read that piece. The ramp bench runs on the schematic of ramp12 until ramp12 is drawn. The op
+bench reads the amplifier once more with the output at the highest level at which a calibrated window
+can end, rounded up to 10 mV (0.85 V for ramp12), and prints it without a limit. The whole bench runs the conversions as before the window change, two whole
+windows per pattern, and reads its second ramp the same way. The full-scale crossing of a pattern is the time
 from the start of its ramp to 0.80 V, and the shift is the spread of those times over the four patterns
 times the mean fitted slope. For every stage the bench reads, as the ramp crosses that stage's level,
 the tail Vds less Vdsat of both pairs, keeps the better one (the pair that switches there), and the row
@@ -135,9 +158,12 @@ the netlists of commit b240c47, with the window cut to 215 us at ff_hot so that 
 0.87 V with the source still in regulation, the residual is 25.6 uV, and m1d stays within 12 mV of its
 level through the reset. In two more such runs, tying the gate of the follower's tail or of the
 amplifier's tail to a separate ideal bias changed the figure by less than 3%. The plan's budget holds
-30 uV for the recovery, which the sizing cannot predict. A path that keeps m1d regulated once M2 runs out
-of room (for example the twin driven by the amplifier through a level shift during the ramp) would
-remove the cause. It changes the circuit of the plan and is left for a reviewed change.
+30 uV for the recovery, which the sizing cannot predict. The plan was then changed so that every window
+ends at the calibrated count, near 0.85 V, where the source is still in regulation. The ramp bench now
+reads its ramp that way, and the worst residual at ff_hot fell from 144.8 to 25.4 uV with m1d held
+within 6.1 mV at every corner (the table above). The whole bench keeps the old sequence for the
+datasheet, and its figure at ff_hot is unchanged at 144.8 uV. Such a ramp follows only a calibration
+that was cut short, and the converter discards it.
 
 **Offset of the reset at the hot corners.** With `rst` asserted the follower's tail is switched off, but
 its NMOS load (10/4 um) still sinks 146 nA from the middle node at ff_hot (30 nA at ss_hot) with its
