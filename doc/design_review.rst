@@ -374,3 +374,66 @@ covers each.
      - The amplifier takes 0.35 of that noise, so M1 stays at 3896 um², and the bench gives 145.8 uV at
        ff_hot. B1 itself is not removed.
      - nonlinearity row at ff_hot (ramp bench in ``signoff run``).
+
+The benches of step 3b led to a change of the plan (Design review of the ramp generator plan, section
+Review of the window change). Every count window now ends at the count of the last gain calibration,
+near the top of the span, so the source stays in regulation until ``rst`` rises, and the follower's
+NMOS load is held at vss while ``rst`` is asserted. That change was reviewed once by reading, which gave
+W1 to W4. The table keeps them with the test or run that covers each here, or the step that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - W1
+     - If the window end came from the channel that gave the calibration count, a channel at minus three
+       sigma would end the window at 0.812 V, and one at plus three sigma would need the ramp at
+       0.826 V to convert 0.80 V, 82 counts past the end.
+     - high
+     - N_end = ceil(X_max (0.81 - vstart) / (V_test - vstart)), capped at 5632, with X_max the largest
+       raw count of every channel in the calibration, counted from the fall of ``rst``. The computation
+       is ``pacro.ramp.window``, for the ramp bench now and the converter model later.
+     - tests/test_window.py (hand counts at +20% and -20% slope and at the cap, X_max the larger of two
+       unequal counts in both orders, garbled and missing counts refused, and the deck's control lines
+       against the Python function in ngspice), the stand-in run of the ramp bench in
+       tests/test_benches.py, and the ramp bench at every corner. The converter model with offsets
+       drawn from minus to plus three sigma follows in step 7 (model:converter).
+   * - W2
+     - With a discarded first conversion and two calibrations after power-up, the first two windows
+       have no count yet and run whole, so the kept calibration follows a whole window and R is 2 to
+       4 LSB wrong for the first second.
+     - high
+     - A calibration ends its own window once its last channel has crossed the test input, and a
+       missed calibration keeps the previous count.
+     - the ramp bench, whose calibration ends its own window at X_max (rst edges at the hand times in
+       the stand-in run of tests/test_benches.py). Power-up and a missed calibration in the converter
+       model follow in step 7 (model:converter).
+   * - W3
+     - A row for the ramp after a whole window would pass at 142.6 uV against 171 uV, but the offset
+       and gain of that conversion were taken on ramps without the recovery, so its full-scale crossing
+       is off by at least 2.1 LSB.
+     - high
+     - Whole windows do not occur in operation, and a conversion that follows one is discarded. That
+       ramp is printed for the datasheet with no limit.
+     - the stretch row nonlinearity_after_whole_window from the whole bench (no limit), and the
+       discarded conversion in the converter model of step 7 (model:converter).
+   * - W4
+     - At ss_hot M2 keeps 3 mV over saturation at 0.80 V, so it is in triode where the window now
+       ends, and no row looks above 0.80 V.
+     - low
+     - The op bench prints the amplifier's headroom and input margin at the highest end level of a
+       calibrated window as well, and the own row m1d_excursion (at most 25 mV) bounds the regulation
+       through the span, the rest of the window and the reset.
+     - m1d_excursion at every corner (ramp bench) and the stretch rows amp_headroom_end and
+       amp_input_margin_end (op bench).
+
+The window ends near 0.85 V for ramp12 rather than at the 0.84 V of the plan. The pair that is active at
+the test input is the NMOS pair of the stand-in, whose sigma in the sizing is 12.4 mV (the pair's figure
+with the kit's current-factor mismatch, as above) rather than 8.7 mV, so the latest calibration crossing
+is at 0.817 V and the window ends at 0.849 V at every corner. The op bench reads the amplifier at 0.85 V
+for that reason.

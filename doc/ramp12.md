@@ -258,7 +258,10 @@ with `rst` asserted as without it (3.61 uA at tt). At 0.10 V the cold corners re
 ngspice against 246 to 291 GOhm predicted, which matters little because the least figure is at 0.80 V.
 The transient above started from a reset, not from the end of a whole window. The benches of step 3b
 (document Testbenches of the ramp generator) run whole windows and gave 158 uV at ff_hot (CI run of 8b569c2) and 145.8 uV after the repair of step 3a (run of a2d03df), where the
-source leaves regulation before the window closes.
+source leaves regulation before the window closes. Since the window ends at the calibrated count (document
+Testbenches of the ramp generator, section How the figures are read), the ramp bench reads 25.4 uV at
+ff_hot on the schematic (run outside CI of `signoff sim signoff/ramp12.toml ramp op whole --schematic` on
+commit 14bb8a8).
 
 The tests (tests/test_netlist_predictions.py) run the xschem netlists of ramp12_source and ramp10_source
 at tt and at the hot corner with the least predicted Rout. They read Rout at the 15 predicted levels
