@@ -8,7 +8,7 @@ import pytest
 from scipy.optimize import brentq
 
 from pacro import kit, spice
-from pacro.ramp import benches, load, measure
+from pacro.ramp import benches, cells, load, measure
 from pacro.ramp import design as design_file
 from pacro.ramp.benches import Bench, BenchError
 from pacro.ramp.cells import add_mos
@@ -53,6 +53,26 @@ def amplifier_cell(without=()):
     return cell
 
 
+# reference of the stand-in source: columns of two 10 um units, unit width in um, each with a dummy
+REFERENCE_COLUMNS, REFERENCE_WIDTH = 2, 2.0
+
+# follower of the stand-in top cell, (width, length) in um; the tail is two 10 um units in series
+FOLLOWER = SimpleNamespace(pair=(4.0, 1.0), load=(2.0, 2.0), enable=(1.0, 0.13), tail=(2.0, 20.0), hold=(0.5, 0.13))
+
+
+def source_cell():
+    cell = amplifier_cell()
+    for column in range(1, REFERENCE_COLUMNS + 1):
+        add_mos(cell, f"MR_{column}", "pmos", Mos(REFERENCE_WIDTH, 20.0), d="iref", g="iref", s="vdd", b="vdd")
+        cell.add(f"MR_{column}_D", "pmos", REFERENCE_WIDTH, 10.0, d="iref", g="vdd", s="iref", b="vdd")
+    return cell
+
+
+def top_cell(follower=FOLLOWER):
+    return cells.ramp_cell(SimpleNamespace(design=SimpleNamespace(name="ramp12"), follower=follower, units=2,
+                                           side=10.0))
+
+
 @pytest.fixture(scope="module")
 def design():
     with pytest.MonkeyPatch.context() as patch:
@@ -83,7 +103,7 @@ def sizing():
 @pytest.fixture(scope="module")
 def decks(design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("benches")
-    return benches.write(design, sizing(), [amplifier_cell(), load.stage_cell()], netlists(folder),
+    return benches.write(design, sizing(), [source_cell(), load.stage_cell(), top_cell()], netlists(folder),
                          folder / "decks", COMMAND)
 
 
@@ -253,7 +273,8 @@ def test_op_missing_group(design, tmp_path, group):
     cell = amplifier_cell(without=(group,))
     message = "ramp12_source has no amplifier tail" if group == "MTL1" else "ramp12_source has no device MPB"
     with pytest.raises(BenchError, match=message):
-        benches.write(design, sizing(), [cell, load.stage_cell()], netlists(tmp_path), tmp_path / "decks", COMMAND)
+        benches.write(design, sizing(), [cell, load.stage_cell(), top_cell()], netlists(tmp_path), tmp_path / "decks",
+                      COMMAND)
 
 
 def test_op_copy_of_column_with_two_gates():
@@ -363,6 +384,109 @@ def test_missing_template():
         benches.render_bench("nosuch.sp.j2")
 
 
+# switch bench: the follower copy
+SLOPE = (HIGH - LOW) / (4096 / 20e6)
+FOLLOW_START = RESET + EDGE
+
+
+def follow_time(level):
+    return FOLLOW_START + (level - VSTART) / SLOPE
+
+
+def follower_block(text):
+    lines = text.splitlines()
+    start = lines.index(".subckt ramp12_follower_copy ramp mid rst iref vdd vss")
+    end = lines.index(".ends", start)
+    return lines[start + 1:end]
+
+
+@pytest.mark.parametrize("form", ["short", "full"])
+def test_switch_follower_copy_has_cell_sizes(decks, form):
+    assert follower_block(decks[(form, "switch")].read_text()) == [
+        "xmfa fa ramp fcs fcs sg13_lv_pmos w=4u l=1u ng=1 m=1",
+        "xmfb mid mid fcs fcs sg13_lv_pmos w=4u l=1u ng=1 m=1",
+        "xmfla fa fa vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1",
+        "xmflb mid fa vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1",
+        "xmfe fen rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
+        "xmft_1 MFT_mid1 iref fen vdd sg13_lv_pmos w=2u l=10u ng=1 m=1",
+        "xmft_2 fcs iref MFT_mid1 vdd sg13_lv_pmos w=2u l=10u ng=1 m=1",
+        "xmfh fa rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1",
+    ]
+
+
+def test_switch_bias_is_a_copy_of_the_reference(decks):
+    parts = dict(elements(decks[("short", "switch")].read_text()))
+    hand = {}
+    for column in range(1, REFERENCE_COLUMNS + 1):
+        prefix = f"xbias_mr_{column}"
+        hand[f"{prefix}_1"] = [f"bias_mr_{column}_mid1", "bias", "vdd", "vdd"]
+        hand[f"{prefix}_2"] = ["bias", "bias", f"bias_mr_{column}_mid1", "vdd"]
+        hand[f"{prefix}_d"] = ["bias", "vdd", "bias", "vdd"]
+    copies = {name: words for name, words in parts.items() if name.startswith("xbias")}
+    assert sorted(copies) == sorted(hand)
+    for name, nets in hand.items():
+        assert copies[name][1:] == [*nets, "sg13_lv_pmos", "w=2u", "l=10u", "ng=1", "m=1"], name
+    assert parts["ibias"] == ["ibias", "bias", "0", f"{IREF:g}"]
+
+
+def test_switch_follower_sources(decks):
+    text = decks[("short", "switch")].read_text()
+    parts = dict(elements(text))
+    assert parts["xtr"] == ["xtr", "ramp_tr", "mid_tr", "vstart_tr", "rst_tr", "0", "ramp12_tswitch"]
+    assert parts["xdc"] == ["xdc", "ramp_dc", "mid_dc", "vstart_dc", "0", "0", "ramp12_tswitch"]
+    assert parts["xfollower_tr"] == ["xfollower_tr", "ramp_tr", "mid_tr", "rst_tr", "bias", "vdd", "0",
+                                     "ramp12_follower_copy"]
+    assert parts["xfollower_dc"][1:4] == ["ramp_dc", "mid_dc", "0"]
+    for side in ("tr", "dc"):
+        assert parts[f"rvstart_{side}"][1:] == [f"vstart_{side}", f"vstart_source_{side}", f"{VSTART_OHM:g}"]
+        assert parts[f"vvstart_{side}"][1:] == [f"vstart_source_{side}", "0", f"{VSTART:g}"]
+    assert parts["vrst_tr"][3:] == ["pwl(0", "{vdd}", f"{RESET:g}", "{vdd}", f"{FOLLOW_START:g}", "0)"]
+
+    # the ideal ramp holds vstart until rst is low, then rises at the design slope to 1 us past span_high
+    corners = [float(word.strip("pwl()")) for word in parts["vramp_tr"][3:]]
+    stop = follow_time(HIGH) + 1e-6
+    assert corners == pytest.approx([0, VSTART, FOLLOW_START, VSTART, stop, HIGH + SLOPE * 1e-6], rel=1e-9, abs=1e-15)
+    times = re.findall(r"^meas tran follow_error_v find follow_error at=(\S+)$", text, re.MULTILINE)
+    assert [float(time) for time in times] == pytest.approx([follow_time(level) for level in SHORT_LEVELS],
+                                                              rel=1e-9)
+
+
+def test_switch_needs_the_top_cell(design, tmp_path):
+    with pytest.raises(BenchError, match="no cell ramp12 to copy the follower of the switch bench from"):
+        benches.write(design, sizing(), [source_cell(), load.stage_cell()], netlists(tmp_path), tmp_path / "decks",
+                      COMMAND)
+
+
+def test_switch_needs_a_follower_on_the_middle_node():
+    top = top_cell()
+    top.instances[1].pins["mid"] = "middle"
+    with pytest.raises(BenchError, match="no transistor of ramp12 is on the middle node of ramp12_tswitch"):
+        benches.follower_lines(top, "ramp12_tswitch")
+
+
+def test_switch_follower_on_a_port_it_cannot_reach():
+    top = top_cell()
+    next(device for device in top.devices if device.name == "MFH").pins["s"] = "vstart"
+    with pytest.raises(BenchError, match="MFH is on vstart, which the follower copy has no port for"):
+        benches.follower_lines(top, "ramp12_tswitch")
+
+
+def test_switch_placed_once():
+    top = top_cell()
+    top.instances.pop()
+    with pytest.raises(BenchError, match="ramp12 places ramp12_tswitch 0 times, not once"):
+        benches.follower_lines(top, "ramp12_tswitch")
+
+
+def test_switch_needs_the_reference():
+    with pytest.raises(BenchError, match="ramp12_source has no device of MR on iref"):
+        benches.reference_copy(amplifier_cell())
+    cell = source_cell()
+    next(device for device in cell.devices if device.name == "MR_2_1").pins["s"] = "vss"
+    with pytest.raises(BenchError, match="MR_2_1 of the reference is on vss"):
+        benches.reference_copy(cell)
+
+
 # stand-in runs
 def stand_in(case, **values):
     text = (CASES / f"{case}.spice").read_text()
@@ -379,7 +503,7 @@ def assemble(deck, cells, corner="tt"):
 
 def series(result, name, count):
     """Every printed value of a figure that a deck prints once per level."""
-    values = re.findall(rf"^{name} = (\S+)\s*$", result.log.read_text(), re.MULTILINE)
+    values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", result.log.read_text(), re.MULTILINE)
     if len(values) != count:
         raise SimulationError(f"{name} is printed {len(values)} times in {result.log}, not {count}")
     return [float(value) for value in values]
@@ -398,6 +522,12 @@ BENDS = {"rout_least_low": -BEND, "rout_least_high": BEND}
 
 # switch
 SWITCH_ON, SWITCH_OFF = 1500.0, 40e9
+
+# switch bench with the ideal follower: gain, offset in V, and the drift (V/s) or the kick (V) with its
+# decay (s) that the transient adds to the error after rst falls
+FOLLOW_GAIN, FOLLOW_OFFSET, FOLLOW_OHM = 0.99, 2e-3, 1e3
+FOLLOW_CASES = {"follow_grows": {"drift": 1.0, "kick": 0.0, "decay": 20e-6},
+                "follow_decays": {"drift": 0.0, "kick": -300e-6, "decay": 20e-6}}
 
 # node, and the load stages alone behind 1e18 Ohm
 NODE_OHM = 5e9
@@ -494,6 +624,34 @@ def direct_deck(decks):
     return path
 
 
+def with_follower(deck, name, follower):
+    """The switch deck with its follower copy replaced by the text of follower."""
+    text = Path(deck).read_text()
+    start = text.index(".subckt ramp12_follower_copy ")
+    end = text.index(".ends\n", start) + len(".ends\n")
+    path = Path(deck).parent.parent / f"switch_{name}.sp"
+    path.write_text(text[:start] + follower + text[end:])
+    return path
+
+
+def follow_hand(case):
+    """Transient and DC error of the ideal follower at each short level, in V."""
+    values = FOLLOW_CASES[case]
+
+    def error(level, extra):
+        # the switch's off resistance on each side loads the follower's source resistance a little
+        target = FOLLOW_GAIN * level - FOLLOW_OFFSET - extra
+        mid = (SWITCH_OFF * target + FOLLOW_OHM * (level + VSTART)) / (SWITCH_OFF + 2 * FOLLOW_OHM)
+        return level - mid
+
+    found = []
+    for level in SHORT_LEVELS:
+        elapsed = follow_time(level) - FOLLOW_START
+        extra = values["drift"] * elapsed + values["kick"] * math.exp(-elapsed / values["decay"])
+        found.append((error(level, extra), error(level, 0.0)))
+    return found
+
+
 def stand_in_runs(decks):
     short = {name: decks[("short", name)] for name in benches.NAMES}
     runs = []
@@ -508,7 +666,13 @@ def stand_in_runs(decks):
                         measures=("rnode_min_gohm",)))
     runs.append(Run("switch", assemble(short["switch"], stand_in("switch_pair", on_ohm=SWITCH_ON,
                                                                  off_ohm=SWITCH_OFF)),
-                    measures=("ron_kohm", "roff_gohm")))
+                    measures=("ron_kohm", "roff_gohm", "follow_shift_uv", "follow_shift_level_v")))
+    switch_pair = stand_in("switch_pair", on_ohm=SWITCH_ON, off_ohm=SWITCH_OFF)
+    for name, values in FOLLOW_CASES.items():
+        follower = stand_in("follower_ideal", gain=FOLLOW_GAIN, offset=FOLLOW_OFFSET, ohm=FOLLOW_OHM,
+                            start=FOLLOW_START, **values)
+        runs.append(Run(name, assemble(with_follower(short["switch"], name, follower), switch_pair),
+                        measures=("follow_shift_uv", "follow_shift_level_v")))
     runs.append(Run("loop", assemble(short["loop"], stand_in("loop_two_pole", **loop_values())),
                     raws=("loop_100mv.raw", "loop_800mv.raw")))
     bank = stand_in("reset_bank", farad=BANK, ampere=CHARGE, on_ohm=RESET_ON)
@@ -565,6 +729,39 @@ def test_switch_resistances(results):
     assert measures["ron_kohm"] == pytest.approx(2 * SWITCH_ON / 1e3, rel=5e-3)
     assert measures["roff_gohm"] == pytest.approx(SWITCH_OFF / 1e9, rel=5e-3)
     assert series(results["switch"], "roff_level_gohm", 15) == pytest.approx([SWITCH_OFF / 1e9] * 15, rel=5e-3)
+
+
+@pytest.mark.parametrize("case, level", [("follow_grows", HIGH), ("follow_decays", LOW)])
+def test_switch_follow_of_ideal_follower(results, case, level):
+    result = results[case]
+    hand = follow_hand(case)
+    assert series(result, "follow_level_v", 15) == pytest.approx(SHORT_LEVELS, abs=1e-9)
+    assert series(result, "follow_error_v", 15) == pytest.approx([each for each, _ in hand], rel=0, abs=1e-8)
+    assert series(result, "follow_dc_error_v", 15) == pytest.approx([each for _, each in hand], rel=0, abs=2e-8)
+
+    # the largest difference, at the top of the span for a drift and at the bottom for a decaying kick
+    shifts = [abs(each - static) * 1e6 for each, static in hand]
+    assert max(shifts) == shifts[SHORT_LEVELS.index(level)] > 150
+    assert result.measures["follow_shift_uv"] == pytest.approx(max(shifts), rel=0, abs=0.05)
+    assert result.measures["follow_shift_level_v"] == pytest.approx(level, abs=1e-9)
+
+
+def test_switch_follow_of_kit_follower(results):
+    # the stand-in top cell's own follower, read against the figures that the deck prints
+    result = results["switch"]
+    moving = series(result, "follow_error_v", 15)
+    static = series(result, "follow_dc_error_v", 15)
+    shifts = [abs(each - still) * 1e6 for each, still in zip(moving, static)]
+    assert result.measures["follow_shift_uv"] == pytest.approx(max(shifts), rel=0, abs=0.05)
+    assert result.measures["follow_shift_level_v"] == SHORT_LEVELS[shifts.index(max(shifts))]
+    assert max(abs(value) for value in static) < 0.05
+
+
+def test_switch_without_follower(decks):
+    deck = with_follower(decks[("short", "switch")], "no_follower", "")
+    run = Run("follow_missing", assemble(deck, stand_in("switch_pair", on_ohm=SWITCH_ON, off_ohm=SWITCH_OFF)))
+    with pytest.raises(SimulationError, match="ngspice reported a failure"):
+        spice.run_one(run, root=RUNS)
 
 
 # loop

@@ -231,6 +231,18 @@ def test_cells_hold_every_device_once(sizing):
         assert len(set(device.pins.values())) == 2
 
 
+def test_ramp_cell_holds_the_gate_of_the_follower_load(sizing):
+    ramp = cells.ramp_cell(sizing)
+    holds = [device for device in ramp.devices if device.name.startswith("MFH")]
+    assert [device.name for device in holds] == ["MFH"]
+    hold = holds[0]
+    assert hold.kind == "nmos" and hold.model == "sg13_lv_nmos"
+    assert hold.pins == {"d": "fa", "g": "rst", "s": "vss", "b": "vss"}
+    assert (hold.w, hold.l, hold.ng) == (*sizing.follower.hold, 1)
+    loads = {device.name: device.pins for device in ramp.devices if device.name in ("MFLA", "MFLB")}
+    assert loads["MFLA"]["g"] == loads["MFLB"]["g"] == loads["MFLA"]["d"] == "fa"
+
+
 @pytest.mark.parametrize("corner", ["tt", "ff_hot"])
 def test_generated_source_carries_the_predicted_current(corner):
     """The xschem netlist written by pacro size, at the output held at mid-span, against its prediction."""

@@ -1,7 +1,9 @@
 """Reset T-switch and follower sizing against hand figures and second simulations."""
 
+import dataclasses
 import math
 import re
+import string
 import tomllib
 from pathlib import Path
 
@@ -315,7 +317,7 @@ def test_follower_gain_meets_target(follower):
 
 
 GAIN_MISS = pytest.mark.xfail(strict=True, reason="listed miss: at 0.10 V and ff_hot the table's 1 - gain is 0.125 "
-                              "against 0.167 from ngspice, 25.3% off, where the load's output device has only "
+                              "against 0.166 from ngspice, 25.1% off, where the load's output device has only "
                               "0.10 V across it")
 
 
@@ -355,3 +357,151 @@ def test_residual_prediction_matches_simulated_follower(leakage):
 def test_residual_within_leakage_share(leakage, corner):
     share = tomllib.loads(switch.DESIGN.read_text())["margins"]["leakage_share_uv"]
     assert leakage[corner]["residual_uv"] < share
+
+
+# hold switch on the gate of the follower's load
+
+HOLD = (0.5, 0.13)
+HOLD_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+TAIL_SIZE = (5.3, 5.0)
+HOLD_TIMES = {"rise": 1e-6, "fall": 2e-6, "edge": 100e-12, "step": 100e-12, "stop": 3e-6}
+
+
+def kit_parameter(name):
+    """A default parameter of the kit's sg13_lv_nmos subcircuit."""
+    text = (kit.model_folder() / "sg13g2_moslv_mod.lib").read_text()
+    header = re.search(r"^\.subckt sg13_lv_nmos d g s b\s*\n\+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    assert header, "no .subckt sg13_lv_nmos in sg13g2_moslv_mod.lib"
+    match = re.search(rf"\b{name}=([0-9.eE+-]+)", header.group(1))
+    assert match, f"no {name} on the sg13_lv_nmos line"
+    return float(match.group(1))
+
+
+def test_kit_drain_constants_are_the_kits():
+    assert switch.KIT_END_DIFFUSION * 1e-6 == pytest.approx(kit_parameter("z1"), rel=1e-9)
+    assert switch.KIT_INNER_DIFFUSION * 1e-6 == pytest.approx(kit_parameter("z2"), rel=1e-9)
+
+
+@pytest.mark.parametrize("width, fingers, area, perimeter", [
+    (0.5, 1, 0.5 * 0.34, 2 * (0.5 + 0.34)),
+    (1.0, 2, 0.5 * 0.38, 2 * (0.5 + 0.38)),
+    (1.5, 3, 0.5 * (0.34 + 0.38), 2 * (0.5 * 2 + 0.34 + 0.38)),
+])
+def test_kit_drain_by_hand(width, fingers, area, perimeter):
+    assert switch.kit_drain(width, fingers) == pytest.approx((area, perimeter), rel=1e-12)
+
+
+def hold_deck(corner):
+    """The follower of the sizing with the hold switch, as tests/cases/switch/hold_follower.spice."""
+    corner = kit.corner(corner)
+    times = HOLD_TIMES
+    values = dict(vdd=corner.vdd, vstart=VSTART, rise=times["rise"], held=times["fall"] - times["rise"],
+                  rise_end=times["rise"] + times["edge"], fall=times["fall"], fall_end=times["fall"] + times["edge"],
+                  tail_current=1e-6, tail_w=TAIL_SIZE[0], tail_l=TAIL_SIZE[1], pair_w=PAIR[0], pair_l=PAIR[1],
+                  load_w=LOAD[0], load_l=LOAD[1], hold_w=HOLD[0], hold_l=HOLD[1], switch_w=SWITCH_WIDTH,
+                  step=times["step"], stop=times["stop"], pulled=switch.HOLD_PULL_REST, recovered=0.9)
+    body = string.Template((CASES / "hold_follower.spice").read_text()).substitute(values)
+    return "\n".join([f"pacro test hold switch, {corner.name}"] + corner.header()) + "\n" + body
+
+
+@pytest.fixture(scope="module")
+def held():
+    runs = [spice.Run(f"{switch.RUNS}/tests/hold_{corner}", hold_deck(corner),
+                      measures=("fa_v", "leak_a", "hold_cap_f", "pull_s", "recovery_s")) for corner in HOLD_CORNERS]
+    values = switch.inputs()
+    found = {}
+    for corner, result in zip(HOLD_CORNERS, spice.run_all(runs)):
+        found[corner] = (switch.hold_figures(corner, LOAD, HOLD, 1e-6, values), result.measures)
+    return found
+
+
+@pytest.mark.parametrize("corner", HOLD_CORNERS)
+def test_hold_level_and_pull_against_ngspice(held, corner):
+    predicted, simulated = held[corner]
+    assert abs(compare(f"load gate level, {corner}", predicted["fa_v"], simulated["fa_v"], "ngspice")) < 0.05
+    # The tables leave out the rst edge, the overlap of the switch and the tail current that dies away
+    # during the pull, so they read the time 5 to 30% short.
+    assert abs(compare(f"pull to a tenth, {corner}", predicted["pull_s"], simulated["pull_s"], "ngspice")) < 0.35
+    assert simulated["recovery_s"] < 0.02 * (0.10 - VSTART) / switch.inputs().slope
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_hot"])
+def test_hold_leakage_against_ngspice(held, corner):
+    predicted, simulated = held[corner]
+    assert abs(compare(f"hold switch leakage, {corner}", predicted["leak_a"], simulated["leak_a"], "ngspice")) < 0.1
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hot"])
+def test_hold_capacitance_against_ngspice(held, corner):
+    predicted, simulated = held[corner]
+    assert abs(compare(f"hold switch drain, {corner}", predicted["hold_cap_f"], simulated["hold_cap_f"],
+                       "ngspice")) < 0.1
+
+
+def hold_found(pull=1e-9, leak=1e-3, cap=1e-3):
+    return {"pull_s": pull, "leak_share": leak, "cap_share": cap}
+
+
+PULL_LIMIT = 20e-9
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["narrow first", "wide first"])
+def test_pick_hold_takes_the_narrowest(order):
+    figures = {0.5: {"tt": hold_found(PULL_LIMIT * 1.001), "ff_hot": hold_found()},
+               1.0: {"tt": hold_found(PULL_LIMIT * 0.999), "ff_hot": hold_found()},
+               2.0: {"tt": hold_found(), "ff_hot": hold_found()}}
+    ordered = dict(list(figures.items())[::order])
+    assert switch.pick_hold(ordered, PULL_LIMIT) == 1.0
+    figures[0.5]["tt"] = hold_found(PULL_LIMIT)
+    assert switch.pick_hold(dict(list(figures.items())[::order]), PULL_LIMIT) == 0.5
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["tt first", "ff_hot first"])
+def test_pick_hold_names_the_slowest_corner(order):
+    found = {"tt": hold_found(PULL_LIMIT * 1.5), "ff_hot": hold_found(PULL_LIMIT * 1.2)}
+    figures = {0.5: dict(list(found.items())[::order])}
+    with pytest.raises(FollowerError, match=r"up to 0.5 um .* within 20 ns at tt: it takes 30 ns"):
+        switch.pick_hold(figures, PULL_LIMIT)
+
+
+@pytest.mark.parametrize("name, limit, message", [
+    ("leak_share", switch.HOLD_LEAK_SHARE, "leaks 0.0101 of the load's current into its gate at ff_hot, above 0.01"),
+    ("cap_share", switch.HOLD_CAP_SHARE, "is 0.0505 of the capacitance on its gate at ff_hot, above 0.05"),
+])
+@pytest.mark.parametrize("order", [1, -1], ids=["tt first", "ff_hot first"])
+def test_pick_hold_just_past_and_inside_a_limit(name, limit, message, order):
+    def figures(factor):
+        found = {"tt": hold_found(**{name[:name.index("_")]: limit * 0.5}),
+                 "ff_hot": hold_found(**{name[:name.index("_")]: limit * factor})}
+        return {0.5: dict(list(found.items())[::order])}
+
+    with pytest.raises(FollowerError, match=message):
+        switch.pick_hold(figures(1.01), PULL_LIMIT)
+    assert switch.pick_hold(figures(0.99), PULL_LIMIT) == 0.5
+
+
+@pytest.mark.parametrize("figures, message", [
+    ({}, "no hold switch figures"),
+    ({0.5: {}}, "no corner figures for the hold switch of 0.5 um"),
+    ({0.5: {"tt": hold_found()}, 1.0: {"ff_hot": hold_found()}}, "of 1 um has figures at ff_hot, not at tt"),
+    ({0.5: {"tt": hold_found(pull=float("nan"))}}, "pull_s = nan of the hold switch of 0.5 um at tt"),
+    ({0.5: {"tt": hold_found(leak=-1e-3)}}, "leak_share = -0.001 of the hold switch"),
+    ({0.5: {"tt": hold_found(cap=True)}}, "cap_share = True of the hold switch"),
+    ({0.5: {"tt": {"pull_s": 1e-9, "leak_share": 1e-3}}}, "cap_share = None of the hold switch"),
+])
+def test_pick_hold_garbled_figures(figures, message):
+    with pytest.raises(FollowerError, match=message):
+        switch.pick_hold(figures, PULL_LIMIT)
+
+
+def test_follower_of_the_sizing_has_its_hold_switch(follower):
+    assert follower.hold == HOLD
+    assert sorted(follower.hold_figures) == sorted(FOLLOWER_CORNERS)
+
+
+def test_follower_deck_holds_the_hold_switch_off(follower):
+    deck = switch.follower_deck(follower, SWITCH_WIDTH, "ff_hot")
+    assert "\nxhold diode rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1\n" in deck
+    assert "\nvrst rst 0 0\n" in deck
+    with pytest.raises(FollowerError, match="has no hold switch"):
+        switch.follower_deck(dataclasses.replace(follower, hold=None), SWITCH_WIDTH, "ff_hot")

@@ -39,6 +39,12 @@ AMPLIFIER = (("sink_m1d", "MKA", "nmos"), ("sink_vref", "MKB", "nmos"), ("shifte
 # testbench nets on the ports of the source cell in the op bench
 SOURCE_NETS = {"vdd": "vdd", "vss": "0", "iref": "iref", "rst": "rst", "out": "out"}
 
+# the switch bench's copy of the follower: its ports, each a net of the top cell or the switch's middle
+# node, and the reference group of the source cell that biases its tail
+FOLLOWER_PORTS = ("ramp", "mid", "rst", "iref", "vdd", "vss")
+REFERENCE = "MR"
+FOLLOW_AFTER = 1e-6     # s, the ideal ramp runs on past span_high
+
 
 class BenchError(RuntimeError):
     pass
@@ -157,6 +163,7 @@ class Bench:
     stage_cell: object
     stage_netlist: str
     stage_sizes: object
+    top_cell: object = None
 
     # cell names, all after the design
     @property
@@ -337,6 +344,89 @@ class Bench:
         ports = dict(zip(self.source_cell.ports, self.dut_nets))
         return [copy_group(self.source_cell, group, label, ports) for label, group in self.amplifier_groups]
 
+    # follower of the switch bench
+    @property
+    def follower_name(self):
+        return f"{self.name}_follower_copy"
+
+    @property
+    def follower_lines(self):
+        return follower_lines(self.top_cell, self.switch)
+
+    @property
+    def bias_lines(self):
+        return [f"x{device.name} {' '.join(device.pins.values())} {device.model} w={number(device.w)}u "
+                f"l={number(device.l)}u ng={device.ng} m=1" for device in reference_copy(self.source_cell)]
+
+    @property
+    def slope(self):
+        return self.design.slope_v_per_s
+
+    @property
+    def follow_start(self):
+        """Time at which rst has fallen and the ideal ramp leaves vstart."""
+        return self.reset_s + EDGE
+
+    def follow_time(self, level):
+        return self.follow_start + (level - self.vstart) / self.slope
+
+    @property
+    def follow_stop(self):
+        return self.follow_time(self.design.ramp.span_high) + FOLLOW_AFTER
+
+    @property
+    def follow_stop_level(self):
+        return self.vstart + self.slope * (self.follow_stop - self.follow_start)
+
+
+def follower_lines(top, switch):
+    """Every transistor of the top cell (the follower of the T-switch), as lines of a subcircuit whose ports
+    are FOLLOWER_PORTS. The switch's middle node is the port mid."""
+    if top is None:
+        raise BenchError("no top cell to copy the follower of the switch bench from")
+    placed = [instance for instance in top.instances if instance.cell == switch]
+    if len(placed) != 1:
+        raise BenchError(f"{top.name} places {switch} {len(placed)} times, not once")
+    nets = {placed[0].pins["mid"]: "mid"}
+    for port in FOLLOWER_PORTS:
+        if port != "mid" and port in top.ports:
+            nets[port] = port
+    devices = [device for device in top.devices if device.kind in ("nmos", "pmos")]
+    if not any(placed[0].pins["mid"] in device.pins.values() for device in devices):
+        raise BenchError(f"no transistor of {top.name} is on the middle node of {switch}")
+    lines = []
+    for device in devices:
+        pins = []
+        for net in device.pins.values():
+            if net in top.ports and net not in nets:
+                raise BenchError(f"{top.name}: {device.name} is on {net}, which the follower copy has no port for")
+            pins.append(nets.get(net, net))
+        lines.append(f"x{device.name.lower()} {' '.join(pins)} {device.model} w={number(device.w)}u "
+                     f"l={number(device.l)}u ng={device.ng} m=1")
+    return lines
+
+
+def reference_copy(cell, group=REFERENCE):
+    """Every device of the reference group, its dummies included, as bench devices on the net bias, so
+    that the copy has the reference's own current density and gate capacitance."""
+    devices = [device for device in cell.devices if device.name.startswith(f"{group}_")]
+    if not any(device.pins["g"] == "iref" and device.pins["d"] == "iref" for device in devices):
+        raise BenchError(f"{cell.name} has no device of {group} on iref to bias the follower copy from")
+    inner = column_nets(cell)
+    nets = {"iref": "bias", "vdd": "vdd"}
+    copied = []
+    for device in devices:
+        pins = {}
+        for pin, net in device.pins.items():
+            if net in nets:
+                pins[pin] = nets[net]
+            elif net in inner and net.startswith(f"{group}_"):
+                pins[pin] = f"bias_{net.lower()}"
+            else:
+                raise BenchError(f"{cell.name}: {device.name} of the reference is on {net}")
+        copied.append(Device(f"bias_{device.name.lower()}", device.kind, pins, device.w, device.l, device.ng))
+    return copied
+
 
 def stage_block(netlist, name):
     """The .subckt of one cell from an xschem netlist, as it stands in the file."""
@@ -360,8 +450,10 @@ def write(design, sizing, cells, netlists, out, command):
         stage_netlist = stage_block(netlists[stage], stage)
     except SchematicError as error:
         raise BenchError(str(error)) from None
+    if design.name not in by_name:
+        raise BenchError(f"no cell {design.name} to copy the follower of the switch bench from")
     bench = Bench(design=design, iref=sizing.source.iref, source_cell=by_name[source], stage_cell=by_name[stage],
-                  stage_netlist=stage_netlist, stage_sizes=sizing.load.sizes)
+                  stage_netlist=stage_netlist, stage_sizes=sizing.load.sizes, top_cell=by_name[design.name])
     written = {}
     for form in FORMS:
         folder = Path(out) / form

@@ -141,7 +141,8 @@ def ramp_cell(sizing):
     cell.place("source", f"{name}_source", vdd="vdd", vss="vss", iref="iref", rst="rst", out="ramp")
     cell.place("switch", f"{name}_tswitch", ramp="ramp", mid="mid", vstart="vstart", rst="rst", vss="vss")
 
-    # follower of the ramp on the middle node, off while rst is asserted
+    # follower of the ramp on the middle node, off while rst is asserted, when MFH holds the gate of its
+    # load at vss
     follower = sizing.follower
     pair, load = fingered(follower.pair), fingered(follower.load)
     add_mos(cell, "MFA", "pmos", pair, d="fa", g="ramp", s="fcs", b="fcs")
@@ -150,6 +151,7 @@ def ramp_cell(sizing):
     add_mos(cell, "MFLB", "nmos", load, d="mid", g="fa", s="vss", b="vss")
     add_mos(cell, "MFE", "pmos", fingered(follower.enable), d="fen", g="rst", s="vdd", b="vdd")
     add_mos(cell, "MFT", "pmos", fingered(follower.tail), d="fcs", g="iref", s="fen", b="vdd")
+    add_mos(cell, "MFH", "nmos", fingered(follower.hold), d="fa", g="rst", s="vss", b="vss")
 
     # bank, top plate on the ramp
     for index in range(1, sizing.units + 1):

@@ -44,6 +44,8 @@ def sizes_table(sizing):
         ("follower mirror", "nmos", f"{sizing.follower.load[0]:g}/{sizing.follower.load[1]:g}", 1, ""),
         ("follower tail, enable", "pmos", f"{sizing.follower.tail[0]:g}/{sizing.follower.tail[1]:g}, "
                                           f"{sizing.follower.enable[0]:g}/{sizing.follower.enable[1]:g}", 1, ""),
+        ("hold switch of the follower's load", "nmos", f"{sizing.follower.hold[0]:g}/{sizing.follower.hold[1]:g}", 1,
+         ""),
         ("bank", "cap_cmim", f"{sizing.units} x {sizing.side:g} x {sizing.side:g}", "", f"{sizing.units * sizing.side ** 2:.0f}"),
     ]
     return table(("part", "device", "W/L (um)", "fingers", "gate or MIM area (um2)"), rows)
@@ -93,6 +95,15 @@ def load_table(sizing):
                   "active at span_low"), rows)
 
 
+def hold_table(sizing):
+    rows = [(name, f"{figures['fa_v'] * 1e3:.0f}", f"{figures['fa_cap_f'] * 1e15:.0f}",
+             f"{figures['hold_cap_f'] * 1e15:.2f}", f"{figures['pull_s'] * 1e9:.2f}", f"{figures['leak_a'] * 1e12:.3g}",
+             f"{figures['leak_share'] * 100:.3f}")
+            for name, figures in sizing.follower.hold_figures.items()]
+    return table(("corner", "load gate (mV)", "load gate (fF)", "switch drain (fF)", "pull to a tenth (ns)",
+                  "leakage (pA)", "of the load current (%)"), rows)
+
+
 def report(sizing, command):
     design = sizing.design
     return "\n\n".join([
@@ -103,6 +114,7 @@ def report(sizing, command):
         "Sizes\n\n" + sizes_table(sizing),
         "Predictions per corner (15 levels from span_low to span_high)\n\n" + prediction_table(sizing),
         "Noise at the full-scale crossing, uV rms\n\n" + noise_table(sizing),
+        "Hold switch of the follower's load\n\n" + hold_table(sizing),
         "Load stand-in\n\n" + load_table(sizing),
         "Margins of the plan\n\n" + margin_table(sizing),
     ]) + "\n"

@@ -607,6 +607,8 @@ def summary(sizing):
         "iref_ua": sizing.source.iref * 1e6,
         "switch": {"width_um": sizing.switch.width, "fingers": sizing.switch.fingers,
                    "corners": sizing.switch.figures},
+        "follower_hold": {"width_um": sizing.follower.hold[0], "length_um": sizing.follower.hold[1],
+                          "corners": sizing.follower.hold_figures},
         "corners": {name: {
             "current_ua": state.current * 1e6, "m1_drop_mv": state.vsd1 * 1e3,
             "slope_error_pct": slope_error(sizing, name),

@@ -30,6 +30,7 @@ LOAD_LENGTHS = (0.5, 1.0, 2.0, 4.0)
 LOAD_WIDTHS = (1.0, 2.0, 4.0, 6.0, 10.0, 20.0)
 TAIL = (4.0, 1.0)
 ENABLE = (1.0, 0.13)
+HOLD_WIDTHS = tables.FINGERS
 LEVELS = (0.10, 0.15, 0.20, 0.25, 0.30, 0.40, 0.50, 0.60, 0.70, 0.80)
 GAIN_TARGET = 0.995
 INPUT_CAP_LIMIT = 20e-15
@@ -63,6 +64,7 @@ class Inputs:
     span_low: float
     span_high: float
     slope: float
+    slope_max_pct: float
 
 
 def inputs(design=DESIGN):
@@ -78,7 +80,8 @@ def inputs(design=DESIGN):
     if ramp is None:
         raise SwitchError(f"design {design!r} has no ramp inputs")
     return Inputs(vstart=ramp.vstart, vstart_resistance=ramp.vstart_resistance, reset_s=ramp.reset_us * 1e-6,
-                  span_low=ramp.span_low, span_high=ramp.span_high, slope=design.slope_v_per_s)
+                  span_low=ramp.span_low, span_high=ramp.span_high, slope=design.slope_v_per_s,
+                  slope_max_pct=design.spec.slope_max_pct)
 
 
 def reset_limit(limits=kit.LIMITS):
@@ -358,6 +361,21 @@ class GridDevice:
         point["vdsat"] = point.pop("vdss")
         return point
 
+    def grid_value(self, quantity, vds, vgs):
+        """One quantity (scaled to the width where it scales with it) at a drain and gate voltage of the grid's
+        span. Currents and conductances are interpolated in log along the drain above its first step, and
+        linearly from 0 V below it."""
+        if not 0 <= vds <= self.vds[-1] + 1e-9 or not self.vgs[0] - 1e-9 <= vgs <= self.vgs[-1] + 1e-9:
+            raise FollowerError(f"{self.device} {self.width:g}/{self.length:g} um at {self.corner}: "
+                                f"{vds:.3f} V drain, {vgs:.3f} V gate is outside the table")
+        values = self.values[quantity]
+        column = np.array([np.interp(vgs, self.vgs, row) for row in values])
+        if quantity in self.LOGARITHMIC and vds >= self.vds[1]:
+            value = math.exp(float(np.interp(vds, self.vds[1:], np.log(np.maximum(column[1:], 1e-30)))))
+        else:
+            value = float(np.interp(vds, self.vds, column))
+        return value * self.width * 1e-6 if quantity in ("ids", "gm", "gds", "cgg") else value
+
     def conductance(self, vgs):
         """Channel conductance over the first drain step of the table at a gate voltage (S)."""
         step = float(self.vds[1])
@@ -407,7 +425,8 @@ def device_sigma(coefficients, width, length, gm_id):
 @dataclass
 class Follower:
     """Sizes as (width, length) in um. The pair sits in its own n-well on its common source, the tail and
-    the enable switch have theirs on vdd, and the enable switch is on the vdd side of the tail."""
+    the enable switch have theirs on vdd, and the enable switch is on the vdd side of the tail. The hold
+    switch holds the gate of the load at vss while rst is asserted."""
 
     pair: tuple
     load: tuple
@@ -416,6 +435,8 @@ class Follower:
     tail_current: float
     gain_target: float
     figures: dict
+    hold: tuple = None
+    hold_figures: dict = field(default_factory=dict)
 
     def shortfalls(self):
         """Levels below the tail limit where the gain misses its target, as (corner, level, gain)."""
@@ -539,8 +560,9 @@ def size_follower(design=DESIGN, tail_current=1e-6, corners=None, tail=TAIL, ena
         raise FollowerError(f"no follower candidate works at every corner ({reasons})")
 
     _, pair, load, figures = best
+    hold, hold_figures = size_hold(values, load, tail_current, corners, devices=devices)
     follower = Follower(pair=pair, load=load, tail=tuple(tail), enable=tuple(enable), tail_current=tail_current,
-                        gain_target=gain_target, figures=figures)
+                        gain_target=gain_target, figures=figures, hold=hold, hold_figures=hold_figures)
     missed = follower.shortfalls()
     if strict and missed:
         corner, level, gain = min(missed, key=lambda each: each[2])
@@ -548,6 +570,127 @@ def size_follower(design=DESIGN, tail_current=1e-6, corners=None, tail=TAIL, ena
                             f"the best follower (pair {pair[0]:g}/{pair[1]:g} um, load {load[0]:g}/{load[1]:g} um) "
                             f"reaches {gain:.4f} at {level:g} V, {corner}")
     return follower
+
+
+# hold switch on the gate of the follower's load
+
+# drain of a device drawn without ad and pd, as the kit's model makes it (its z1 and z2, in um)
+KIT_END_DIFFUSION = 0.34
+KIT_INNER_DIFFUSION = 0.38
+
+HOLD_PULL_SHARE = 0.01          # of the reset, for fa to fall to HOLD_PULL_REST of its level
+HOLD_PULL_REST = 0.1
+HOLD_LEAK_SHARE = 0.01          # of the load's current
+HOLD_CAP_SHARE = 0.05           # of the capacitance on fa, which sets its recovery after rst falls
+PULL_POINTS = 200
+
+
+def kit_drain(width, fingers):
+    """Drain area (um2) and perimeter (um) that the kit's model gives a device drawn without them."""
+    finger = width / fingers
+    if fingers % 2:
+        inner = (fingers - 1) / 2
+        return (finger * (KIT_END_DIFFUSION + inner * KIT_INNER_DIFFUSION),
+                2 * (finger * (inner + 1) + KIT_END_DIFFUSION + inner * KIT_INNER_DIFFUSION))
+    return finger * KIT_INNER_DIFFUSION / 2 * fingers, (finger + KIT_INNER_DIFFUSION) * fingers
+
+
+def hold_figures(corner, load, hold, tail_current, values, devices=None):
+    """What a hold switch of hold = (width, length) does at one corner, from the tables.
+
+    fa sits at the Vgs of the load's diode at half the tail current and carries the gates of both load
+    devices and the switch's drain. pull_s is the time the switch, on at vdd, takes to pull fa down to
+    HOLD_PULL_REST of that level, with the gate capacitance of the load at each voltage on the way (the
+    diode's drain on fa, the other's on the middle node at vstart). leak_a is its off current into fa
+    during the ramp, channel and drain junction, and hold_cap_f the capacitance it adds to fa.
+    """
+    corner = corner_of(corner)
+    devices = devices if devices is not None else {}
+
+    def device(size):
+        key = ("nmos", corner.name, tuple(size))
+        if key not in devices:
+            devices[key] = GridDevice("nmos", corner.name, size[1], size[0])
+        return devices[key]
+
+    half = tail_current / 2
+    load_device = device(load)
+    level = load_device.diode(half)["vgs"]
+
+    width, length = hold
+    width = positive("hold switch width", width)
+    holder = device((width, length))
+    fingers = holder.fingers
+    table = tables.load("nmos", corner.name)
+    if abs(holder.vgs[0]) > 1e-9 or abs(holder.vgs[-1] - corner.vdd) > 1e-9:
+        raise FollowerError(f"the nmos table at {corner.name} does not sweep the gate from 0 V to vdd")
+    curves = table.curves(length, level, finger=width / fingers)
+    area, perimeter = kit_drain(width, fingers)
+    junction_leak, _, junction_cap = table.junction(level, area, perimeter, width, fingers)
+    leak = float(curves["ids"][0]) * width * 1e-6 + junction_leak
+    hold_cap = float(curves["cgd"][0]) * width * 1e-6 + junction_cap
+
+    voltages = np.linspace(HOLD_PULL_REST * level, level, PULL_POINTS)
+    capacitance = np.array([load_device.grid_value("cgg", voltage, voltage)
+                            + load_device.grid_value("cgg", values.vstart, voltage) for voltage in voltages]) + hold_cap
+    current = np.array([holder.grid_value("ids", voltage, corner.vdd) for voltage in voltages])
+    pull = float(np.sum((capacitance[1:] / current[1:] + capacitance[:-1] / current[:-1]) / 2 * np.diff(voltages)))
+    return {"fa_v": level, "fa_cap_f": float(capacitance[-1]), "hold_cap_f": hold_cap,
+            "cap_share": hold_cap / float(capacitance[-1]), "pull_s": pull, "leak_a": leak, "leak_share": leak / half}
+
+
+def pick_hold(figures, pull_limit, leak_limit=HOLD_LEAK_SHARE, cap_limit=HOLD_CAP_SHARE):
+    """Narrowest width whose pull-down takes at most pull_limit (s) at every corner. figures maps each width
+    to {corner: hold_figures}. A wider switch only leaks more into fa and loads it more, so the narrowest
+    one is refused when its leakage or its share of fa's capacitance is above its limit at any corner."""
+    if not figures:
+        raise FollowerError("no hold switch figures")
+    corners = None
+    for width, found in figures.items():
+        if not found:
+            raise FollowerError(f"no corner figures for the hold switch of {width:g} um")
+        if corners is None:
+            corners = set(found)
+        elif set(found) != corners:
+            raise FollowerError(f"the hold switch of {width:g} um has figures at {', '.join(sorted(found))}, not at "
+                                f"{', '.join(sorted(corners))}")
+        for corner, each in found.items():
+            for name in ("pull_s", "leak_share", "cap_share"):
+                value = each.get(name)
+                if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                        or value < 0):
+                    raise FollowerError(f"{name} = {value!r} of the hold switch of {width:g} um at {corner} is not "
+                                        f"a valid figure")
+
+    chosen = next((width for width in sorted(figures)
+                   if all(each["pull_s"] <= pull_limit for each in figures[width].values())), None)
+    if chosen is None:
+        widest = max(figures)
+        corner = max(figures[widest], key=lambda name: figures[widest][name]["pull_s"])
+        raise FollowerError(f"no hold switch up to {widest:g} um pulls the gate of the follower's load to vss "
+                            f"within {pull_limit * 1e9:.4g} ns at {corner}: it takes "
+                            f"{figures[widest][corner]['pull_s'] * 1e9:.4g} ns")
+    found = figures[chosen]
+    corner = max(found, key=lambda name: found[name]["leak_share"])
+    if found[corner]["leak_share"] > leak_limit:
+        raise FollowerError(f"the hold switch of {chosen:g} um leaks {found[corner]['leak_share']:.3g} of the "
+                            f"load's current into its gate at {corner}, above {leak_limit:g}")
+    corner = max(found, key=lambda name: found[name]["cap_share"])
+    if found[corner]["cap_share"] > cap_limit:
+        raise FollowerError(f"the hold switch of {chosen:g} um is {found[corner]['cap_share']:.3g} of the "
+                            f"capacitance on its gate at {corner}, above {cap_limit:g}")
+    return chosen
+
+
+def size_hold(values, load, tail_current, corners, widths=HOLD_WIDTHS, devices=None):
+    """The hold switch at the least length, because off at the hot corners a longer NMOS of this kit leaks
+    more, and at the narrowest width of pick_hold. Returns (width, length) and its figures per corner."""
+    figures = {width: {corner_of(corner).name: hold_figures(corner, load, (width, LENGTH), tail_current, values,
+                                                            devices)
+                       for corner in corners}
+               for width in widths}
+    width = pick_hold(figures, HOLD_PULL_SHARE * values.reset_s)
+    return (width, LENGTH), figures[width]
 
 
 # leakage of the ramp-side switch
@@ -632,11 +775,14 @@ class Leakage:
 
 
 def follower_deck(follower, width, corner, design=DESIGN):
-    """DC sweep of the ramp through the follower, with both switches off and vstart through its resistance.
+    """DC sweep of the ramp through the follower, with both switches and the hold switch off and vstart
+    through its resistance.
 
     The tail is mirrored from an ideal current into a twin of the tail device.
     """
     corner = corner_of(corner)
+    if follower.hold is None:
+        raise FollowerError(f"{follower!r} has no hold switch")
     values = inputs(design)
     fingers = switch_fingers(width)
 
@@ -659,6 +805,7 @@ def follower_deck(follower, width, corner, design=DESIGN):
               pmos("xminus", "mid", "mid", "common", "common", follower.pair),
               nmos("xdiode", "diode", "diode", "vss", follower.load),
               nmos("xload", "mid", "diode", "vss", follower.load),
+              nmos("xhold", "diode", "rst", "vss", follower.hold),
               "vsense ramp drain 0",
               f"xmramp drain rst mid vss sg13_lv_nmos w={width:g}u l={LENGTH:g}u ng={fingers}",
               f"xmstart mid rst pin vss sg13_lv_nmos w={width:g}u l={LENGTH:g}u ng={fingers}"]
