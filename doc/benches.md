@@ -24,7 +24,7 @@ tail each) sit on a supply of their own, with their tails biased from diodes of 
 | supply | ramp12 | mean current from vdd over one whole window and over the reset after it | idd_ua (the larger), idd_charge_ua, idd_reset_ua |
 | op | ramp12_source | operating point with the output at 0.10 and 0.80 V, and once more in reset | input_margin_mv, headroom_mv per level, source_idd_ua |
 | loop | ramp12_source | loop gain of the regulation from two AC runs with currents injected into m1d and into the gate of M2 | phase_margin_deg, crossover_khz, loop_gain_db per level |
-| switch | ramp12_tswitch | Ron between ramp and vstart with rst asserted, and the off resistance of the ramp side with the middle node held at the ramp level | ron_kohm, roff_gohm (least of 15 levels) |
+| switch | ramp12_tswitch | Ron between ramp and vstart with rst asserted, and the off resistance of the ramp side with the middle node held at the ramp level; then a copy of the follower drives the middle node from an ideal ramp after a reset, and its error at each level is held against its DC error | ron_kohm, roff_gohm (least of 15 levels); follow_error_v and follow_dc_error_v per level (follow_level_v), follow_shift_uv (their largest difference) at follow_shift_level_v |
 
 The two forms differ only in counts.
 
@@ -74,6 +74,22 @@ The bench also reads the current from vdd at each level and once more with `rst`
 twin takes the charging current, and prints the larger as source_idd_ua, the stretch row
 source_supply_current.
 
+The switch bench runs on the extracted ramp12_tswitch alone, which holds no follower, and it cannot
+place ramp12 without a second copy of the switch in the deck. It holds its own copy of the follower
+instead, written from the cell description as a subcircuit of the bench with every transistor of
+ramp12 at its drawn size, the hold switch included, and with the follower's tail biased from a copy of
+the whole reference on an ideal `iref`. One copy drives a third instance of the switch. `rst` is
+asserted for the 2 us of the reset and falls, and an ideal ramp leaves `vstart` at 3.418 V/ms once `rst`
+is low. The bench reads v(ramp) - v(mid) as the ramp passes each of the 15 levels (71 in the full form)
+and compares it with the DC error of a second copy, held at the same level with `rst` low. The figure
+follow_shift_uv is their largest difference, and follow_shift_level_v is where it occurs. The whole
+reference holds about 70% of the gate area on `iref` in the block, so the kick that the follower's tail
+gives its gate as `rst` falls settles much as it does there. With one column of the reference alone (a
+twentieth of the area, at a twentieth of `iref`) the bench read 94 uV at 0.10 V at ff_hot, against 24 uV
+with the whole reference. The short form agrees within 2 uV with runs at a 10 ns step and at `reltol`
+of 1e-5 at ss_cold and ff_hot. These three comparisons are runs outside CI on the short deck of commit
+f9b11cf and the extracted switch.
+
 ## Results on the schematic
 
 These are the figures of the signoff run in CI on commit 8b569c2 (two cores, clean clone), with every
@@ -121,6 +137,24 @@ with every binding row and own row met on the schematic:
 The full-scale shift is at most 35.2 uV (ff_hot), the 20 mismatch samples give 57.6 to 63.7 GOhm, and
 node_resistance still reads -5.32 GOhm at ff_hot.
 
+The follower part of the switch bench, run outside CI with `signoff sim signoff/ramp12.toml switch` on
+commit f9b11cf (short form, extracted ramp12_tswitch), gives the follower's DC error at the ends of the
+span and the largest difference of its error after a reset from that DC error:
+
+| corner | DC error at 0.10 V (mV) | DC error at 0.80 V (mV) | largest difference (uV) | at (V) | difference at 0.10 V (uV) |
+|---|---|---|---|---|---|
+| tt | -2.25 | 13.79 | 19.8 | 0.80 | 9.6 |
+| ss_cold | -3.93 | 10.14 | 75.1 | 0.80 | 6.9 |
+| ss_hot | -1.34 | 20.53 | 19.7 | 0.80 | 18.3 |
+| ff_cold | -2.18 | 11.22 | 12.9 | 0.80 | 6.9 |
+| ff_hot | 10.84 | 37.72 | 23.7 | 0.10 | 23.7 |
+
+The middle node follows the ramp within its DC error once the ramp reaches 0.10 V, to 24 uV or better up
+to 0.70 V at every corner. At ss_cold the difference grows to 75 uV at 0.80 V. The sizing's tables put the
+follower's tail out of saturation above 0.64 V there, so its current and bandwidth fall and the middle
+node lags the ramp. The full form of the same commit gives the same largest differences within 1.8 uV
+(19.7, 75.0, 19.7, 12.9 and 21.9 uV).
+
 ## What the benches found
 
 **Recovery at the fast corners.** At ff_hot the residual of every pattern is 154 to 158 uV, and almost
@@ -140,11 +174,29 @@ of room (for example the twin driven by the amplifier through a level shift duri
 remove the cause. It changes the circuit of the plan and is left for a reviewed change.
 
 **Offset of the reset at the hot corners.** With `rst` asserted the follower's tail is switched off, but
-its NMOS load (10/4 um) still sinks 146 nA from the middle node at ff_hot (30 nA at ss_hot) with its
-gate near 0 V. That current comes from `vstart` through 200 Ohm and the vstart-side switch, so the ramp
-settles 80 uV below the unloaded level at ff_hot. An operating point with `rst` asserted, run outside CI
-on the same netlists, gives 80.5 uV and the currents above. The reset row still holds. The sizing's discharge runs leave the follower out, and it has not
-run them at ff_hot.
+its NMOS load (10/4 um) still sinks 146 nA from the middle node at ff_hot (30 nA at ss_hot). That current
+comes from `vstart` through 200 Ohm and the vstart-side switch, so the ramp settles 80 uV below the
+unloaded level at ff_hot. The hold switch MFH now holds the load's gate at vss while `rst` is asserted,
+and it removes little of this, because the current is the load's own subthreshold current at a Vgs of
+0 V (140 nA at ff_hot). Without the switch the gate sat 1.9 mV above vss at the end of the reset at
+ff_hot, and 21 mV below vss at tt, where the fall of the middle node at the start of the reset couples
+it down (transients outside CI on the netlists of bd5539f). Holding it at vss therefore raises the
+residual a little at tt. The reset bench on the schematic, run outside CI with
+`signoff sim signoff/ramp12.toml reset --schematic` on commit bd5539f (without the switch) and on commit
+f9b11cf (with it), reads in uV:
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| without the hold switch | 0.28 | 1.01 | 7.41 | 0.19 | 80.27 |
+| with the hold switch | 1.03 | 1.02 | 7.03 | 0.04 | 77.06 |
+
+An operating point with `rst` asserted on the netlists of f9b11cf gives 140 nA in the load at ff_hot with
+its gate 14 uV above vss. The reset row (171 uV) still holds. A path that takes the load off the middle
+node during the reset would remove the cause. In a run outside CI on the netlists of f9b11cf with the
+sources of both load devices on a 2/0.13 um NMOS that an inverter of `rst` turns off, and the hold switch
+taken out, the reset bench read 3.04 uV at ff_hot and 0.48 uV at tt. That changes the circuit of the plan,
+and its effect on the follower during the ramp has not been run, so it is left for a reviewed change.
+The sizing's discharge runs leave the follower out, and it has not run them at ff_hot.
 
 **Node resistance at ff_hot.** With `rst` low the node reads -2.5 to -5.3 GOhm from 0.10 to 0.20 V
 and 2.6 to 7.9 GOhm above. The follower holds the middle node with a gain of 0.875 at 0.10 V and an
@@ -187,5 +239,9 @@ whose best-fit residual is a T²/6, a ramp with a known slope step for the full-
 loop for the phase margin, cases just past each limit and garbled or missing raw files.
 tests/test_benches.py runs the generated decks on stand-in cells of known behaviour (a resistor for the
 rout and node benches, ideal switches for the switch and reset benches, known currents for the supply
-bench and a two-pole loop for the loop bench). tests/test_predict.py holds the comparison, the pending
-rows and a .noise read-out of a resistor against 4kT/R.
+bench and a two-pole loop for the loop bench). The follower part of the switch bench runs once with an
+ideal follower of known gain and offset, to which the transient adds a drift (largest difference at
+0.80 V) or a decaying kick of the other sign (largest difference at 0.10 V), and once with a follower of
+kit devices drawn by the cell code, whose printed errors must give the printed largest difference.
+tests/test_predict.py holds the comparison, the pending rows and a .noise read-out of a resistor against
+4kT/R.

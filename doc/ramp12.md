@@ -53,7 +53,18 @@ leakage is constant.
 In ramp12 the ramp-side switch has the ramp on its shared inner drain. While the ramp charges, a
 5-transistor follower with a PMOS pair (in its own n-well) drives the middle node to the ramp, so the
 ramp-side switch has almost no voltage across it. A PMOS switch in the follower's tail turns it off
-while `rst` is asserted, so the follower cannot push current into `vstart` during the reset.
+while `rst` is asserted, so the follower cannot push current into `vstart` during the reset, and an
+NMOS switch (MFH, 0.5/0.13 um) holds the gate of the follower's NMOS load (fa) at vss.
+
+The hold switch does not remove the offset of the reset that it was added for. That offset comes from
+the current that the load's output device (10/4 um) sinks from the middle node, which `vstart` supplies
+through its 200 Ohm and the vstart-side switch. Without the hold switch the load's gate was not floating
+near its threshold. At the end of the reset it sat 1.9 mV above vss at ff_hot and 21 mV below vss at tt,
+where the fall of the middle node at the start of the reset couples it down. At ff_hot the load sinks
+140 nA with its gate held at vss, which is its subthreshold current at a Vgs of 0 V (the tables give the
+same for a 10/4 um device with 65 mV across it). The reset bench therefore reads 77.1 uV at ff_hot with
+the switch against 80.3 uV without it, and 1.03 uV against 0.28 uV at tt (document Testbenches of the
+ramp generator, offset of the reset).
 
 ## How the sizes are found
 
@@ -111,6 +122,17 @@ series² times larger and its flicker density series² times smaller. The tests 
 9. **The follower and the load.** The follower pair and mirror are picked for the least error at
    0.10 V, where the switch leaks most. The comparator load stand-in (0.57/0.35 um input pairs) is checked
    for its capacitance step, the `vstart` bound and its tail headroom.
+10. **The hold switch of the follower's load.** It is drawn at 0.13 um, because off at the hot corners a
+   longer NMOS leaks more on this kit (a 0.5 um device with 64 mV across it leaks 0.82 nA at 0.13 um and
+   9.3 nA at 0.5 um at ff_hot). Its width is the narrowest of the tables' fingers that pulls fa to a tenth
+   of its level within 1% of the reset at every corner, with the gate capacitance of both load devices
+   taken at each voltage on the way down. A wider switch only leaks more into fa during the ramp and
+   adds more capacitance to it, so the width found is refused if it leaks more than 1% of the load's
+   current (which would move the follower's error by about 1% of the pair's ID/gm) or adds more than 5%
+   to the capacitance on fa, which sets how fast fa recovers after `rst` falls. For ramp12 and ramp10 this
+   gives 0.5/0.13 um, which pulls fa down in at most 1.0 ns and leaks 0.16% of the load's current at
+   ff_hot. The follower's DC sweep, from which the leakage of the ramp-side switch is predicted, holds it
+   off.
 
 The amplifier's flicker noise reaches the ramp as a voltage on m1d divided by the output resistance of
 M1. A larger amplifier lets M1 shrink, but the gate of the level shifter loads m1d and costs phase
@@ -121,35 +143,36 @@ to 4865 um² and the ramp bench gave 211 uV at ff_hot for the spread pattern, an
 
 ## Result
 
-The tables below were printed by `pacro size designs/ramp12/design.toml` at commit 7c7ba8c.
+The tables below were printed by `pacro size designs/ramp12/design.toml` at commit f9b11cf.
 
 Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, iref 1.987 uA, slope 3.418 V/ms.
 
 ### Sizes
 
-| part                             | device     | W/L (um)                  | fingers | gate or MIM area (um2) |
-|----------------------------------|------------|---------------------------|---------|------------------------|
-| M1                               | pmos       | 9.74/10, 8 in series x 5  | 1       | 3896                   |
-| reference                        | pmos       | 9.74/10, 8 in series x 20 | 1       | 15584                  |
-| replica column                   | pmos       | 9.74/10, 8 in series x 1  | 1       | 779                    |
-| replica follower                 | pmos       | 27/2                      | 3       |                        |
-| replica diode                    | nmos       | 0.56/10 x2 in series      | 1       |                        |
-| M2                               | pmos       | 1/0.75                    | 2       |                        |
-| steering twin                    | pmos       | 1/0.75                    | 2       |                        |
-| gate pull-ups of M2 and the twin | pmos       | 0.5/0.5                   | 1       |                        |
-| pass devices from the amplifier  | nmos       | 0.5/0.5                   | 1       |                        |
-| rst inverter                     | nmos, pmos | 0.5/0.13, 1/0.13          | 1       |                        |
-| level shifters                   | nmos       | 1.73/10 x2 in series      | 1       |                        |
-| shifter sinks                    | nmos       | 1.65/10 x2 in series      | 1       |                        |
-| amplifier pair                   | pmos       | 24.795/1                  | 3       |                        |
-| amplifier mirror                 | nmos       | 1.65/10 x2 in series      | 1       |                        |
-| amplifier tail                   | pmos       | 4.9/7                     | 1       |                        |
-| compensation                     | cap_cmim   | 54 x 54                   |         |                        |
-| T-switch, two devices            | nmos       | 2.5/0.13                  | 2       |                        |
-| follower pair                    | pmos       | 10/0.5                    | 1       |                        |
-| follower mirror                  | nmos       | 10/4                      | 1       |                        |
-| follower tail, enable            | pmos       | 5.3/5, 1/0.13             | 1       |                        |
-| bank                             | cap_cmim   | 17 x 74.8 x 74.8          |         | 95116                  |
+| part                               | device     | W/L (um)                  | fingers | gate or MIM area (um2) |
+|------------------------------------|------------|---------------------------|---------|------------------------|
+| M1                                 | pmos       | 9.74/10, 8 in series x 5  | 1       | 3896                   |
+| reference                          | pmos       | 9.74/10, 8 in series x 20 | 1       | 15584                  |
+| replica column                     | pmos       | 9.74/10, 8 in series x 1  | 1       | 779                    |
+| replica follower                   | pmos       | 27/2                      | 3       |                        |
+| replica diode                      | nmos       | 0.56/10 x2 in series      | 1       |                        |
+| M2                                 | pmos       | 1/0.75                    | 2       |                        |
+| steering twin                      | pmos       | 1/0.75                    | 2       |                        |
+| gate pull-ups of M2 and the twin   | pmos       | 0.5/0.5                   | 1       |                        |
+| pass devices from the amplifier    | nmos       | 0.5/0.5                   | 1       |                        |
+| rst inverter                       | nmos, pmos | 0.5/0.13, 1/0.13          | 1       |                        |
+| level shifters                     | nmos       | 1.73/10 x2 in series      | 1       |                        |
+| shifter sinks                      | nmos       | 1.65/10 x2 in series      | 1       |                        |
+| amplifier pair                     | pmos       | 24.795/1                  | 3       |                        |
+| amplifier mirror                   | nmos       | 1.65/10 x2 in series      | 1       |                        |
+| amplifier tail                     | pmos       | 4.9/7                     | 1       |                        |
+| compensation                       | cap_cmim   | 54 x 54                   |         |                        |
+| T-switch, two devices              | nmos       | 2.5/0.13                  | 2       |                        |
+| follower pair                      | pmos       | 10/0.5                    | 1       |                        |
+| follower mirror                    | nmos       | 10/4                      | 1       |                        |
+| follower tail, enable              | pmos       | 5.3/5, 1/0.13             | 1       |                        |
+| hold switch of the follower's load | nmos       | 0.5/0.13                  | 1       |                        |
+| bank                               | cap_cmim   | 17 x 74.8 x 74.8          |         | 95116                  |
 
 ### Predictions per corner (15 levels from span_low to span_high)
 
@@ -170,6 +193,16 @@ Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, 
 | ss_hot  | 27.6     | 16.4       | 13.4            | 8.2               | 10.4      | 5.9  | 37.7  | 19.7              |
 | ff_cold | 27.1     | 16.5       | 13.3            | 8.2               | 11.7      | 5.0  | 37.6  | 20.1              |
 | ff_hot  | 30.8     | 15.8       | 15.1            | 7.9               | 10.0      | 6.5  | 40.4  | 20.1              |
+
+### Hold switch of the follower's load
+
+| corner  | load gate (mV) | load gate (fF) | switch drain (fF) | pull to a tenth (ns) | leakage (pA) | of the load current (%) |
+|---------|----------------|----------------|-------------------|----------------------|--------------|-------------------------|
+| tt      | 169            | 248            | 0.20              | 0.49                 | 3.45         | 0.001                   |
+| ss_cold | 252            | 245            | 0.21              | 0.47                 | 0.00085      | 0.000                   |
+| ss_hot  | 121            | 260            | 0.24              | 0.80                 | 24.2         | 0.005                   |
+| ff_cold | 186            | 256            | 0.18              | 0.40                 | 0.714        | 0.000                   |
+| ff_hot  | 64             | 308            | 0.21              | 1.00                 | 816          | 0.163                   |
 
 ### Load stand-in
 
@@ -197,14 +230,14 @@ Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, 
 | slope error, low                       | -9.753 | ss_cold | >= -20   | +10.2  | %      |
 | slope error, high                      | 11.97  | ff_hot  | <= 20    | +8.03  | %      |
 | bow from the output resistance         | 9.41   | ff_hot  | <= 40    | +30.6  | uV     |
-| leakage of the reset switch            | 15.02  | ff_hot  | <= 40    | +25    | uV     |
+| leakage of the reset switch            | 14.95  | ff_hot  | <= 40    | +25    | uV     |
 | load step and follower input step      | 13.6   | ss_cold | <= 25    | +11.4  | uV     |
 | full-scale shift between load patterns | 29.64  | ss_cold | <= 170.9 | +141   | uV     |
 | vstart below its bound                 | 8.889  | ff_hot  | >= 0     | +8.89  | mV     |
 | reset settling                         | 9.7    | ss_hot  | <= 171   | +161   | uV     |
 | output resistance 20 mV above the span | 5.209  | ff_hot  | >= 3     | +2.21  | GOhm   |
 | count window                           | 5530   | ff_hot  | <= 5632  | +102   | counts |
-| nonlinearity with the recovery share   | 58.82  | ff_hot  | <= 171   | +112   | uV     |
+| nonlinearity with the recovery share   | 58.75  | ff_hot  | <= 171   | +112   | uV     |
 | bank unit area                         | 5595   | all     | <= 5625  | +30    | um2    |
 
 The pair's width is rounded so that each of its fingers lies on the layout's 5 nm grid.
@@ -278,6 +311,14 @@ At tt the cascode sets Rout, and ramp12's prediction is low by nearly the whole 
 the ramp12 rout bench reads 20 to 25% above the prediction from 0.35 to 0.80 V at tt and ss_cold, so
 the tables' gm ro of M2 at 0.75 um or the loop gain is low there. tests/test_size.py predicts ramp12 at
 ff_hot with M1's gds halved and doubled and checks that each lands outside the 12% bound.
+
+tests/test_switch.py runs the follower of the sizing with its hold switch in ngspice at tt, ss_cold,
+ss_hot and ff_hot, with `rst` low, then asserted for 1 us with 100 ps edges, then low again. In the
+test run of commit f9b11cf the tables' level of fa lands within 2.3% of ngspice, the switch's leakage
+into fa within 1.3% at tt, ss_hot and ff_hot, and the capacitance it adds within 0.1%. The tables' pull
+to a tenth of fa's level is 5 to 29% short of ngspice (0.67 to 1.05 ns), because they leave out the
+`rst` edge, the switch's overlap and the tail current that dies away during the pull. After `rst` falls,
+fa is back at 90% of its level in 63 to 85 ns, against 10.2 us from `vstart` to 0.10 V.
 
 ## What the sizing accepts and refuses
 
