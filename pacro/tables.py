@@ -37,9 +37,18 @@ NOISE_FIT_LIMIT = 0.10
 # the kit's PMOS model gives too little current per um for fingers above about 10 um
 MAX_FINGER = 10.0
 
-QUANTITIES = ("ids", "gm", "gds", "gjd", "gmb", "vth", "vdss", "cgg", "cgs", "cgd", "cgb", "cdd", "cjd", "cjs")
-PER_WIDTH = ("ids", "gm", "gds", "gjd", "gmb", "cgg", "cgs", "cgd", "cgb", "cdd", "cjd", "cjs")
-LOGARITHMIC = ("ids", "gm", "gds", "gjd", "gmb")
+QUANTITIES = ("ids", "gm", "gds", "gjd", "gavl", "ggd", "gmb", "vth", "vdss", "cgg", "cgs", "cgd", "cgb", "cdd",
+              "cjd", "cjs")
+PER_WIDTH = ("ids", "gm", "gds", "gjd", "gavl", "ggd", "gmb", "cgg", "cgs", "cgd", "cgb", "cdd", "cjd", "cjs")
+LOGARITHMIC = ("ids", "gm", "gds", "gjd", "gavl", "gmb")
+
+# The model's gds is the slope of the whole drain current. Its avalanche part (drain to bulk) and its
+# gate-drain tunnelling part reach no source, so a cascode does not multiply them. The model's operating
+# point has no conductance of their own, so they are stored as the drain-voltage slopes of iavl and igd.
+DRAIN_LEAKS = {"gavl": "iavl", "ggd": "igd"}
+# iavl and its slope are held at least this (A/m, S/m), so that their logarithms stay finite; it lies some
+# 17 decades under any avalanche part that moves an output resistance
+AVALANCHE_FLOOR = 1e-24
 
 # below this drain current per metre of width the model's gm is numerical noise at ss_cold (0.1 nA per um)
 DENSITY_FLOOR = 1e-4
@@ -89,7 +98,7 @@ def dc_run(device, corner, vsb):
         for length in LENGTHS:
             name = instance(device, finger, length)
             lines.append(f"{name} d g 0 b {DEVICES[device]} w={finger:g}u l={length:g}u ng=1")
-            saves += [f"{internal(name, device)}[{quantity}]" for quantity in QUANTITIES]
+            saves += [f"{internal(name, device)}[{DRAIN_LEAKS.get(quantity, quantity)}]" for quantity in QUANTITIES]
     gate = f"vg 0 {s * corner.vdd:g} {s * VGS_STEP:g}"
     high = VDS_FINE_STOP + VDS_STEP
     lines += [".control", "set num_threads=1", *spice.save_lines(saves),
@@ -176,7 +185,7 @@ def dc_arrays(device, corner, results):
             for l, length in enumerate(LENGTHS):
                 name = internal(instance(device, finger, length), device)
                 for quantity in QUANTITIES:
-                    key = f"{name}[{quantity}]"
+                    key = f"{name}[{DRAIN_LEAKS.get(quantity, quantity)}]"
                     waves = []
                     for raw, count in (("low.raw", low), ("high.raw", len(vds) - low)):
                         plot = result.plots[raw]
@@ -186,7 +195,17 @@ def dc_arrays(device, corner, results):
                             raise TableError(f"{key} has {plot[key].size} points in {result.folder / raw}, "
                                              f"expected {count * len(vgs)}")
                         waves.append(plot[key].reshape(count, len(vgs)))
-                    values = np.abs(np.concatenate(waves))
+                    values = np.concatenate(waves)
+                    if quantity == "gavl":
+                        # the avalanche current is near exponential in VDS, so its slope is taken on its logarithm
+                        floor = AVALANCHE_FLOOR * finger * 1e-6
+                        current = np.maximum(np.abs(values), floor)
+                        values = np.maximum(current * np.gradient(np.log(current), vds, axis=0), floor)
+                    elif quantity == "ggd":
+                        # the model's igd falls as VDS rises for either device
+                        values = -np.gradient(values, vds, axis=0)
+                    else:
+                        values = np.abs(values)
                     if quantity in PER_WIDTH:
                         values = values / (finger * 1e-6)
                     arrays[quantity][f, l, column] = values
@@ -575,7 +594,8 @@ class Table:
 
 class OperatingPoint:
     """A device at one bias. Currents in A, conductances in S, capacitances in F, sizes in um. gds is the
-    channel's alone, and the drain junction of a drawn device comes from Table.junction."""
+    model's less its drain junction, which for a drawn device comes from Table.junction. It still holds gavl
+    and ggd, the parts that leave the drain through the bulk and the gate."""
 
     def __init__(self, **values):
         self.__dict__.update(values)

@@ -91,9 +91,6 @@ def test_span_high_just_above_the_headroom_bound_is_refused(ramp12):
     assert f"span_high at or below {bound:.3f} V, set at {corner}" in text
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: 10 mV under the M2 headroom bound the amplifier falls "
-                                        "about 1 mV short of its tail headroom at ss_cold, so the window between "
-                                        "tail headroom and input margin closes before M2 leaves saturation")
 def test_span_high_10_mv_below_the_headroom_bound_is_sized(ramp12):
     design, sizes, settle, corners, bound, _ = ramp12
     below = with_span_high(design, bound - 0.010)

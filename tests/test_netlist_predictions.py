@@ -16,6 +16,13 @@ RUNS = Path("build/runs/tests/netlist_predictions")
 # the factor of 2 moves it by as much. A missing iref term moves the supply by about 45%.
 ROUT_BOUND = {"hot": 0.12, "tt": 0.25}
 SUPPLY_BOUND = 0.20
+# Rout at the two ends of the span, where the sizing's terms part ways: at the top at tt the loop gain sets
+# it, and a factor of 2 in the gain moves it by about 45%; at the bottom at ff_cold M2's avalanche and
+# gate-drain current take about two thirds of it, and a factor of 2 in them moves it by 40 to 60%
+LEVEL_CASES = [(name, corner, end) for name in DESIGNS for corner, end in (("tt", "top"), ("ff_cold", "bottom"))]
+ENDS = {"top": -1, "bottom": 0}
+LEVEL_BOUND = 0.12
+GAIN_BOUND = 0.10
 
 
 def sizing(name):
@@ -74,6 +81,20 @@ def rout_run(name, corner, figures):
                      measures=tuple(f"rout{index}" for index in range(len(levels))))
 
 
+def level_run(name, corner, figures, end):
+    """Output admittance and the swing of m1d and of the gate of M2 at 1 Hz, the output held at one level."""
+    level = figures["corners"][corner]["levels_v"][ENDS[end]]
+    vdd = kit.corner(corner).vdd
+    body = netlists(name, f"{name}_source") + [
+        f"vdd vdd 0 {vdd:g}", "vss vss 0 0", "vrst rst 0 0", f"iref iref 0 {figures['iref_ua']:.6f}u",
+        f"vout out 0 dc {level:.6f} ac 1", f"xs vdd vss iref rst out {name}_source"]
+    control = ["ac lin 1 1 1", "let admittance = real(i(vout))", "let m1d = real(v(xs.m1d))",
+               "let gate = real(v(xs.g2))", 'echo "admittance = $&admittance"', 'echo "m1d = $&m1d"',
+               'echo "gate = $&gate"']
+    return spice.Run(f"{name}_level_{corner}_{end}", deck(f"pacro test {name} rout at one level", corner, body,
+                                                           control), measures=("admittance", "m1d", "gate"))
+
+
 def supply_run(name, corner, figures, design):
     """Supply current of the source alone with its output held at mid-span and rst low, then at vstart
     with rst high. The sizing's reset-phase figure is the source's own current in both phases; its
@@ -101,6 +122,12 @@ def results():
     for key, result in zip(keys, spice.run_all(runs, root=RUNS, workers=4)):
         found[key] = result.measures
     return found
+
+
+@pytest.fixture(scope="module")
+def level_results():
+    runs = [level_run(name, corner, sizing(name), end) for name, corner, end in LEVEL_CASES]
+    return {case: result.measures for case, result in zip(LEVEL_CASES, spice.run_all(runs, root=RUNS, workers=4))}
 
 
 def off_by(found, predicted):
@@ -139,3 +166,30 @@ def test_hot_corner_is_the_least_in_either_order():
     assert hot_corner(figures) == "ff_hot"
     figures["corners"]["ss_hot"]["rout_gohm"] = [4.0]
     assert hot_corner(figures) == "ss_hot"
+
+
+@pytest.mark.parametrize("name, corner, end", LEVEL_CASES)
+def test_rout_at_one_level(level_results, name, corner, end):
+    figures = sizing(name)
+    state = figures["corners"][corner]
+    index = ENDS[end]
+    predicted = state["rout_gohm"][index]
+    found = -1 / level_results[name, corner, end]["admittance"] / 1e9
+    print(f"\n  {name} {corner} at {state['levels_v'][index]:.3f} V: Rout {predicted:.3f} GOhm predicted, "
+          f"{found:.3f} GOhm in ngspice ({off_by(found, predicted) * 100:+.1f}%)")
+    assert found > 0
+    assert abs(off_by(found, predicted)) < LEVEL_BOUND
+
+
+@pytest.mark.parametrize("name, corner, end", LEVEL_CASES)
+def test_loop_gain_at_one_level(level_results, name, corner, end):
+    """The gain from m1d to the gate of M2, which the cascode multiplies M2's gm by."""
+    figures = sizing(name)
+    state = figures["corners"][corner]
+    index = ENDS[end]
+    predicted = state["loop_gain"][index]
+    measures = level_results[name, corner, end]
+    found = -measures["gate"] / measures["m1d"]
+    print(f"\n  {name} {corner} at {state['levels_v'][index]:.3f} V: loop gain {predicted:.1f} predicted, "
+          f"{found:.1f} in ngspice ({off_by(found, predicted) * 100:+.1f}%)")
+    assert abs(off_by(found, predicted)) < GAIN_BOUND

@@ -3,13 +3,14 @@ import json
 import math
 import re
 import shutil
+import types
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from pacro import kit, spice, tables
-from pacro.ramp import budget, cells, design as design_file, devices, size
+from pacro.ramp import budget, cells, design as design_file, devices, size, source
 from pacro.ramp.size import Margin, Refused
 
 DESIGN = Path("designs/ramp12/design.toml")
@@ -203,6 +204,68 @@ def test_stack_against_direct_ngspice(corner):
     assert ids == pytest.approx(0.3e-6, rel=0.03)
     assert gm == pytest.approx(predicted.gm, rel=0.05)
     assert gds == pytest.approx(predicted.gds, rel=0.25)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_cold"])
+def test_stacked_output_conductance_against_direct_ngspice(corner):
+    """The amplifier's mirror, two 1.65/10 um units in series, at the gate of its diode and 0.57 V, against
+    the AC output conductance of the two units in ngspice. One 10 um device of the stack's W/L has the
+    channel-length modulation of a single unit, so it gives about half as much again."""
+    mos = source.Mos(1.65, 20.0)
+    point = source.mos_current("nmos", corner, mos, 0.29e-6, 0.57)
+    equivalent = point.gds
+    found = source.stacked("nmos", corner, mos, point).gds
+    body = [f"vg g 0 {point.vgs:.6f}", "vd d 0 dc 0.57 ac 1", "xm1 mid g 0 0 sg13_lv_nmos w=1.65u l=10u ng=1",
+            "xm2 d g mid 0 sg13_lv_nmos w=1.65u l=10u ng=1"]
+    control = ["op", 'echo "ids = $&i(vd)"', "ac lin 1 1 1", "let g = -real(i(vd))", 'echo "gds = $&g"']
+    run = spice.Run(f"stacked_mirror_{corner}", deck("pacro test stacked mirror", corner, body, control),
+                    measures=("ids", "gds"))
+    (result,) = spice.run_all([run], root=RUNS)
+    direct = result.measures["gds"]
+    print(f"\n  {corner}: ids {-result.measures['ids'] * 1e6:.4f} uA, gds of the stack {found:.4g} S against "
+          f"{direct:.4g} S in ngspice, one device of its W/L {equivalent:.4g} S")
+    assert found == pytest.approx(direct, rel=0.10)
+    assert equivalent / direct - 1 > 0.25
+
+
+def m2_point(gds, leak_part, gm=1e-5, gmb=1e-6):
+    return types.SimpleNamespace(gm=gm, gmb=gmb, gds=gds, gavl=0.75 * leak_part, ggd=0.25 * leak_part)
+
+
+def test_output_resistance_against_hand_figures():
+    # ro1 10 MOhm, M2's channel 100 nS (ro2 10 MOhm) with 1 pS of avalanche and gate current, loop gain 99:
+    # cascode 10M + 10M + 1e14 * (1e-5 * 100 + 1e-6) = 100.12 GOhm, with 1 pS of junction beside it
+    cascode, rout = source.output_resistance(1e7, m2_point(100e-9 + 1e-12, 1e-12), 99.0, 1e-12)
+    assert cascode == pytest.approx(100.12e9, rel=1e-4)
+    assert rout == pytest.approx(1 / (1 / 100.12e9 + 2e-12), rel=1e-4)
+
+    # the loop multiplies the channel and never the current that bypasses it
+    _, unbounded = source.output_resistance(1e7, m2_point(100e-9 + 1e-12, 1e-12), 1e9, 1e-12)
+    assert unbounded == pytest.approx(0.5e12, rel=1e-3)
+
+
+@pytest.mark.parametrize("share, lost", [(0.999, False), (1.001, True)])
+def test_output_resistance_refuses_a_channel_lost_under_its_leak(share, lost):
+    point = m2_point(100e-9, share * 100e-9)
+    if lost:
+        with pytest.raises(devices.SizingError, match="channel gds is lost .* at ff_cold"):
+            source.output_resistance(1e7, point, 99.0, 0.0, " at ff_cold")
+    else:
+        assert source.output_resistance(1e7, point, 99.0, 0.0)[1] > 0
+
+
+def test_stacked_leaves_a_single_unit_alone():
+    mos = source.Mos(1.65, 10.0)
+    point = source.mos_current("nmos", "tt", mos, 0.29e-6, 0.57)
+    gds = point.gds
+    assert source.stacked("nmos", "tt", mos, point).gds == gds
+
+
+def test_unit_drop_takes_the_whole_room_when_the_unit_cannot_carry_the_current():
+    mos = source.Mos(1.65, 20.0)
+    unit = devices.at_gate("nmos", "tt", 10.0, 1.65, 0.35, 0.05, finger=1.65)
+    assert source.unit_drop("nmos", "tt", mos, 0.35, 0.05, 0.0, unit.ids * 1.01) == 0.05
+    assert source.unit_drop("nmos", "tt", mos, 0.35, 0.05, 0.0, unit.ids * 0.9) < 0.05
 
 
 # the generated cells and the netlist xschem wrote

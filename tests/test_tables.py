@@ -93,6 +93,49 @@ def test_lookup_at_low_drain_voltage(device):
     assert all(peak < ceiling for peak in peaks.values()), peaks
 
 
+# avalanche and gate-drain parts of the drain conductance
+
+LEAK_STEP = 0.005
+
+
+# At -40 C the drain junction leaks next to nothing, so the bulk current is the avalanche current. At the top
+# of the span at tt there is no avalanche, and the bulk current's slope is the junction's (about 19 fS).
+@pytest.mark.parametrize("device, corner, length, width, fingers, vds, vsb, current, avalanche", [
+    ("pmos", "ff_cold", 0.75, 1.0, 2, 0.95, 0.15, 0.49e-6, True),     # M2 of ramp12 at the bottom of its span
+    ("nmos", "ff_cold", 0.5, 1.0, 1, 1.0, 0.0, 5e-6, True),
+    ("pmos", "tt", 0.75, 1.0, 2, 0.22, 0.18, 0.49e-6, False),         # M2 at the top
+])
+def test_avalanche_and_gate_drain_conductance(device, corner, length, width, fingers, vds, vsb, current, avalanche):
+    """gavl and ggd against the slopes of the bulk and gate currents of one device in ngspice, the drain
+    stepped by 5 mV either way. Each is a conductance of the drain, so each slope is taken against the
+    drain's own voltage and must come out positive for either device."""
+    point = tables.load(device, corner).bias(length, vds, vsb, finger=width / fingers, current=current,
+                                             width=width)
+    s = tables.sign(device)
+    body = [f"vg g 0 {s * point.vgs:.6f}", f"vd d 0 {s * vds:.6f}", "vs s 0 0", f"vb b 0 {-s * vsb:.6f}",
+            f"xm1 d g s b {tables.DEVICES[device]} w={width:g}u l={length:g}u ng={fingers}"]
+    control = []
+    for tag, drain in (("low", vds - LEAK_STEP), ("high", vds + LEAK_STEP)):
+        control += [f"alter vd dc = {s * drain:.6f}", "op", f'echo "bulk_{tag} = $&i(vb)"',
+                    f'echo "gate_{tag} = $&i(vg)"']
+    name = f"leak_{device}_{corner}_{round(vds * 1000)}mv"
+    run = spice.Run(f"tables/{name}", deck(f"pacro test {name}", corner, body, control),
+                    measures=("bulk_low", "bulk_high", "gate_low", "gate_high"))
+    (result,) = spice.run_all([run], root=RUNS)
+    measures = result.measures
+    step = s * 2 * LEAK_STEP
+    bulk = (measures["bulk_high"] - measures["bulk_low"]) / step
+    gate = (measures["gate_high"] - measures["gate_low"]) / step
+
+    assert bulk > 0 and gate > 0, (bulk, gate)
+    errors = [compare(f"{device} L={length:g} ggd at {vds:g} V (S)", corner, point.ggd, gate)]
+    if avalanche:
+        errors.append(compare(f"{device} L={length:g} gavl at {vds:g} V (S)", corner, point.gavl, bulk))
+    else:
+        assert point.gavl < 0.01 * bulk, (point.gavl, bulk)
+    assert all(abs(error) < 0.10 for error in errors), errors
+
+
 # drain junction of a shared drain
 
 JUNCTION_REVERSE = 0.5

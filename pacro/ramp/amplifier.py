@@ -387,9 +387,10 @@ def checks(design, sizes, corners, reach):
         top = operate(sizes, corner, [design.ramp.span_high + reach])
         found.append(Check(f"output resistance {reach * 1e3:.0f} mV above the span, from the tables",
                            top.rout[0] / 1e9, floor, "GOhm", corner, design.ramp.span_high + reach, scale=floor,
-                           cure=f"the drain junction of M2 alone is {top.junction[0] / 1e9:.3g} GOhm there and "
-                                f"the cascode {top.rout_cascode[0] / 1e9:.3g} GOhm; source.m2_width sets the "
-                                f"junction, the loop gain the cascode"))
+                           cure=f"the drain junction of M2 alone is {top.junction[0] / 1e9:.3g} GOhm there, its "
+                                f"avalanche and gate current {top.leak[0] / 1e9:.3g} GOhm and the cascode "
+                                f"{top.rout_cascode[0] / 1e9:.3g} GOhm; source.m2_width sets the junction, the "
+                                f"loop gain the cascode"))
     return found
 
 

@@ -610,7 +610,7 @@ def summary(sizing):
         "corners": {name: {
             "current_ua": state.current * 1e6, "m1_drop_mv": state.vsd1 * 1e3,
             "slope_error_pct": slope_error(sizing, name),
-            "levels_v": state.levels, "rout_gohm": [value / 1e9 for value in state.rout],
+            "levels_v": state.levels, "rout_gohm": [value / 1e9 for value in state.rout], "loop_gain": state.gain,
             "rout_reach_gohm": sizing.reach[name] / 1e9,
             "input_margin_mv": min(state.input_margin.values()) * 1e3,
             "headroom_mv": min(state.headroom.values()) * 1e3, "phase_margin_deg": state.phase_margin,

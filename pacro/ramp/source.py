@@ -11,6 +11,7 @@ from pacro.ramp.devices import UNIT_LENGTH, SizingError, Stack, at_current, at_g
     pmos_drain_junction, thermal_voltage
 
 ITERATIONS = 40
+STACK_TOLERANCE = 5e-4     # V, on the drop of a unit of a stack
 # the mirror's pole comes with a zero near twice its frequency, so it costs about half its phase
 PHASE_WEIGHTS = (1.0, 1.0, 0.5)
 
@@ -67,6 +68,51 @@ def mos_diode(device, corner, mos, current, vsb=0.0):
     return _series(diode(device, corner, mos.unit_length, mos.table_width, current, vsb, finger=mos.finger), mos)
 
 
+def leak(point):
+    """Drain conductance that reaches neither source nor junction: avalanche and gate-drain current."""
+    return point.gavl + point.ggd
+
+
+def unit_drop(device, corner, mos, vgs, room, vsb, current):
+    """Drain voltage at which one unit of a stack carries the stack's current, at most room."""
+    low, high = 0.0, room
+    if at_gate(device, corner, mos.unit_length, mos.w, vgs, high, vsb, finger=mos.finger).ids <= current:
+        return room
+    while high - low > STACK_TOLERANCE:
+        middle = 0.5 * (low + high)
+        if at_gate(device, corner, mos.unit_length, mos.w, vgs, middle, vsb, finger=mos.finger).ids < current:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def stacked(device, corner, mos, point, vsb=0.0):
+    """The point of a stack of 10 um units with the stack's own output conductance.
+
+    The stack is looked up as one 10 um device of its W/L, which holds its current and gm, but that device
+    has the channel-length modulation of one unit. Each unit is found at the drop that carries the stack's
+    current, from the bottom up, and the units below degenerate the one above them.
+    """
+    if mos.series == 1:
+        return point
+    source, conductance = 0.0, math.inf
+    for index in range(mos.series):
+        vgs, bulk = point.vgs - source, min(vsb + source, tables.VSB[-1])
+        room = max(point.vds - source, 0.0)
+        drop = room if index == mos.series - 1 else unit_drop(device, corner, mos, vgs, room, bulk, point.ids)
+        unit = at_gate(device, corner, mos.unit_length, mos.w, vgs, drop, bulk, finger=mos.finger)
+        channel = unit.gds - leak(unit)
+        if math.isinf(conductance):
+            conductance = channel
+        else:
+            conductance = channel * conductance / (conductance + unit.gm + unit.gmb + channel)
+        conductance += leak(unit)
+        source += drop
+    point.gds, point.gavl, point.ggd = conductance, unit.gavl, unit.ggd
+    return point
+
+
 @dataclass(frozen=True)
 class Amplifier:
     """Level-shifted PMOS-input amplifier: NMOS followers move m1d and vref down to where a PMOS pair
@@ -110,6 +156,7 @@ class SourceCorner:
     rout: list
     rout_cascode: list
     junction: list
+    leak: list                 # Ohm of M2's avalanche and gate-drain current
     gain: list
     input_margin: dict
     headroom: dict
@@ -133,6 +180,17 @@ def cmim_capacitance(side, corner):
     """cap_cmim of side x side um at a corner, with the kit's area and edge terms."""
     area, edge = kit.cmim_density(kit.corner(corner).cap)
     return area * side * side + edge * 4 * side
+
+
+def output_resistance(ro1, m2, gain, junction, where=""):
+    """The cascode's own resistance and Rout. M2's junction, avalanche and gate-drain current leave the output
+    without passing its source, so the loop does not multiply them."""
+    channel = m2.gds - leak(m2)
+    if not channel > 0:
+        raise SizingError(f"M2's channel gds is lost under its avalanche and gate current{where}")
+    ro2 = 1 / channel
+    cascode = ro1 + ro2 + ro1 * ro2 * (m2.gm * (1 + gain) + m2.gmb)
+    return cascode, 1 / (1 / cascode + junction + leak(m2))
 
 
 def bias_point(sizes, corner):
@@ -175,7 +233,7 @@ def operate(sizes, corner, levels, bank_capacitance=None, follower_tail=0.0, tim
     ro1 = 1 / m1.gds
 
     amp = sizes.amplifier
-    results = dict(rout=[], rout_cascode=[], junction=[], gain=[])
+    results = dict(rout=[], rout_cascode=[], junction=[], leak=[], gain=[])
     margins, headrooms, worst_device, vg2s = {}, {}, {}, {}
     points = {}
     for level in levels:
@@ -183,13 +241,12 @@ def operate(sizes, corner, levels, bank_capacitance=None, follower_tail=0.0, tim
         vg2 = m1d - m2.vgs
         stage = amplifier_point(amp, corner, vdd, m1d, vg2, bias.vgs, vsg)
         gain = stage["gain"]
-        ro2 = 1 / m2.gds
-        cascode = ro1 + ro2 + ro1 * ro2 * (m2.gm * (1 + gain) + m2.gmb)
         junction, _ = pmos_drain_junction(corner, sizes.m2.w, sizes.m2.ng, vdd - level)
-        rout = 1 / (1 / cascode + junction)
+        cascode, rout = output_resistance(ro1, m2, gain, junction, f" at {corner} with the ramp at {level:.3f} V")
         results["rout"].append(rout)
         results["rout_cascode"].append(cascode)
         results["junction"].append(1 / junction)
+        results["leak"].append(1 / leak(m2))
         results["gain"].append(gain)
         margins[level] = stage["input_margin"] - 4 * ut
         name, room = min(stage["headroom"].items(), key=lambda item: item[1])
@@ -232,7 +289,7 @@ def operate(sizes, corner, levels, bank_capacitance=None, follower_tail=0.0, tim
 
 def scaled(point, count):
     """count identical devices in parallel."""
-    for quantity in ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgb", "cdd", "cjd", "cjs"):
+    for quantity in ("ids", "gm", "gds", "gavl", "ggd", "gmb", "cgg", "cgs", "cgd", "cgb", "cdd", "cjd", "cjs"):
         setattr(point, quantity, getattr(point, quantity) * count)
     point.scale_noise(white=count, flicker=count)
     point.width *= count
@@ -269,7 +326,10 @@ def amplifier_point(amp, corner, vdd, m1d, vg2, vbn, vsg_reference):
         raise SizingError(f"the amplifier's common source does not settle below vdd at {corner}")
     mirror_in = mos_diode("nmos", corner, amp.mirror, tail.ids / 2)
     pair_in = mos_current("pmos", corner, amp.pair, tail.ids / 2, common - mirror_in.vgs, vsb=vdd - common)
-    mirror_out = mos_gate("nmos", corner, amp.mirror, mirror_in.vgs, vg2)
+    mirror_out = stacked("nmos", corner, amp.mirror, mos_gate("nmos", corner, amp.mirror, mirror_in.vgs, vg2))
+    pair_out = stacked("pmos", corner, amp.pair, pair_out, vsb=vdd - common)
+    sink = stacked("nmos", corner, amp.sink, sink)
+    shifter = stacked("nmos", corner, amp.shifter, shifter, vsb=min(shifted, tables.VSB[-1]))
     shift_gain = shifter.gm / (shifter.gm + shifter.gmb + shifter.gds + sink.gds)
     gain = shift_gain * pair_out.gm / (pair_out.gds + mirror_out.gds)
     headroom = {
