@@ -66,6 +66,7 @@ specification and maps them to the sections of the kit's corner libraries.
 
 `pacro/tables.py` sweeps sg13_lv_nmos and sg13_lv_pmos at the five corners over gate, drain and bulk
 voltage, at 15 lengths from 0.13 to 10 um and five finger widths from 0.5 to 10 um. It also stores the
+parts of the drain conductance that the avalanche and gate-drain currents carry, the
 drain-junction leakage per bottom area, STI edge and gate edge, the off current of the NMOS switch with
 its source at 0.10 V, and the drain-current noise from .noise fitted as white plus flicker. The lookup
 gives the width, current, gm, gds, capacitances and noise of a device at a chosen gm/ID or current. The

@@ -152,9 +152,48 @@ offset, so the ramp-side switch carries an off current whose source is the middl
 falls as the middle node rises with the ramp, which reads as a negative conductance at the low end.
 Its share is in the 158 uV above.
 
-**Output resistance at the cold corners.** At 0.10 to 0.20 V the prediction is up to twice the
-simulated figure (249 against 124 GOhm at ff_cold). The least Rout, at 0.80 V, lands within 8% at every
-corner, so the row is not at risk, and these cases stand as `predict:` rows.
+**Output resistance.** In the CI run of bd5539f the sizing's Rout was 25 to 26% low at 0.70 to 0.80 V
+at tt and ff_cold, and up to 2.4 times too high at 0.10 to 0.20 V at ss_cold and ff_cold (197 against
+87.6 GOhm at 0.10 V at ss_cold, 203 against 84.2 GOhm at ff_cold). It missed two terms (document Sizing
+the ramp generator, section Output resistance). The loop gain came out 30% low, because the output
+conductance of the amplifier's mirror, a stack of two 10 um units, was taken from one 10 um device of its
+W/L. M2's avalanche and gate-drain current were counted as channel conductance, which the loop
+multiplies, although they leave the output for the well and for the gate of M2. At 0.10 V at ff_cold
+they carry 72% of the output current. With both terms in the sizing, a run outside CI of `make size`,
+`make layout` and `signoff run signoff/ramp12.toml` on commit 2ec840e, read by `python3 -m pacro
+predict`, gave the figures below on the extracted netlist. The earlier figures come from
+`signoff sim signoff/ramp12.toml rout` on the netlists and layout of bd5539f, which reads the same as the
+CI run. The least Rout is at 0.80 V in every case.
+
+| corner | least Rout, earlier prediction | rout bench | difference | prediction now | rout bench | difference |
+|---|---|---|---|---|---|---|
+| tt | 47.1 GOhm | 63.3 GOhm | -25.5% | 65.9 GOhm | 63.2 GOhm | +4.2% |
+| ss_cold | 48.2 GOhm | 63.7 GOhm | -24.4% | 72.0 GOhm | 63.7 GOhm | +13.1% |
+| ss_hot | 7.04 GOhm | 7.45 GOhm | -5.4% | 7.82 GOhm | 7.44 GOhm | +5.1% |
+| ff_cold | 50.0 GOhm | 67.6 GOhm | -26.0% | 70.8 GOhm | 67.6 GOhm | +4.8% |
+| ff_hot | 6.25 GOhm | 6.38 GOhm | -2.1% | 6.62 GOhm | 6.38 GOhm | +3.8% |
+
+| level (V) | tt, predicted (GOhm) | rout bench | difference | ff_cold, predicted (GOhm) | rout bench | difference |
+|---|---|---|---|---|---|---|
+| 0.10 | 294.3 | 294.1 | +0.1% | 82.74 | 84.17 | -1.7% |
+| 0.15 | 286.0 | 283.5 | +0.9% | 108.4 | 110.0 | -1.5% |
+| 0.20 | 275.5 | 271.4 | +1.5% | 136.6 | 138.0 | -1.0% |
+| 0.25 | 264.5 | 258.1 | +2.5% | 162.2 | 162.8 | -0.3% |
+| 0.30 | 251.2 | 243.8 | +3.0% | 179.7 | 178.8 | +0.5% |
+| 0.35 | 236.5 | 228.7 | +3.4% | 186.7 | 183.9 | +1.5% |
+| 0.40 | 220.7 | 212.6 | +3.8% | 185.2 | 180.1 | +2.9% |
+| 0.45 | 201.5 | 195.1 | +3.3% | 176.4 | 170.5 | +3.4% |
+| 0.50 | 180.8 | 174.6 | +3.6% | 162.3 | 157.5 | +3.1% |
+| 0.55 | 163.0 | 157.7 | +3.4% | 143.8 | 140.0 | +2.7% |
+| 0.60 | 146.3 | 141.0 | +3.7% | 128.1 | 124.0 | +3.3% |
+| 0.65 | 127.5 | 123.1 | +3.6% | 115.6 | 112.3 | +2.9% |
+| 0.70 | 108.4 | 104.5 | +3.8% | 101.6 | 97.73 | +3.9% |
+| 0.75 | 88.11 | 84.75 | +4.0% | 86.65 | 83.03 | +4.4% |
+| 0.80 | 65.91 | 63.24 | +4.2% | 70.79 | 67.55 | +4.8% |
+
+Every level at every corner now lies within 14% of the bench. The most is at ss_cold from 0.55 to
+0.80 V, where the gds of M1 from the sizing's column runs is about 9% under its figure in the circuit. No
+Rout case is off by more than 25%, so no `predict:` row of Rout is needed.
 
 ## Predictions against the benches
 
@@ -178,7 +217,9 @@ The table below is from the same CI run, each cell predicted against simulated.
 The noise shares of M1, the reference and the amplifier land within 7% of the .noise runs at every
 corner. The cases off by more than 25% are Rout at 0.10 to 0.20 V at ss_cold and ff_cold, the
 nonlinearity at every corner, and the reset settling at ff_cold (0.13 against 0.19 uV, figures that the
-bench prints to 0.01 uV), each a `predict:` row in `signoff/pending`.
+bench prints to 0.01 uV), each a `predict:` row in `signoff/pending`. In the run of 2ec840e above, the
+cases off are the nonlinearity at every corner and the reset settling at ss_hot (9.7 against 7.41 uV)
+and ff_cold (0.13 against 0.19 uV).
 
 ## Tests
 

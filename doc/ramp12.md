@@ -121,7 +121,7 @@ to 4865 um² and the ramp bench gave 211 uV at ff_hot for the spread pattern, an
 
 ## Result
 
-The tables below were printed by `pacro size designs/ramp12/design.toml` at commit 7c7ba8c.
+The tables below were printed by `pacro size designs/ramp12/design.toml` at commit 2ec840e.
 
 Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, iref 1.987 uA, slope 3.418 V/ms.
 
@@ -141,10 +141,10 @@ Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, 
 | rst inverter                     | nmos, pmos | 0.5/0.13, 1/0.13          | 1       |                        |
 | level shifters                   | nmos       | 1.73/10 x2 in series      | 1       |                        |
 | shifter sinks                    | nmos       | 1.65/10 x2 in series      | 1       |                        |
-| amplifier pair                   | pmos       | 24.795/1                  | 3       |                        |
+| amplifier pair                   | pmos       | 24.735/1                  | 3       |                        |
 | amplifier mirror                 | nmos       | 1.65/10 x2 in series      | 1       |                        |
-| amplifier tail                   | pmos       | 4.9/7                     | 1       |                        |
-| compensation                     | cap_cmim   | 54 x 54                   |         |                        |
+| amplifier tail                   | pmos       | 4.89/7                    | 1       |                        |
+| compensation                     | cap_cmim   | 54.2 x 54.2               |         |                        |
 | T-switch, two devices            | nmos       | 2.5/0.13                  | 2       |                        |
 | follower pair                    | pmos       | 10/0.5                    | 1       |                        |
 | follower mirror                  | nmos       | 10/4                      | 1       |                        |
@@ -155,18 +155,18 @@ Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, 
 
 | corner  | I1 (uA) | slope (%) | M1 drop (mV) | Rout min (GOhm at V) | Rout at 0.10 V | loop gain | input margin (mV) | headroom (mV) | phase margin (deg) | supply charge / reset (uA) | bow (uV) | switch leakage (uV) | reset settle (uV) |
 |---------|---------|-----------|--------------|----------------------|----------------|-----------|-------------------|---------------|--------------------|----------------------------|----------|---------------------|-------------------|
-| tt      | 0.488   | +0.0      | 180          | 47.11 at 0.80        | 236.8          | 115       | 265               | 96            | 78                 | 4.78 / 3.78                | 0.7      | 0.1                 | not run           |
-| ss_cold | 0.485   | -9.8      | 149          | 48.15 at 0.80        | 197.1          | 127       | 390               | 62            | 78                 | 4.85 / 3.85                | 0.8      | 0.0                 | not run           |
-| ss_hot  | 0.491   | -8.6      | 227          | 7.04 at 0.80         | 11.2           | 98        | 196               | 141           | 80                 | 4.80 / 3.80                | 8.1      | 0.2                 | 9.7               |
-| ff_cold | 0.486   | +10.5     | 148          | 50.02 at 0.80        | 203.2          | 130       | 269               | 76            | 75                 | 4.73 / 3.73                | 0.8      | 0.2                 | 0.1               |
-| ff_hot  | 0.492   | +12.0     | 223          | 6.25 at 0.80         | 9.5            | 81        | 67                | 68            | 77                 | 4.73 / 3.73                | 9.4      | 15.0                | not run           |
+| tt      | 0.488   | +0.0      | 180          | 65.91 at 0.80        | 294.3          | 167       | 265               | 96            | 78                 | 4.77 / 3.77                | 0.5      | 0.1                 | not run           |
+| ss_cold | 0.485   | -9.8      | 149          | 72.03 at 0.80        | 90.9           | 192       | 390               | 62            | 78                 | 4.85 / 3.85                | 0.6      | 0.0                 | not run           |
+| ss_hot  | 0.491   | -8.6      | 227          | 7.82 at 0.80         | 11.3           | 133       | 196               | 141           | 80                 | 4.80 / 3.80                | 7.9      | 0.2                 | 9.7               |
+| ff_cold | 0.486   | +10.5     | 148          | 70.79 at 0.80        | 82.7           | 195       | 269               | 76            | 75                 | 4.73 / 3.73                | 0.6      | 0.2                 | 0.1               |
+| ff_hot  | 0.492   | +12.0     | 223          | 6.62 at 0.80         | 9.3            | 103       | 67                | 68            | 77                 | 4.73 / 3.73                | 9.4      | 15.0                | not run           |
 
 ### Noise at the full-scale crossing, uV rms
 
 | corner  | M1 white | M1 flicker | reference white | reference flicker | amplifier | kT/C | total | drift coefficient |
 |---------|----------|------------|-----------------|-------------------|-----------|------|-------|-------------------|
-| tt      | 27.3     | 16.7       | 13.3            | 8.3               | 10.9      | 5.4  | 37.6  | 19.9              |
-| ss_cold | 24.4     | 17.3       | 11.9            | 8.6               | 12.3      | 4.5  | 35.8  | 19.7              |
+| tt      | 27.3     | 16.7       | 13.3            | 8.3               | 10.8      | 5.4  | 37.6  | 19.9              |
+| ss_cold | 24.4     | 17.3       | 11.9            | 8.6               | 12.2      | 4.5  | 35.7  | 19.7              |
 | ss_hot  | 27.6     | 16.4       | 13.4            | 8.2               | 10.4      | 5.9  | 37.7  | 19.7              |
 | ff_cold | 27.1     | 16.5       | 13.3            | 8.2               | 11.7      | 5.0  | 37.6  | 20.1              |
 | ff_hot  | 30.8     | 15.8       | 15.1            | 7.9               | 10.0      | 6.5  | 40.4  | 20.1              |
@@ -185,26 +185,26 @@ Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, 
 
 | margin                                 | worst  | corner  | limit    | slack  | unit   |
 |----------------------------------------|--------|---------|----------|--------|--------|
-| output resistance                      | 6.248  | ff_hot  | >= 3     | +3.25  | GOhm   |
-| amplifier input margin                 | 67.37  | ff_hot  | >= 50    | +17.4  | mV     |
+| output resistance                      | 6.622  | ff_hot  | >= 3     | +3.62  | GOhm   |
+| amplifier input margin                 | 67.39  | ff_hot  | >= 50    | +17.4  | mV     |
 | amplifier headroom                     | 61.53  | ss_cold | >= 50    | +11.5  | mV     |
 | M2 headroom                            | 3.098  | ss_hot  | >= 0     | +3.1   | mV     |
-| phase margin                           | 74.77  | ff_cold | >= 60    | +14.8  | deg    |
-| loop unity frequency                   | 195.4  | ss_hot  | >= 156.3 | +39.1  | kHz    |
+| phase margin                           | 74.75  | ff_cold | >= 60    | +14.7  | deg    |
+| loop unity frequency                   | 195.5  | ss_hot  | >= 156.3 | +39.2  | kHz    |
 | charging share of the noise            | 34.89  | ff_hot  | <= 35    | +0.105 | uV     |
-| noise at the crossing                  | 40.37  | ff_hot  | <= 41    | +0.634 | uV     |
-| supply current                         | 4.848  | ss_cold | <= 20    | +15.2  | uA     |
+| noise at the crossing                  | 40.35  | ff_hot  | <= 41    | +0.648 | uV     |
+| supply current                         | 4.847  | ss_cold | <= 20    | +15.2  | uA     |
 | slope error, low                       | -9.753 | ss_cold | >= -20   | +10.2  | %      |
 | slope error, high                      | 11.97  | ff_hot  | <= 20    | +8.03  | %      |
-| bow from the output resistance         | 9.41   | ff_hot  | <= 40    | +30.6  | uV     |
+| bow from the output resistance         | 9.425  | ff_hot  | <= 40    | +30.6  | uV     |
 | leakage of the reset switch            | 15.02  | ff_hot  | <= 40    | +25    | uV     |
 | load step and follower input step      | 13.6   | ss_cold | <= 25    | +11.4  | uV     |
 | full-scale shift between load patterns | 29.64  | ss_cold | <= 170.9 | +141   | uV     |
 | vstart below its bound                 | 8.889  | ff_hot  | >= 0     | +8.89  | mV     |
 | reset settling                         | 9.7    | ss_hot  | <= 171   | +161   | uV     |
-| output resistance 20 mV above the span | 5.209  | ff_hot  | >= 3     | +2.21  | GOhm   |
+| output resistance 20 mV above the span | 5.668  | ff_hot  | >= 3     | +2.67  | GOhm   |
 | count window                           | 5530   | ff_hot  | <= 5632  | +102   | counts |
-| nonlinearity with the recovery share   | 58.82  | ff_hot  | <= 171   | +112   | uV     |
+| nonlinearity with the recovery share   | 58.84  | ff_hot  | <= 171   | +112   | uV     |
 | bank unit area                         | 5595   | all     | <= 5625  | +30    | um2    |
 
 The pair's width is rounded so that each of its fingers lies on the layout's 5 nm grid.
@@ -216,8 +216,8 @@ because M1's gate area is set to meet it 2% under. The charging share is 34.89 u
 ff_hot, because the bank grows until it holds. M2 keeps 3.1 mV above its vdsat at 0.80 V at ss_hot,
 because it is the longest length that keeps any. The bank unit is 74.8 um square against 75 um.
 
-The output resistance is 6.25 GOhm at 0.80 V at ff_hot, where the drain junction of M2 (about 10 GOhm)
-sets most of it, and 5.21 GOhm with the ramp 20 mV above the span. The amplifier's input margin is
+The output resistance is 6.62 GOhm at 0.80 V at ff_hot, where the drain junction of M2 (about 10 GOhm)
+sets most of it, and 5.67 GOhm with the ramp 20 mV above the span. The amplifier's input margin is
 67 mV at ff_hot and its headroom 62 mV at ss_cold, against 50 mV each. The op bench reads 14 mV and
 63 mV for the same two (document Testbenches of the ramp generator), so the input margin is predicted
 about 4 mV high there. The capacitance steps of the load and of the follower's input leave 13.6 uV
@@ -237,6 +237,57 @@ reference, the least bank that meets the 35 uV charging share at a given W/L of 
 
 The area stretch row (40,000 um²) cannot be met with this bank alone, which takes about 94,000 um².
 
+## Output resistance
+
+The sizing predicts Rout at each of the 15 levels as the regulated cascode in parallel with the currents
+that leave the output without passing through the source of M2:
+
+```
+Rout = 1 / (1/Rc + gj + gavl + ggd)        Rc = ro1 + ro2 + ro1 ro2 (gm2 (1 + A) + gmb2)
+```
+
+ro1 is M1's from the column runs of step 7. ro2 is the channel of M2 alone, that is the model's gds less
+its avalanche part gavl (drain to the well) and its gate-drain tunnelling part ggd (document gm/ID
+tables). gj is the slope of the leakage of M2's drain junction as it is drawn. A is the loop gain from
+m1d to the gate of M2, which is the level shift's gain times the pair's gm over the conductance at the
+amplifier's output. The loop multiplies the channel only. At the hot corners gj sets most of Rout and at
+tt the cascode does. At the cold corners with the ramp low, M2 has 0.95 V across it and its avalanche
+current takes over.
+
+The mirror, the sinks and the level shifters are stacks of two 10 um units. A stack is looked up as one
+10 um device of its W/L, which gives its current and gm, but that device has the channel-length
+modulation of a single unit, so its gds is 55 to 70% above the stack's. Their output conductance is
+therefore found unit by unit. Each unit is placed at the drop that carries the stack's current, and the
+lower unit degenerates the upper one. tests/test_size.py holds the mirror's figure against ngspice at
+tt and ff_cold (3% off in the run of commit 2ec840e, bound 10%).
+
+An earlier form of the sizing took ro2 from the whole gds and the mirror's output conductance from the
+W/L-equivalent device. It predicted Rout 25% low at the top of the span (the loop gain) and up to 2.4
+times too high at 0.10 V at the cold corners (the avalanche current). The table holds both forms against
+an operating point and AC at 1 mHz of the xschem netlist of ramp12_source with its output held at one
+level, run outside CI at commit 2ec840e. The netlists of the two forms' sizings give the same ngspice
+figures within 0.1%. The mirror's ngspice figure is the one that the pair's gain from lsm to ga and its
+gm and gds imply.
+
+| quantity | tt, 0.80 V, earlier | now | ngspice | ff_cold, 0.10 V, earlier | now | ngspice |
+|---|---|---|---|---|---|---|
+| gm of M2 | 8.25 uS | 8.25 uS | 8.25 uS | 10.1 uS | 10.1 uS | 10.1 uS |
+| gds of M2, whole | 124.5 nS | 124.5 nS | 124.2 nS | 30.7 nS | 30.7 nS | 30.8 nS |
+| its avalanche part | not held | 0 | 0 | not held | 7.76 pS | 7.73 pS |
+| its gate-drain part | not held | 0.49 pS | 0.49 pS | not held | 1.06 pS | 1.05 pS |
+| gds of M1 | 163 nS | 163 nS | 169 nS | 212 nS | 212 nS | 219 nS |
+| output conductance of the mirror | 56.2 nS | 35.2 nS | 35.8 nS | 61.3 nS | 35.2 nS | 36.9 nS |
+| gain of the level shift | 0.882 | 0.891 | 0.890 | 0.890 | 0.900 | 0.898 |
+| loop gain A | 115 | 167 | 165 | 130 | 196 | 190 |
+| share of the output current through M2's source | 100% | 96.6% | 96.3% | 100% | 27.0% | 28.4% |
+| Rout | 47.1 GOhm | 65.9 GOhm | 62.7 GOhm | 203 GOhm | 82.7 GOhm | 81.5 GOhm |
+
+The largest error left is M1's gds. The column run steps the drain 5 mV away from the bias and sets its
+gate at the tables' Vsg of the reference. In runs outside CI with a zero-volt source in M1's drains, its
+figure lay 9% under the one that M1 has in the circuit at ss_cold, where Rout is predicted 13% high, 3 to
+4% under at tt, ss_hot and ff_cold, and 4% over at ff_hot. On the extracted netlist every level at every
+corner now lies within 14% of the rout bench (document Testbenches of the ramp generator).
+
 ## Checked in ngspice
 
 The tests run the netlist that xschem wrote of ramp12_source at tt and ff_hot with its output held at
@@ -254,8 +305,8 @@ switch, and in an operating point with `rst` asserted.
 | ff_hot | 5.18 GOhm | 5.06 GOhm | 3.85 GOhm | 3.76 GOhm | 12.3 uV |
 
 m1d moved by less than 4 mV through the reset, and the supply current of ramp12_source was the same
-with `rst` asserted as without it (3.61 uA at tt). At 0.10 V the cold corners read 124 to 259 GOhm in
-ngspice against 246 to 291 GOhm predicted, which matters little because the least figure is at 0.80 V.
+with `rst` asserted as without it (3.61 uA at tt). That sizing did not hold M2's avalanche current yet,
+and at 0.10 V the cold corners read 124 to 259 GOhm in ngspice against 246 to 291 GOhm predicted.
 The transient above started from a reset, not from the end of a whole window. The benches of step 3b
 (document Testbenches of the ramp generator) run whole windows and gave 158 uV at ff_hot (CI run of 8b569c2) and 145.8 uV after the repair of step 3a (run of a2d03df), where the
 source leaves regulation before the window closes.
@@ -264,20 +315,31 @@ The tests (tests/test_netlist_predictions.py) run the xschem netlists of ramp12_
 at tt and at the hot corner with the least predicted Rout. They read Rout at the 15 predicted levels
 from the real part of the output admittance at 1 Hz, and the supply current of the source with `rst`
 low and high. The least Rout must lie within 12% of ngspice at the hot corner, where a factor of 2 in
-M1's gds moves it by about 30%, and within 25% at tt. The supply current must lie within 20%. In the
-run of commit a2d03df:
+M1's gds moves it by about 30%, and within 25% at tt. The supply current must lie within 20%. They also
+hold Rout and the loop gain (-v(g2)/v(m1d)) at the top of the span at tt and at the bottom at ff_cold,
+within 12% and 10%. A factor of 2 in the loop gain moves Rout at the top by about 45%, and a factor of 2
+in M2's avalanche and gate-drain current moves it at the bottom by 40 to 60%. In the run of commit
+2ec840e:
 
 | design | corner | least Rout, predicted | ngspice | difference | source supply, predicted | ngspice, rst low / high |
 |---|---|---|---|---|---|---|
-| ramp12 | tt | 47.1 GOhm | 62.6 GOhm | -24.8% | 3.78 uA | 3.75 / 3.75 uA |
-| ramp12 | ff_hot | 6.25 GOhm | 6.54 GOhm | -4.4% | 3.73 uA | 3.70 / 3.72 uA |
-| ramp10 | tt | 538 GOhm | 436 GOhm | +23.4% | 1.58 uA | 1.58 / 1.58 uA |
-| ramp10 | ff_hot | 9.43 GOhm | 9.17 GOhm | +2.8% | 1.60 uA | 1.60 / 1.61 uA |
+| ramp12 | tt | 65.9 GOhm | 62.7 GOhm | +5.1% | 3.77 uA | 3.75 / 3.75 uA |
+| ramp12 | ff_hot | 6.62 GOhm | 6.34 GOhm | +4.4% | 3.73 uA | 3.69 / 3.70 uA |
+| ramp10 | tt | 447 GOhm | 437 GOhm | +2.2% | 1.58 uA | 1.57 / 1.57 uA |
+| ramp10 | ff_hot | 9.18 GOhm | 9.15 GOhm | +0.3% | 1.60 uA | 1.59 / 1.60 uA |
 
-At tt the cascode sets Rout, and ramp12's prediction is low by nearly the whole bound. In the same run
-the ramp12 rout bench reads 20 to 25% above the prediction from 0.35 to 0.80 V at tt and ss_cold, so
-the tables' gm ro of M2 at 0.75 um or the loop gain is low there. tests/test_size.py predicts ramp12 at
-ff_hot with M1's gds halved and doubled and checks that each lands outside the 12% bound.
+| design | corner, level | Rout, predicted | ngspice | difference | loop gain, predicted | ngspice |
+|---|---|---|---|---|---|---|
+| ramp12 | tt, 0.80 V | 65.9 GOhm | 62.7 GOhm | +5.1% | 166.7 | 164.8 |
+| ramp12 | ff_cold, 0.10 V | 82.7 GOhm | 81.5 GOhm | +1.5% | 195.6 | 189.9 |
+| ramp10 | tt, 0.70 V | 447 GOhm | 437 GOhm | +2.2% | 102.5 | 103.3 |
+| ramp10 | ff_cold, 0.15 V | 441 GOhm | 443 GOhm | -0.5% | 112.1 | 113.2 |
+
+Before the model of the section Output resistance, the same tests gave -24.8% for ramp12 at tt and
++23.4% for ramp10 at tt (run of commit a2d03df), and the earlier sizing predicted 1382 GOhm for ramp10 at
+0.15 V at ff_cold. tests/test_size.py predicts ramp12 at ff_hot with M1's gds halved and doubled and
+checks that each lands outside the 12% bound. tests/test_tables.py holds gavl and ggd against the slopes
+of the bulk and gate currents of one device in ngspice.
 
 ## What the sizing accepts and refuses
 
@@ -302,10 +364,13 @@ For ramp12's source on its provisional M1 the shortest M2 allows `span_high` up 
 ff_hot, with ss_hot within 1 mV of it). The tests refuse 1 mV above that with "the source has no room
 at the top of the span: M2 headroom is -0.9011 mV at ss_hot with the ramp at 0.816 V … even the
 shortest M2 (0.35 um) needs span_high at or below 0.815 V, set at ff_hot". 10 mV below the bound the
-amplifier is refused too, 0.975 mV short of its tail headroom at ss_cold, so the amplifier's window
-closes before M2 leaves saturation. That case is a listed miss (pending row
-test:amplifier_below_headroom_bound), and it is the same window that leaves ramp12 itself 11.5 mV of
-tail headroom at 0.80 V. A variant of ramp10 at a 25 MHz clock with `vstart` 40 mV under the
+amplifier is sized, at 286 nA a side, with 0.92 mV of tail headroom to spare at ss_cold (run of commit
+2ec840e). The window between tail headroom and input margin is that narrow there, and it is the same
+window that leaves ramp12 itself 11.5 mV of tail headroom at 0.80 V. Before the stacks' own output
+conductance (section Output resistance) the case was refused, 0.975 mV short. The level shift's gain
+then came out 1% lower, the amplifier's noise area 2.3% larger (52.2 against 51.0 um² at 100 nA), and
+the pair was drawn at 3 um instead of 2 um, so its pole cost 9 degrees more and the search went on to
+364 nA, where the tail has less room. A variant of ramp10 at a 25 MHz clock with `vstart` 40 mV under the
 span (tests/cases/amplifier/ramp_fast) needs a loop of about 580 kHz at the slowest corner. It is
 refused with "amplifier headroom (pair_out) is 40.07 mV at ff_hot with the ramp at 0.150 V, at least
 50 mV needed, 9.93 mV short" after two attempts (100 and 937 nA a side).

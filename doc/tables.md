@@ -26,6 +26,14 @@ The finger widths are all swept because the model's current per um depends on th
 VGS = 0.6 V and VDS = 0.6 V, the NMOS carries 0.99, 1, 1.04, 1.14 and 1.25 times the current per um of a
 1 um finger in fingers of 0.5, 2, 5 and 10 um, and the PMOS 1.07, 1, 0.94, 0.89 and 0.87 times.
 
+The model's gds is the slope of the whole drain current, which holds the avalanche current to the bulk
+and the tunnelling current to the gate as well as the channel. Neither has a conductance of its own in
+the model's operating point, so the DC runs also save iavl and igd, and the build stores their slopes
+against VDS as gavl and ggd. The slope of iavl is taken on its logarithm, because the avalanche current
+rises nearly exponentially with VDS. These two parts matter only in a cascode, which multiplies the
+channel's conductance but not theirs. In ramp12's M2 at ff_cold with the ramp at 0.10 V they are 0.03%
+of its gds and carry 72% of the output current (document Sizing the ramp generator).
+
 The drain junction is taken from five more devices (L = 1 um) with gate, drain and source at 0 V and the
 bulk swept over 0 to 1.2 V of reverse bias in 25 mV steps. The base probe has W = 1 um, AD = 1 um² and
 PD = 4 um. Three others each change one of them (AD = 2 um², PD = 6 um, W = 2 um), and the fifth is the
@@ -55,6 +63,7 @@ Quantities that scale with width are per metre of gate width, so A/m reads direc
 | lengths, fingers | 15, 5 | um | sweep grids |
 | ids, gm, gmb | (finger, length, vsb, vds, vgs) | A/m, S/m | channel current and its derivatives |
 | gds, gjd | same | S/m | drain conductance as the model reports it, and the drain junction's part of it |
+| gavl, ggd | same | S/m | the parts of gds that the avalanche current (drain to bulk) and the gate-drain tunnelling current carry |
 | cgg, cgs, cgd, cgb, cdd, cjd, cjs | same | F/m | capacitances |
 | vth, vdss | same | V | threshold and saturation voltage |
 | reverse | 49 | V | junction reverse bias |
@@ -95,8 +104,8 @@ print(point, point.gm / point.gds)
 
 Lengths must be table lengths, because there is no interpolation in length. `Table.curves()` gives every
 stored quantity against the table's gate voltages at one drain voltage, bulk voltage and finger width. It
-interpolates with scipy cubic splines along VDS and then VSB, on the logarithm of ids, gm, gds, gjd and
-gmb. The 0 V drain column, where ids and gm vanish, stays out of the logarithm, and below 25 mV the
+interpolates with scipy cubic splines along VDS and then VSB, on the logarithm of ids, gm, gds, gjd, gavl
+and gmb. The 0 V drain column, where ids and gm vanish, stays out of the logarithm, and below 25 mV the
 values are interpolated linearly. A finger width between table fingers is interpolated linearly in
 log(finger). Fingers wider than 10 um are refused, because the kit's PMOS model gives too little current
 per um there (finding R12), and so are fingers below 0.5 um.
@@ -105,10 +114,11 @@ per um there (finding R12), and so are fingers below 0.5 um.
 VGS and finds the gate voltage either from gm/ID, on the branch above the gm/ID peak, or from the current
 density. Currents below 1e-4 A/m (0.1 nA per um) are left out, because at ss_cold the model's gm there is
 numerical noise. The operating point carries the per-width quantities scaled by its width and its
-drain-current noise. Its gds is the channel's alone, the model's gds less gjd, because the drain junction
-goes to the bulk and not to the source. The junction of a drawn drain comes from `Table.junction()`
-instead. The noise lookup normalises the stored points to γ = S/(4kT·gm) for the white part and to
-K·L/(gm²/W) for flicker, interpolates them against gm/ID and between the two drain voltages, and holds
+drain-current noise. Its gds is the model's gds less gjd, because the drain junction goes to the bulk
+and not to the source. The junction of a drawn drain comes from `Table.junction()` instead. The point's
+gds still holds gavl and ggd, which it also carries apart, so a cascode takes its channel as
+gds − gavl − ggd. The noise lookup normalises the stored points to γ = S/(4kT·gm) for the white part
+and to K·L/(gm²/W) for flicker, interpolates them against gm/ID and between the two drain voltages, and holds
 the nearest value outside the stored range.
 
 `Table.junction(reverse, area, perimeter, gate_edge, fingers)` returns the leakage (A), its slope against
@@ -124,10 +134,13 @@ gives the largest error of each comparison on the current build of 75 runs.
 | drain current, gm, gds and cgg, at tt and ff_hot, VSB = 0 | op | 0.31% (PMOS gds at ff_hot) |
 | drain junction of a W = 1 um, ng = 2 PMOS at 0.5 V, ff_hot: leakage, slope, capacitance | DC sweep, AC with the bulk driven | 0.00%, 0.01%, 0.31% |
 | off current of the NMOS switch at ff_hot, 0.05 to 0.8 V | DC sweep | 2.9% (W = 2 um, ng = 2, at 0.0975 V) |
+| gavl and ggd of ramp12's M2 (1/0.75 um, ng = 2) at 0.95 and 0.22 V and of a 1/0.5 um NMOS at 1.0 V | slopes of the bulk and gate currents, drain stepped by 5 mV either way | gavl 0.27%, ggd 2.0% (M2 at 0.22 V, tt) |
 | white noise of a W/L = 4/10 um PMOS at 0.342 uA and 0.18 V, tt and ff_hot | .noise, floor of the spectrum | 0.8%, 1.7% |
 | flicker K of a W/L = 4/2 um PMOS at gm/ID = 17 and 0.4 V, tt | .noise, f·S(f) at 1 Hz | 1.6% |
 
-The figures of each comparison are printed by `python3 -m pytest -s tests/test_tables.py`.
+The gavl and ggd row comes from the build that added them (commit 2ec840e, 75 runs in 69 s on three
+cores), in which every other stored array is the same as before. The figures of each comparison are
+printed by `python3 -m pytest -s tests/test_tables.py`.
 
 ## Plots
 
