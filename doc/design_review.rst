@@ -437,3 +437,49 @@ the test input is the NMOS pair of the stand-in, whose sigma in the sizing is 12
 with the kit's current-factor mismatch, as above) rather than 8.7 mV, so the latest calibration crossing
 is at 0.817 V and the window ends at 0.849 V at every corner. The op bench reads the amplifier at 0.85 V
 for that reason.
+
+The hold switch of the plan's window change did not remove the offset of the reset. With its gate held
+at vss the follower's 10/4 um NMOS load still conducts 140 nA at ff_hot with 65 mV across it, and the
+ramp settled 77.1 uV below the unloaded ``vstart`` against 80.3 uV without the switch (reset bench on
+the schematic, runs outside CI on commits bd5539f and f9b11cf). The circuit was therefore changed
+once more: the sources of both load devices go to vss through an NMOS source switch, driven by an
+inverter of ``rst`` in ramp12, which is off while ``rst`` is asserted. That change was reviewed from the
+requirement and the changed plan alone, by working the follower, the reset, the recovery after ``rst``
+falls, the leakage on the ramp and the supply current at the worst corners in ngspice decks on the
+kit's corner libraries. It found one fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - With the load's gate held at vss and the source switch off, the diode-connected load device
+       conducts in reverse from the load's common source into the held gate, so the common source stops
+       at 20 mV and about 68 nA still flows from the middle node at ff_hot (37.4 uV after 2 us, against
+       76.2 uV before the change in the same deck). The source switch itself carries 1.7 nA, so its width
+       changes nothing (-37.2 uV at 1/0.13 um, -38.5 uV at 5/0.13 um). The reset row passes either way.
+     - medium
+     - The hold switch pulls the load's gate to the load's common source, not to vss. Both load devices
+       then sit at Vgs = 0 and only the source switch's off current flows (+2.7 uV at ff_hot in the
+       reviewer's deck).
+     - the reset bench prints the static current into ``vstart`` at the end of a reset held 2 us longer
+       (static_na), and the own row reset_static_current holds it to at most 10 nA, because settle_uv
+       alone passes with the fault in place.
+
+The cases that held in the review were the drop across the source switch during the ramp (0.40 mV at
+about 1 uA at ff_hot for 2/0.13 um), the follower's offset and gain with it (+0.084 mV and 0.8294 to
+0.8284 at 0.10 V at ff_hot), the recovery after ``rst`` falls (the load's common source under 2 mV in
+0.8 ns and its gate back in about 80 ns, against 9.2 us or more before the ramp reaches 0.10 V), the
+negative swing of the common source during reset at the cold corners (harmless, cleared within 1 ns),
+the leakage on the ramp (at most 1.3 pA of change over the span at ff_hot, 0.06 uV of residual), and the
+supply current (7.8 nA more in reset at ff_hot). The reviewer's follower and switch sizes were its own.
+It also noted, outside the change, that the plan's reset budget still assumes the 110 pF bank, where
+the sized bank is 157.8 pF at wcs and allows 1.24 kOhm for the switch rather than 1.87 kOhm, and that a
+10/1 um follower pair leaves its tail out of saturation at 0.80 V at ss_cold. The switch is sized from
+discharge runs on the sized bank, and the switch bench of this step shows the follower's lag there
+(document Testbenches of the ramp generator).

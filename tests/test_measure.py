@@ -389,6 +389,37 @@ def test_m1d_excursion_read_out(height, limit, order):
     assert (result["m1d_excursion_mv"] > limit) == (height * 1e3 > limit)
 
 
+# m1d read-out on ngspice raw files: a step before the read ramp's span and one after it, in both orders
+M1D_STEPS = {"early_larger": (6e-3, 3e-3), "late_larger": (3e-3, 6e-3), "early_only": (4e-3, 0.0),
+             "late_only": (0.0, 5e-3)}
+
+
+@pytest.fixture(scope="module")
+def m1d_raws(tmp_path_factory):
+    runs = []
+    for name, (early, late) in M1D_STEPS.items():
+        runs += [f"alter vearly dc = {early}", f"alter vlate dc = {late}", "tran 0.1u 303u 0 0.1u",
+                 f"write m1d_{name}.raw", "destroy all"]
+    lines = (CASES / "m1d.cir").read_text().replace("RUNS", "\n".join(runs)).splitlines()
+    deck = "\n".join([lines[0], *kit.Corner("tt", "tt", 27.0, SUPPLY).header(), *lines[1:]]) + "\n"
+    root = tmp_path_factory.mktemp("m1d")
+    result = spice.run_all([Run("m1d", deck, raws=tuple(f"m1d_{name}.raw" for name in M1D_STEPS))], root=root,
+                           workers=1)[0]
+    return result.plots
+
+
+@pytest.mark.parametrize("name", list(M1D_STEPS))
+def test_m1d_excursion_on_raw_files(m1d_raws, name):
+    plot = m1d_raws[f"m1d_{name}.raw"]
+    time, rst = np.real(plot["time"]), np.real(plot["v(rst)"])
+    second = measure.falls(time, rst)[1]
+    end = measure.read_window(name, time, rst, second, RESET_TIME)
+    assert end == pytest.approx(300.005e-6, abs=1e-9)
+    found = measure.excursion(time, np.real(plot["v(m1d)"]), np.real(plot["v(ramp)"]), LOW, second, end + RESET_TIME)
+    # the 30 mV of the calibration ramp lie outside the read conversion
+    assert found == pytest.approx(max(M1D_STEPS[name]), abs=1e-6)
+
+
 def test_excursion_refuses_span_outside_run():
     with pytest.raises(MeasureError, match="outside the run"):
         measure.excursion(TIME, m1d_wave(), ramp_wave(straight()), LOW, SECOND, 700e-6)

@@ -20,7 +20,10 @@ amplifier (the document Layout of the ramp source), the reset T-switch and one u
 Each is clean in the kit's KLayout DRC, matches its schematic in LVS and is extracted by `signoff run`.
 The rows of ramp12_source are met on its extracted netlist at every corner. The rows of the whole
 ramp12 are met on the schematic (the document Testbenches of the ramp generator) and wait for its
-layout. `pacro predict` holds the sizing's predictions against those runs.
+layout. The converter ends every count window at the count of its last gain calibration, so the ramp
+stops near 0.85 V with the source in regulation. `pacro/ramp/window.py` computes that count for the ramp
+bench and, later, for the converter model, and a whole-window bench keeps the ramp that follows a whole
+window for the datasheet. `pacro predict` holds the sizing's predictions against those runs.
 The sizing is not tied to ramp12. A second design of the project's own, ramp10 (10 bits at 20 MHz over
 0.15 to 0.70 V, with its limits beside it in `designs/ramp10/`), is sized and drawn in xschem in CI, and
 the tests hold the predicted output resistance and supply current of both designs against ngspice on
