@@ -814,14 +814,19 @@ def test_switch_without_follower(decks):
         spice.run_one(run, root=RUNS)
 
 
-# loop
-def test_loop_margins(results, monkeypatch, capsys):
+def post(command, result, monkeypatch, capsys):
+    """What pacro.ramp.measure prints for a run, as signoff's post would read it."""
     monkeypatch.chdir(REPO)
-    monkeypatch.setenv("SIGNOFF_DIR", str(results["loop"].folder))
-    code = measure.main(["loop", DESIGN])
+    monkeypatch.setenv("SIGNOFF_DIR", str(result.folder))
+    code = measure.main([command, DESIGN])
     out, err = capsys.readouterr()
     assert code == 0, err
-    printed = [(name, float(value)) for name, value in (line.split(" = ") for line in out.splitlines())]
+    return [(name, float(value)) for name, value in (line.split(" = ") for line in out.splitlines())]
+
+
+# loop
+def test_loop_margins(results, monkeypatch, capsys):
+    printed = post("loop", results["loop"], monkeypatch, capsys)
     margins = {f"{value * 1000:.0f}mv": following for (name, value), (next_name, following)
                in zip(printed, printed[1:]) if name == "level_v" and next_name == "phase_margin_deg"}
     assert sorted(margins) == sorted(LOOP_TARGETS)
@@ -883,12 +888,7 @@ def test_ramp_read_window_on_stand_in(results, bench):
 
 
 def test_ramp_command_on_stand_in(results, monkeypatch, capsys):
-    monkeypatch.chdir(REPO)
-    monkeypatch.setenv("SIGNOFF_DIR", str(results["ramp"].folder))
-    code = measure.main(["ramp", DESIGN])
-    out, err = capsys.readouterr()
-    assert code == 0, err
-    read = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+    read = dict(post("ramp", results["ramp"], monkeypatch, capsys))
     measures = results["ramp"].measures
     # the window ends end_count counts after rst falls, on a ramp of the nominal slope from vstart
     level = VSTART + RAMP_CHARGE / BANK * measures["end_count"] / 20e6
