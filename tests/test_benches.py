@@ -58,7 +58,8 @@ def amplifier_cell(without=()):
 REFERENCE_COLUMNS, REFERENCE_WIDTH = 2, 2.0
 
 # follower of the stand-in top cell, (width, length) in um; the tail is two 10 um units in series
-FOLLOWER = SimpleNamespace(pair=(4.0, 1.0), load=(2.0, 2.0), enable=(1.0, 0.13), tail=(2.0, 20.0), hold=(0.5, 0.13))
+FOLLOWER = SimpleNamespace(pair=(4.0, 1.0), load=(2.0, 2.0), enable=(1.0, 0.13), tail=(2.0, 20.0), hold=(0.5, 0.13),
+                           source_switch=(1.0, 0.13), inverter=(0.5, 0.13))
 
 
 def source_cell():
@@ -403,6 +404,19 @@ def test_op_deck_reads_window_end(decks):
     assert text.count("let headroom = vecmin(rooms) * 1e3") == 2
 
 
+def test_reset_static_window(decks):
+    # rst rises at the end of the window and is held 2 us past the reset that settle_uv reads
+    settled = RESET + WINDOW + RESET
+    for form in ("short", "full"):
+        control = decks[(form, "reset")].read_text().split(".control")[1]
+        tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)$", control, re.MULTILINE)
+        assert float(tran.group(2)) == pytest.approx(settled + 2e-6, rel=1e-9)
+        assert float(re.search(r"^meas tran settled find v\(ramp\) at=(\S+)$", control, re.MULTILINE).group(1)) == \
+            pytest.approx(settled, rel=1e-9)
+        static = re.search(r"^meas tran static avg i\(vvstart\) from=(\S+) to=(\S+)$", control, re.MULTILINE)
+        assert [float(each) for each in static.groups()] == pytest.approx([settled + 1.8e-6, settled + 2e-6], rel=1e-9)
+
+
 def test_reset_sample_times(decks):
     printed = re.findall(r'^echo "reset_time_ns = (\S+)"$', decks[("full", "reset")].read_text(), re.MULTILINE)
     assert printed == [f"{RESET * 1e9 * index / 40:.1f}" for index in range(1, 41)]
@@ -447,12 +461,15 @@ def test_switch_follower_copy_has_cell_sizes(decks, form):
     assert follower_block(decks[(form, "switch")].read_text()) == [
         "xmfa fa ramp fcs fcs sg13_lv_pmos w=4u l=1u ng=1 m=1",
         "xmfb mid mid fcs fcs sg13_lv_pmos w=4u l=1u ng=1 m=1",
-        "xmfla fa fa vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1",
-        "xmflb mid fa vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1",
+        "xmfla fa fa fls vss sg13_lv_nmos w=2u l=2u ng=1 m=1",
+        "xmflb mid fa fls vss sg13_lv_nmos w=2u l=2u ng=1 m=1",
         "xmfe fen rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1",
         "xmft_1 MFT_mid1 iref fen vdd sg13_lv_pmos w=2u l=10u ng=1 m=1",
         "xmft_2 fcs iref MFT_mid1 vdd sg13_lv_pmos w=2u l=10u ng=1 m=1",
-        "xmfh fa rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1",
+        "xmfs fls rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1",
+        "xmfh fa rst fls vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1",
+        "xmfip rstb rst vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1",
+        "xmfin rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1",
     ]
 
 
@@ -575,8 +592,9 @@ FOLLOW_CASES = {"follow_grows": {"drift": 1.0, "kick": 0.0, "decay": 20e-6},
 NODE_OHM = 5e9
 NODE_ALONE_OHM = 1e18
 
-# reset
+# reset, and a leak from the ramp to vss for the static current
 BANK, CHARGE, RESET_ON = 100e-12, 0.25e-6, 2300.0
+LEAK_OHM = 1e6
 
 # ramp: a nominal slope on the bank, and the drain of M1 kicked while rst is asserted
 RAMP_CHARGE = 0.7 / 204.8e-6 * BANK
@@ -726,9 +744,11 @@ def stand_in_runs(decks):
     runs.append(Run("ramp", assemble(short["ramp"], ramp_bank), measures=("latest_count", "end_count"),
                     raws=tuple(f"ramp_{name}.raw" for name in PATTERNS)))
     bank = stand_in("reset_bank", farad=BANK, ampere=CHARGE, on_ohm=RESET_ON)
-    reset_figures = ("settle_uv", "peak_ma", "charge_pc", "end_level_v")
+    reset_figures = ("settle_uv", "peak_ma", "charge_pc", "end_level_v", "static_na")
     runs.append(Run("reset", assemble(short["reset"], bank), measures=reset_figures))
     runs.append(Run("reset_full", assemble(decks[("full", "reset")], bank), measures=reset_figures))
+    leaking = stand_in("reset_leak", farad=BANK, ampere=CHARGE, on_ohm=RESET_ON, leak_ohm=LEAK_OHM)
+    runs.append(Run("reset_leak", assemble(short["reset"], leaking), measures=reset_figures))
     for name, (always, phase) in SUPPLY_RUNS.items():
         runs.append(Run(name, assemble(short["supply"], stand_in(name, always_ohm=always, phase_ohm=phase)),
                         measures=("idd_ua", "idd_charge_ua", "idd_reset_ua")))
@@ -855,6 +875,27 @@ def test_reset_settle(results):
 
 def test_reset_settle_full_form(results):
     assert results["reset_full"].measures["settle_uv"] == pytest.approx(reset_hand()["settle_uv"], rel=2e-2)
+
+
+def test_reset_static_current_of_a_leak(results):
+    # vstart feeds the leak through its 200 Ohm and the switch
+    hand = VSTART / (VSTART_OHM + RESET_ON + LEAK_OHM) * 1e9
+    assert results["reset_leak"].measures["static_na"] == pytest.approx(hand, rel=2e-2)
+
+    # The leak holds the ramp below vstart by that current through both resistances, and the discharge
+    # from the end level heads for that lower level.
+    measures = results["reset_leak"].measures
+    series_ohm = VSTART_OHM + RESET_ON
+    final = VSTART * LEAK_OHM / (LEAK_OHM + series_ohm)
+    tau = BANK * parallel(series_ohm, LEAK_OHM)
+    residual = (measures["end_level_v"] - final) * math.exp(-(RESET - EDGE / 2) / tau) - (VSTART - final)
+    assert measures["settle_uv"] == pytest.approx(abs(residual) * 1e6, rel=2e-2)
+
+
+@pytest.mark.parametrize("name", ["reset", "reset_full"])
+def test_reset_static_current_without_a_leak(results, name):
+    # what is left of the discharge 16 time constants on is some 0.05 nA
+    assert results[name].measures["static_na"] < 0.1
 
 
 # ramp

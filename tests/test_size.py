@@ -294,16 +294,31 @@ def test_cells_hold_every_device_once(sizing):
         assert len(set(device.pins.values())) == 2
 
 
-def test_ramp_cell_holds_the_gate_of_the_follower_load(sizing):
+def test_ramp_cell_cuts_the_follower_load_from_vss_in_reset(sizing):
     ramp = cells.ramp_cell(sizing)
-    holds = [device for device in ramp.devices if device.name.startswith("MFH")]
-    assert [device.name for device in holds] == ["MFH"]
-    hold = holds[0]
-    assert hold.kind == "nmos" and hold.model == "sg13_lv_nmos"
-    assert hold.pins == {"d": "fa", "g": "rst", "s": "vss", "b": "vss"}
-    assert (hold.w, hold.l, hold.ng) == (*sizing.follower.hold, 1)
-    loads = {device.name: device.pins for device in ramp.devices if device.name in ("MFLA", "MFLB")}
-    assert loads["MFLA"]["g"] == loads["MFLB"]["g"] == loads["MFLA"]["d"] == "fa"
+    follower = {device.name: device for device in ramp.devices if device.name.startswith("MF")}
+    assert sorted(follower) == ["MFA", "MFB", "MFE", "MFH", "MFIN", "MFIP", "MFLA", "MFLB", "MFS", "MFT"]
+
+    # the load's sources on fls, which the source switch ties to vss while rst is low
+    assert follower["MFLA"].pins == {"d": "fa", "g": "fa", "s": "fls", "b": "vss"}
+    assert follower["MFLB"].pins == {"d": "mid", "g": "fa", "s": "fls", "b": "vss"}
+    expected = {
+        "MFS": ("sg13_lv_nmos", {"d": "fls", "g": "rstb", "s": "vss", "b": "vss"}, sizing.follower.source_switch),
+        "MFH": ("sg13_lv_nmos", {"d": "fa", "g": "rst", "s": "fls", "b": "vss"}, sizing.follower.hold),
+        "MFIP": ("sg13_lv_pmos", {"d": "rstb", "g": "rst", "s": "vdd", "b": "vdd"}, sizing.follower.inverter),
+        "MFIN": ("sg13_lv_nmos", {"d": "rstb", "g": "rst", "s": "vss", "b": "vss"}, sizing.follower.inverter),
+    }
+    for name, (model, pins, size) in expected.items():
+        device = follower[name]
+        assert (device.model, device.pins, (device.w, device.l), device.ng) == (model, pins, size, 1), name
+    assert sizing.follower.source_switch == (2.0, 0.13) and sizing.follower.inverter == (0.5, 0.13)
+
+    # nothing else of the block is on fls or rstb
+    for device in ramp.devices:
+        if device.name not in ("MFLA", "MFLB", "MFS", "MFH", "MFIP", "MFIN"):
+            assert not {"fls", "rstb"} & set(device.pins.values()), device.name
+    for instance in ramp.instances:
+        assert not {"fls", "rstb"} & set(instance.pins.values()), instance.name
 
 
 @pytest.mark.parametrize("corner", ["tt", "ff_hot"])

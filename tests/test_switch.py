@@ -267,8 +267,8 @@ def test_device_sigma_by_hand():
     assert factor == pytest.approx(relative / 25.0, rel=1e-9)
 
 
-def narrow_follower(**options):
-    return switch.size_follower(switch.DESIGN, 1e-6, FOLLOWER_CORNERS, pair_lengths=(PAIR[1],),
+def narrow_follower(corners=FOLLOWER_CORNERS, **options):
+    return switch.size_follower(switch.DESIGN, 1e-6, corners, pair_lengths=(PAIR[1],),
                                 pair_widths=(PAIR[0],), load_lengths=(LOAD[1],), load_widths=(LOAD[0],), **options)
 
 
@@ -317,7 +317,7 @@ def test_follower_gain_meets_target(follower):
 
 
 GAIN_MISS = pytest.mark.xfail(strict=True, reason="listed miss: at 0.10 V and ff_hot the table's 1 - gain is 0.125 "
-                              "against 0.166 from ngspice, 25.1% off, where the load's output device has only "
+                              "against 0.169 from ngspice, 26.1% off, where the load's output device has only "
                               "0.10 V across it")
 
 
@@ -362,6 +362,8 @@ def test_residual_within_leakage_share(leakage, corner):
 # hold switch on the gate of the follower's load
 
 HOLD = (0.5, 0.13)
+SOURCE_SWITCH = (2.0, 0.13)
+INVERTER = (0.5, 0.13)
 HOLD_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 TAIL_SIZE = (5.3, 5.0)
 HOLD_TIMES = {"rise": 1e-6, "fall": 2e-6, "edge": 100e-12, "step": 100e-12, "stop": 3e-6}
@@ -391,49 +393,73 @@ def test_kit_drain_by_hand(width, fingers, area, perimeter):
     assert switch.kit_drain(width, fingers) == pytest.approx((area, perimeter), rel=1e-12)
 
 
-def hold_deck(corner):
-    """The follower of the sizing with the hold switch, as tests/cases/switch/hold_follower.spice."""
+def hold_deck(corner, source_held=False):
+    """The follower of the sizing with the hold and source switches, as tests/cases/switch/hold_follower.spice.
+    With source_held the source switch stays on through the reset, as hold_figures takes it for the pull."""
     corner = kit.corner(corner)
     times = HOLD_TIMES
-    values = dict(vdd=corner.vdd, vstart=VSTART, rise=times["rise"], held=times["fall"] - times["rise"],
-                  rise_end=times["rise"] + times["edge"], fall=times["fall"], fall_end=times["fall"] + times["edge"],
+    values = dict(vdd=corner.vdd, half_vdd=corner.vdd / 2, vstart=VSTART, rise=times["rise"],
+                  held=times["fall"] - times["rise"], rise_end=times["rise"] + times["edge"],
+                  rise_middle=times["rise"] + times["edge"] / 2, fall=times["fall"],
+                  fall_end=times["fall"] + times["edge"], released=times["fall"] + times["edge"] + 1e-9,
                   tail_current=1e-6, tail_w=TAIL_SIZE[0], tail_l=TAIL_SIZE[1], pair_w=PAIR[0], pair_l=PAIR[1],
-                  load_w=LOAD[0], load_l=LOAD[1], hold_w=HOLD[0], hold_l=HOLD[1], switch_w=SWITCH_WIDTH,
-                  step=times["step"], stop=times["stop"], pulled=switch.HOLD_PULL_REST, recovered=0.9)
+                  load_w=LOAD[0], load_l=LOAD[1], hold_w=HOLD[0], hold_l=HOLD[1], source_w=SOURCE_SWITCH[0],
+                  source_l=SOURCE_SWITCH[1], inverter_w=INVERTER[0], inverter_l=INVERTER[1], switch_w=SWITCH_WIDTH,
+                  step=times["step"], stop=times["stop"], pulled=switch.HOLD_PULL_REST, recovered=0.9,
+                  source_gate="vdd" if source_held else "rstb")
     body = string.Template((CASES / "hold_follower.spice").read_text()).substitute(values)
     return "\n".join([f"pacro test hold switch, {corner.name}"] + corner.header()) + "\n" + body
 
 
 @pytest.fixture(scope="module")
 def held():
-    runs = [spice.Run(f"{switch.RUNS}/tests/hold_{corner}", hold_deck(corner),
-                      measures=("fa_v", "leak_a", "hold_cap_f", "pull_s", "recovery_s")) for corner in HOLD_CORNERS]
+    """Per corner, the tables' figures, the run of the circuit and the run with its source switch held on."""
+    measures = ("fa_v", "leak_a", "hold_cap_f", "pull_s", "recovery_s", "inverter_s", "fls_held_v", "fls_released_v")
+    runs = [spice.Run(f"{switch.RUNS}/tests/hold_{corner}{'_source_held' if source_held else ''}",
+                      hold_deck(corner, source_held), measures=measures)
+            for corner in HOLD_CORNERS for source_held in (False, True)]
+    results = spice.run_all(runs)
     values = switch.inputs()
     found = {}
-    for corner, result in zip(HOLD_CORNERS, spice.run_all(runs)):
-        found[corner] = (switch.hold_figures(corner, LOAD, HOLD, 1e-6, values), result.measures)
+    for index, corner in enumerate(HOLD_CORNERS):
+        found[corner] = (switch.hold_figures(corner, LOAD, HOLD, 1e-6, values), results[2 * index].measures,
+                         results[2 * index + 1].measures)
     return found
 
 
 @pytest.mark.parametrize("corner", HOLD_CORNERS)
 def test_hold_level_and_pull_against_ngspice(held, corner):
-    predicted, simulated = held[corner]
+    predicted, simulated, source_held = held[corner]
     assert abs(compare(f"load gate level, {corner}", predicted["fa_v"], simulated["fa_v"], "ngspice")) < 0.05
-    # The tables leave out the rst edge, the overlap of the switch and the tail current that dies away
-    # during the pull, so they read the time 5 to 30% short.
-    assert abs(compare(f"pull to a tenth, {corner}", predicted["pull_s"], simulated["pull_s"], "ngspice")) < 0.35
+
+    # With the load's sources held on through the source switch, as the tables take them, the tables leave
+    # out the rst edge, the overlap of the switch, the source switch in series and the tail current that
+    # dies away during the pull, so they read the time 9 to 34% short. Once the source switch is off, fa's
+    # charge goes to the few fF of fls and the pull takes about half the tables' time.
+    assert abs(compare(f"pull to a tenth, {corner}", predicted["pull_s"], source_held["pull_s"], "ngspice")) < 0.35
+    compare(f"pull to a tenth, {corner}, sources floating", simulated["pull_s"], predicted["pull_s"], "tables")
+    assert simulated["pull_s"] < predicted["pull_s"]
     assert simulated["recovery_s"] < 0.02 * (0.10 - VSTART) / switch.inputs().slope
+
+
+@pytest.mark.parametrize("corner", HOLD_CORNERS)
+def test_source_switch_back_on_after_reset(held, corner):
+    _, simulated, _ = held[corner]
+    print(f"\n  {corner}: inverter {simulated['inverter_s'] * 1e9:.2f} ns, load sources at "
+          f"{simulated['fls_held_v'] * 1e3:+.1f} mV in reset and {simulated['fls_released_v'] * 1e3:+.3f} mV 1 ns "
+          f"after rst falls", end="")
+    assert abs(simulated["fls_released_v"]) < 2e-3
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_hot"])
 def test_hold_leakage_against_ngspice(held, corner):
-    predicted, simulated = held[corner]
+    predicted, simulated, _ = held[corner]
     assert abs(compare(f"hold switch leakage, {corner}", predicted["leak_a"], simulated["leak_a"], "ngspice")) < 0.1
 
 
 @pytest.mark.parametrize("corner", ["tt", "ff_hot"])
 def test_hold_capacitance_against_ngspice(held, corner):
-    predicted, simulated = held[corner]
+    predicted, simulated, _ = held[corner]
     assert abs(compare(f"hold switch drain, {corner}", predicted["hold_cap_f"], simulated["hold_cap_f"],
                        "ngspice")) < 0.1
 
@@ -494,14 +520,105 @@ def test_pick_hold_garbled_figures(figures, message):
         switch.pick_hold(figures, PULL_LIMIT)
 
 
-def test_follower_of_the_sizing_has_its_hold_switch(follower):
+def test_follower_of_the_sizing_has_its_hold_and_source_switches(follower):
     assert follower.hold == HOLD
     assert sorted(follower.hold_figures) == sorted(FOLLOWER_CORNERS)
+    # sized at tt and ff_hot alone, where 1 um drops 0.96% of the load's Vds (ss_hot needs 2 um)
+    assert follower.source_switch == (1.0, 0.13) and follower.inverter == INVERTER
+    assert sorted(follower.source_figures) == sorted(FOLLOWER_CORNERS)
 
 
-def test_follower_deck_holds_the_hold_switch_off(follower):
+def test_follower_deck_holds_the_source_switch_on_and_the_hold_switch_off(follower):
     deck = switch.follower_deck(follower, SWITCH_WIDTH, "ff_hot")
-    assert "\nxhold diode rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1\n" in deck
     assert "\nvrst rst 0 0\n" in deck
-    with pytest.raises(FollowerError, match="has no hold switch"):
-        switch.follower_deck(dataclasses.replace(follower, hold=None), SWITCH_WIDTH, "ff_hot")
+    for line in ("xdiode diode diode common_load vss sg13_lv_nmos w=10u l=4u ng=1",
+                 "xload mid diode common_load vss sg13_lv_nmos w=10u l=4u ng=1",
+                 "xhold diode rst common_load vss sg13_lv_nmos w=0.5u l=0.13u ng=1",
+                 "xsource common_load rstb vss vss sg13_lv_nmos w=1u l=0.13u ng=1",
+                 "xinverterp rstb rst vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1",
+                 "xinvertern rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1"):
+        assert f"\n{line}\n" in deck, line
+    for name in ("hold", "source_switch", "inverter"):
+        with pytest.raises(FollowerError, match=f"has no {name.replace('_', ' ')}"):
+            switch.follower_deck(dataclasses.replace(follower, **{name: None}), SWITCH_WIDTH, "ff_hot")
+
+
+# source switch of the follower's load
+
+
+@pytest.mark.parametrize("corner", ["ss_hot", "ff_cold"])
+def test_source_switch_drop_against_ngspice(corner):
+    # 1 uA forced into the drain of the switch, on at vdd
+    width = SOURCE_SWITCH[0]
+    figures = switch.source_figures(corner, width, 1e-6, 0.9, 0.10)
+    deck = "\n".join([f"pacro test source switch drop, {corner}"] + kit.corner(corner).header() + [
+        f"vgate gate 0 {kit.corner(corner).vdd:g}", "idrain 0 drain 1u",
+        f"xm drain gate 0 0 sg13_lv_nmos w={width:g}u l=0.13u ng=1",
+        ".control", "set num_threads=1", "op", "let drop_v = v(drain)", "print drop_v", ".endc", ".end"]) + "\n"
+    (result,) = spice.run_all([spice.Run(f"{switch.RUNS}/tests/source_drop_{corner}", deck, measures=("drop_v",))])
+    assert abs(compare(f"source switch drop, {corner}", figures["drop_v"], result.measures["drop_v"],
+                       "ngspice")) < 0.05
+    assert figures["headroom_v"] == pytest.approx(0.09, rel=1e-12)
+    assert figures["share"] == pytest.approx(figures["drop_v"] / 0.09, rel=1e-12)
+
+
+def source_found(drop, headroom=0.1):
+    return {"drop_v": drop, "headroom_v": headroom}
+
+
+SHARE = switch.SOURCE_DROP_SHARE
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["narrow first", "wide first"])
+def test_pick_source_switch_takes_the_narrowest_within_the_share(order):
+    # at 1 um the drop is just past the share at ss_hot, at 2 um just inside it
+    figures = {1.0: {"tt": source_found(SHARE * 0.05), "ss_hot": source_found(SHARE * 0.1 * 1.001)},
+               2.0: {"tt": source_found(SHARE * 0.03), "ss_hot": source_found(SHARE * 0.1 * 0.999)},
+               5.0: {"tt": source_found(SHARE * 0.01), "ss_hot": source_found(SHARE * 0.02)}}
+    assert switch.pick_source_switch(dict(list(figures.items())[::order])) == 2.0
+    figures[1.0]["ss_hot"] = source_found(SHARE * 0.1 * 0.999)
+    assert switch.pick_source_switch(dict(list(figures.items())[::order])) == 1.0
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["tt first", "ff_hot first"])
+def test_pick_source_switch_takes_the_worst_corner(order):
+    # the larger share is at ff_hot, where the headroom is less although the drop is less too
+    found = {"tt": source_found(SHARE * 0.09, 0.1), "ff_hot": source_found(SHARE * 0.085, 0.08)}
+    figures = {1.0: dict(list(found.items())[::order])}
+    with pytest.raises(FollowerError, match=r"up to 1 um .* within 0.01 of the load's headroom at ff_hot: "
+                                            r"it drops 0.0106 of it"):
+        switch.pick_source_switch(figures)
+    assert switch.pick_source_switch(figures, share=SHARE * 1.07) == 1.0
+
+
+@pytest.mark.parametrize("figures, message", [
+    ({}, "no source switch figures"),
+    ({2.0: {}}, "no corner figures for the source switch of 2 um"),
+    ({1.0: {"tt": source_found(1e-4)}, 2.0: {"ff_hot": source_found(1e-4)}}, "of 2 um has figures at ff_hot, not at tt"),
+    ({2.0: {"tt": source_found(float("nan"))}}, "drop_v = nan of the source switch of 2 um at tt"),
+    ({2.0: {"tt": source_found(1e-4, -0.1)}}, "headroom_v = -0.1 of the source switch"),
+    ({2.0: {"tt": source_found(1e-4, 0.0)}}, "headroom_v = 0.0 of the source switch"),
+    ({2.0: {"tt": source_found(True)}}, "drop_v = True of the source switch"),
+    ({2.0: {"tt": {"drop_v": 1e-4}}}, "headroom_v = None of the source switch"),
+])
+def test_pick_source_switch_garbled_figures(figures, message):
+    with pytest.raises(FollowerError, match=message):
+        switch.pick_source_switch(figures)
+
+
+def test_source_switch_needs_the_follower_at_span_low(follower):
+    figures = {corner: dict(found, levels=[0.15] + found["levels"][1:]) for corner, found in follower.figures.items()}
+    with pytest.raises(FollowerError, match=r"start at 0.15 V, not at span_low \(0.1 V\)"):
+        switch.size_source_switch(switch.inputs(), figures, 1e-6)
+
+
+def test_source_switch_at_every_corner():
+    # the narrowest width of the tables whose drop at 1 uA is within 1% of gain x 0.10 V at every corner;
+    # 1 um drops 1.04% at ss_hot
+    follower = narrow_follower(strict=False, corners=[corner.name for corner in kit.corners()])
+    assert follower.source_switch == SOURCE_SWITCH
+    for corner, found in follower.source_figures.items():
+        assert found["headroom_v"] == pytest.approx(follower.figures[corner]["gain"][0] * 0.10, rel=1e-12)
+        assert found["drop_v"] <= SHARE * found["headroom_v"]
+    with pytest.raises(FollowerError, match=r"up to 1 um .* at ss_hot: it drops 0.0104 of it"):
+        switch.size_source_switch(switch.inputs(), follower.figures, 1e-6, widths=(0.5, 1.0))

@@ -28,6 +28,8 @@ OP_LEVELS = {"short": 2, "full": 15}
 LOOP_POINTS = {"short": 20, "full": 100}
 RESET_SAMPLES = 40
 RESET_STEPS = 200       # time points forced through the reset that the reset bench measures
+STATIC_HOLD = 2e-6      # s, rst held on past that reset for the static current from vstart
+STATIC_AVERAGE = 0.2e-6  # s, at the end of that hold
 
 EDGE = 10e-9          # s, rise and fall of rst
 END_LEVEL_STEP = 0.01  # V, the op bench's level at the end of a calibrated window is rounded up to this
@@ -265,6 +267,14 @@ class Bench:
                                       slope * (1 + spec.slope_max_pct / 100))
         return round(math.ceil(round(level / END_LEVEL_STEP, 6)) * END_LEVEL_STEP, 6)
 
+    @property
+    def static_stop(self):
+        """End of the reset bench, rst having been held STATIC_HOLD past the reset that settle_uv reads."""
+        return self.stop(1, reset=True) + STATIC_HOLD
+
+    @property
+    def static_from(self):
+        return self.static_stop - STATIC_AVERAGE
 
     def reset_ticks(self):
         """Times of equal steps through the last reset of one cycle, for a source whose corners force the

@@ -144,17 +144,22 @@ def ramp_cell(sizing):
     cell.place(SOURCE_INSTANCE, f"{name}_source", vdd="vdd", vss="vss", iref="iref", rst="rst", out="ramp")
     cell.place("switch", f"{name}_tswitch", ramp="ramp", mid="mid", vstart="vstart", rst="rst", vss="vss")
 
-    # follower of the ramp on the middle node, off while rst is asserted, when MFH holds the gate of its
-    # load at vss
+    # follower of the ramp on the middle node, off while rst is asserted
     follower = sizing.follower
     pair, load = fingered(follower.pair), fingered(follower.load)
     add_mos(cell, "MFA", "pmos", pair, d="fa", g="ramp", s="fcs", b="fcs")
     add_mos(cell, "MFB", "pmos", pair, d="mid", g="mid", s="fcs", b="fcs")
-    add_mos(cell, "MFLA", "nmos", load, d="fa", g="fa", s="vss", b="vss")
-    add_mos(cell, "MFLB", "nmos", load, d="mid", g="fa", s="vss", b="vss")
+    add_mos(cell, "MFLA", "nmos", load, d="fa", g="fa", s="fls", b="vss")
+    add_mos(cell, "MFLB", "nmos", load, d="mid", g="fa", s="fls", b="vss")
     add_mos(cell, "MFE", "pmos", fingered(follower.enable), d="fen", g="rst", s="vdd", b="vdd")
     add_mos(cell, "MFT", "pmos", fingered(follower.tail), d="fcs", g="iref", s="fen", b="vdd")
-    add_mos(cell, "MFH", "nmos", fingered(follower.hold), d="fa", g="rst", s="vss", b="vss")
+
+    # The load's sources are cut from vss while rst is asserted, and MFH ties its gate to those sources.
+    # Holding the gate at vss instead would let MFLA conduct backwards from fls into fa.
+    add_mos(cell, "MFS", "nmos", fingered(follower.source_switch), d="fls", g="rstb", s="vss", b="vss")
+    add_mos(cell, "MFH", "nmos", fingered(follower.hold), d="fa", g="rst", s="fls", b="vss")
+    add_mos(cell, "MFIP", "pmos", fingered(follower.inverter), d="rstb", g="rst", s="vdd", b="vdd")
+    add_mos(cell, "MFIN", "nmos", fingered(follower.inverter), d="rstb", g="rst", s="vss", b="vss")
 
     # bank, top plate on the ramp
     for index in range(1, sizing.units + 1):

@@ -46,6 +46,10 @@ def sizes_table(sizing):
                                           f"{sizing.follower.enable[0]:g}/{sizing.follower.enable[1]:g}", 1, ""),
         ("hold switch of the follower's load", "nmos", f"{sizing.follower.hold[0]:g}/{sizing.follower.hold[1]:g}", 1,
          ""),
+        ("source switch of the follower's load", "nmos",
+         f"{sizing.follower.source_switch[0]:g}/{sizing.follower.source_switch[1]:g}", 1, ""),
+        ("rst inverter of the follower", "nmos, pmos",
+         ", ".join([f"{sizing.follower.inverter[0]:g}/{sizing.follower.inverter[1]:g}"] * 2), 1, ""),
         ("bank", "cap_cmim", f"{sizing.units} x {sizing.side:g} x {sizing.side:g}", "", f"{sizing.units * sizing.side ** 2:.0f}"),
     ]
     return table(("part", "device", "W/L (um)", "fingers", "gate or MIM area (um2)"), rows)
@@ -104,6 +108,14 @@ def hold_table(sizing):
                   "leakage (pA)", "of the load current (%)"), rows)
 
 
+def source_switch_table(sizing):
+    rows = [(name, f"{figures['headroom_v'] * 1e3:.1f}", f"{figures['ron_ohm']:.0f}", f"{figures['drop_v'] * 1e3:.3f}",
+             f"{figures['share'] * 100:.2f}")
+            for name, figures in sizing.follower.source_figures.items()]
+    return table(("corner", "load Vds at span_low (mV)", "Ron (Ohm)", "drop at the tail current (mV)",
+                  "of the load Vds (%)"), rows)
+
+
 def report(sizing, command):
     design = sizing.design
     return "\n\n".join([
@@ -115,6 +127,7 @@ def report(sizing, command):
         "Predictions per corner (15 levels from span_low to span_high)\n\n" + prediction_table(sizing),
         "Noise at the full-scale crossing, uV rms\n\n" + noise_table(sizing),
         "Hold switch of the follower's load\n\n" + hold_table(sizing),
+        "Source switch of the follower's load\n\n" + source_switch_table(sizing),
         "Load stand-in\n\n" + load_table(sizing),
         "Margins of the plan\n\n" + margin_table(sizing),
     ]) + "\n"

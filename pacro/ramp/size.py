@@ -609,6 +609,9 @@ def summary(sizing):
                    "corners": sizing.switch.figures},
         "follower_hold": {"width_um": sizing.follower.hold[0], "length_um": sizing.follower.hold[1],
                           "corners": sizing.follower.hold_figures},
+        "follower_source_switch": {"width_um": sizing.follower.source_switch[0],
+                                   "length_um": sizing.follower.source_switch[1],
+                                   "corners": sizing.follower.source_figures},
         "corners": {name: {
             "current_ua": state.current * 1e6, "m1_drop_mv": state.vsd1 * 1e3,
             "slope_error_pct": slope_error(sizing, name),

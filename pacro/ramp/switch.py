@@ -425,8 +425,10 @@ def device_sigma(coefficients, width, length, gm_id):
 @dataclass
 class Follower:
     """Sizes as (width, length) in um. The pair sits in its own n-well on its common source, the tail and
-    the enable switch have theirs on vdd, and the enable switch is on the vdd side of the tail. The hold
-    switch holds the gate of the load at vss while rst is asserted."""
+    the enable switch have theirs on vdd, and the enable switch is on the vdd side of the tail. The sources
+    of both load devices share the node fls, which the source switch ties to vss while rst is low. While rst
+    is asserted the source switch is off and the hold switch ties the gate of the load to fls. An inverter of
+    rst, both of its devices at the size inverter, drives the gate of the source switch."""
 
     pair: tuple
     load: tuple
@@ -437,6 +439,9 @@ class Follower:
     figures: dict
     hold: tuple = None
     hold_figures: dict = field(default_factory=dict)
+    source_switch: tuple = None
+    source_figures: dict = field(default_factory=dict)
+    inverter: tuple = None
 
     def shortfalls(self):
         """Levels below the tail limit where the gain misses its target, as (corner, level, gain)."""
@@ -561,8 +566,10 @@ def size_follower(design=DESIGN, tail_current=1e-6, corners=None, tail=TAIL, ena
 
     _, pair, load, figures = best
     hold, hold_figures = size_hold(values, load, tail_current, corners, devices=devices)
+    source_switch, source_figures = size_source_switch(values, figures, tail_current, devices=devices)
     follower = Follower(pair=pair, load=load, tail=tuple(tail), enable=tuple(enable), tail_current=tail_current,
-                        gain_target=gain_target, figures=figures, hold=hold, hold_figures=hold_figures)
+                        gain_target=gain_target, figures=figures, hold=hold, hold_figures=hold_figures,
+                        source_switch=source_switch, source_figures=source_figures, inverter=INVERTER)
     missed = follower.shortfalls()
     if strict and missed:
         corner, level, gain = min(missed, key=lambda each: each[2])
@@ -578,7 +585,7 @@ def size_follower(design=DESIGN, tail_current=1e-6, corners=None, tail=TAIL, ena
 KIT_END_DIFFUSION = 0.34
 KIT_INNER_DIFFUSION = 0.38
 
-HOLD_PULL_SHARE = 0.01          # of the reset, for fa to fall to HOLD_PULL_REST of its level
+HOLD_PULL_SHARE = 0.01          # of the reset, for the load's Vgs to fall to HOLD_PULL_REST of its level
 HOLD_PULL_REST = 0.1
 HOLD_LEAK_SHARE = 0.01          # of the load's current
 HOLD_CAP_SHARE = 0.05           # of the capacitance on fa, which sets its recovery after rst falls
@@ -596,13 +603,17 @@ def kit_drain(width, fingers):
 
 
 def hold_figures(corner, load, hold, tail_current, values, devices=None):
-    """What a hold switch of hold = (width, length) does at one corner, from the tables.
+    """What a hold switch of hold = (width, length) from fa to fls does at one corner, from the tables.
 
-    fa sits at the Vgs of the load's diode at half the tail current and carries the gates of both load
-    devices and the switch's drain. pull_s is the time the switch, on at vdd, takes to pull fa down to
-    HOLD_PULL_REST of that level, with the gate capacitance of the load at each voltage on the way (the
-    diode's drain on fa, the other's on the middle node at vstart). leak_a is its off current into fa
-    during the ramp, channel and drain junction, and hold_cap_f the capacitance it adds to fa.
+    fa sits the Vgs of the load's diode at half the tail current above fls, and carries the gates of both
+    load devices and the switch's drain. pull_s is the time the switch, on at vdd, takes to bring that Vgs
+    down to HOLD_PULL_REST of its level, with the gate capacitance of the load at each voltage on the way
+    (the diode's drain on fa, the other's on the middle node at vstart). fls is taken as held at vss, as
+    the source switch holds it until the inverter turns it off. Once fls floats, fa's charge only has the
+    few fF of fls to fill, so the Vgs falls faster than with fls held. leak_a is the switch's off current
+    from fa to fls during the ramp, channel and drain junction, and hold_cap_f the capacitance it adds to
+    fa. fls then sits within the source switch's drop of vss, so the switch is looked up with its source
+    on vss.
     """
     corner = corner_of(corner)
     devices = devices if devices is not None else {}
@@ -667,7 +678,7 @@ def pick_hold(figures, pull_limit, leak_limit=HOLD_LEAK_SHARE, cap_limit=HOLD_CA
     if chosen is None:
         widest = max(figures)
         corner = max(figures[widest], key=lambda name: figures[widest][name]["pull_s"])
-        raise FollowerError(f"no hold switch up to {widest:g} um pulls the gate of the follower's load to vss "
+        raise FollowerError(f"no hold switch up to {widest:g} um pulls the gate of the follower's load to its source "
                             f"within {pull_limit * 1e9:.4g} ns at {corner}: it takes "
                             f"{figures[widest][corner]['pull_s'] * 1e9:.4g} ns")
     found = figures[chosen]
@@ -691,6 +702,87 @@ def size_hold(values, load, tail_current, corners, widths=HOLD_WIDTHS, devices=N
                for width in widths}
     width = pick_hold(figures, HOLD_PULL_SHARE * values.reset_s)
     return (width, LENGTH), figures[width]
+
+
+# source switch of the follower's load and its inverter
+
+# The inverter only drives the gate of the source switch, a few fF, so both its devices are the narrowest
+# width of the tables at the least length. A wider one would only draw more off current from vdd.
+INVERTER = (0.5, 0.13)
+SOURCE_WIDTHS = tables.FINGERS
+SOURCE_DROP_SHARE = 0.01        # of the load's Vds at span_low
+
+
+def source_figures(corner, width, tail_current, gain, span_low, devices=None):
+    """Drop of a source switch of width (um, at LENGTH) at one corner, from the tables.
+
+    The whole tail current flows through the switch, on at vdd, into vss. Its resistance is the channel
+    conductance over the first drain step of the table. The headroom is the Vds of the load's output
+    device with the ramp at span_low, the middle node there less fls, taken as gain x span_low.
+    """
+    corner = corner_of(corner)
+    devices = devices if devices is not None else {}
+    width = positive("source switch width", width)
+    key = ("nmos", corner.name, (width, LENGTH))
+    if key not in devices:
+        devices[key] = GridDevice("nmos", corner.name, LENGTH, width)
+    resistance = 1 / devices[key].conductance(corner.vdd)
+    headroom = gain * span_low
+    drop = tail_current * resistance
+    return {"ron_ohm": resistance, "drop_v": drop, "headroom_v": headroom, "share": drop / headroom}
+
+
+def pick_source_switch(figures, share=SOURCE_DROP_SHARE):
+    """Narrowest width whose drop is at most share of the load's headroom at every corner. figures maps each
+    width to {corner: source_figures}."""
+    if not figures:
+        raise FollowerError("no source switch figures")
+    corners = None
+    for width, found in figures.items():
+        if not found:
+            raise FollowerError(f"no corner figures for the source switch of {width:g} um")
+        if corners is None:
+            corners = set(found)
+        elif set(found) != corners:
+            raise FollowerError(f"the source switch of {width:g} um has figures at {', '.join(sorted(found))}, not "
+                                f"at {', '.join(sorted(corners))}")
+        for corner, each in found.items():
+            for name in ("drop_v", "headroom_v"):
+                value = each.get(name)
+                if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                        or value <= 0):
+                    raise FollowerError(f"{name} = {value!r} of the source switch of {width:g} um at {corner} is "
+                                        f"not a valid figure")
+
+    def worst(width):
+        found = figures[width]
+        corner = max(found, key=lambda name: found[name]["drop_v"] / found[name]["headroom_v"])
+        return corner, found[corner]["drop_v"] / found[corner]["headroom_v"]
+
+    for width in sorted(figures):
+        if worst(width)[1] <= share:
+            return width
+    widest = max(figures)
+    corner, found = worst(widest)
+    raise FollowerError(f"no source switch up to {widest:g} um keeps its drop within {share:g} of the load's "
+                        f"headroom at {corner}: it drops {found:.3g} of it")
+
+
+def size_source_switch(values, figures, tail_current, widths=SOURCE_WIDTHS, share=SOURCE_DROP_SHARE, devices=None):
+    """The source switch at the least length, because off at the hot corners a longer NMOS of this kit leaks
+    more, and at the narrowest width of pick_source_switch. figures are the follower's own per corner, whose
+    gain at span_low gives the load's headroom. Returns (width, length) and its figures per corner."""
+    found = {}
+    for width in widths:
+        found[width] = {}
+        for corner, each in figures.items():
+            if abs(each["levels"][0] - values.span_low) > 1e-9:
+                raise FollowerError(f"the follower's figures at {corner} start at {each['levels'][0]:g} V, not at "
+                                    f"span_low ({values.span_low:g} V)")
+            found[width][corner] = source_figures(corner, width, tail_current, each["gain"][0], values.span_low,
+                                                  devices)
+    width = pick_source_switch(found, share)
+    return (width, LENGTH), found[width]
 
 
 # leakage of the ramp-side switch
@@ -775,14 +867,15 @@ class Leakage:
 
 
 def follower_deck(follower, width, corner, design=DESIGN):
-    """DC sweep of the ramp through the follower, with both switches and the hold switch off and vstart
-    through its resistance.
+    """DC sweep of the ramp through the follower, with both switches and the hold switch off, the source
+    switch of the load on through its inverter, and vstart through its resistance.
 
     The tail is mirrored from an ideal current into a twin of the tail device.
     """
     corner = corner_of(corner)
-    if follower.hold is None:
-        raise FollowerError(f"{follower!r} has no hold switch")
+    for name in ("hold", "source_switch", "inverter"):
+        if getattr(follower, name) is None:
+            raise FollowerError(f"{follower!r} has no {name.replace('_', ' ')}")
     values = inputs(design)
     fingers = switch_fingers(width)
 
@@ -794,6 +887,8 @@ def follower_deck(follower, width, corner, design=DESIGN):
         return (f"{name} {drain} {gate} {source} vss sg13_lv_nmos w={size[0]:g}u l={size[1]:g}u "
                 f"ng={device_fingers(size[0])}")
 
+    inverter = follower.inverter
+
     lines = [f"pacro switch follower {follower!r}, switch {width:g}/{LENGTH:g} um, {corner.name}"] + corner.header()
     lines += [f"vdd vdd 0 {corner.vdd:g}", "vvss vss 0 0", "vrst rst 0 0", f"vramp ramp 0 {FOLLOWER_SWEEP[0]:g}",
               f"vstart vstart 0 {values.vstart:g}", f"rstart pin vstart {values.vstart_resistance:g}",
@@ -803,9 +898,12 @@ def follower_deck(follower, width, corner, design=DESIGN):
               pmos("xtail", "common", "bias", "top", "vdd", follower.tail),
               pmos("xplus", "diode", "ramp", "common", "common", follower.pair),
               pmos("xminus", "mid", "mid", "common", "common", follower.pair),
-              nmos("xdiode", "diode", "diode", "vss", follower.load),
-              nmos("xload", "mid", "diode", "vss", follower.load),
-              nmos("xhold", "diode", "rst", "vss", follower.hold),
+              nmos("xdiode", "diode", "diode", "common_load", follower.load),
+              nmos("xload", "mid", "diode", "common_load", follower.load),
+              nmos("xhold", "diode", "rst", "common_load", follower.hold),
+              nmos("xsource", "common_load", "rstb", "vss", follower.source_switch),
+              pmos("xinverterp", "rstb", "rst", "vdd", "vdd", inverter),
+              nmos("xinvertern", "rstb", "rst", "vss", inverter),
               "vsense ramp drain 0",
               f"xmramp drain rst mid vss sg13_lv_nmos w={width:g}u l={LENGTH:g}u ng={fingers}",
               f"xmstart mid rst pin vss sg13_lv_nmos w={width:g}u l={LENGTH:g}u ng={fingers}"]
