@@ -21,7 +21,7 @@ tail each) sit on a supply of their own, with their tails biased from diodes of 
 | whole | ramp12 | two conversions of a whole 5632-count window after a 2 us reset each, once for each load pattern, and the same fit on the second ramp | inl_uv and each per pattern |
 | rout | ramp12_source | output held at 15 levels from 0.10 to 0.80 V, Rout from the real part of the output admittance at 1 mHz | rout_min_gohm; per level current_ua, m1_drop_mv, rout_gohm |
 | node | ramp12 | rst low, the ramp held at 15 levels with the 16 stages on the spread pattern, the resistance of the whole node as for rout | rnode_min_gohm, rnode_gohm per level |
-| reset | ramp12 | one whole window, then rst asserted for 2 us | settle_uv, peak_ma, charge_pc, end_level_v |
+| reset | ramp12 | one whole window, then rst asserted for 4 us; the ramp is read against the unloaded `vstart` 2 us after rst rises, and the current in `vstart` is averaged over the last 0.2 us | settle_uv, peak_ma, charge_pc, end_level_v, static_na |
 | supply | ramp12 | mean current from vdd over one whole window and over the reset after it | idd_ua (the larger), idd_charge_ua, idd_reset_ua |
 | op | ramp12_source | operating point with the output at 0.10 and 0.80 V, at the highest end level of a calibrated window, and once more in reset | input_margin_mv, headroom_mv per level, input_margin_end_mv, headroom_end_mv, source_idd_ua |
 | loop | ramp12_source | loop gain of the regulation from two AC runs with currents injected into m1d and into the gate of M2 | phase_margin_deg, crossover_khz, loop_gain_db per level |
@@ -100,7 +100,8 @@ source_supply_current.
 The switch bench runs on the extracted ramp12_tswitch alone, which holds no follower, and it cannot
 place ramp12 without a second copy of the switch in the deck. It holds its own copy of the follower
 instead, written from the cell description as a subcircuit of the bench with every transistor of
-ramp12 at its drawn size, the hold switch included, and with the follower's tail biased from a copy of
+ramp12 at its drawn size, the hold switch, the source switch and its inverter included, and with the
+follower's tail biased from a copy of
 the whole reference on an ideal `iref`. One copy drives a third instance of the switch. `rst` is
 asserted for the 2 us of the reset and falls, and an ideal ramp leaves `vstart` at 3.418 V/ms once `rst`
 is low. The bench reads v(ramp) - v(mid) as the ramp passes each of the 15 levels (71 in the full form)
@@ -161,22 +162,25 @@ The full-scale shift is at most 35.2 uV (ff_hot), the 20 mismatch samples give 5
 node_resistance still reads -5.32 GOhm at ff_hot.
 
 The follower part of the switch bench, run outside CI with `signoff sim signoff/ramp12.toml switch` on
-commit f9b11cf (short form, extracted ramp12_tswitch), gives the follower's DC error at the ends of the
+commit fbb89fd (short form, extracted ramp12_tswitch), gives the follower's DC error at the ends of the
 span and the largest difference of its error after a reset from that DC error:
 
 | corner | DC error at 0.10 V (mV) | DC error at 0.80 V (mV) | largest difference (uV) | at (V) | difference at 0.10 V (uV) |
 |---|---|---|---|---|---|
-| tt | -2.25 | 13.79 | 19.8 | 0.80 | 9.6 |
-| ss_cold | -3.93 | 10.14 | 75.1 | 0.80 | 6.9 |
-| ss_hot | -1.34 | 20.53 | 19.7 | 0.80 | 18.3 |
-| ff_cold | -2.18 | 11.22 | 12.9 | 0.80 | 6.9 |
-| ff_hot | 10.84 | 37.72 | 23.7 | 0.10 | 23.7 |
+| tt | -2.27 | 13.79 | 19.3 | 0.80 | 5.7 |
+| ss_cold | -3.94 | 10.13 | 73.3 | 0.80 | 5.7 |
+| ss_hot | -1.38 | 20.53 | 21.4 | 0.15 | 20.8 |
+| ff_cold | -2.19 | 11.22 | 13.7 | 0.80 | 6.0 |
+| ff_hot | 10.77 | 37.69 | 21.4 | 0.20 | 15.9 |
 
-The middle node follows the ramp within its DC error once the ramp reaches 0.10 V, to 24 uV or better up
-to 0.70 V at every corner. At ss_cold the difference grows to 75 uV at 0.80 V. The sizing's tables put the
+The middle node follows the ramp within its DC error once the ramp reaches 0.10 V, to 22 uV or better up
+to 0.70 V at every corner. At ss_cold the difference grows to 73 uV at 0.80 V. The sizing's tables put the
 follower's tail out of saturation above 0.64 V there, so its current and bandwidth fall and the middle
-node lags the ramp. The full form of the same commit gives the same largest differences within 1.8 uV
-(19.7, 75.0, 19.7, 12.9 and 21.9 uV).
+node lags the ramp. On commit 60efeb6, before the source switch, the same run read 19.8, 75.1, 19.7,
+12.9 and 23.7 uV, and the DC error at 0.10 V at ff_hot was 10.84 mV. The source switch's drop of
+0.40 mV there lowers that error by 0.07 mV (0.65%), close to the 0.46% that the sizing rule of the switch
+expects (document Sizing the ramp generator, step 11). On commit f9b11cf the full form gave the same
+largest differences as the short form within 1.8 uV.
 
 ## What the benches found
 
@@ -199,30 +203,39 @@ within 6.1 mV at every corner (the table above). The whole bench keeps the old s
 datasheet, and its figure at ff_hot is unchanged at 144.8 uV. Such a ramp follows only a calibration
 that was cut short, and the converter discards it.
 
-**Offset of the reset at the hot corners.** With `rst` asserted the follower's tail is switched off, but
-its NMOS load (10/4 um) still sinks 146 nA from the middle node at ff_hot (30 nA at ss_hot). That current
-comes from `vstart` through 200 Ohm and the vstart-side switch, so the ramp settles 80 uV below the
-unloaded level at ff_hot. The hold switch MFH now holds the load's gate at vss while `rst` is asserted,
-and it removes little of this, because the current is the load's own subthreshold current at a Vgs of
-0 V (140 nA at ff_hot). Without the switch the gate sat 1.9 mV above vss at the end of the reset at
-ff_hot, and 21 mV below vss at tt, where the fall of the middle node at the start of the reset couples
-it down (transients outside CI on the netlists of bd5539f). Holding it at vss therefore raises the
-residual a little at tt. The reset bench on the schematic, run outside CI with
-`signoff sim signoff/ramp12.toml reset --schematic` on commit bd5539f (without the switch) and on commit
-f9b11cf (with it), reads in uV:
+**Offset of the reset at the hot corners.** With `rst` asserted the follower's tail is switched off,
+but with its sources on vss its NMOS load (10/4 um) still sank 140 nA from the middle node at ff_hot
+(29 nA at ss_hot), its subthreshold current at a Vgs of 0 V, with its gate held at vss by the hold
+switch. That current came from `vstart` through 200 Ohm and the vstart-side switch, so the ramp settled
+77 uV below the unloaded level at ff_hot. The load's sources now sit on fls, which the source switch
+leaves open while `rst` is asserted, and the hold switch ties the load's gate to fls (document Sizing the
+ramp generator, section The circuit). settle_uv alone cannot tell such an offset from the tail of the
+discharge, so the reset bench holds `rst` asserted 2 us longer and prints the static current in `vstart`
+as static_na. The table gives three forms of the block: the load on vss (the cells of commit 60efeb6 with
+the reset bench of commit fbb89fd, whose settle_uv is that of 60efeb6's own bench), the source switch of
+commit fbb89fd, and that commit with the hold switch's source moved to vss, a form that is not committed.
+Each was run outside CI with `signoff sim signoff/ramp12.toml reset --schematic`.
 
-| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|
-| without the hold switch | 0.28 | 1.01 | 7.41 | 0.19 | 80.27 |
-| with the hold switch | 1.03 | 1.02 | 7.03 | 0.04 | 77.06 |
+| form | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| load on vss | settle_uv | 1.03 | 1.02 | 7.03 | 0.04 | 77.06 |
+| | static_na | 2.38 | 0.005 | 28.8 | 0.026 | 139.7 |
+| source switch, hold to fls | settle_uv | 1.04 | 1.03 | 10.67 | 0.01 | 3.07 |
+| | static_na | 1.78 | 0.011 | 0.98 | 0.071 | 5.14 |
+| source switch, hold to vss | settle_uv | 0.40 | 1.01 | 1.61 | 0.08 | 38.34 |
+| | static_na | 1.14 | 0.010 | 14.2 | 0.16 | 69.7 |
 
-An operating point with `rst` asserted on the netlists of f9b11cf gives 140 nA in the load at ff_hot with
-its gate 14 uV above vss. The reset row (171 uV) still holds. A path that takes the load off the middle
-node during the reset would remove the cause. In a run outside CI on the netlists of f9b11cf with the
-sources of both load devices on a 2/0.13 um NMOS that an inverter of `rst` turns off, and the hold switch
-taken out, the reset bench read 3.04 uV at ff_hot and 0.48 uV at tt. That changes the circuit of the plan,
-and its effect on the follower during the ramp has not been run, so it is left for a reviewed change.
-The sizing's discharge runs leave the follower out, and it has not run them at ff_hot.
+With the hold to fls, what is left at ff_hot is 5.1 nA that the block pushes into `vstart`, 3.9 nA of it
+through MFB from the follower's tail, which is off, so the ramp settles 2.9 uV above the unloaded level.
+With the hold to vss and the source switch off, MFLA conducts backwards from fls into its gate, and the
+load still draws 70 nA. At ss_hot settle_uv rises from 7.0 to 10.7 uV, because the load's pull no longer
+offsets the tail of the discharge itself, which is 10.7 uV at the 2 us read and 0.6 uV a microsecond
+later (the sizing predicts 9.7 uV for it). During the reset the fall of the middle node couples fls
+below vss, down to -74 mV at ff_cold and -46 mV at tt. The new devices add 7.9 nA to the supply current
+in the reset and 3.6 nA during the ramp at ff_hot. These last figures, and the currents through MFB,
+come from the same decks of fbb89fd and 60efeb6 run outside CI with the nodes and currents of the
+follower saved. In the tests' follower deck (document Sizing the ramp generator, section Checked in
+ngspice), the source switch brings fls within 0.24 mV of vss 1 ns after `rst` falls.
 
 **Node resistance at ff_hot.** With `rst` low the node reads -2.5 to -5.3 GOhm from 0.10 to 0.20 V
 and 2.6 to 7.9 GOhm above. The follower holds the middle node with a gain of 0.875 at 0.10 V and an

@@ -52,19 +52,24 @@ leakage is constant.
 
 In ramp12 the ramp-side switch has the ramp on its shared inner drain. While the ramp charges, a
 5-transistor follower with a PMOS pair (in its own n-well) drives the middle node to the ramp, so the
-ramp-side switch has almost no voltage across it. A PMOS switch in the follower's tail turns it off
-while `rst` is asserted, so the follower cannot push current into `vstart` during the reset, and an
-NMOS switch (MFH, 0.5/0.13 um) holds the gate of the follower's NMOS load (fa) at vss.
+ramp-side switch has almost no voltage across it. A PMOS switch in the follower's tail (MFE) turns it off
+while `rst` is asserted, so the follower cannot push current into `vstart` during the reset.
 
-The hold switch does not remove the offset of the reset that it was added for. That offset comes from
-the current that the load's output device (10/4 um) sinks from the middle node, which `vstart` supplies
-through its 200 Ohm and the vstart-side switch. Without the hold switch the load's gate was not floating
-near its threshold. At the end of the reset it sat 1.9 mV above vss at ff_hot and 21 mV below vss at tt,
-where the fall of the middle node at the start of the reset couples it down. At ff_hot the load sinks
-140 nA with its gate held at vss, which is its subthreshold current at a Vgs of 0 V (the tables give the
-same for a 10/4 um device with 65 mV across it). The reset bench therefore reads 77.1 uV at ff_hot with
-the switch against 80.3 uV without it, and 1.03 uV against 0.28 uV at tt (document Testbenches of the
-ramp generator, offset of the reset).
+The sources of the follower's NMOS load (MFLA, the diode, and MFLB, both 10/4 um) share a node of their
+own, fls. While the ramp charges, an NMOS source switch (MFS, 2/0.13 um) ties fls to vss. Its gate is
+driven by an inverter of `rst` (MFIP and MFIN, 0.5/0.13 um each), so it is off while `rst` is asserted,
+and the hold switch (MFH, 0.5/0.13 um) then ties the load's gate (fa) to fls. Both load devices then sit
+at a Vgs of 0 V with only the off source switch below them, and the load no longer draws current from
+the middle node during the reset.
+
+The source switch removes the offset of the reset at the hot corners. With its sources on vss and its
+gate held at vss, the load's output device sank 140 nA from the middle node at ff_hot, its subthreshold
+current at a Vgs of 0 V (the tables give the same for a 10/4 um device with 65 mV across it). `vstart`
+supplied it through its 200 Ohm and the vstart-side switch, so the reset settled 77 uV below the
+unloaded level. Note that the hold switch must go to fls and not to vss. With fa held at vss and the
+source switch off, MFLA conducts backwards from fls into fa, and the load still draws 70 nA from the
+middle node at ff_hot (38 uV). The hold switch is kept rather than left out, so that fa is never left
+floating (document Testbenches of the ramp generator, section What the benches found).
 
 ## How the sizes are found
 
@@ -124,15 +129,31 @@ series² times larger and its flicker density series² times smaller. The tests 
    for its capacitance step, the `vstart` bound and its tail headroom.
 10. **The hold switch of the follower's load.** It is drawn at 0.13 um, because off at the hot corners a
    longer NMOS leaks more on this kit (a 0.5 um device with 64 mV across it leaks 0.82 nA at 0.13 um and
-   9.3 nA at 0.5 um at ff_hot). Its width is the narrowest of the tables' fingers that pulls fa to a tenth
-   of its level within 1% of the reset at every corner, with the gate capacitance of both load devices
-   taken at each voltage on the way down. A wider switch only leaks more into fa during the ramp and
-   adds more capacitance to it, so the width found is refused if it leaks more than 1% of the load's
-   current (which would move the follower's error by about 1% of the pair's ID/gm) or adds more than 5%
-   to the capacitance on fa, which sets how fast fa recovers after `rst` falls. For ramp12 and ramp10 this
-   gives 0.5/0.13 um, which pulls fa down in at most 1.0 ns and leaks 0.16% of the load's current at
-   ff_hot. The follower's DC sweep, from which the leakage of the ramp-side switch is predicted, holds it
-   off.
+   9.3 nA at 0.5 um at ff_hot). Its width is the narrowest of the tables' fingers that pulls the load's
+   Vgs (fa less fls) to a tenth of its level within 1% of the reset at every corner, with the gate
+   capacitance of both load devices taken at each voltage on the way down. The pull is computed with fls
+   held at vss, as the source switch holds it until the inverter turns it off. Once fls floats, fa only
+   has to share its charge with the few fF of fls, so the real pull is shorter. A wider switch only leaks
+   more into fa during the ramp and adds more capacitance to it, so the width found is refused if it
+   leaks more than 1% of the load's current (which would move the follower's error by about 1% of the
+   pair's ID/gm) or adds more than 5% to the capacitance on fa, which sets how fast fa recovers after
+   `rst` falls. For ramp12 and ramp10 this gives 0.5/0.13 um, which pulls the Vgs down in at most 1.0 ns
+   and leaks 0.16% of the load's current at ff_hot.
+11. **The source switch of the follower's load and its inverter.** While the ramp charges, the whole tail
+   current flows through the source switch, and its drop comes off the Vds of the load's output device.
+   At span_low that Vds is only the middle node, gain x span_low (88 mV at ff_hot for ramp12). The drop
+   moves the follower's error there by about (1 - gain) / gain times itself, which is the same fraction
+   of that error as the drop is of the Vds. We allow 1%, so the switch moves the follower's error, and with
+   it the predicted leakage of the ramp-side switch, by about 1%, while a wider switch would only leak
+   more in the reset. The switch is drawn at 0.13 um for the same reason as the hold switch, and its
+   width is the narrowest of the tables' fingers whose drop at the tail current (1 uA) is within 1% of
+   that Vds at every corner. Its resistance is the channel conductance over the tables' first drain step
+   at a Vgs of vdd. For ramp12 this gives 2/0.13 um, which drops 0.43 mV at ss_hot (0.49% of 88 mV),
+   where 1 um would drop 1.04%. ramp10, whose span starts at 0.15 V, gets 1/0.13 um. The inverter only
+   drives the gate of the source switch, a few fF, so both its devices are the narrowest finger of the
+   tables at 0.13 um, and a wider one would only draw more off current from vdd. The follower's DC sweep,
+   from which the leakage of the ramp-side switch is predicted, holds the source switch on through its
+   inverter and the hold switch off.
 
 The amplifier's flicker noise reaches the ramp as a voltage on m1d divided by the output resistance of
 M1. A larger amplifier lets M1 shrink, but the gate of the level shifter loads m1d and costs phase
@@ -149,30 +170,32 @@ Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, 
 
 ### Sizes
 
-| part                               | device     | W/L (um)                  | fingers | gate or MIM area (um2) |
-|------------------------------------|------------|---------------------------|---------|------------------------|
-| M1                                 | pmos       | 9.74/10, 8 in series x 5  | 1       | 3896                   |
-| reference                          | pmos       | 9.74/10, 8 in series x 20 | 1       | 15584                  |
-| replica column                     | pmos       | 9.74/10, 8 in series x 1  | 1       | 779                    |
-| replica follower                   | pmos       | 27/2                      | 3       |                        |
-| replica diode                      | nmos       | 0.56/10 x2 in series      | 1       |                        |
-| M2                                 | pmos       | 1/0.75                    | 2       |                        |
-| steering twin                      | pmos       | 1/0.75                    | 2       |                        |
-| gate pull-ups of M2 and the twin   | pmos       | 0.5/0.5                   | 1       |                        |
-| pass devices from the amplifier    | nmos       | 0.5/0.5                   | 1       |                        |
-| rst inverter                       | nmos, pmos | 0.5/0.13, 1/0.13          | 1       |                        |
-| level shifters                     | nmos       | 1.73/10 x2 in series      | 1       |                        |
-| shifter sinks                      | nmos       | 1.65/10 x2 in series      | 1       |                        |
-| amplifier pair                     | pmos       | 24.795/1                  | 3       |                        |
-| amplifier mirror                   | nmos       | 1.65/10 x2 in series      | 1       |                        |
-| amplifier tail                     | pmos       | 4.9/7                     | 1       |                        |
-| compensation                       | cap_cmim   | 54 x 54                   |         |                        |
-| T-switch, two devices              | nmos       | 2.5/0.13                  | 2       |                        |
-| follower pair                      | pmos       | 10/0.5                    | 1       |                        |
-| follower mirror                    | nmos       | 10/4                      | 1       |                        |
-| follower tail, enable              | pmos       | 5.3/5, 1/0.13             | 1       |                        |
-| hold switch of the follower's load | nmos       | 0.5/0.13                  | 1       |                        |
-| bank                               | cap_cmim   | 17 x 74.8 x 74.8          |         | 95116                  |
+| part                                 | device     | W/L (um)                  | fingers | gate or MIM area (um2) |
+|--------------------------------------|------------|---------------------------|---------|------------------------|
+| M1                                   | pmos       | 9.74/10, 8 in series x 5  | 1       | 3896                   |
+| reference                            | pmos       | 9.74/10, 8 in series x 20 | 1       | 15584                  |
+| replica column                       | pmos       | 9.74/10, 8 in series x 1  | 1       | 779                    |
+| replica follower                     | pmos       | 27/2                      | 3       |                        |
+| replica diode                        | nmos       | 0.56/10 x2 in series      | 1       |                        |
+| M2                                   | pmos       | 1/0.75                    | 2       |                        |
+| steering twin                        | pmos       | 1/0.75                    | 2       |                        |
+| gate pull-ups of M2 and the twin     | pmos       | 0.5/0.5                   | 1       |                        |
+| pass devices from the amplifier      | nmos       | 0.5/0.5                   | 1       |                        |
+| rst inverter                         | nmos, pmos | 0.5/0.13, 1/0.13          | 1       |                        |
+| level shifters                       | nmos       | 1.73/10 x2 in series      | 1       |                        |
+| shifter sinks                        | nmos       | 1.65/10 x2 in series      | 1       |                        |
+| amplifier pair                       | pmos       | 24.795/1                  | 3       |                        |
+| amplifier mirror                     | nmos       | 1.65/10 x2 in series      | 1       |                        |
+| amplifier tail                       | pmos       | 4.9/7                     | 1       |                        |
+| compensation                         | cap_cmim   | 54 x 54                   |         |                        |
+| T-switch, two devices                | nmos       | 2.5/0.13                  | 2       |                        |
+| follower pair                        | pmos       | 10/0.5                    | 1       |                        |
+| follower mirror                      | nmos       | 10/4                      | 1       |                        |
+| follower tail, enable                | pmos       | 5.3/5, 1/0.13             | 1       |                        |
+| hold switch of the follower's load   | nmos       | 0.5/0.13                  | 1       |                        |
+| source switch of the follower's load | nmos       | 2/0.13                    | 1       |                        |
+| rst inverter of the follower         | nmos, pmos | 0.5/0.13, 0.5/0.13        | 1       |                        |
+| bank                                 | cap_cmim   | 17 x 74.8 x 74.8          |         | 95116                  |
 
 ### Predictions per corner (15 levels from span_low to span_high)
 
@@ -203,6 +226,20 @@ Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, 
 | ss_hot  | 121            | 260            | 0.24              | 0.80                 | 24.2         | 0.005                   |
 | ff_cold | 186            | 256            | 0.18              | 0.40                 | 0.714        | 0.000                   |
 | ff_hot  | 64             | 308            | 0.21              | 1.00                 | 816          | 0.163                   |
+
+### Source switch of the follower's load
+
+| corner  | load Vds at span_low (mV) | Ron (Ohm) | drop at the tail current (mV) | of the load Vds (%) |
+|---------|---------------------------|-----------|-------------------------------|---------------------|
+| tt      | 94.2                      | 337       | 0.337                         | 0.36                |
+| ss_cold | 97.0                      | 324       | 0.324                         | 0.33                |
+| ss_hot  | 88.1                      | 430       | 0.430                         | 0.49                |
+| ff_cold | 97.0                      | 300       | 0.300                         | 0.31                |
+| ff_hot  | 87.5                      | 403       | 0.403                         | 0.46                |
+
+The rows of the source switch and its inverter in the sizes, and this table, were printed by `pacro size`
+at commit fbb89fd. There the leakage of the reset switch comes out at 14.89 uV at ff_hot, against
+14.95 uV at commit 60efeb6 before the source switch.
 
 ### Load stand-in
 
@@ -377,13 +414,18 @@ Before the model of the section Output resistance, the same tests gave -24.8% fo
 checks that each lands outside the 12% bound. tests/test_tables.py holds gavl and ggd against the slopes
 of the bulk and gate currents of one device in ngspice.
 
-tests/test_switch.py runs the follower of the sizing with its hold switch in ngspice at tt, ss_cold,
-ss_hot and ff_hot, with `rst` low, then asserted for 1 us with 100 ps edges, then low again. In the
-test run of commit f9b11cf the tables' level of fa lands within 2.3% of ngspice, the switch's leakage
-into fa within 1.3% at tt, ss_hot and ff_hot, and the capacitance it adds within 0.1%. The tables' pull
-to a tenth of fa's level is 5 to 29% short of ngspice (0.67 to 1.05 ns), because they leave out the
-`rst` edge, the switch's overlap and the tail current that dies away during the pull. After `rst` falls,
-fa is back at 90% of its level in 63 to 85 ns, against 10.2 us from `vstart` to 0.10 V.
+tests/test_switch.py runs the follower of the sizing with its hold switch, its source switch and the
+inverter in ngspice at tt, ss_cold, ss_hot and ff_hot, with `rst` low, then asserted for 1 us with
+100 ps edges, then low again, once as drawn and once with the source switch held on. In the test run of
+commit fbb89fd the tables' level of fa above fls lands within 2.1% of ngspice, the switch's leakage into
+fa within 2.2% at tt, ss_hot and ff_hot, and the capacitance it adds within 0.1%. With the source switch
+held on, as the tables take it, their pull to a tenth of the load's Vgs is 9 to 34% short of ngspice
+(0.71 to 1.10 ns), because they leave out the `rst` edge, the switch's overlap, the source switch in
+series and the tail current that dies away during the pull. As drawn, the pull takes 0.26 to 0.49 ns,
+about half the tables' figure. After `rst` falls, fls is within 0.24 mV of vss 1 ns after the edge and
+the load's Vgs is back at 90% of its level in 36 to 83 ns, against 10.2 us from `vstart` to 0.10 V. The
+same tests hold the tables' drop of a 2/0.13 um source switch at 1 uA against an operating point, within
+2.1% at ss_hot and ff_cold.
 
 ## What the sizing accepts and refuses
 
@@ -443,7 +485,7 @@ for it, and the ramp bench gives 8.7 uV in all at tt and 145.8 uV at ff_hot in t
 current is taken as 1 uA at every corner, although its tail device follows the reference's gate. The
 follower reaches a gain of only 0.875 at 0.10 V at ff_hot, against 0.995 in the review's fix of R1. What
 that gain is for is the leakage of the ramp-side switch, and the residual it leaves is predicted
-directly (15.0 uV at ff_hot, share 40 uV). `pacro predict` holds the predictions against the benches.
+directly (14.9 uV at ff_hot at commit fbb89fd, share 40 uV). `pacro predict` holds the predictions against the benches.
 
 ## Files
 
