@@ -469,7 +469,9 @@ kit's corner libraries. It found one fault.
        reviewer's deck).
      - the reset bench prints the static current into ``vstart`` at the end of a reset held 2 us longer
        (static_na), and the own row reset_static_current holds it to at most 10 nA, because settle_uv
-       alone passes with the fault in place.
+       alone passes with the fault in place. On the schematic the built circuit gives 5.14 nA and 3.07 uV
+       at ff_hot, and the hold switch moved back to vss gives 69.7 nA and 38.3 uV (document Testbenches
+       of the ramp generator, runs outside CI on commit fbb89fd).
 
 The cases that held in the review were the drop across the source switch during the ramp (0.40 mV at
 about 1 uA at ff_hot for 2/0.13 um), the follower's offset and gain with it (+0.084 mV and 0.8294 to
@@ -483,3 +485,11 @@ the sized bank is 157.8 pF at wcs and allows 1.24 kOhm for the switch rather tha
 10/1 um follower pair leaves its tail out of saturation at 0.80 V at ss_cold. The switch is sized from
 discharge runs on the sized bank, and the switch bench of this step shows the follower's lag there
 (document Testbenches of the ramp generator).
+
+These two changes remove the causes of B1 and B2. On the schematic the ramp bench now reads at most
+26.3 uV at ff_hot, with m1d within 6.1 mV of its level at every corner, and the reset at ff_hot settles
+3.1 uV from the unloaded ``vstart``. The whole bench keeps the sequence of B1 for the datasheet (run
+outside CI of ``make signoff`` on commit 73fef54). The whole bench also drops Gear integration, which
+the fix of D4 had added, because with the source switch the step collapsed on fa at ff_cold where
+``rst`` rises after the first window, while the tighter tolerances alone carried all four patterns
+through (a run outside CI of that bench at ff_cold, 57.6 uV).

@@ -29,9 +29,7 @@ vrst rst 0 pwl(0 {vdd} {calibration_origin - rst_edge} {vdd} {calibration_origin
 {% for stage in range(1, bench.inputs.channels + 1) %}
 vlevel{{ stage }} level{{ stage }} 0 pwl(0 {test_input} {pattern_step} {test_input} {pattern_step + rst_edge} {pattern{{ stage }}})
 {% endfor %}
-* With the default tolerances and trapezoidal integration the step size collapses at ff_cold where rst
-* falls after a whole window and the follower's disabled mirror node (fa) wakes. Tighter current and
-* charge tolerances with Gear integration carry every load pattern through.
+* tighter current and charge tolerances with Gear integration, with which every corner and pattern ran
 .option abstol=1e-14 chgtol=1e-16 method=gear
 .control
 set num_threads=1

@@ -8,10 +8,10 @@ xdut vdd 0 iref vstart rst ramp {{ bench.top }}
 {{ common.vstart_source(bench) }}
 {{ common.rst_cycles(bench, 2) }}
 {{ common.load(bench, bench.patterns[bench.pattern_names[0]]) }}
-* With the default tolerances and trapezoidal integration the step size collapses at ff_cold where rst
-* falls after a whole window and the follower's disabled mirror node (fa) wakes. Tighter current and
-* charge tolerances with Gear integration carry every load pattern through.
-.option abstol=1e-14 chgtol=1e-16 method=gear
+* Tighter current and charge tolerances, without Gear integration. With Gear the step size collapses on
+* the follower's gate node (fa) at ff_cold where rst rises after the first whole window and the source
+* switch cuts the follower's load.
+.option abstol=1e-14 chgtol=1e-16
 .control
 set num_threads=1
 set filetype=binary

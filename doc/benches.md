@@ -7,7 +7,7 @@ schematic until a cell is drawn and on the extracted netlist after that. `signof
 short form through its `form` variable, and the datasheet's full form is run with
 
 ```
-signoff sim signoff/ramp12.toml ramp rout node reset supply op loop switch -D form=full
+signoff sim signoff/ramp12.toml ramp whole rout node reset supply op loop switch -D form=full
 ```
 
 No bench starts from `.ic`. Every bench that uses `vstart` drives it from a source at 0.065 V through

@@ -164,7 +164,7 @@ to 4865 um² and the ramp bench gave 211 uV at ff_hot for the spread pattern, an
 
 ## Result
 
-The tables below were printed by `pacro size designs/ramp12/design.toml` at commit 2ec840e.
+The tables below were printed by `pacro size designs/ramp12/design.toml` at commit 73fef54.
 
 Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, iref 1.987 uA, slope 3.418 V/ms.
 
@@ -184,10 +184,10 @@ Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, 
 | rst inverter                         | nmos, pmos | 0.5/0.13, 1/0.13          | 1       |                        |
 | level shifters                       | nmos       | 1.73/10 x2 in series      | 1       |                        |
 | shifter sinks                        | nmos       | 1.65/10 x2 in series      | 1       |                        |
-| amplifier pair                       | pmos       | 24.795/1                  | 3       |                        |
+| amplifier pair                       | pmos       | 24.735/1                  | 3       |                        |
 | amplifier mirror                     | nmos       | 1.65/10 x2 in series      | 1       |                        |
-| amplifier tail                       | pmos       | 4.9/7                     | 1       |                        |
-| compensation                         | cap_cmim   | 54 x 54                   |         |                        |
+| amplifier tail                       | pmos       | 4.89/7                    | 1       |                        |
+| compensation                         | cap_cmim   | 54.2 x 54.2               |         |                        |
 | T-switch, two devices                | nmos       | 2.5/0.13                  | 2       |                        |
 | follower pair                        | pmos       | 10/0.5                    | 1       |                        |
 | follower mirror                      | nmos       | 10/4                      | 1       |                        |
@@ -205,7 +205,7 @@ Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, 
 | ss_cold | 0.485   | -9.8      | 149          | 72.03 at 0.80        | 90.9           | 192       | 390               | 62            | 78                 | 4.85 / 3.85                | 0.6      | 0.0                 | not run           |
 | ss_hot  | 0.491   | -8.6      | 227          | 7.82 at 0.80         | 11.3           | 133       | 196               | 141           | 80                 | 4.80 / 3.80                | 7.9      | 0.2                 | 9.7               |
 | ff_cold | 0.486   | +10.5     | 148          | 70.79 at 0.80        | 82.7           | 195       | 269               | 76            | 75                 | 4.73 / 3.73                | 0.6      | 0.2                 | 0.1               |
-| ff_hot  | 0.492   | +12.0     | 223          | 6.62 at 0.80         | 9.3            | 103       | 67                | 68            | 77                 | 4.73 / 3.73                | 9.4      | 15.0                | not run           |
+| ff_hot  | 0.492   | +12.0     | 223          | 6.62 at 0.80         | 9.3            | 103       | 67                | 68            | 77                 | 4.73 / 3.73                | 9.4      | 14.9                | not run           |
 
 ### Noise at the full-scale crossing, uV rms
 
@@ -237,10 +237,6 @@ Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, 
 | ff_cold | 97.0                      | 300       | 0.300                         | 0.31                |
 | ff_hot  | 87.5                      | 403       | 0.403                         | 0.46                |
 
-The rows of the source switch and its inverter in the sizes, and this table, were printed by `pacro size`
-at commit fbb89fd. There the leakage of the reset switch comes out at 14.89 uV at ff_hot, against
-14.95 uV at commit 60efeb6 before the source switch.
-
 ### Load stand-in
 
 | corner  | load step, all stages (fF) | NMOS pair sigma (mV) | PMOS pair sigma (mV) | active at span_low |
@@ -267,14 +263,14 @@ at commit fbb89fd. There the leakage of the reset switch comes out at 14.89 uV a
 | slope error, low                       | -9.753 | ss_cold | >= -20   | +10.2  | %      |
 | slope error, high                      | 11.97  | ff_hot  | <= 20    | +8.03  | %      |
 | bow from the output resistance         | 9.425  | ff_hot  | <= 40    | +30.6  | uV     |
-| leakage of the reset switch            | 15.02  | ff_hot  | <= 40    | +25    | uV     |
+| leakage of the reset switch            | 14.89  | ff_hot  | <= 40    | +25.1  | uV     |
 | load step and follower input step      | 13.6   | ss_cold | <= 25    | +11.4  | uV     |
 | full-scale shift between load patterns | 29.64  | ss_cold | <= 170.9 | +141   | uV     |
 | vstart below its bound                 | 8.889  | ff_hot  | >= 0     | +8.89  | mV     |
 | reset settling                         | 9.7    | ss_hot  | <= 171   | +161   | uV     |
 | output resistance 20 mV above the span | 5.668  | ff_hot  | >= 3     | +2.67  | GOhm   |
 | count window                           | 5530   | ff_hot  | <= 5632  | +102   | counts |
-| nonlinearity with the recovery share   | 58.84  | ff_hot  | <= 171   | +112   | uV     |
+| nonlinearity with the recovery share   | 58.7   | ff_hot  | <= 171   | +112   | uV     |
 | bank unit area                         | 5595   | all     | <= 5625  | +30    | um2    |
 
 The pair's width is rounded so that each of its fingers lies on the layout's 5 nm grid.
