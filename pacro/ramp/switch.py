@@ -650,28 +650,34 @@ def hold_figures(corner, load, hold, tail_current, values, devices=None):
             "cap_share": hold_cap / float(capacitance[-1]), "pull_s": pull, "leak_a": leak, "leak_share": leak / half}
 
 
+def check_figures(figures, what, names, zero):
+    """Figures of every width ({width: {corner: figures}}) at one set of corners, each named figure a finite
+    number, positive or, with zero, at least 0."""
+    if not figures:
+        raise FollowerError(f"no {what} figures")
+    corners = None
+    for width, found in figures.items():
+        if not found:
+            raise FollowerError(f"no corner figures for the {what} of {width:g} um")
+        if corners is None:
+            corners = set(found)
+        elif set(found) != corners:
+            raise FollowerError(f"the {what} of {width:g} um has figures at {', '.join(sorted(found))}, not at "
+                                f"{', '.join(sorted(corners))}")
+        for corner, each in found.items():
+            for name in names:
+                value = each.get(name)
+                if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                        or value < 0 or (value == 0 and not zero)):
+                    raise FollowerError(f"{name} = {value!r} of the {what} of {width:g} um at {corner} is not a "
+                                        f"valid figure")
+
+
 def pick_hold(figures, pull_limit, leak_limit=HOLD_LEAK_SHARE, cap_limit=HOLD_CAP_SHARE):
     """Narrowest width whose pull-down takes at most pull_limit (s) at every corner. figures maps each width
     to {corner: hold_figures}. A wider switch only leaks more into fa and loads it more, so the narrowest
     one is refused when its leakage or its share of fa's capacitance is above its limit at any corner."""
-    if not figures:
-        raise FollowerError("no hold switch figures")
-    corners = None
-    for width, found in figures.items():
-        if not found:
-            raise FollowerError(f"no corner figures for the hold switch of {width:g} um")
-        if corners is None:
-            corners = set(found)
-        elif set(found) != corners:
-            raise FollowerError(f"the hold switch of {width:g} um has figures at {', '.join(sorted(found))}, not at "
-                                f"{', '.join(sorted(corners))}")
-        for corner, each in found.items():
-            for name in ("pull_s", "leak_share", "cap_share"):
-                value = each.get(name)
-                if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
-                        or value < 0):
-                    raise FollowerError(f"{name} = {value!r} of the hold switch of {width:g} um at {corner} is not "
-                                        f"a valid figure")
+    check_figures(figures, "hold switch", ("pull_s", "leak_share", "cap_share"), zero=True)
 
     chosen = next((width for width in sorted(figures)
                    if all(each["pull_s"] <= pull_limit for each in figures[width].values())), None)
@@ -735,24 +741,7 @@ def source_figures(corner, width, tail_current, gain, span_low, devices=None):
 def pick_source_switch(figures, share=SOURCE_DROP_SHARE):
     """Narrowest width whose drop is at most share of the load's headroom at every corner. figures maps each
     width to {corner: source_figures}."""
-    if not figures:
-        raise FollowerError("no source switch figures")
-    corners = None
-    for width, found in figures.items():
-        if not found:
-            raise FollowerError(f"no corner figures for the source switch of {width:g} um")
-        if corners is None:
-            corners = set(found)
-        elif set(found) != corners:
-            raise FollowerError(f"the source switch of {width:g} um has figures at {', '.join(sorted(found))}, not "
-                                f"at {', '.join(sorted(corners))}")
-        for corner, each in found.items():
-            for name in ("drop_v", "headroom_v"):
-                value = each.get(name)
-                if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
-                        or value <= 0):
-                    raise FollowerError(f"{name} = {value!r} of the source switch of {width:g} um at {corner} is "
-                                        f"not a valid figure")
+    check_figures(figures, "source switch", ("drop_v", "headroom_v"), zero=False)
 
     def worst(width):
         found = figures[width]

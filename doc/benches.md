@@ -241,7 +241,7 @@ ngspice), the source switch brings fls within 0.24 mV of vss 1 ns after `rst` fa
 and 2.6 to 7.9 GOhm above. The follower holds the middle node with a gain of 0.875 at 0.10 V and an
 offset, so the ramp-side switch carries an off current whose source is the middle node. That current
 falls as the middle node rises with the ramp, which reads as a negative conductance at the low end.
-Its share is in the 158 uV above.
+Its share is inside the nonlinearity figures above.
 
 **Output resistance.** In the CI run of bd5539f the sizing's Rout was 25 to 26% low at 0.70 to 0.80 V
 at tt and ff_cold, and up to 2.4 times too high at 0.10 to 0.20 V at ss_cold and ff_cold (197 against
