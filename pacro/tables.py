@@ -606,13 +606,18 @@ class OperatingPoint:
 
 
 _loaded = {}
+_named = {}
 
 
 def load(device, corner_name, root=TABLES):
-    key = (device, corner_name, str(Path(root).resolve()))
-    if key not in _loaded:
-        _loaded[key] = Table(device, corner_name, root)
-    return _loaded[key]
+    # the sizing asks some 10^5 times per attempt, so the folder is resolved only on the first call
+    named = (device, corner_name, root)
+    if named not in _named:
+        key = (device, corner_name, str(Path(root).resolve()))
+        if key not in _loaded:
+            _loaded[key] = Table(device, corner_name, root)
+        _named[named] = _loaded[key]
+    return _named[named]
 
 
 def lookup(device, corner_name, length, vds, vsb=0.0, finger=1.0, gm_id=None, current=None, width=None,

@@ -1,9 +1,10 @@
 import dataclasses
+import functools
 from pathlib import Path
 
 import pytest
 
-from pacro.ramp import amplifier, design as design_file, size
+from pacro.ramp import amplifier, design as design_file, size, source
 from pacro.ramp.amplifier import AmplifierRefused, Check, best_attempt, worst_check
 from pacro.ramp.devices import SizingError
 
@@ -64,10 +65,11 @@ def test_refusal_names_margin_corner_level_and_shortfall():
 @pytest.fixture(scope="module")
 def ramp12():
     design = design_file.load(RAMP12)
-    sizes, settle = size.provisional(design, BANK)
+    sizes = size.provisional(design, BANK)
+    settle = functools.partial(source.settle, design, current=BANK * design.slope_v_per_s)
     corners = [corner.name for corner in design.corners]
     # the bound of the source as size_amplifier sees it, after it settles M1 at its drop
-    bound, corner = amplifier.headroom_bound(design, settle(sizes), corners)
+    bound, corner = amplifier.headroom_bound(design, settle(sizes=sizes), corners)
     print(f"\n  span_high bound {bound:.4f} V, set at {corner}")
     return design, sizes, settle, corners, bound, corner
 
@@ -80,7 +82,7 @@ def test_span_high_just_above_the_headroom_bound_is_refused(ramp12):
     design, sizes, settle, corners, bound, corner = ramp12
     above = with_span_high(design, bound + 0.001)
     with pytest.raises(AmplifierRefused) as caught:
-        amplifier.size_amplifier(above, sizes, corners, BANK, size.timing(above), settle, size.ROUT_REACH)
+        amplifier.size_amplifier(above, sizes, corners, BANK, size.timing(above), size.ROUT_REACH)
     text = str(caught.value)
     print(f"\n  {text}")
     check = caught.value.check
@@ -94,15 +96,14 @@ def test_span_high_just_above_the_headroom_bound_is_refused(ramp12):
 def test_span_high_10_mv_below_the_headroom_bound_is_sized(ramp12):
     design, sizes, settle, corners, bound, _ = ramp12
     below = with_span_high(design, bound - 0.010)
-    _, found, current = amplifier.size_amplifier(below, sizes, corners, BANK, size.timing(below), settle,
-                                                 size.ROUT_REACH)
-    print(f"\n  sized at {current * 1e9:.0f} nA a side, least {worst_check(found).text()}")
+    _, found, choice = amplifier.size_amplifier(below, sizes, corners, BANK, size.timing(below), size.ROUT_REACH)
+    print(f"\n  sized at {choice.text()}, least {worst_check(found).text()}")
     assert all(each.slack >= 0 for each in found)
 
 
 def test_m2_is_the_longest_that_keeps_its_headroom(ramp12):
     design, sizes, settle, corners, _, _ = ramp12
-    sizes = settle(sizes)
+    sizes = settle(sizes=sizes)
     chosen = amplifier.m2_for(design, sizes, corners)
     longer = [length for length in amplifier.LENGTHS if chosen.l < length <= amplifier.M2_LONGEST]
     assert all(each.slack >= 0 for each in amplifier.m2_checks(design, dataclasses.replace(sizes, m2=chosen), corners))

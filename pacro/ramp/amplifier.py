@@ -3,10 +3,13 @@
 import math
 from dataclasses import dataclass, replace
 
+import numpy as np
+
 from pacro import kit, tables
 from pacro.ramp.devices import UNIT_LENGTH, SizingError, TooWide, thermal_voltage
+from pacro.ramp.budget import NOISE_RESERVE, corner_capacitance
 from pacro.ramp.source import Amplifier, Mos, amplifier_point, bias_point, cmim_capacitance, mos_current, \
-    operate
+    operate, settle
 
 LOAD_GM_ID = 12.0          # S/A at tt of the sinks, the mirror and the replica's NMOS diode
 SHORTEST = 0.35            # um, shortest amplifier device and M2
@@ -23,14 +26,16 @@ AMPLIFIER_SHARE = 0.35
 BANDWIDTH_RESERVE = 1.25
 PHASE_RESERVE = 10.0       # degrees kept above the limit, for the two-pole estimate
 M2_HEADROOM = 0.0          # V of Vsd above Vdsat that M2 keeps at span_high
-M2_LONGEST = 2.0
+M2_LONGEST = 2.0           # um, the longest M2 of the first attempt
 FIRST_CURRENT = 0.1e-6     # A in each side of the pair, where the search starts
 CURRENT_STEP = 1.3
-CURRENT_STEPS = 12
-# margins that more current in the amplifier moves; for any other the search stops
+# margins that the poles of the amplifier's own nodes move, which more current moves up
 CURRENT_BOUND = ("predicted phase margin", "loop unity frequency")
 AREA_FLOOR = 4.0           # um2 of each amplifier device at least
+SHIFT_SCAN = 16           # W/L of the level shifter tried from 0.002 to 2 before the golden section
 PROBE_AREA = 40.0          # um2, where the noise of the amplifier is read to scale its area
+SEARCH_ATTEMPTS = 48       # attempts of one search, by count
+POLISH_ROUNDS = 3          # rounds that may widen the least margin once every margin is kept
 
 
 @dataclass
@@ -53,6 +58,14 @@ class Check:
     @property
     def score(self):
         return self.slack / self.scale
+
+    @property
+    def family(self):
+        """The margin without its device or level, as the search's table of moves names it."""
+        for name in FAMILIES:
+            if self.name.startswith(name):
+                return name
+        return self.name
 
     def text(self):
         where = f" at {self.corner}" if self.corner else ""
@@ -79,11 +92,11 @@ def best_attempt(attempts):
 
 
 class AmplifierRefused(SizingError):
-    def __init__(self, check, tried):
-        self.check = check
+    def __init__(self, check, tried, ranges=""):
+        self.check, self.tried, self.ranges = check, tried, ranges
         if tried:
-            super().__init__(f"no amplifier keeps every margin after {tried} attempts, and in the best of "
-                             f"them {check.text()}")
+            text = f"no amplifier keeps every margin after {tried} attempts, and in the best of them {check.text()}"
+            super().__init__(text + (f"; tried {ranges}" if ranges else ""))
         else:
             super().__init__(f"the source has no room at the top of the span: {check.text()}")
 
@@ -95,9 +108,10 @@ def snap(length):
     return min(LENGTHS, key=lambda each: abs(math.log(each / length)))
 
 
-def shape(ratio, area):
-    """A device of W/L ratio and roughly the given gate area, fingers no wider than 10 um."""
-    length = snap(max(math.sqrt(area / ratio), MIN_WIDTH / ratio))
+def shape(ratio, area, stretch=1.0):
+    """A device of W/L ratio and roughly the given gate area, fingers no wider than 10 um. A stretch above 1
+    makes it that much longer at the same W/L."""
+    length = snap(max(math.sqrt(area / ratio) * stretch, MIN_WIDTH / ratio))
     width = max(round(ratio * length, 2), MIN_WIDTH)
     fingers = max(1, math.ceil(width / MAX_FINGER - 1e-9))
 
@@ -143,13 +157,13 @@ def gm_id_ratio(device, length, current, vds, target, vsb=0.0):
 
 # M2
 
-def m2_for(design, sizes, corners):
-    """M2 at the longest length that keeps its headroom at span_high at every corner. A longer M2 needs
-    more Vsg, which gives the amplifier's pair more room, and has more gm ro where it has room."""
+def m2_for(design, sizes, corners, longest=M2_LONGEST):
+    """M2 at the longest length up to longest that keeps its headroom at span_high at every corner. A longer
+    M2 needs more Vsg, which gives the amplifier's pair more room, and has more gm ro where it has room."""
     fitting = None
     biases = m1_biases(sizes, corners)
     for length in LENGTHS:
-        if length > M2_LONGEST:
+        if length > longest + 1e-9:
             break
         trial = replace(sizes, m2=Mos(design.source.m2_width, length, design.source.m2_fingers))
         if all(each.slack >= 0 for each in m2_checks(design, trial, corners, biases)):
@@ -157,10 +171,10 @@ def m2_for(design, sizes, corners):
     return fitting or Mos(design.source.m2_width, SHORTEST, design.source.m2_fingers)
 
 
-def with_m2(design, sizes, corners):
+def with_m2(design, sizes, corners, longest=M2_LONGEST):
     """The sizes with M2 and its twin at the length of m2_for. M2 takes no part in the bias of M1, so M1
     needs no settling after it."""
-    m2 = m2_for(design, sizes, corners)
+    m2 = m2_for(design, sizes, corners, longest)
     return sizes if m2 == sizes.m2 else replace(sizes, m2=m2, twin=m2)
 
 
@@ -209,44 +223,104 @@ def m2_checks(design, sizes, corners, biases=None):
     return checks
 
 
-# the amplifier at one pair current
+# the amplifier at one point of the search
 
-@dataclass
-class Target:
-    current: float        # A in each side of the pair and in each shifter
-    area: float           # um2 of gate of each amplifier device
+@dataclass(frozen=True)
+class Choice:
+    current: float = FIRST_CURRENT   # A in each side of the pair and in each shifter
+    inversion: float = 1.0           # W/L of the pair over the least that keeps it in weak inversion
+    tail: float = 1.0                # lengths of the tail, the shifters and the mirror over what the area gives
+    shifter: float = 1.0
+    mirror: float = 1.0
+    m2: float = M2_LONGEST           # um, the longest M2 that m2_for may draw
+
+    def text(self):
+        return (f"{self.current * 1e9:.0f} nA a side, pair W/L x{self.inversion:g}, tail, shifter and mirror "
+                f"length x{self.tail:g}, x{self.shifter:g}, x{self.mirror:g}, M2 up to {self.m2:g} um")
+
+
+STRETCHES = (1.0, 1.5, 2.0, 3.0, 4.0)
+LADDERS = {
+    "current": tuple(FIRST_CURRENT * CURRENT_STEP ** step for step in range(-8, 15)),
+    "inversion": (1.0, 1.5, 2.0, 3.0),
+    "tail": STRETCHES,
+    "shifter": STRETCHES,
+    "mirror": STRETCHES,
+    "m2": (1.0, 2.0, 3.0, 5.0, 7.0, 10.0),
+}
+# the margins that one step of a choice up (+1) or down (-1) is expected to raise. The level shift is
+# centred again on every attempt, so a step that gives the tail or the pair room lifts both
+MOVES = {
+    ("current", 1): ("predicted phase margin", "loop unity frequency"),
+    ("current", -1): ("amplifier headroom", "amplifier input margin"),
+    ("inversion", 1): ("loop unity frequency", "predicted phase margin", "amplifier input margin"),
+    ("inversion", -1): ("amplifier headroom",),
+    ("tail", 1): ("amplifier headroom",),
+    ("tail", -1): ("amplifier headroom", "amplifier input margin"),
+    ("shifter", 1): ("amplifier headroom", "amplifier input margin"),
+    ("shifter", -1): ("predicted phase margin",),
+    ("mirror", 1): ("output resistance",),
+    ("mirror", -1): ("predicted phase margin",),
+    ("m2", 1): ("amplifier headroom", "amplifier input margin", "output resistance"),
+    ("m2", -1): ("predicted phase margin", "M2 headroom"),
+}
+FAMILIES = ("amplifier headroom", "amplifier input margin", "predicted phase margin", "loop unity frequency",
+            "output resistance", "M2 headroom")
+WORDS = {"current": "pair current", "inversion": "pair W/L over the least in weak inversion",
+         "tail": "tail length stretch", "shifter": "shifter length stretch", "mirror": "mirror length stretch",
+         "m2": "longest M2 (um)"}
+
+
+def step(choice, name, direction):
+    """The choice one rung up or down the ladder of one of its fields, or None past either end."""
+    ladder = LADDERS[name]
+    value = getattr(choice, name)
+    index = min(range(len(ladder)), key=lambda each: abs(math.log(ladder[each] / value))) + direction
+    if not 0 <= index < len(ladder):
+        return None
+    return replace(choice, **{name: ladder[index]})
+
+
+def jump(choice, factor):
+    """The choice at the lowest pair current of the ladder at least factor times its own, or None."""
+    for current in LADDERS["current"]:
+        if current >= choice.current * factor * (1 - 1e-9):
+            return replace(choice, current=current)
+    return None
 
 
 def replica_current(sizes):
     return bias_point(sizes, "tt")[1].ids / sizes.m1.parallel
 
 
-def draw(design, sizes, corners, target, settle):
-    """Every amplifier device and the replica's diode at a pair current and a gate area."""
-    current, area = target.current, target.area
+def draw(design, sizes, corners, choice, area, charging):
+    """Every amplifier device and the replica's diode at one choice and a gate area, with M1 put back at
+    its drop and its charging current."""
+    current = choice.current
     column = replica_current(sizes)
     ut = {corner: thermal_voltage(corner) for corner in corners}
 
     # NMOS loads in moderate inversion; the sinks are the replica's diode scaled by current
     load_ratio = gm_id_ratio("nmos", UNIT_LENGTH, current, 0.5, LOAD_GM_ID)
-    mirror = sink = shape(load_ratio, area)
+    sink = shape(load_ratio, area, choice.shifter)
+    mirror = shape(load_ratio, area, choice.mirror)
     bias_ratio = sink.w / sink.l * column / current
     bias = Mos(max(round(bias_ratio * sink.l, 2), 0.15), sink.l)
     if bias_ratio * sink.l < 0.15:
         bias = Mos(0.15, snap(0.15 / bias_ratio))
 
-    # tail on the gate of the reference, carrying both sides
+    # tail on the gate of the reference, carrying both sides at the length it is drawn at
     reference = sizes.reference.diode("tt", sizes.iref)
 
     def tail_carries(ratio):
         try:
-            point = mos_current("pmos", "tt", trial_mos(ratio, UNIT_LENGTH), 2 * current, 0.3)
+            point = mos_current("pmos", "tt", shape(ratio, area, choice.tail), 2 * current, 0.3)
         except TooWide:
             return True
         except SizingError:
             return False
         return point.vgs <= reference.vgs
-    tail = shape(ratio_for(tail_carries), area)
+    tail = shape(ratio_for(tail_carries), area, choice.tail)
 
     # pair in weak inversion, so that its saturation voltage lies within the 4 Ut of the input margin
     def weak(ratio):
@@ -261,12 +335,13 @@ def draw(design, sizes, corners, target, settle):
             if point.vdsat > 4 * ut[corner]:
                 return False
         return True
-    pair = shape(ratio_for(weak), area)
+    pair = shape(ratio_for(weak) * choice.inversion, area)
 
     amp = Amplifier(shifter=sizes.amplifier.shifter, sink=sink, pair=pair, mirror=mirror, tail=tail)
-    trial = settle(replace(sizes, bias=bias, amplifier=amp))
-    shifter_ratio = level_shift(design, trial, corners)
-    return settle(replace(trial, amplifier=replace(amp, shifter=shape(shifter_ratio, area))))
+    trial = settle(design, replace(sizes, bias=bias, amplifier=amp), charging)
+    shifter_ratio = level_shift(design, trial, corners, lambda ratio: shape(ratio, area, choice.shifter))
+    amp = replace(amp, shifter=shape(shifter_ratio, area, choice.shifter))
+    return settle(design, replace(trial, amplifier=amp), charging)
 
 
 def loop_biases(design, sizes, corners, levels):
@@ -290,25 +365,30 @@ def stage_slack(design, amp, corner, bias):
     return min(stage["input_margin"] - need_input, min(stage["headroom"].values()) - need_room)
 
 
-def level_shift(design, sizes, corners):
-    """W/L of the level shifters that centres the amplifier between its input margin and its headroom."""
+def level_shift(design, sizes, corners, drawn):
+    """W/L of the level shifters that centres the amplifier between its input margin and its headroom, with
+    each trial drawn as the shifter will be (drawn(ratio) gives the device)."""
     # the input margin and the headroom are least at span_low, where the gate of M2 is highest
     biases = loop_biases(design, sizes, corners, [design.ramp.span_low])
 
     def score(log_ratio):
-        amp = replace(sizes.amplifier, shifter=trial_mos(math.exp(log_ratio), UNIT_LENGTH))
+        amp = replace(sizes.amplifier, shifter=drawn(math.exp(log_ratio)))
         try:
             return min(stage_slack(design, amp, corner, bias) for (corner, _), bias in biases.items())
         except SizingError:
             return -math.inf
 
-    # golden section on log W/L; a wider shifter drops less, which gives the pair more input room and
-    # the tail less headroom
-    low, high = math.log(0.002), math.log(2.0)
+    # a wider shifter drops less, which gives the pair more input room and the tail less headroom. The
+    # drawn length steps with the W/L, so the slack is not smooth: a coarse scan finds the best step and a
+    # golden section refines it between its neighbours
+    grid = np.linspace(math.log(0.002), math.log(2.0), SHIFT_SCAN)
+    scores = [score(each) for each in grid]
+    best = int(np.argmax(scores))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, SHIFT_SCAN - 1)]
     golden = (math.sqrt(5) - 1) / 2
     a, b = high - golden * (high - low), low + golden * (high - low)
     fa, fb = score(a), score(b)
-    for _ in range(12):
+    for _ in range(8):
         if fa < fb:
             low, a, fa = a, b, fb
             b = low + golden * (high - low)
@@ -317,7 +397,8 @@ def level_shift(design, sizes, corners):
             high, b, fb = b, a, fa
             a = high - golden * (high - low)
             fa = score(a)
-    return math.exp(0.5 * (low + high))
+    found = max([(scores[best], grid[best]), (fa, a), (fb, b)])
+    return math.exp(found[1])
 
 
 # loop
@@ -399,8 +480,6 @@ def noise_area(design, sizes, corners, bank, ramp_timing, area):
     charging share leaves. The amplifier noise is read at two areas: its flicker part scales as one over
     the area, the rest does not. A larger amplifier would let M1 shrink, but the gate of its level shifter
     loads m1d and costs phase margin, so the share is fixed."""
-    from pacro.ramp.size import NOISE_RESERVE, corner_capacitance
-
     top = [design.ramp.span_high]
     target = (design.noise.target_uv * 1e-6 * (1 - NOISE_RESERVE)) ** 2
     needed = AREA_FLOOR
@@ -456,11 +535,74 @@ def pole_factor(design, sizes, corners):
     return factor
 
 
-def size_amplifier(design, sizes, corners, bank, ramp_timing, settle, reach, say=None, start=FIRST_CURRENT):
-    """M2 and the amplifier, raising the pair current from FIRST_CURRENT until the loop keeps its phase
-    margin and bandwidth, with the gate areas from the amplifier's noise share at each current."""
+def attempt(design, sizes, corners, bank, ramp_timing, reach, choice):
+    """The source with M2 and the amplifier drawn at one choice, and its margins."""
+    charging = bank * design.slope_v_per_s
+    # the level shift is centred on the M2 of the choice, which m2_for then checks once more on the drawn
+    # amplifier
+    sizes = with_m2(design, sizes, corners, choice.m2)
+    trial = draw(design, sizes, corners, choice, PROBE_AREA, charging)
+    area = noise_area(design, trial, corners, bank, ramp_timing, PROBE_AREA)
+    trial = draw(design, sizes, corners, choice, area, charging)
+    trial = with_m2(design, trial, corners, choice.m2)
+    trial = compensate(design, trial, corners)
+    return trial, checks(design, trial, corners, reach), area
+
+
+_job = {}
+
+
+def _attempt_in_worker(choice):
+    try:
+        return attempt(*_job["arguments"], choice)
+    except SizingError as error:
+        return error
+
+
+def attempt_all(arguments, choices, workers=None):
+    """attempt() at every choice, in forked workers where there are several, each result or its SizingError
+    in the order of the choices."""
+    import multiprocessing
+    import os
+    from concurrent.futures import ProcessPoolExecutor
+
+    workers = min(len(choices), workers or len(os.sched_getaffinity(0)))
+    _job["arguments"] = arguments
+    try:
+        if workers <= 1:
+            return [_attempt_in_worker(choice) for choice in choices]
+        with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("fork")) as pool:
+            return list(pool.map(_attempt_in_worker, choices))
+    finally:
+        _job.clear()
+
+
+def least(found, skip=()):
+    """The least normalised slack of the checks, leaving out the families in skip."""
+    return min(each.score for each in found if each.family not in skip)
+
+
+def ranges(tried):
+    """Text of the range of every choice over the attempts made."""
+    parts = []
+    for name, words in WORDS.items():
+        values = sorted({getattr(choice, name) for choice in tried})
+        if name == "current":
+            parts.append(f"{words} {values[0] * 1e9:.0f} to {values[-1] * 1e9:.0f} nA")
+        else:
+            parts.append(f"{words} {values[0]:g} to {values[-1]:g}")
+    return ", ".join(parts)
+
+
+def size_amplifier(design, sizes, corners, bank, ramp_timing, reach, say=None, start=None, workers=None):
+    """M2 and the amplifier. From the start choice, every step that the table of moves expects to raise the
+    worst margin is tried, and the best attempt is taken while it improves, until every margin is kept or
+    the count of attempts is spent. Once every margin is kept, a few more rounds may widen the least margin
+    that the amplifier moves (M2's own headroom is held at its edge by m2_for on purpose)."""
     say = say or (lambda text: None)
-    sizes = with_m2(design, settle(sizes), corners)
+    charging = bank * design.slope_v_per_s
+    start = start or Choice()
+    sizes = with_m2(design, settle(design, sizes, charging), corners, start.m2)
     short = [each for each in m2_checks(design, sizes, corners) if each.slack < 0]
     if short:
         bound, corner = headroom_bound(design, sizes, corners)
@@ -469,37 +611,79 @@ def size_amplifier(design, sizes, corners, bank, ramp_timing, settle, reach, say
                                                              f"needs span_high at or below {bound:.3f} V, set "
                                                              f"at {corner}"), 0)
 
-    attempts = []
-    current = start
-    for _ in range(CURRENT_STEPS):
-        try:
-            trial = draw(design, sizes, corners, Target(current, PROBE_AREA), settle)
-            area = noise_area(design, trial, corners, bank, ramp_timing, PROBE_AREA)
-            trial = draw(design, sizes, corners, Target(current, area), settle)
-            trial = with_m2(design, trial, corners)
-            trial = compensate(design, trial, corners)
-            found = checks(design, trial, corners, reach)
-        except SizingError as error:
-            say(f"amplifier at {current * 1e9:.0f} nA: {error}")
-            current *= CURRENT_STEP
-            continue
-        attempts.append((trial, found))
-        worst = worst_check(found)
-        say(f"amplifier at {current * 1e9:.0f} nA a side, {area:.0f} um2 a device: worst {worst.text()}"
-            if worst.slack < 0 else f"amplifier at {current * 1e9:.0f} nA a side, {area:.0f} um2 a device: "
-            f"every margin kept, least {worst.name} at {worst.corner}")
-        if worst.slack >= 0:
-            return trial, found, current
-        if worst.name not in CURRENT_BOUND:
+    arguments = (design, sizes, corners, bank, ramp_timing, reach)
+    tried = {}
+
+    def run(choices):
+        fresh = [each for each in dict.fromkeys(choices) if each is not None and each not in tried]
+        if not fresh:
+            return
+        fresh = fresh[:SEARCH_ATTEMPTS - len(tried)]
+        for choice, result in zip(fresh, attempt_all(arguments, fresh, workers)):
+            if isinstance(result, SizingError):
+                say(f"amplifier at {choice.text()}: {result}")
+                tried[choice] = None
+                continue
+            trial, found, area = result
+            tried[choice] = (trial, found)
+            worst = worst_check(found)
+            say(f"amplifier at {choice.text()}, {area:.0f} um2 a device: "
+                + (f"worst {worst.text()}" if worst.slack < 0 else
+                   f"every margin kept, least {worst.name} at {worst.corner}"))
+
+    def best(choices, key):
+        scored = [(key(tried[each][1]), each) for each in choices if tried.get(each)]
+        return max(scored, key=lambda pair: pair[0]) if scored else None
+
+    # a start that cannot be drawn moves up in current, as a larger current gives every device more room
+    position = start
+    run([position])
+    while tried[position] is None and len(tried) < SEARCH_ATTEMPTS:
+        position = step(position, "current", 1)
+        if position is None:
+            raise SizingError(f"no amplifier could be drawn from {start.current * 1e9:.0f} nA up")
+        run([position])
+    if tried[position] is None:
+        raise SizingError(f"no amplifier could be drawn in {len(tried)} attempts")
+
+    def moves(choice, found):
+        family = worst_check(found).family
+        candidates = [step(choice, name, direction) for (name, direction), raised in MOVES.items()
+                      if family in raised]
+        if family in CURRENT_BOUND:
+            factor = pole_factor(design, tried[choice][0], corners)
+            if math.isfinite(factor):
+                candidates.insert(0, jump(choice, max(CURRENT_STEP, factor)))
+        return candidates
+
+    # climb until every margin is kept
+    while worst_check(tried[position][1]).slack < 0 and len(tried) < SEARCH_ATTEMPTS:
+        candidates = moves(position, tried[position][1])
+        run(candidates)
+        found = best(candidates, least)
+        if found is None or found[0] <= least(tried[position][1]):
             break
-        factor = pole_factor(design, trial, corners)
-        if not math.isfinite(factor):
-            worst = replace(worst, cure="the pole of m1d alone, M2's gm over the drain capacitance of M1, costs "
-                                        "the phase margin at the unity frequency that the recovery needs; "
-                                        "ramp.vstart sets the time the recovery has")
-            raise AmplifierRefused(worst, len(attempts))
-        current *= max(CURRENT_STEP, factor)
-    if not attempts:
-        raise SizingError(f"no amplifier could be drawn from {start * 1e9:.0f} nA up")
-    trial, found = best_attempt(attempts)
-    raise AmplifierRefused(worst_check(found), len(attempts))
+        position = found[1]
+
+    trial, found = tried[position]
+    if worst_check(found).slack < 0:
+        choice = max((each for each in tried if tried[each]), key=lambda each: least(tried[each][1]))
+        raise AmplifierRefused(worst_check(tried[choice][1]), len(tried), ranges(tried))
+
+    # widen the least margin that the amplifier moves, keeping every margin
+    skip = ("M2 headroom",)
+    for _ in range(POLISH_ROUNDS):
+        if len(tried) >= SEARCH_ATTEMPTS:
+            break
+        family = min((each for each in found if each.family not in skip), key=lambda each: each.score).family
+        candidates = [step(position, name, direction) for (name, direction), raised in MOVES.items()
+                      if family in raised]
+        run(candidates)
+        kept = [each for each in candidates if tried.get(each) and worst_check(tried[each][1]).slack >= 0]
+        better = best(kept, lambda checks: least(checks, skip))
+        if better is None or better[0] <= least(found, skip):
+            break
+        position = better[1]
+        trial, found = tried[position]
+    say(f"amplifier chosen at {position.text()} after {len(tried)} attempts")
+    return trial, found, position

@@ -5,7 +5,16 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from pacro import kit
 from pacro.ramp.devices import kt
+
+# the amplifier's noise reaches the ramp through M1's gds, which the column runs of the prediction put up
+# to 40% above the tables' figure at the hot corners, so M1's flicker share is sized this far under the target
+NOISE_RESERVE = 0.02
+
+
+def corner_capacitance(capacitance, corner):
+    return capacitance * kit.cap_factor(kit.corner(corner).cap)
 
 
 @dataclass(frozen=True)

@@ -4,7 +4,7 @@ import math
 import re
 import tomllib
 import typing
-from dataclasses import dataclass, fields
+from dataclasses import MISSING, dataclass, fields
 from pathlib import Path
 
 from pacro import kit
@@ -59,6 +59,13 @@ class Source:
     m2_width: float
     m2_fingers: int
     mirror_ratio: int
+    # (low, high) where the design file gives m1_drop as a range for the sizing to choose in; m1_drop is
+    # then the high end, where the sizing starts
+    m1_drop_bounds: tuple = ()
+
+
+# keys that may be a [low, high] range instead of one number
+RANGES = {"source": ("m1_drop",)}
 
 
 @dataclass(frozen=True)
@@ -206,7 +213,7 @@ def _section(path, data, name, kind):
     if not isinstance(table, dict):
         raise DesignError(f"{path}: {name} is not a table")
     hints = typing.get_type_hints(kind)
-    known = [each.name for each in fields(kind)]
+    known = [each.name for each in fields(kind) if each.default is MISSING]
     for key in table:
         if key not in known:
             raise DesignError(f"{path}: unknown key {name}.{key}")
@@ -216,6 +223,15 @@ def _section(path, data, name, kind):
         if key not in table:
             raise DesignError(f"{path}: {name}.{key} is missing")
         value = table[key]
+        if key in RANGES.get(name, ()) and isinstance(value, list):
+            if len(value) != 2 or not all(_number(each) and math.isfinite(each) for each in value):
+                raise DesignError(f"{path}: {name}.{key} = {value!r} is not a number or a [low, high] pair "
+                                  f"of finite numbers")
+            if not value[0] < value[1]:
+                raise DesignError(f"{path}: {name}.{key} = {value!r} must rise from low to high")
+            values[key] = float(value[1])
+            values[f"{key}_bounds"] = (float(value[0]), float(value[1]))
+            continue
         if hints[key] is int:
             if isinstance(value, bool) or not isinstance(value, int):
                 raise DesignError(f"{path}: {name}.{key} = {value!r} is not an integer")
@@ -348,8 +364,9 @@ def _check(design):
 
     # source
     top = supply.vdd - ramp.span_high
-    if not 0 < source.m1_drop < top:
-        fail(f"source.m1_drop = {source.m1_drop:g} V must lie in 0..{top:g} V, the room above ramp.span_high")
+    for drop in source.m1_drop_bounds or (source.m1_drop,):
+        if not 0 < drop < top:
+            fail(f"source.m1_drop = {drop:g} V must lie in 0..{top:g} V, the room above ramp.span_high")
     if source.m2_fingers < 2 or source.m2_fingers % 2:
         fail(f"source.m2_fingers = {source.m2_fingers} must be even, so that the ramp is M2's shared inner drain")
     finger = source.m2_width / source.m2_fingers if source.m2_fingers else 0

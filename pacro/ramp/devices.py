@@ -74,6 +74,14 @@ def _curves(device, corner, length, vds, vsb, finger):
     return curves
 
 
+@functools.lru_cache(maxsize=20000)
+def _rows(device, corner, length, vds, vsb, finger):
+    """The curves of _curves as one array in the order of tables.QUANTITIES, logarithmic ones as logs."""
+    curves = _curves(device, corner, length, vds, vsb, finger)
+    return np.stack([np.log(np.maximum(curves[quantity], 1e-30)) if quantity in tables.LOGARITHMIC
+                     else np.asarray(curves[quantity], dtype=float) for quantity in tables.QUANTITIES])
+
+
 def _rounded(value):
     return round(float(value), 3)
 
@@ -124,17 +132,18 @@ def at_gate(device, corner, length, width, vgs, vds, vsb=0.0, finger=None):
     finger = min(width, tables.MAX_FINGER) if finger is None else finger
     finger = max(finger, tables.FINGERS[0])
     vds, vsb = _rounded(max(vds, 0.0)), _rounded(max(vsb, 0.0))
-    curves = _curves(device, corner, length, vds, vsb, _rounded(finger))
+    rows = _rows(device, corner, length, vds, vsb, _rounded(finger))
     gates = tables.load(device, corner).data["vgs"]
     if not gates[0] <= vgs <= gates[-1]:
         raise SizingError(f"{device} gate voltage {vgs:.3f} V is outside the table at {corner}")
+
+    # linear interpolation along the gate, as np.interp, of every quantity at once
+    index = min(max(int(np.searchsorted(gates, vgs, side="right")) - 1, 0), len(gates) - 2)
+    step = (vgs - gates[index]) / (gates[index + 1] - gates[index])
+    found = rows[:, index] + step * (rows[:, index + 1] - rows[:, index])
     values = {}
-    for quantity in tables.QUANTITIES:
-        curve = curves[quantity]
-        if quantity in tables.LOGARITHMIC:
-            values[quantity] = float(np.exp(np.interp(vgs, gates, np.log(np.maximum(curve, 1e-30)))))
-        else:
-            values[quantity] = float(np.interp(vgs, gates, curve))
+    for quantity, value in zip(tables.QUANTITIES, found):
+        values[quantity] = float(np.exp(value)) if quantity in tables.LOGARITHMIC else float(value)
     values["gds"] -= values["gjd"]
     if not values["gds"] > 0:
         raise SizingError(f"{device} channel gds is lost under its junction at {corner}")
@@ -173,7 +182,25 @@ def diode(device, corner, length, width, current, vsb=0.0, finger=None):
         if abs(point.vgs - vds) < 2e-4:
             return point
         vds = point.vgs
-    raise SizingError(f"diode-connected {device} W={width:.3g} L={length:g} does not settle at {corner}")
+
+    # in weak inversion at a hot corner the drain pulls the current harder than the gate, so the iteration
+    # swings; a bisection on the common gate and drain voltage always lands
+    gates = tables.load(device, corner).data["vgs"]
+    low, high = float(gates[1]), float(gates[-1])
+    if at_gate(device, corner, length, width, high, high, vsb, finger).ids < current:
+        raise SizingError(f"diode-connected {device} W={width:.3g} L={length:g} cannot carry "
+                          f"{current * 1e6:.3g} uA at {corner}")
+    if at_gate(device, corner, length, width, low, low, vsb, finger).ids > current:
+        raise TooWide(f"diode-connected {device} W={width:.3g} L={length:g} carries more than "
+                      f"{current * 1e6:.3g} uA even at {low:.2f} V at {corner}")
+    while high - low > 2e-5:
+        middle = 0.5 * (low + high)
+        if at_gate(device, corner, length, width, middle, middle, vsb, finger).ids < current:
+            low = middle
+        else:
+            high = middle
+    middle = 0.5 * (low + high)
+    return at_gate(device, corner, length, width, middle, middle, vsb, finger)
 
 
 class Stack:

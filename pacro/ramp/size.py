@@ -7,8 +7,10 @@ import numpy as np
 
 from pacro import kit
 from pacro.ramp import amplifier, budget
+from pacro.ramp.budget import NOISE_RESERVE, corner_capacitance
 from pacro.ramp.devices import UNIT_LENGTH, SizingError, Stack, at_current
-from pacro.ramp.source import Amplifier, Mos, SourceSizes, bias_point, cmim_capacitance, operate
+from pacro.ramp.source import FOLLOWER_LENGTH, Amplifier, Mos, SourceSizes, bias_point, cmim_capacitance, \
+    operate, set_iref, settle
 
 LEVELS = 15
 UNIT_SIDE_MAX = 75.0       # um, one cap_cmim of at most 5625 um2 (MIM.g)
@@ -16,15 +18,10 @@ SIDE_STEP = 0.1
 PROVISIONAL_C = 100e-12
 PROVISIONAL_AREA = 1000.0  # um2 of M1 gate while the amplifier is chosen
 BANK_PASSES = 3
-# the amplifier's noise reaches the ramp through M1's gds, which the column runs of the prediction put up
-# to 40% above the tables' figure at the hot corners, so M1's flicker share is sized this far under the target
-NOISE_RESERVE = 0.02
 BANK_RESERVE = 0.005
 # the output resistance must also hold with the ramp this far above the span, which is what M2 loses
 # when mismatch or extraction move the drop across M1
 ROUT_REACH = 0.02
-FOLLOWER_LENGTH = 2.0
-FOLLOWER_WIDTHS = tuple(np.round(np.arange(1.0, 80.01, 0.5), 3))
 
 
 class Refused(SizingError):
@@ -156,10 +153,6 @@ def charging_share(design, sizes, capacitance, corner):
     return math.sqrt(budget.charging_variance(m1, reference, ramp_time, bank, corner))
 
 
-def corner_capacitance(capacitance, corner):
-    return capacitance * kit.cap_factor(kit.corner(corner).cap)
-
-
 def sources(design, ratio, area, current, **parts):
     m1 = stack_for(ratio, area)
     reference = Stack("pmos", m1.unit_width, m1.series, m1.parallel * design.source.mirror_ratio)
@@ -172,41 +165,6 @@ def sources(design, ratio, area, current, **parts):
         inverter_p=Mos(1.0, 0.13), compensation_side=0.0, iref=current * design.source.mirror_ratio)
     defaults.update(parts)
     return SourceSizes(**defaults)
-
-
-def follower_mos(width):
-    fingers = max(1, math.ceil(width / 10.0 - 1e-9))
-    return Mos(width, FOLLOWER_LENGTH, fingers)
-
-
-def set_drop(design, sizes):
-    """Width of the replica's follower PMOS that puts M1 at its designed drop at tt."""
-    def drop(width):
-        return bias_point(replace(sizes, follower=follower_mos(width)), "tt")[2]
-
-    # a wider follower needs less Vsg, so M1 gets more drop
-    low, high = 0, len(FOLLOWER_WIDTHS) - 1
-    if drop(FOLLOWER_WIDTHS[high]) < design.source.m1_drop:
-        raise Refused([f"no follower up to {FOLLOWER_WIDTHS[high]:g} um gives M1 its drop of "
-                       f"{design.source.m1_drop:g} V at tt"])
-    while high - low > 1:
-        middle = (low + high) // 2
-        if drop(FOLLOWER_WIDTHS[middle]) < design.source.m1_drop:
-            low = middle
-        else:
-            high = middle
-    best = min((low, high), key=lambda index: abs(drop(FOLLOWER_WIDTHS[index]) - design.source.m1_drop))
-    return replace(sizes, follower=follower_mos(float(FOLLOWER_WIDTHS[best])))
-
-
-def set_iref(sizes, current):
-    """iref that gives M1 its current at tt."""
-    for _ in range(10):
-        m1 = bias_point(sizes, "tt")[1]
-        if abs(m1.ids / current - 1) < 1e-3:
-            return sizes
-        sizes = replace(sizes, iref=sizes.iref * current / m1.ids)
-    raise SizingError("iref does not settle on M1's current at tt")
 
 
 @dataclass
@@ -226,6 +184,7 @@ class Sizing:
     reach: dict = field(default_factory=dict)
     load: object = None
     margins: list = field(default_factory=list)
+    choice: object = None      # the amplifier search's choice
 
 
 def flicker_scale(design, sizes, capacitance, corners):
@@ -248,20 +207,55 @@ def flicker_scale(design, sizes, capacitance, corners):
 
 def provisional(design, capacitance, area=PROVISIONAL_AREA):
     """The source on a provisional M1 for a bank, as the amplifier search first sees it (M1 at its current,
-    not yet at its drop), and the function that puts M1 back at its drop and current after a change."""
+    not yet at its drop)."""
     first = PROVISIONAL_C * design.slope_v_per_s
     density = first / m1_ratio(design, first)
     current = capacitance * design.slope_v_per_s
-
-    def settle(trial):
-        return set_iref(set_drop(design, trial), current)
-
-    return set_iref(sources(design, current / density, area, current), current), settle
+    return set_iref(sources(design, current / density, area, current), current)
 
 
-def size_source(design, progress=None):
-    """C, the bank, M1 and its reference, M2, the replica and the amplifier, from the tables."""
+DROP_STEP = 0.01           # V between the drops across M1 that a ranged source.m1_drop is tried at
+
+
+def drops(design):
+    """The drops across M1 to size at, from the high end of a ranged source.m1_drop down, because a larger
+    drop puts M1 in stronger inversion, where it is quieter for its current."""
+    if not design.source.m1_drop_bounds:
+        return [design.source.m1_drop]
+    low, high = design.source.m1_drop_bounds
+    count = int(math.floor((high - low) / DROP_STEP + 1e-9))
+    found = [round(high - index * DROP_STEP, 6) for index in range(count + 1)]
+    return found if found[-1] <= low + 1e-9 else found + [low]
+
+
+def at_drop(design, drop):
+    return replace(design, source=replace(design.source, m1_drop=drop))
+
+
+def size_source(design, progress=None, workers=None):
+    """C, the bank, M1 and its reference, M2, the replica and the amplifier, from the tables, at the first
+    drop across M1 of the design's range at which the amplifier keeps every margin."""
     say = progress or (lambda text: None)
+    refusals = []
+    for drop in drops(design):
+        if design.source.m1_drop_bounds:
+            say(f"source.m1_drop {drop:g} V")
+        try:
+            return size_at_drop(at_drop(design, drop), say, workers)
+        except amplifier.AmplifierRefused as refusal:
+            if not design.source.m1_drop_bounds:
+                raise
+            say(f"refused at source.m1_drop {drop:g} V: {refusal}")
+            refusals.append((drop, refusal))
+    drop, refusal = max(refusals, key=lambda pair: pair[1].check.score)
+    tried = sum(each.tried for _, each in refusals)
+    low, high = design.source.m1_drop_bounds
+    ranges = (f"{refusal.ranges}, " if refusal.ranges else "") + \
+        f"source.m1_drop {low:g} to {high:g} V at {len(refusals)} drops (best at {drop:g} V)"
+    raise amplifier.AmplifierRefused(refusal.check, tried, ranges)
+
+
+def size_at_drop(design, say, workers=None):
     corners = [corner.name for corner in design.corners]
     slope = design.slope_v_per_s
 
@@ -277,7 +271,7 @@ def size_source(design, progress=None):
                                            corner_capacitance(PROVISIONAL_C, corner)) for corner in corners}
     allowed = design.noise.charging_uv * 1e-6
     needed = PROVISIONAL_C * max(variances.values()) / allowed ** 2
-    area, start = PROVISIONAL_AREA, amplifier.FIRST_CURRENT
+    area, start = PROVISIONAL_AREA, None
     for _ in range(BANK_PASSES):
         units, side = bank_for(needed)
         capacitance = units * cmim_capacitance(side, "tt")
@@ -287,17 +281,17 @@ def size_source(design, progress=None):
 
         # amplifier and M2 on a provisional M1, then M1's gate area from what the flicker share may take,
         # and both once more on the M1 found
-        sizes, settle = provisional(design, capacitance, area)
+        sizes = provisional(design, capacitance, area)
         for _ in range(2):
-            sizes, _, start = amplifier.size_amplifier(design, sizes, corners, capacitance, timing(design), settle,
-                                                       ROUT_REACH, say, start=start)
+            sizes, _, start = amplifier.size_amplifier(design, sizes, corners, capacitance, timing(design),
+                                                       ROUT_REACH, say, start=start, workers=workers)
             area = sizes.m1.area * flicker_scale(design, sizes, capacitance, corners)
             m1 = stack_for(ratio, area)
             sizes = replace(sizes, m1=m1,
                             reference=Stack("pmos", m1.unit_width, m1.series,
                                             m1.parallel * design.source.mirror_ratio),
                             replica=Stack("pmos", m1.unit_width, m1.series, 1))
-            sizes = settle(sizes)
+            sizes = settle(design, sizes, current)
             say(f"M1 {m1} ({m1.area:.0f} um2), reference {sizes.reference}")
 
         share = max(charging_share(design, sizes, capacitance, corner) for corner in corners)
@@ -306,7 +300,7 @@ def size_source(design, progress=None):
             break
         needed = capacitance * (share / allowed) ** 2 * (1 + BANK_RESERVE)
     return Sizing(design=design, capacitance=capacitance, units=units, side=side, current=current, ratio=ratio,
-                  source=sizes, corners={})
+                  source=sizes, corners={}, choice=start)
 
 
 GDS_STEP = 0.005
@@ -415,7 +409,7 @@ def size_periphery(sizing, progress=None, workers=None):
 
 
 def size(design, progress=None, workers=None):
-    sizing = size_source(design, progress)
+    sizing = size_source(design, progress, workers)
     sizing.follower_tail = follower_tail(sizing.source)
     predict(sizing, progress, follower_tail=FOLLOWER_TAIL, workers=workers)
     size_periphery(sizing, progress, workers)

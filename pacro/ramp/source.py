@@ -296,6 +296,52 @@ def scaled(point, count):
     return point
 
 
+# the replica's follower and iref
+
+FOLLOWER_LENGTH = 2.0
+FOLLOWER_WIDTHS = tuple(np.round(np.arange(1.0, 80.01, 0.5), 3))
+
+
+def follower_mos(width):
+    fingers = max(1, math.ceil(width / 10.0 - 1e-9))
+    return Mos(width, FOLLOWER_LENGTH, fingers)
+
+
+def set_drop(design, sizes):
+    """Width of the replica's follower PMOS that puts M1 at its designed drop at tt."""
+    def drop(width):
+        return bias_point(replace(sizes, follower=follower_mos(width)), "tt")[2]
+
+    # a wider follower needs less Vsg, so M1 gets more drop
+    low, high = 0, len(FOLLOWER_WIDTHS) - 1
+    if drop(FOLLOWER_WIDTHS[high]) < design.source.m1_drop:
+        raise SizingError(f"design refused: no follower up to {FOLLOWER_WIDTHS[high]:g} um gives M1 its drop "
+                          f"of {design.source.m1_drop:g} V at tt")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if drop(FOLLOWER_WIDTHS[middle]) < design.source.m1_drop:
+            low = middle
+        else:
+            high = middle
+    best = min((low, high), key=lambda index: abs(drop(FOLLOWER_WIDTHS[index]) - design.source.m1_drop))
+    return replace(sizes, follower=follower_mos(float(FOLLOWER_WIDTHS[best])))
+
+
+def set_iref(sizes, current):
+    """iref that gives M1 its current at tt."""
+    for _ in range(10):
+        m1 = bias_point(sizes, "tt")[1]
+        if abs(m1.ids / current - 1) < 1e-3:
+            return sizes
+        sizes = replace(sizes, iref=sizes.iref * current / m1.ids)
+    raise SizingError("iref does not settle on M1's current at tt")
+
+
+def settle(design, sizes, current):
+    """The sizes with M1 put back at its drop and its current at tt after a change."""
+    return set_iref(set_drop(design, sizes), current)
+
+
 def amplifier_point(amp, corner, vdd, m1d, vg2, vbn, vsg_reference):
     """Operating point of the level-shifted amplifier with both inputs at m1d (the loop's balance)."""
     sink = mos_gate("nmos", corner, amp.sink, vbn, 0.5)
