@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG ?= signoff/ramp12.toml
 
-.PHONY: all layout tables size test signoff predict pending clean
+.PHONY: all layout tables size $(addprefix size-,$(DESIGNS)) test signoff predict pending clean
 
 all: signoff
 
@@ -12,10 +12,14 @@ layout:
 tables:
 	$(PYTHON) -m pacro tables
 
-# ramp10 is the project's second design of its own; it is sized and drawn in xschem, not laid out
-size:
-	$(PYTHON) -m pacro size designs/ramp12/design.toml
-	$(PYTHON) -m pacro size designs/ramp10/design.toml
+# ramp10 and slow10 are the project's second and third designs of their own; they are sized and drawn in
+# xschem, not laid out. `make -j3 size` sizes the three at once, each into its own build/NAME
+DESIGNS = ramp12 ramp10 slow10
+
+size: $(addprefix size-,$(DESIGNS))
+
+size-%:
+	$(PYTHON) -m pacro size designs/$*/design.toml
 
 test:
 	$(PYTHON) -m pytest -q

@@ -1,15 +1,17 @@
-"""Predicted output resistance and supply current of each design against ngspice on the netlist that
-xschem wrote for it."""
+"""Predicted output resistance, supply current and source noise of each design against ngspice on the
+netlist that xschem wrote for it."""
 
 import json
+import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from pacro import kit, spice
 from pacro.ramp import design as design_file
 
-DESIGNS = ("ramp12", "ramp10")
+DESIGNS = ("ramp12", "ramp10", "slow10")
 RUNS = Path("build/runs/tests/netlist_predictions")
 # At the hot corners the drain junction of M2 takes about half of Rout, so a factor of 2 in M1's gds
 # moves the least Rout there by only about 30%, and the bound is tight. At tt the cascode sets Rout and
@@ -23,6 +25,15 @@ LEVEL_CASES = [(name, corner, end) for name in DESIGNS for corner, end in (("tt"
 ENDS = {"top": -1, "bottom": 0}
 LEVEL_BOUND = 0.12
 GAIN_BOUND = 0.10
+# the source's noise at the full-scale crossing (every share but the reset's kT/C) from the sizing against
+# the same figure from a white plus 1/f fit of .noise of the output current, and each density of M1 and its
+# reference alone against the fit's. The amplifier's share, up to a tenth of the variance, stays in the
+# fit, which puts the fitted K up to about 20% above M1's and the reference's. A factor of 2 in either
+# density moves it by 50 to 100%, and since the white part carries most of the variance in these designs,
+# a factor of 2 in it moves the rms by more than 20%
+NOISE_BOUND = 0.10
+NOISE_PART_BOUND = 0.25
+NOISE_BAND = (1.0, 1e4)      # Hz, where the fit is made, below the loop's poles
 
 
 def sizing(name):
@@ -110,6 +121,43 @@ def supply_run(name, corner, figures, design):
                      measures=("charge", "reset"))
 
 
+def noise_run(name, corner, figures, design):
+    """.noise of the source's output current with the output held at mid-span and rst low, read as the
+    voltage of a 1 Ohm current-controlled source on vout."""
+    vdd = kit.corner(corner).vdd
+    middle = 0.5 * (design.ramp.span_low + design.ramp.span_high)
+    body = netlists(name, f"{name}_source") + [
+        f"vdd vdd 0 {vdd:g}", "vss vss 0 0", "vrst rst 0 0", f"iref iref 0 dc {figures['iref_ua']:.6f}u ac 1",
+        f"vout out 0 {middle:.6f}", f"xs vdd vss iref rst out {name}_source", "hsense sense 0 vout 1"]
+    control = [f"noise v(sense) iref dec 10 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}", "setplot noise1",
+               "write noise.raw onoise_spectrum"]
+    return spice.Run(f"{name}_noise_{corner}", deck(f"pacro test {name} noise", corner, body, control),
+                     raws=("noise.raw",))
+
+
+def white_and_flicker(frequency, density):
+    """White density a (A2/Hz) and flicker coefficient K (A2) of density = a + K / f, fitted with every
+    point weighted by its own size."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if (frequency.shape != density.shape or frequency.size < 3 or not np.all(np.isfinite(density))
+            or not np.all(np.isfinite(frequency)) or np.any(density <= 0) or np.any(frequency <= 0)):
+        raise ValueError("a noise fit needs at least three finite, positive points")
+    basis = np.vstack([np.ones_like(frequency), 1 / frequency]).T / density[:, None]
+    white, flicker = np.linalg.lstsq(basis, np.ones_like(frequency), rcond=None)[0]
+    if white < 0 or flicker < 0:
+        raise ValueError(f"the spectrum is not white plus 1/f (a = {white:.3g}, K = {flicker:.3g})")
+    return white, flicker
+
+
+def crossing_noise(state, capacitance, white, flicker):
+    """rms noise (uV) at the crossing of a current density white + flicker / f on the bank, the flicker part
+    as drift since calibration, as the sizing counts both."""
+    ramp_time = state["ramp_time_s"]
+    return math.sqrt(white * ramp_time / (2 * capacitance ** 2)
+                     + flicker * (ramp_time / capacitance) ** 2 * state["drift"]) * 1e6
+
+
 @pytest.fixture(scope="module")
 def results():
     found = {}
@@ -117,10 +165,11 @@ def results():
     for name, corner in cases():
         figures = sizing(name)
         design = design_file.load(f"designs/{name}/design.toml")
-        runs += [rout_run(name, corner, figures), supply_run(name, corner, figures, design)]
-        keys += [(name, corner, "rout"), (name, corner, "supply")]
+        runs += [rout_run(name, corner, figures), supply_run(name, corner, figures, design),
+                 noise_run(name, corner, figures, design)]
+        keys += [(name, corner, "rout"), (name, corner, "supply"), (name, corner, "noise")]
     for key, result in zip(keys, spice.run_all(runs, root=RUNS, workers=4)):
-        found[key] = result.measures
+        found[key] = result.plots["noise.raw"] if key[2] == "noise" else result.measures
     return found
 
 
@@ -158,6 +207,62 @@ def test_supply_current(results, name, corner, phase):
     print(f"\n  {name} {corner} {phase}: {predicted:.3f} uA predicted, {found:.3f} uA in ngspice "
           f"({off_by(found, predicted) * 100:+.1f}%)")
     assert abs(off_by(found, predicted)) < SUPPLY_BOUND
+
+
+@pytest.mark.parametrize("name, corner", cases())
+def test_source_noise_at_the_crossing(results, name, corner):
+    figures = sizing(name)
+    state = figures["corners"][corner]
+    shares = state["noise_uv"]
+    predicted = math.sqrt(shares["total"] ** 2 - shares["reset_ktc"] ** 2)
+    plot = results[name, corner, "noise"]
+    frequency = np.real(np.asarray(plot["frequency"]))
+    density = np.abs(np.asarray(plot["onoise_spectrum"])) ** 2
+    white, flicker = white_and_flicker(frequency, density)
+    capacitance = figures["capacitance_pf"] * 1e-12 * kit.cap_factor(kit.corner(corner).cap)
+    found = crossing_noise(state, capacitance, white, flicker)
+    ramp_time = state["ramp_time_s"]
+    white_predicted = 2 * capacitance ** 2 * (shares["m1_white"] ** 2 + shares["reference_white"] ** 2) * 1e-12 \
+        / ramp_time
+    flicker_predicted = (shares["m1_flicker"] ** 2 + shares["reference_flicker"] ** 2) * 1e-12 / (
+        (ramp_time / capacitance) ** 2 * state["drift"])
+    print(f"\n  {name} {corner}: source noise at the crossing {predicted:.2f} uV predicted, {found:.2f} uV from "
+          f"the fit of .noise ({off_by(found, predicted) * 100:+.1f}%); white {white_predicted:.3g} against "
+          f"{white:.3g} A2/Hz ({off_by(white, white_predicted) * 100:+.1f}%), K {flicker_predicted:.3g} against "
+          f"{flicker:.3g} A2 ({off_by(flicker, flicker_predicted) * 100:+.1f}%)")
+    assert abs(off_by(found, predicted)) < NOISE_BOUND
+    assert abs(off_by(white, white_predicted)) < NOISE_PART_BOUND
+    assert abs(off_by(flicker, flicker_predicted)) < NOISE_PART_BOUND
+
+
+def test_noise_fit_returns_known_densities():
+    frequency = np.logspace(0, 4, 41)
+    white, flicker = white_and_flicker(frequency, 4e-26 + 7e-24 / frequency)
+    assert white == pytest.approx(4e-26, rel=1e-6) and flicker == pytest.approx(7e-24, rel=1e-6)
+    # swapped parts are told apart
+    white, flicker = white_and_flicker(frequency, 7e-24 + 4e-26 / frequency)
+    assert white == pytest.approx(7e-24, rel=1e-6) and flicker == pytest.approx(4e-26, rel=1e-6)
+
+
+def test_crossing_noise_against_hand_values():
+    # white: S T / (2 C^2) = 1e-25 * 1e-4 / (2 * 1e-22) = 5e-8 V2, 223.6 uV; flicker: K (T/C)^2 drift
+    # = 1e-24 * 1e14 * 20 = 2e-9 V2, 44.72 uV
+    state = {"ramp_time_s": 1e-4, "drift": 20.0}
+    assert crossing_noise(state, 1e-11, 1e-25, 0.0) == pytest.approx(223.607, rel=1e-5)
+    assert crossing_noise(state, 1e-11, 0.0, 1e-24) == pytest.approx(44.7214, rel=1e-5)
+    assert crossing_noise(state, 1e-11, 1e-25, 1e-24) == pytest.approx(math.hypot(223.607, 44.7214), rel=1e-5)
+
+
+@pytest.mark.parametrize("frequency, density", [
+    ([1.0, 10.0], [1e-24, 1e-25]),                       # too few points
+    ([1.0, 10.0, 100.0], [1e-24, float("nan"), 1e-26]),  # garbled
+    ([1.0, 10.0, 100.0], [1e-24, -1e-25, 1e-26]),        # negative density
+    ([1.0, 10.0, 100.0], [1e-26, 1e-25, 1e-24]),         # rising, not white plus 1/f
+    ([1.0, 10.0], [1e-24, 1e-25, 1e-26]),                # unequal lengths
+])
+def test_noise_fit_refuses_bad_spectra(frequency, density):
+    with pytest.raises(ValueError):
+        white_and_flicker(frequency, density)
 
 
 def test_hot_corner_is_the_least_in_either_order():

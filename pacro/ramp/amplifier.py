@@ -598,7 +598,8 @@ def size_amplifier(design, sizes, corners, bank, ramp_timing, reach, say=None, s
     """M2 and the amplifier. From the start choice, every step that the table of moves expects to raise the
     worst margin is tried, and the best attempt is taken while it improves, until every margin is kept or
     the count of attempts is spent. Once every margin is kept, a few more rounds may widen the least margin
-    that the amplifier moves (M2's own headroom is held at its edge by m2_for on purpose)."""
+    that the amplifier moves, by any step but more current (M2's own headroom is held at its edge by m2_for
+    on purpose)."""
     say = say or (lambda text: None)
     charging = bank * design.slope_v_per_s
     start = start or Choice()
@@ -676,8 +677,9 @@ def size_amplifier(design, sizes, corners, bank, ramp_timing, reach, say=None, s
         if len(tried) >= SEARCH_ATTEMPTS:
             break
         family = min((each for each in found if each.family not in skip), key=lambda each: each.score).family
+        # more current is spent only where a margin falls short: here it would buy margin with supply
         candidates = [step(position, name, direction) for (name, direction), raised in MOVES.items()
-                      if family in raised]
+                      if family in raised and (name, direction) != ("current", 1)]
         run(candidates)
         kept = [each for each in candidates if tried.get(each) and worst_check(tried[each][1]).slack >= 0]
         better = best(kept, lambda checks: least(checks, skip))

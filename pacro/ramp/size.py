@@ -247,12 +247,20 @@ def size_source(design, progress=None, workers=None):
                 raise
             say(f"refused at source.m1_drop {drop:g} V: {refusal}")
             refusals.append((drop, refusal))
+    raise best_refusal(refusals, design.source.m1_drop_bounds)
+
+
+def best_refusal(refusals, bounds):
+    """One refusal for a ranged source.m1_drop: the drop whose best attempt fell least short, with the
+    attempts of every drop counted and the range of drops tried added to the choices' ranges."""
+    if not refusals:
+        raise SizingError("no refusal to pick from")
     drop, refusal = max(refusals, key=lambda pair: pair[1].check.score)
     tried = sum(each.tried for _, each in refusals)
-    low, high = design.source.m1_drop_bounds
+    low, high = bounds
     ranges = (f"{refusal.ranges}, " if refusal.ranges else "") + \
         f"source.m1_drop {low:g} to {high:g} V at {len(refusals)} drops (best at {drop:g} V)"
-    raise amplifier.AmplifierRefused(refusal.check, tried, ranges)
+    return amplifier.AmplifierRefused(refusal.check, tried, ranges)
 
 
 def size_at_drop(design, say, workers=None):

@@ -24,10 +24,12 @@ layout. The converter ends every count window at the count of its last gain cali
 stops near 0.85 V with the source in regulation. `pacro/ramp/window.py` computes that count for the ramp
 bench and, later, for the converter model, and a whole-window bench keeps the ramp that follows a whole
 window for the datasheet. `pacro predict` holds the sizing's predictions against those runs.
-The sizing is not tied to ramp12. A second design of the project's own, ramp10 (10 bits at 20 MHz over
-0.15 to 0.70 V, with its limits beside it in `designs/ramp10/`), is sized and drawn in xschem in CI, and
-the tests hold the predicted output resistance and supply current of both designs against ngspice on
-their netlists and draw the layout of its source. ramp10 is not signed off.
+The sizing is not tied to ramp12. Two more designs of the project's own, ramp10 (10 bits at 20 MHz over
+0.15 to 0.70 V) and slow10 (10 bits at 5 MHz over 0.20 to 0.70 V with a noise target of 200 uV, which
+chooses its own drop across M1 from a range), each with its limits beside it in `designs/`, are sized and
+drawn in xschem in CI. The tests hold the predicted output resistance, supply current and source noise of
+all three designs against ngspice on their netlists and draw the layout of ramp10's source. Neither
+ramp10 nor slow10 is signed off.
 Nothing is signed off yet. The layout of ramp12, the noise bench and the charge amplifier are not
 built, so `signoff run` ends in SIGNOFF OPEN, and every part that is missing or not met stands in
 `signoff/pending`.
@@ -123,7 +125,7 @@ that, with `build/venv/bin` on the PATH:
 ```
 make signoff     # main job: draw every cell into build/gds, then signoff run signoff/ramp12.toml
 make tables      # the gm/ID tables of every corner into build/tables (python3 -m pacro tables)
-make size        # pacro size designs/ramp12/design.toml and designs/ramp10/design.toml into build/ramp12 and build/ramp10
+make -j3 size    # pacro size designs/NAME/design.toml into build/NAME, for ramp12, ramp10 and slow10 at once
 make test        # the tests: python3 -m pytest -q, which need the tables and the sizing
 make predict     # pacro predict --check: predictions against the last signoff run, and the predict: rows
 ```

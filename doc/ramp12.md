@@ -87,31 +87,59 @@ series² times larger and its flicker density series² times smaller. The tests 
    (5625 um², MIM.g), that keeps that part within `noise.charging_uv` (35 uV) at every corner. The
    charging current is C times the nominal slope.
 3. **M2.** M2 is `source.m2_width` wide in `source.m2_fingers` fingers, and its length is the longest
-   table length up to 2 um at which M2 still has Vsd at least its vdsat with the ramp at `span_high` at
-   every corner (the M2 headroom margin). A longer M2 needs more Vsg, which gives the amplifier's pair
-   more room above the gate of M2. For ramp12 that is 0.75 um, with 3 mV to spare at ss_hot, where the
-   replica gives M1 227 mV.
-4. **The amplifier.** Every device is computed from the tables at a pair current I (each side of the
-   pair and each level shifter carries I, the tail 2I), and each has the same gate area A.
+   table length up to a longest length of the search (2 um at first) at which M2 still has Vsd at least
+   its vdsat with the ramp at `span_high` at every corner (the M2 headroom margin). A longer M2 needs more
+   Vsg, which gives the amplifier's pair more room above the gate of M2. For ramp12 that is 0.75 um, with
+   3 mV to spare at ss_hot, where the replica gives M1 227 mV.
+4. **The amplifier at one choice.** Every device is computed from the tables at a pair current I (each
+   side of the pair and each level shifter carries I, the tail 2I), and each has the same gate area A.
    - The sinks, the mirror and the replica's NMOS diode sit at a gm/ID of 12 at tt. The sinks are the
      replica's diode scaled in width by I over the replica current, so they are an exact ratio of it.
    - The tail is on the gate of the reference, with the W/L that carries 2I at the reference's Vsg.
    - The pair gets the least W/L at which its vdsat is within 4 Ut at every corner, since 4 Ut is what
-     the input margin allows for its saturation.
+     the input margin allows for its saturation, times the choice's inversion factor.
    - The level shifters get the W/L that centres the amplifier between its input margin and its
      headroom, the largest least slack over the corners (a golden-section search on log W/L).
    - A comes from the amplifier's noise share, 0.35 (in rms) of what the charging share leaves under
      `noise.target_uv`. The amplifier noise is read at two areas, and its flicker part scales as 1/A.
    - Each device is then drawn at its W/L with a length rounded to the tables' lengths or to whole 10 um
-     units.
-5. **The loop.** The loop must settle from a disturbance as large as the span to the recovery share in
-   the time the ramp takes from `vstart` to `span_low`, which asks for a unity frequency of
-   ln(span / recovery share) / (2 pi t) at the slowest corner (156 kHz for ramp12). The cap_cmim on the
-   gate of M2 is the one that puts the slowest corner 25% above that. I starts at 100 nA and rises until
-   the predicted phase margin is 70 degrees (60 plus 10 for the simple pole estimate) at every corner.
-   The next I comes from the poles of the level shifter's output and of the mirror, which go as I at a
-   fixed gm/ID and area, and at least 1.3 times the last. The search stops at the first I that keeps
-   every margin, or refuses once a margin that more current cannot move falls short.
+     units; the tail, the level shifters with their sinks, and the mirror are drawn that many times
+     longer at the same W/L as their stretch in the choice says.
+   - The cap_cmim on the gate of M2 puts the slowest corner 25% above the unity frequency that the loop
+     needs: it must settle from a disturbance as large as the span to the recovery share in the time the
+     ramp takes from `vstart` to `span_low`, ln(span / recovery share) / (2 pi t) at the slowest corner
+     (156 kHz for ramp12).
+5. **The search.** A choice is the pair current (a ladder of steps of 1.3 from 12 nA to 3.9 uA), the pair's
+   W/L over the least in weak inversion (1, 1.5, 2, 3), the length stretch of the tail, of the level
+   shifters and of the mirror (1, 1.5, 2, 3, 4 each), and the longest M2 allowed (1, 2, 3, 5, 7, 10 um). Each
+   attempt is margins computed at both ends of the span at every corner: M2 headroom, amplifier input
+   margin and headroom of every device, predicted phase margin (at least 70 degrees, 60 plus 10 for the
+   simple pole estimate), loop unity frequency and output resistance 20 mV above the span. The search
+   starts at 100 nA with every factor at 1 and M2 up to 2 um, and its later passes (on the M1 found and
+   on a grown bank) start from the choice found. From the current choice it tries every
+   one-rung step that a table of moves expects to raise the worst margin (for example a longer tail or
+   level shifter for the amplifier's headroom, less current or a longer M2 for its input margin, and for
+   the phase margin a shorter M2 or level shifter, or the current that the poles of the level shifter's
+   output and of the mirror ask for), in parallel, and moves to the step whose worst margin is best
+   while that improves. Margins are compared as their slack over a scale of their own (50 mV, 10 degrees,
+   the unity target, the Rout limit). Once every margin is kept, up to three more rounds take any step but
+   more current that widens the least margin the amplifier moves (M2's headroom is held at its edge on
+   purpose). The attempts are limited to 48 by count. Where no attempt keeps every margin, the refusal
+   names the worst margin of the best attempt, its corner, its ramp level, the shortfall, the input that
+   moves it, the count of attempts and the range of every choice tried. The table of moves is a guess of
+   direction, not a promise: the tests step every entry once from a middle choice of ramp10 and find that
+   there one more rung of current, a wider pair and a longer M2 do not raise every margin listed for them
+   (three listed misses in `signoff/pending`). A wrong entry costs attempts, since a step is taken only where
+   the attempt shows the rise.
+   - Where `source.m1_drop` is a range `[low, high]`, the source is sized at the high end first and then
+     at every 10 mV down to the low end, and the first drop at which the amplifier keeps every margin is
+     taken, since a larger drop puts M1 in stronger inversion, quieter for its current. Where none does,
+     the refusal is the one that fell least short, with the attempts of every drop counted.
+   - M1's shape is not a choice of the search. Its width on m1d is the square root of gate area times
+     W/L, both fixed by the noise share and the drop, so a stack of the same gate area can only change the
+     perimeter of its drain on m1d. On ramp12's first attempt twice the columns at half the width lower the
+     predicted phase margin from 50.75 to 48.02 degrees at ff_cold, and 5 um units in columns twice as long
+     raise it to 51.37 degrees (tests/test_amplifier.py), against the 19 degrees that the attempt lacks.
 6. **M1's gate area.** The flicker drift since calibration does not depend on C, only on gate area. The
    area of M1 is scaled until the total noise is 2% under `noise.target_uv` at the worst corner (the
    amplifier's part grows with M1's gds, which the column runs below put above the tables' figure), and
