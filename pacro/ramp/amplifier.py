@@ -687,5 +687,5 @@ def size_amplifier(design, sizes, corners, bank, ramp_timing, reach, say=None, s
             break
         position = better[1]
         trial, found = tried[position]
-    say(f"amplifier chosen at {position.text()} after {len(tried)} attempts")
+    say(f"amplifier chosen at {position.text()} after {len(tried)} attempts; least {worst_check(found).text()}")
     return trial, found, position
