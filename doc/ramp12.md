@@ -305,14 +305,16 @@ The pair's width is rounded so that each of its fingers lies on the layout's 5 n
 
 ## Tight margins
 
-Four margins are tight by construction. The total noise is 40.4 uV against the 41 uV target at ff_hot,
+Four margins are tight by construction. The total noise is 40.1 uV against the 41 uV target at ff_hot,
 because M1's gate area is set to meet it 2% under. The charging share is 34.89 uV against 35 uV at
 ff_hot, because the bank grows until it holds. M2 keeps 3.1 mV above its vdsat at 0.80 V at ss_hot,
 because it is the longest length that keeps any. The bank unit is 74.8 um square against 75 um.
 
-The output resistance is 6.62 GOhm at 0.80 V at ff_hot, where the drain junction of M2 (about 10 GOhm)
-sets most of it, and 5.67 GOhm with the ramp 20 mV above the span. The amplifier's input margin is
-67 mV at ff_hot and its headroom 62 mV at ss_cold, against 50 mV each. The op bench reads 14 mV and
+The output resistance is 6.65 GOhm at 0.80 V at ff_hot, where the drain junction of M2 (about 10 GOhm)
+sets most of it, and 5.70 GOhm with the ramp 20 mV above the span. The amplifier's input margin is
+62.5 mV at ff_hot and its headroom 62.4 mV at ss_cold, against 50 mV each (run of `make -j3 size` on
+commit b2975e3, with the pair 1.5 times wider than the least in weak inversion and the tail 1.5 times
+longer; before the search had those choices, at commit 73fef54, they were 67.4 mV and 61.5 mV). The op bench reads 14 mV and
 63 mV for the same two (document Testbenches of the ramp generator), so the input margin is predicted
 about 4 mV high there. The capacitance steps of the load and of the follower's input leave 13.6 uV
 against their 25 uV share. Everything else has at least a factor of two in hand.
@@ -491,16 +493,46 @@ ramp10 is the project's second design of its own, kept in `designs/ramp10/` with
 it. It runs 0.15 to 0.70 V in 1024 counts of a 20 MHz clock (1 LSB is 537 uV), from `vstart` at
 0.09 V, with a noise target of 120 uV and a charging share of 100 uV, eight load channels and 0.20 V
 across M1. Its limits (one LSB of nonlinearity and reset, 0.3 LSB of noise, 2 GOhm) are the project's
-own, not a locked specification. CI sizes it with `make size`, and xschem writes its cells (ramp10_source,
-ramp10_tswitch, ramp10, ramp10_loadstage) into `build/ramp10/xschem`. It is not laid out, and no signoff
-configuration runs its benches.
+own, not a locked specification. CI sizes it with `make -j3 size`, and xschem writes its cells
+(ramp10_source, ramp10_tswitch, ramp10, ramp10_loadstage) into `build/ramp10/xschem`. It is not laid out,
+and no signoff configuration runs its benches.
 
-At commit a2d03df the sizing gives a bank of 13.65 pF (2 units of 67.4 um) charged at 0.147 uA, M1 of
-5 units of 6.17/10 um in one column, M2 at 1/2 um (88 mV of headroom at 0.70 V, so the longest length
-allowed), and an amplifier at 162 nA a side with every device at the 4 um² floor, because its noise
-share is loose. Its tightest margins are the amplifier headroom (50.08 mV at ss_cold against 50 mV),
-the charging share (99.6 uV against 100 uV) and the load steps (77.7 uV against 80 uV). The whole
-tables are in `build/ramp10/sizing.md`.
+In the run of `make -j3 size` on commit b2975e3 the sizing gives a bank of 13.65 pF (2 units of 67.4 um)
+charged at 0.147 uA, M1 of 5 units of 6.17/10 um in one column, M2 at 1/3 um, and an amplifier at 220 nA
+a side with the level shifters and their sinks drawn 1.5 times longer, after 14 attempts in its first
+pass. Before the search had more than the current among its choices (commit a2d03df) the amplifier sat at
+162 nA with its headroom at 50.08 mV at ss_cold, 0.08 mV above the margin; now the least of the
+amplifier's margins is its headroom at 66.15 mV at ss_cold, and its input margin is 69.62 mV at ff_hot.
+The tightest margins of the whole plan are the charging share (99.64 uV against 100 uV) and the load
+steps (77.71 uV against 80 uV), which the amplifier does not move. The whole tables are in
+`build/ramp10/sizing.md`.
+
+## slow10, the third design
+
+slow10 is the project's third design of its own, kept in `designs/slow10/` with its limits file beside
+it, and the first whose design file leaves `source.m1_drop` to the sizing, as the range 0.15 to 0.22 V.
+It runs 0.20 to 0.70 V in 1024 counts of a 5 MHz clock (1 LSB is 488 uV), from `vstart` at 0.14 V, with a
+noise target of 200 uV and a charging share of 100 uV, eight load channels, and a load share of the
+nonlinearity of 120 uV instead of ramp10's 80 uV (the shares add up to 450 uV under the 488 uV limit). Its
+limits (one LSB of nonlinearity and reset, 250 uV of noise, 4 GOhm) are the project's own. CI sizes and
+draws it in xschem with the other two, and the tests hold its predicted output resistance, supply current
+and source noise against ngspice on its netlist at tt and at its hot corner.
+
+The slope is a quarter of ramp10's, so the bank charges at only 30 nA. In the run of `make -j3 size` on
+commit b2975e3, at the first drop of the range, 0.22 V, no amplifier keeps every margin: after 9 attempts
+the best leaves the tail 27.38 mV of headroom at ss_cold with the ramp at 0.20 V, 22.6 mV short, because
+the tail and the pair share the drop across M1 with the level shift. At 0.21 V the source is sized after
+20 attempts in the first pass: a bank of 12.23 pF (2 units of 63.8 um), M1 of 4 units of 0.77/10 um in
+one column, M2 at 1/10 um, the longest of the search, with 71.9 mV of headroom at ss_hot, and an amplifier
+at 77 nA a side with every factor at 1. Its least margins are the amplifier's headroom, 57.65 mV at ff_hot,
+and its input margin, 58.62 mV at ff_hot, against 50 mV each; the phase margin is 77.15 degrees at ff_cold
+and the loop's unity frequency 69.7 kHz at ss_hot against 55.8 kHz. The predicted noise at the crossing is
+166.5 uV at ff_hot against the 200 uV target, the output resistance 9.42 GOhm at ff_hot, and the supply
+1.51 uA.
+
+In a run outside CI before commit 3a7dbeb, with the load share at 80 uV, slow10 at 0.21 V was refused on
+its load steps (84.86 uV at ss_cold against 80 uV); the share is the design's own, and the steps, which come from the comparator stand-in's
+capacitance on a 12 pF bank, are 17% of an LSB.
 
 ## What is not predicted
 
