@@ -468,24 +468,28 @@ The refusals that come from the source, in the order the sizing meets them:
 | refusal | what moves it |
 |---|---|
 | M2 headroom at `span_high` below 0 mV, even with M2 at 0.35 um | `ramp.span_high` or `source.m1_drop`; the message gives the highest `span_high` that the shortest M2 allows and its corner |
-| predicted phase margin or loop unity frequency, when the pole of m1d alone costs the margin | `ramp.vstart`, which sets the time the loop has to recover before `span_low` |
-| amplifier input margin or headroom, with the device named, once more current cannot help | `source.m1_drop`, which the tail, the pair and the level shift share |
+| predicted phase margin or loop unity frequency, when no choice of the search keeps it | `ramp.vstart`, which sets the time the loop has to recover before `span_low` |
+| amplifier input margin or headroom, with the device named, when no choice of the search keeps it | `source.m1_drop`, which the tail, the pair and the level shift share, or a range for it |
 | noise, when the white parts alone exceed the target | `noise.target_uv`, `noise.charging_uv` |
 
 For ramp12's source on its provisional M1 the shortest M2 allows `span_high` up to 0.8153 V (set at
-ff_hot, with ss_hot within 1 mV of it). The tests refuse 1 mV above that with "the source has no room
-at the top of the span: M2 headroom is -0.9011 mV at ss_hot with the ramp at 0.816 V … even the
-shortest M2 (0.35 um) needs span_high at or below 0.815 V, set at ff_hot". 10 mV below the bound the
-amplifier is sized, at 286 nA a side, with 0.92 mV of tail headroom to spare at ss_cold (run of commit
-2ec840e). The window between tail headroom and input margin is that narrow there, and it is the same
-window that leaves ramp12 itself 11.5 mV of tail headroom at 0.80 V. Before the stacks' own output
-conductance (section Output resistance) the case was refused, 0.975 mV short. The level shift's gain
-then came out 1% lower, the amplifier's noise area 2.3% larger (52.2 against 51.0 um² at 100 nA), and
-the pair was drawn at 3 um instead of 2 um, so its pole cost 9 degrees more and the search went on to
-364 nA, where the tail has less room. A variant of ramp10 at a 25 MHz clock with `vstart` 40 mV under the
-span (tests/cases/amplifier/ramp_fast) needs a loop of about 580 kHz at the slowest corner. It is
-refused with "amplifier headroom (pair_out) is 40.07 mV at ff_hot with the ramp at 0.150 V, at least
-50 mV needed, 9.93 mV short" after two attempts (100 and 937 nA a side).
+ff_hot, with ss_hot within 1 mV of it). The tests refuse 5 mV above that with "the source has no room at
+the top of the span: M2 headroom is -7.49 mV at ss_hot with the ramp at 0.820 V … even the shortest M2
+(0.35 um) needs span_high at or below 0.813 V, set at ss_hot". The bound it names lies 2 mV lower,
+because the higher span steepens the ramp and M1 carries more current. 10 mV below the bound the
+amplifier is sized at 286 nA a side with every factor at 1, its least margin the pair's headroom at
+53.58 mV at ff_hot with the ramp at 0.10 V (run of tests/test_amplifier.py on commit 71fc8e6). With the
+pair current as its only choice the same case kept 0.92 mV of tail headroom (run of commit 2ec840e).
+
+A variant of ramp10 at a 25 MHz clock with `vstart` 40 mV under the span
+(tests/cases/amplifier/ramp_fast) needs a loop of about 580 kHz at the slowest corner. The search over
+the current alone refused it after two attempts, with the pair's headroom 9.93 mV short at ff_hot. It
+is now sized at 816 nA a side with the pair three times wider than the least in weak inversion and M2 up
+to 3 um, its least margin the loop's unity frequency, 581.6 kHz at ss_hot against 465.8 kHz. With
+`vstart` 20 mV under the span (tests/cases/amplifier/ramp_late) the loop has half the time, and it is
+refused after 16 attempts from 100 to 1379 nA a side: "predicted phase margin is 69.48 deg at ff_cold
+with the ramp at 0.700 V, at least 70 deg needed, 0.523 deg short", with the range of every choice tried
+(runs of tests/test_amplifier.py outside CI on the tree of commit 3a7dbeb).
 
 ## ramp10, the second design
 
