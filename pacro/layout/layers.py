@@ -4,6 +4,7 @@ ACTIV = (1, 0)
 GATPOLY = (5, 0)
 CONT = (6, 0)
 NSD = (7, 0)
+NSD_BLOCK = (7, 21)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
@@ -18,10 +19,12 @@ METAL3_PIN = (30, 2)
 METAL3_TEXT = (30, 25)
 NWELL = (31, 0)
 MIM = (36, 0)
+PWELL_BLOCK = (46, 21)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
 METAL4_PIN = (50, 2)
 METAL4_TEXT = (50, 25)
+DIGISUB = (60, 0)
 VIA4 = (66, 0)
 METAL5 = (67, 0)
 METAL5_PIN = (67, 2)
@@ -31,6 +34,7 @@ TOPMETAL1 = (126, 0)
 TOPMETAL1_PIN = (126, 2)
 TOPMETAL1_TEXT = (126, 25)
 VMIM = (129, 0)
+TOPMETAL2 = (134, 0)
 
 PIN_LAYERS = {
     "Metal1": (METAL1, METAL1_PIN, METAL1_TEXT),
@@ -80,6 +84,7 @@ RULES = {
     "M2.a": 0.20,
     "M2.b": 0.21,
     "M2.e": 0.24,
+    "Mn.f": 0.60,
     "V1.a": 0.19,
     "V1.b": 0.22,
     "V1.c1": 0.05,
@@ -94,6 +99,7 @@ RULES = {
     "TV1.d": 0.42,
     "TM1.a": 1.64,
     "TM1.b": 1.64,
+    "TM2.bR": 5.0,
     "MIM.a": 1.14,
     "MIM.b": 0.60,
     "MIM.c": 0.60,

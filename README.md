@@ -61,6 +61,25 @@ closed ring, at least as wide as the narrowest ring that the primitive draws (0.
 other Activ. The tests run it on the T-switch. The cap unit has no Activ inside its
 ring, so its test checks instead that the ring encloses the MIM.
 
+`python3 -m pacro rules GDS [GDS ...]` runs two more of our own checks on the top cell of every file
+and prints one line per check and cell. It exits non-zero when a check fails or cannot run, which
+includes a missing or unreadable file and a file without exactly one top cell. These checks are
+separate from the kit's DRC that `signoff` runs.
+
+| rule | layer | limit |
+|---|---|---|
+| LU.b | N+ Activ outside NWell | within 20 um of a substrate tie (p+ Activ outside NWell) |
+| M1.e | Metal1 | 0.22 um beside a line wider than 0.3 um, over any run |
+| M2.e to M5.e | Metal2 to Metal5 | 0.24 um beside a line wider than 0.39 um over a run above 1 um |
+| M2.f to M5.f | Metal2 to Metal5 | 0.6 um beside a line wider than 10 um over a run above 10 um |
+| TM2.bR | TopMetal2 | 5 um beside a line wider than 5 um over a run above 50 um |
+
+N+ and ties are derived as in the kit's deck, so Activ under nSD.block is not N+, and PWell.block
+and the edge of DigiSub are taken out of the substrate like NWell. LU.b is measured at every point of the N+, not per polygon as in the kit: we report
+the farthest point and its exact distance, and the true figure lies at most 5 nm above it. A
+figure in those last 5 nm below 20 um is undecided and fails. For the default T-switch the
+farthest N+ is 1.384 um from its ring, on the centre line of the ring opening.
+
 ## Tables
 
 `pacro/spice.py` runs ngspice decks in batch through spicelib, each in its own folder under
