@@ -66,6 +66,11 @@ and prints one line per check and cell. It exits non-zero when a check fails or 
 includes a missing or unreadable file and a file without exactly one top cell. These checks are
 separate from the kit's DRC that `signoff` runs.
 
+CI also runs the kit's own antenna deck on every built cell, in a stage of its own after the layout,
+with `python3 -m pacro antenna build/gds/*.gds`. Each cell gets its own run folder under
+`build/antenna`, and the stage fails on any violation and on any run that times out, crashes or
+leaves no readable report.
+
 | rule | layer | limit |
 |---|---|---|
 | LU.b | N+ Activ outside NWell | within 20 um of a substrate tie (p+ Activ outside NWell) |
@@ -130,7 +135,7 @@ these were:
 | cells that no bench measured | ramp12_cunit, which the benches reach only inside ramp12, where the bank is drawn as cap_cmim devices until step 4b |
 | not laid out, so not checked | ramp12 in DRC, LVS and extraction, whose rows are met on the schematic only |
 | density rules run only on cells with density = true | density and fill, which are checked only on a finished tile |
-| antenna rules are not run | the kit's antenna rules, which no check of the project runs in CI yet (pending row test:antenna_rules) |
+| antenna rules are not run | the kit's antenna rules, which CI runs in a stage of its own with `pacro antenna` |
 
 The verdict line also counts the LEF, committed views and goals as not applicable, because there is no
 LEF, no committed view and no goal yet.
