@@ -236,7 +236,7 @@ def test_m1_shape_at_its_gate_area_moves_the_phase_margin_little(ramp12):
     """M1's width on m1d is sqrt(gate area x W/L), so a stack of the same gate area and W/L can only move the
     drain junction's perimeter at m1d: more columns of narrower units lower the predicted phase margin and
     shorter units in longer columns raise it by under 2 degrees. The search has no M1 shape among its
-    choices for that reason (document Sizing of the ramp generator)."""
+    choices for that reason (document Sizing the ramp generator)."""
     design, sizes, settle, corners, _, _ = ramp12
     trial, found, _ = amplifier.attempt(design, settle(sizes=sizes), corners, BANK, size.timing(design),
                                         size.ROUT_REACH, amplifier.Choice())

@@ -118,19 +118,19 @@ The project's `signoff/pending` narrows the locked pending list and is never ove
 The lock is compared only where the locked specification sits beside the checkout. In a clone
 elsewhere the verdict line counts the lock as not applicable.
 
-`signoff run` also says, in its `note:` lines, what it did not judge. In the CI run of commit 7c7ba8c
+`signoff run` also says, in its `note:` lines, what it did not judge. In the CI run of commit 71fc8e6
 these were:
 
 | note | what it leaves out |
 |---|---|
-| stretch row ..., missed on the schematic | nonlinearity_stretch (144.8 uV at ff_hot against 85 uV) and node_resistance (-5.12 GOhm at ff_hot), which gate nothing |
+| stretch row ..., met or missed on the schematic | nonlinearity_stretch (26.3 uV at ff_hot against 85 uV, met) and node_resistance (-5.22 GOhm at ff_hot, missed), which gate nothing |
 | stretch row area, not measured | the area row, for lack of the ramp12 layout |
-| stretch row source_supply_current, switch_ron, switch_roff, measured | the current of ramp12_source alone (3.70 to 3.84 uA on its extracted netlist) and the switch figures, printed without a limit |
-| decks with kit devices that are in no layout | the bias diodes and the 16 load stages that stand in for the comparators in the ramp, reset, supply and node benches, and the copies of the amplifier devices that the op bench reads (the document Testbenches of the ramp generator) |
+| stretch row ..., measured | amp_headroom_end and amp_input_margin_end (the amplifier at the highest end level of a calibrated window, least 63.9 mV and 17.1 mV), the current of ramp12_source alone (3.68 to 3.82 uA on its extracted netlist), the switch figures and nonlinearity_after_whole_window (at most 146.1 uV at ff_hot), printed without a limit |
+| decks with kit devices that are in no layout | the bias diodes and the 16 load stages that stand in for the comparators in the ramp, reset, supply, node and whole benches, and the copies of the amplifier devices that the op bench reads (the document Testbenches of the ramp generator) |
 | cells that no bench measured | ramp12_cunit, which the benches reach only inside ramp12, where the bank is drawn as cap_cmim devices until step 4b |
 | not laid out, so not checked | ramp12 in DRC, LVS and extraction, whose rows are met on the schematic only |
 | density rules run only on cells with density = true | density and fill, which are checked only on a finished tile |
-| antenna rules are not run | the kit's antenna rules, which no check of the project runs in CI yet (pending row test:antenna_rules) |
+| antenna rules are not run | the kit's antenna rules, which `python3 -m pacro antenna` runs on a GDS but CI does not run yet, because they find 16 violations on ramp12_source (pending row test:antenna_rules) |
 
 The verdict line also counts the LEF, committed views and goals as not applicable, because there is no
 LEF, no committed view and no goal yet.
@@ -155,23 +155,24 @@ is rebuilt from source under `build/`.
 ## CI time
 
 CI prints the wall time of every stage. The figures below are from one run of `.ci/run` on a clean
-clone of commit 7c7ba8c with an empty HOME on eight cores (916 s in all). An earlier run, of commit
-8b569c2 held to two cores with taskset, took 1100 s, with 552 s in the signoff stage. The sizing runs
-in its own stage for ramp12 and ramp10, again in the tests of `tests/test_size.py` and
-`tests/test_amplifier.py`, and once more in each of the two faults that change the cell description.
-The signoff stage runs the eight benches at five corners, the 20 mismatch samples of the rout bench and
-five faults.
+clone of commit 71fc8e6 with an empty HOME on eight cores (2076 s in all). The earlier run of commit
+7c7ba8c took 916 s, with the sizing at 213 s for two designs and the tests at 239 s. The sizing runs in
+its own stage for ramp12, ramp10 and slow10 at once, again in the tests of `tests/test_size.py` and
+`tests/test_amplifier.py` (two more designs of the amplifier's reach among them), and once more in each
+of the two faults that change the cell description. The signoff stage runs the nine benches at five
+corners, the 20 mismatch samples of the rout bench and five faults. The stage of our own layout checks
+(`pacro rules`) came after that run and was not timed in CI.
 
 | stage | wall time on 8 cores |
 |---|---|
 | Debian packages | 2 s |
-| Python environment | 23 s |
-| tables (75 ngspice runs) | 32 s |
-| sizing, schematics and benches of ramp12 and ramp10 (`make size`) | 213 s |
-| tests (732 passed, 3 listed misses) | 239 s |
+| Python environment | 25 s |
+| tables (75 ngspice runs) | 33 s |
+| sizing, schematics and benches of ramp12, ramp10 and slow10 (`make -j3 size`) | 405 s |
+| tests (947 passed, 6 listed misses) | 789 s |
 | layout | 1 s |
-| signoff run (lock, DRC, LVS, extraction, benches at every corner, mismatch, five faults in 220 s) | 403 s |
-| predictions against the benches (`pacro predict --check`) | 3 s |
+| signoff run (lock, DRC, LVS, extraction, benches at every corner, mismatch, five faults in 441 s) | 816 s |
+| predictions against the benches (`pacro predict --check`) | 5 s |
 
 ## Packages
 

@@ -116,6 +116,35 @@ f9b11cf and the extracted switch.
 
 ## Results on the schematic
 
+These are the figures of the signoff run in CI on a clean clone of commit 71fc8e6 (eight cores), with
+every bench on the schematic except the switch bench, which runs on the extracted ramp12_tswitch, and
+the sizing of the amplifier search of that commit (pair 1.5 times wider than the least in weak
+inversion and tail 1.5 times longer, 286 nA a side). The rows with two levels give the worse of 0.10 and
+0.80 V. The verdict is SIGNOFF OPEN, because ramp12 is not drawn and the noise bench is not built.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| nonlinearity (uV) | 171 | 8.30 | 15.7 | 14.4 | 9.15 | 26.3 |
+| slope (%) | ±20 | -0.17 | -8.87 | -9.31 | +10.40 | +8.93 |
+| output_resistance (GOhm) | 3 | 66.3 | 67.5 | 7.55 | 72.1 | 6.41 |
+| reset (uV) | 171 | 1.04 | 1.03 | 10.7 | 0.01 | 3.07 |
+| supply_current (uA) | 20 | 4.45 | 4.51 | 4.57 | 4.33 | 4.46 |
+| full_scale_shift (uV) | 171 | 20.7 | 12.7 | 16.9 | 23.8 | 33.2 |
+| reset_static_current (nA) | 10 | 1.78 | 0.011 | 0.98 | 0.0715 | 5.14 |
+| m1d_excursion (mV) | 25 | 4.69 | 4.10 | 6.21 | 4.57 | 5.89 |
+| phase_margin (deg) | 60 | 73.7 | 73.8 | 76.5 | 70.4 | 74.1 |
+| amp_headroom (mV) | 50 | 99.6 | 63.9 | 148.1 | 79.3 | 59.3 |
+| amp_input_margin (mV) | 0 | 211.4 | 337.8 | 138.7 | 216.7 | 8.95 |
+| load_tail_headroom (mV) | 0 | 146.5 | 73.6 | 133.8 | 172.7 | 230.5 |
+| node_resistance (GOhm, stretch) | 3 | 15.9 | 31.4 | 6.57 | 10.3 | -5.22 |
+| nonlinearity_after_whole_window (uV, no limit) |  | 8.67 | 16.7 | 14.3 | 57.2 | 146.1 |
+
+The 20 mismatch samples of the rout bench at tt give 58.4 to 71.8 GOhm. The amplifier's input margin at
+ff_hot is 8.95 mV over its 50 mV, the least figure of the amplifier, and the sizing predicted 12.5 mV
+(document Sizing the ramp generator).
+
+The runs below are kept for the record.
+
 These are the figures of the signoff run in CI on commit 8b569c2 (two cores, clean clone), with every
 bench on the schematic except the switch bench, which runs on the extracted ramp12_tswitch.
 

@@ -133,4 +133,6 @@ amp_input_margin and amp_headroom (34.7 mV at ff_hot in the same runs) fail.
 
 The layout of ramp10_source (99.7 x 157.7 um) is drawn by the same code in the tests, which check its
 array and extract nothing. It was clean in the kit's DRC and LVS in one run outside CI. The kit's
-antenna rules are not run on ramp12_source (pending row test:antenna_rules).
+antenna deck, run with `pacro antenna` outside CI on the cells that CI built from commit 71fc8e6, finds
+16 violations on four gates of ramp12_source and none on the other two cells (pending row
+test:antenna_rules).

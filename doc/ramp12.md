@@ -314,9 +314,10 @@ The output resistance is 6.65 GOhm at 0.80 V at ff_hot, where the drain junction
 sets most of it, and 5.70 GOhm with the ramp 20 mV above the span. The amplifier's input margin is
 62.5 mV at ff_hot and its headroom 62.4 mV at ss_cold, against 50 mV each (run of `make -j3 size` on
 commit b2975e3, with the pair 1.5 times wider than the least in weak inversion and the tail 1.5 times
-longer; before the search had those choices, at commit 73fef54, they were 67.4 mV and 61.5 mV). The op bench reads 14 mV and
-63 mV for the same two (document Testbenches of the ramp generator), so the input margin is predicted
-about 4 mV high there. The capacitance steps of the load and of the follower's input leave 13.6 uV
+longer; before the search had those choices, at commit 73fef54, they were 67.4 mV and 61.5 mV). In
+the CI run of commit 71fc8e6, whose sizing is the same, the op bench reads 58.95 mV of input margin and 59.3 mV of headroom, both
+at ff_hot (document Testbenches of the ramp generator), so both are predicted 3 to 4 mV high at ff_hot (63.06 mV of headroom there).
+The capacitance steps of the load and of the follower's input leave 13.6 uV
 against their 25 uV share. Everything else has at least a factor of two in hand.
 
 The bank of 143 pF is larger than the 100 pF first estimate of the plan. That estimate took M1 at
