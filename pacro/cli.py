@@ -9,6 +9,7 @@ COMMANDS = {
     "size": ("pacro.ramp.size", "size a ramp design from its design file, with predictions and schematics"),
     "predict": ("pacro.ramp.predict", "hold the predictions of size against the last signoff run and a .noise"),
     "rules": ("pacro.rules", "run our LU.b and wide-line spacing checks on the top cell of each GDS"),
+    "rings": ("pacro.rings", "check that every guard ring that pacro layout names beside each GDS is closed"),
     "antenna": ("pacro.antenna", "run the kit's antenna deck on the top cell of each GDS"),
 }
 

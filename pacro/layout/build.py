@@ -31,13 +31,15 @@ def sized(sizing=SIZING):
 
 
 def drawers(sizing, description):
+    """Each drawn cell's drawing, which also lists the guard rings it names into rings."""
     from pacro.layout import cunit, source, tswitch
 
     sizes = sized(sizing)
     return {
-        f"{DESIGN}_tswitch": lambda layout: tswitch.draw(layout, **sizes[f"{DESIGN}_tswitch"]),
-        f"{DESIGN}_cunit": lambda layout: cunit.draw(layout, **sizes[f"{DESIGN}_cunit"]),
-        f"{DESIGN}_source": lambda layout: source.draw_from(layout, description, f"{DESIGN}_source"),
+        f"{DESIGN}_tswitch": lambda layout, rings: tswitch.draw(layout, **sizes[f"{DESIGN}_tswitch"], rings=rings),
+        f"{DESIGN}_cunit": lambda layout, rings: cunit.draw(layout, **sizes[f"{DESIGN}_cunit"], rings=rings),
+        f"{DESIGN}_source": lambda layout, rings: source.draw_from(layout, description, f"{DESIGN}_source",
+                                                                   rings=rings),
     }
 
 
@@ -54,11 +56,16 @@ def build(out_dir, names=None, sizing=SIZING, description=DESCRIPTION):
         if names and name not in names:
             continue
         layout = new_layout()
-        cell = draw(layout)
+        rings = []
+        cell = draw(layout, rings)
         if cell.name != name:
             raise RuntimeError(f"the drawing of {name} made {cell.name}")
         path = out_dir / f"{name}.gds"
         layout.write(str(path))
+        # the guard rings the drawing names, for pacro rings
+        (out_dir / f"{name}.rings.json").write_text(json.dumps(
+            {"generated": "by pacro layout; guard rings named by the layout code", "cell": name, "rings": rings},
+            indent=1) + "\n")
         written.append(path)
     return written
 

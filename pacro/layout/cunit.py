@@ -1,9 +1,11 @@
 """Unit cell of the ramp's cap bank: one MIM inside a grounded ptap ring."""
 
+import klayout.db as db
+
 from pacro.layout.cmim import cmim
 from pacro.layout.draw import METALS, VIAS, box, cut_row, frame_sides, pin, size, snap
 from pacro.layout.layers import METAL5, RULES
-from pacro.layout.ring import MIN_WIDTH, ring
+from pacro.layout.ring import MIN_WIDTH, declared, ring
 
 CELL = "ramp12_cunit"
 
@@ -33,7 +35,7 @@ def frame_cuts(cell, layer, inner, width):
     return count
 
 
-def draw(layout, width=WIDTH, length=LENGTH, ring_width=RING_WIDTH):
+def draw(layout, width=WIDTH, length=LENGTH, ring_width=RING_WIDTH, rings=None):
     cell = layout.create_cell(CELL)
     ring_width = snap(size(ring_width, "ring width", minimum=NARROWEST_RING))
 
@@ -43,6 +45,8 @@ def draw(layout, width=WIDTH, length=LENGTH, ring_width=RING_WIDTH):
     # The ring hugs the Metal5 plate, and the plate grows over it to become the top of the
     # tie-down stack. The grounded plate and ring then shield the ramp from everything below.
     inner = plates.metal5
+    if rings is not None:
+        rings.append(declared("unit", db.DBox(*inner), ring_width))
     outer = ring(cell, "ptap", *inner, width=ring_width)
     box(cell, METAL5, *outer)
     for level in range(2, 5):

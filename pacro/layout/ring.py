@@ -9,6 +9,18 @@ KINDS = ("ptap", "ntap")
 MIN_WIDTH = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]
 
 
+def declared(name, opening, width):
+    """A guard ring that the layout code names, by the box its Activ must cover: the opening (a DBox)
+    grown by the ring's width. It is kept apart from ring() so that a ring left out still has its place."""
+    return dict(name=name, outer=[snap(opening.left - width), snap(opening.bottom - width),
+                                  snap(opening.right + width), snap(opening.top + width)], width=width)
+
+
+def moved(named, dx, dy):
+    x1, y1, x2, y2 = named["outer"]
+    return dict(named, outer=[snap(x1 + dx), snap(y1 + dy), snap(x2 + dx), snap(y2 + dy)])
+
+
 def ring(cell, kind, x1, y1, x2, y2, width=0.36):
     """Draw a closed guard ring whose inner edge is the box x1..x2, y1..y2.
 

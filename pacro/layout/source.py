@@ -584,7 +584,10 @@ def draw(layout, source):
     return top, placed
 
 
-def draw_from(layout, path, name):
+def draw_from(layout, path, name, rings=None):
     """Draw the source cell called name from the description at path."""
-    cell, _ = draw(layout, description.load(path, name))
+    cell, placed = draw(layout, description.load(path, name))
+    if rings is not None:
+        rings += [dict(name=part.name, outer=[snap(value) for value in part.ring], width=RING_WIDTH)
+                  for part in placed]
     return cell

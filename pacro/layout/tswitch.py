@@ -5,14 +5,14 @@ import klayout.db as db
 from pacro.layout.draw import GRID, LayoutError, box, is_on_grid, pin, size, snap, via_stack
 from pacro.layout.layers import MAX_FINGER_WIDTH, METAL1, RULES
 from pacro.layout.mos import MIN_WIDTH, STRIP_METAL, mos, ring_opening
-from pacro.layout.ring import ring
+from pacro.layout.ring import declared, moved, ring
 
 CELL = "ramp12_tswitch"
 PORTS = ("ramp", "mid", "vstart", "rst", "vss")
 RING_WIDTH = 0.36
 
 
-def draw(layout, width=5.0, length=0.13, fingers=2):
+def draw(layout, width=5.0, length=0.13, fingers=2, rings=None):
     """Draw the cell with width and fingers per device and return it.
 
     The row is [mid] A [ramp] A [mid] B [vstart] B [mid] for two fingers each, so the ramp sees
@@ -68,9 +68,12 @@ def draw(layout, width=5.0, length=0.13, fingers=2):
 
     # ptap ring on vss
     opening = ring_opening(cell)
+    named = declared("switch", opening, RING_WIDTH)
     outer = ring(cell, "ptap", opening.left, opening.bottom, opening.right, opening.top, width=RING_WIDTH)
     pin(cell, "vss", "Metal1", outer[0], outer[1], outer[2], opening.bottom)
 
     corner = cell.dbbox().p1
     cell.transform(db.DTrans(-corner.x, -corner.y))
+    if rings is not None:
+        rings.append(moved(named, -corner.x, -corner.y))
     return cell

@@ -61,8 +61,15 @@ closed ring, at least as wide as the narrowest ring that the primitive draws (0.
 other Activ. The tests run it on the T-switch. The cap unit has no Activ inside its
 ring, so its test checks instead that the ring encloses the MIM.
 
+`pacro layout` also writes, beside each GDS, the guard rings that the layout code names
+(`NAME.rings.json`, each ring by its outer box and width). `python3 -m pacro rings GDS [GDS ...]` checks
+that the Activ of every named ring covers its whole frame, and fails on a ring with a gap, on a GDS
+without that file and on a file that names no ring. CI runs it on every built GDS, and the fault
+guard_ring_removed_own_check of `signoff/ramp12.toml` removes the T-switch's ring and expects it to
+report "ring switch  not closed", besides the kit's LU.b.
+
 `python3 -m pacro rules GDS [GDS ...]` runs two more of our own checks on the top cell of every file
-and prints one line per check and cell. It exits non-zero when a check fails or cannot run, which
+and prints one line per check and cell. CI runs it on every built GDS. It exits non-zero when a check fails or cannot run, which
 includes a missing or unreadable file and a file without exactly one top cell. These checks are
 separate from the kit's DRC that `signoff` runs.
 
