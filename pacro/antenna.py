@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from pacro.kit import KIT, KitError, kit_folder
-from pacro.rules import RuleError, top_cell
+from pacro.rules import on_files, top_cell
 
 RUN_ROOT = Path("build/antenna")
 # the kit's script has no limit by count of any kind, so only a wall-clock limit is left
@@ -182,30 +182,17 @@ def main(argv=None):
     parser.add_argument("--run-root", default=str(RUN_ROOT), help="folder of the run folders, one per cell")
     arguments = parser.parse_args(argv)
 
-    failed = False
     cells = set()
-    for path in arguments.gds:
+
+    def each(path):
         cell = Path(path).stem
         if cell in cells:
-            print(f"pacro antenna: {path}: a second file of cell {cell}, which would share its run folder",
-                  file=sys.stderr)
-            failed = True
-            continue
+            raise AntennaError(f"{path}: a second file of cell {cell}, which would share its run folder")
         cells.add(cell)
-        try:
-            result = check(path, arguments.run_root)
-        except (AntennaError, RuleError, KitError) as error:
-            print(f"pacro antenna: {error}", file=sys.stderr)
-            failed = True
-            continue
-        # a check that crashes has not passed
-        except Exception as error:
-            print(f"pacro antenna: {path}: check crashed: {type(error).__name__}: {error}", file=sys.stderr)
-            failed = True
-            continue
-        print(result.line(), flush=True)
-        failed |= not result.passed
-    return 1 if failed else 0
+        result = check(path, arguments.run_root)
+        return [result.line()], result.passed
+
+    return on_files(arguments.gds, each, "antenna", (AntennaError, KitError))
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ import klayout.db as db
 
 from pacro.layout.draw import region
 from pacro.layout.layers import ACTIV
-from pacro.rules import RuleError, top_cell
+from pacro.rules import RuleError, on_files, top_cell
 
 
 def declarations(path, cell_name):
@@ -76,23 +76,7 @@ def main(argv=None):
                                      description="check that every guard ring named beside each GDS is closed")
     parser.add_argument("gds", nargs="+", help="GDS files written by pacro layout, each with NAME.rings.json")
     arguments = parser.parse_args(argv)
-
-    failed = False
-    for path in arguments.gds:
-        try:
-            lines, closed = check(path)
-        except RuleError as error:
-            print(f"pacro rings: {error}", file=sys.stderr)
-            failed = True
-            continue
-        # a check that crashes has not passed
-        except Exception as error:
-            print(f"pacro rings: {path}: check crashed: {type(error).__name__}: {error}", file=sys.stderr)
-            failed = True
-            continue
-        print("\n".join(lines))
-        failed |= not closed
-    return 1 if failed else 0
+    return on_files(arguments.gds, check, "rings")
 
 
 if __name__ == "__main__":

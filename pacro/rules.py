@@ -318,29 +318,38 @@ def report(cell):
     return lines, passed
 
 
+def on_files(paths, check, command, errors=()):
+    """check(path) on every file, each giving report lines and a verdict; 1 when any fails or cannot run.
+    RuleError and the given errors are reported by their message alone."""
+    failed = False
+    for path in paths:
+        try:
+            lines, passed = check(path)
+        except (RuleError, *errors) as error:
+            print(f"pacro {command}: {error}", file=sys.stderr)
+            failed = True
+            continue
+        # a check that crashes has not passed, so every error fails the file and the run goes on
+        except Exception as error:
+            print(f"pacro {command}: {path}: check crashed: {type(error).__name__}: {error}", file=sys.stderr)
+            failed = True
+            continue
+        print("\n".join(lines), flush=True)
+        failed |= not passed
+    return 1 if failed else 0
+
+
+def check_file(path):
+    layout, cell = top_cell(path)
+    return report(cell)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pacro rules",
                                      description="run our LU.b and wide-line spacing checks on each top cell")
     parser.add_argument("gds", nargs="+", help="GDS files, each with a single top cell")
     arguments = parser.parse_args(argv)
-
-    failed = False
-    for path in arguments.gds:
-        try:
-            layout, cell = top_cell(path)
-            lines, passed = report(cell)
-        except RuleError as error:
-            print(f"pacro rules: {error}", file=sys.stderr)
-            failed = True
-            continue
-        # a check that crashes has not passed, so every error fails the file and the run goes on
-        except Exception as error:
-            print(f"pacro rules: {path}: check crashed: {type(error).__name__}: {error}", file=sys.stderr)
-            failed = True
-            continue
-        print("\n".join(lines))
-        failed |= not passed
-    return 1 if failed else 0
+    return on_files(arguments.gds, check_file, "rules")
 
 
 if __name__ == "__main__":

@@ -153,25 +153,33 @@ def at_gate(device, corner, length, width, vgs, vds, vsb=0.0, finger=None):
     return Point(device, corner, length, width, finger, vgs, vds, vsb, scaled)
 
 
-def at_current(device, corner, length, width, current, vds, vsb=0.0, finger=None):
-    """A device of given width carrying a given current: the gate voltage is found by bisection."""
+def gate_for(device, corner, length, width, current, drain, vsb, finger, short, wide):
+    """The point at which a device carries a given current, its gate found by bisection with its drain at
+    drain(vgs). short and wide are the messages for a device that cannot carry the current at the top of
+    the table and for one that carries more even at its bottom."""
     gates = tables.load(device, corner).data["vgs"]
     low, high = float(gates[1]), float(gates[-1])
-    if at_gate(device, corner, length, width, high, vds, vsb, finger).ids < current:
-        raise SizingError(f"{device} W={width:.3g} L={length:g} cannot carry {current * 1e6:.3g} uA at "
-                          f"{corner} (VDS {vds:.3f} V)")
-    if at_gate(device, corner, length, width, low, vds, vsb, finger).ids > current:
-        raise TooWide(f"{device} W={width:.3g} L={length:g} carries more than {current * 1e6:.3g} uA "
-                          f"even at VGS {low:.2f} V at {corner}")
-    for _ in range(40):
+    if at_gate(device, corner, length, width, high, drain(high), vsb, finger).ids < current:
+        raise SizingError(short)
+    if at_gate(device, corner, length, width, low, drain(low), vsb, finger).ids > current:
+        raise TooWide(wide.format(low=low))
+    while high - low >= 2e-5:
         middle = 0.5 * (low + high)
-        if at_gate(device, corner, length, width, middle, vds, vsb, finger).ids < current:
+        if at_gate(device, corner, length, width, middle, drain(middle), vsb, finger).ids < current:
             low = middle
         else:
             high = middle
-        if high - low < 2e-5:
-            break
-    return at_gate(device, corner, length, width, 0.5 * (low + high), vds, vsb, finger)
+    middle = 0.5 * (low + high)
+    return at_gate(device, corner, length, width, middle, drain(middle), vsb, finger)
+
+
+def at_current(device, corner, length, width, current, vds, vsb=0.0, finger=None):
+    """A device of given width carrying a given current: the gate voltage is found by bisection."""
+    return gate_for(device, corner, length, width, current, lambda vgs: vds, vsb, finger,
+                    f"{device} W={width:.3g} L={length:g} cannot carry {current * 1e6:.3g} uA at {corner} "
+                    f"(VDS {vds:.3f} V)",
+                    f"{device} W={width:.3g} L={length:g} carries more than {current * 1e6:.3g} uA even at "
+                    f"VGS {{low:.2f}} V at {corner}")
 
 
 def diode(device, corner, length, width, current, vsb=0.0, finger=None):
@@ -185,22 +193,11 @@ def diode(device, corner, length, width, current, vsb=0.0, finger=None):
 
     # in weak inversion at a hot corner the drain pulls the current harder than the gate, so the iteration
     # swings; a bisection on the common gate and drain voltage always lands
-    gates = tables.load(device, corner).data["vgs"]
-    low, high = float(gates[1]), float(gates[-1])
-    if at_gate(device, corner, length, width, high, high, vsb, finger).ids < current:
-        raise SizingError(f"diode-connected {device} W={width:.3g} L={length:g} cannot carry "
-                          f"{current * 1e6:.3g} uA at {corner}")
-    if at_gate(device, corner, length, width, low, low, vsb, finger).ids > current:
-        raise TooWide(f"diode-connected {device} W={width:.3g} L={length:g} carries more than "
-                      f"{current * 1e6:.3g} uA even at {low:.2f} V at {corner}")
-    while high - low > 2e-5:
-        middle = 0.5 * (low + high)
-        if at_gate(device, corner, length, width, middle, middle, vsb, finger).ids < current:
-            low = middle
-        else:
-            high = middle
-    middle = 0.5 * (low + high)
-    return at_gate(device, corner, length, width, middle, middle, vsb, finger)
+    return gate_for(device, corner, length, width, current, lambda vgs: vgs, vsb, finger,
+                    f"diode-connected {device} W={width:.3g} L={length:g} cannot carry {current * 1e6:.3g} uA "
+                    f"at {corner}",
+                    f"diode-connected {device} W={width:.3g} L={length:g} carries more than "
+                    f"{current * 1e6:.3g} uA even at {{low:.2f}} V at {corner}")
 
 
 class Stack:
