@@ -129,6 +129,19 @@ every corner (6.02 GOhm at ff_hot and 7.75 GOhm at ss_hot, in runs outside CI on
 of this layout, with the cap above the groups), so that row does not catch it. The shorter M2 needs less Vsg, which takes the room of the amplifier's input pair, and both
 amp_input_margin and amp_headroom (34.7 mV at ff_hot in the same runs) fail.
 
+## Our own layout checks
+
+CI runs two checks of our own on every GDS that `pacro layout` writes, besides the kit's DRC that
+`signoff` runs. `pacro rules` measures LU.b at every point of the N+ Activ outside NWell and the
+wide-line spacings of Metal1 to Metal5 and TopMetal2. `pacro rings` checks that the Activ of every guard
+ring that the layout code names covers its whole frame. `pacro layout` names them in `NAME.rings.json`
+beside each GDS: the switch ring of ramp12_tswitch, the unit ring of ramp12_cunit, and the array,
+cascode, pair, pmos, mirror, shifters and logic rings of ramp12_source. On the cells that CI built from
+commit 71fc8e6 (a run of both commands outside CI) the farthest N+ lies 1.434 um from a tie in
+ramp12_source and 1.207 um in ramp12_tswitch, no wide-line spacing is broken, and every ring is closed.
+The fault guard_ring_removed_own_check leaves the T-switch's ring out and expects `pacro rings` to say
+"ring switch  not closed".
+
 ## What is not checked
 
 The layout of ramp10_source (99.7 x 157.7 um) is drawn by the same code in the tests, which check its
