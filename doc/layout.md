@@ -137,8 +137,9 @@ wide-line spacings of Metal1 to Metal5 and TopMetal2. `pacro rings` checks that 
 ring that the layout code names covers its whole frame. `pacro layout` names them in `NAME.rings.json`
 beside each GDS: the switch ring of ramp12_tswitch, the unit ring of ramp12_cunit, and the array,
 cascode, pair, pmos, mirror, shifters and logic rings of ramp12_source. On the cells that CI built from
-commit 71fc8e6 (a run of both commands outside CI) the farthest N+ lies 1.434 um from a tie in
-ramp12_source and 1.207 um in ramp12_tswitch, no wide-line spacing is broken, and every ring is closed.
+commit 71fc8e6 `pacro rules`, run outside CI, puts the farthest N+ 1.434 um from a tie in ramp12_source
+and 1.207 um in ramp12_tswitch and finds no wide-line spacing broken. `pacro rings` found every ring
+closed on the same cells drawn again by the layout code of commit 03bea1d.
 The fault guard_ring_removed_own_check leaves the T-switch's ring out and expects `pacro rings` to say
 "ring switch  not closed".
 
