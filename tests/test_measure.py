@@ -702,3 +702,27 @@ def test_usage(capsys):
     assert measure.main(["nosuch", DESIGN]) == 2
     assert measure.main(["ramp"]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+# probes of inner nets on an extracted netlist
+
+def test_inner_probe_flattened_as_on_an_extracted_netlist():
+    assert measure.flattened("v(xdut.xsource.m1d)") == "v(xdut.xsource_m1d)"
+    assert measure.flattened("v(ramp)") == "v(ramp)"
+    with pytest.raises(MeasureError):
+        measure.flattened("i(vdd)")
+
+
+@pytest.mark.parametrize("keys, expected", [
+    (["v(xdut.xsource.m1d)"], "v(xdut.xsource.m1d)"),
+    (["v(xdut.xsource_m1d)"], "v(xdut.xsource_m1d)"),
+    (["v(ramp)"], "v(xdut.xsource.m1d)"),
+])
+def test_probe_found_under_either_name(keys, expected):
+    plots = {"spread": {key: [0.0] for key in keys}, "third": {key: [0.0] for key in keys}}
+    assert measure.probe_in(plots, "v(xdut.xsource.m1d)") == expected
+
+
+def test_probe_missing_from_one_plot_is_not_taken():
+    plots = {"spread": {"v(xdut.xsource_m1d)": [0.0]}, "third": {"v(ramp)": [0.0]}}
+    assert measure.probe_in(plots, "v(xdut.xsource.m1d)") == "v(xdut.xsource.m1d)"

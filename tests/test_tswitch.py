@@ -32,14 +32,16 @@ def test_ports_are_labelled():
 
 def test_layout_takes_the_switch_size_of_the_sizing(tmp_path):
     sizing = tmp_path / "sizing.json"
-    sizing.write_text('{"switch": {"width_um": 3.0, "fingers": 2}, "side_um": 74.8}')
+    sizing.write_text('{"switch": {"width_um": 3.0, "fingers": 2}, "side_um": 74.8, "units": 17}')
     assert build.sized(sizing) == {"ramp12_tswitch": {"width": 3.0, "fingers": 2},
-                                   "ramp12_cunit": {"width": 74.8, "length": 74.8}}
+                                   "ramp12_cunit": {"width": 74.8, "length": 74.8},
+                                   "ramp12": {"switch_width": 3.0, "switch_fingers": 2, "side": 74.8, "units": 17}}
     for garbled in ('{"switch": {"width_um": "wide", "fingers": 2}, "side_um": 74.8}',
                     '{"switch": {"width_um": 3.0}, "side_um": 74.8}',
                     '{"switch": {"width_um": 3.0, "fingers": 2.0}, "side_um": 74.8}',
                     '{"switch": {"width_um": 3.0, "fingers": 2}}', '{"switch": {"width_um": 3.0, "fingers": 2}, '
-                    '"side_um": "wide"}', "{not json"):
+                    '"side_um": "wide"}', '{"switch": {"width_um": 3.0, "fingers": 2}, "side_um": 74.8}',
+                    '{"switch": {"width_um": 3.0, "fingers": 2}, "side_um": 74.8, "units": 17.0}', "{not json"):
         sizing.write_text(garbled)
         with pytest.raises(LayoutError):
             build.sized(sizing)

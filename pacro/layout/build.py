@@ -22,17 +22,20 @@ def sized(sizing=SIZING):
         switch = found["switch"]
         width, fingers = float(switch["width_um"]), switch["fingers"]
         side = float(found["side_um"])
+        units = found["units"]
     except (ValueError, KeyError, TypeError) as error:
         raise LayoutError(f"{path} holds no switch width and finger count or unit side ({error})") from None
-    if not isinstance(fingers, int) or isinstance(fingers, bool):
-        raise LayoutError(f"{path}: switch fingers = {fingers!r} is not a whole number")
+    for what, value in (("switch fingers", fingers), ("units", units)):
+        if not isinstance(value, int) or isinstance(value, bool):
+            raise LayoutError(f"{path}: {what} = {value!r} is not a whole number")
     return {f"{DESIGN}_tswitch": dict(width=width, fingers=fingers),
-            f"{DESIGN}_cunit": dict(width=side, length=side)}
+            f"{DESIGN}_cunit": dict(width=side, length=side),
+            DESIGN: dict(switch_width=width, switch_fingers=fingers, side=side, units=units)}
 
 
 def drawers(sizing, description):
     """Each drawn cell's drawing, which also lists the guard rings it names into rings."""
-    from pacro.layout import cunit, source, tswitch
+    from pacro.layout import cunit, ramp, source, tswitch
 
     sizes = sized(sizing)
     return {
@@ -40,6 +43,7 @@ def drawers(sizing, description):
         f"{DESIGN}_cunit": lambda layout, rings: cunit.draw(layout, **sizes[f"{DESIGN}_cunit"], rings=rings),
         f"{DESIGN}_source": lambda layout, rings: source.draw_from(layout, description, f"{DESIGN}_source",
                                                                    rings=rings),
+        DESIGN: lambda layout, rings: ramp.draw(layout, description, DESIGN, **sizes[DESIGN], rings=rings),
     }
 
 

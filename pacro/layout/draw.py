@@ -162,3 +162,22 @@ def region(cell, layer):
     """Merged region of one layer of a cell, hierarchy flattened, in database units."""
     layout = cell.layout()
     return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+def pins(cell):
+    """The labelled pin shapes of a cell by port name, as (metal, DBox)."""
+    layout = cell.layout()
+    found = {}
+    for metal, (_, pin_layer, text_layer) in PIN_LAYERS.items():
+        shapes = [shape.dbox for shape in cell.shapes(layout.layer(*pin_layer)).each() if shape.is_box()]
+        for text in cell.shapes(layout.layer(*text_layer)).each():
+            if not text.is_text():
+                continue
+            point = db.DPoint(text.dtext.x, text.dtext.y)
+            holders = [shape for shape in shapes if shape.contains(point)]
+            if len(holders) != 1:
+                raise LayoutError(f"{cell.name}: label {text.text_string} on {metal} lies on {len(holders)} pin shapes")
+            if text.text_string in found:
+                raise LayoutError(f"{cell.name}: port {text.text_string} is labelled twice")
+            found[text.text_string] = (metal, holders[0])
+    return found

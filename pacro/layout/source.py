@@ -19,6 +19,8 @@ from pacro.layout.ring import ring
 from pacro.layout.row import STUB_OVER_GATE, island, runs, stub_x
 
 PORTS = ("vdd", "vss", "iref", "rst", "out")
+# port spines left to right, rst beyond a supply from the bias and the output
+SPINE_PORTS = ("rst", "vdd", "vss", "iref", "out")
 RING_WIDTH = 0.36
 
 # routing pitches in um
@@ -35,6 +37,7 @@ STACKS_PER_TAP = 2      # columns of the array between two ntap stripes
 TAP_WIDTH = 0.36
 EXTENSION = 0.55        # from an island's right edge to the stub of a strap over short gates
 PIN_LENGTH = 2.0
+SHIELD_LANES = 2        # empty tracks and spines between quiet nets and those that switch with rst
 
 # the mirror array: charging device, reference and replica, in that order, and the dummy columns at its
 # bottom and top
@@ -44,13 +47,19 @@ DUMMY_COLUMNS = ("MDA", "MDB")
 # device groups above the array, bottom up: name, ring, dummy gates at island ends, islands. An island
 # is one device group of the description, two that are interdigitated, or a prefix ending in * for
 # every device named prefix and a number.
+#
+# The gates of M2 and the twin sit at vdd while their device is off, and their pass gate shares that charge
+# with ga when it closes, which kicks m1d at every edge of rst. Their pass gates and pull-ups are therefore
+# placed right above the cascode, each at the right end of its group next to the spines, to keep g2 and gt
+# short.
 GROUPS = (
-    ("cascode", "ntap", True, (("M2",), ("MT",))),
+    ("cascode", "ntap", True, (("MT",), ("M2",))),
+    ("logic", "ptap", False, (("MIN",), ("MGT",), ("MG2",))),
+    ("pullups", "ntap", False, (("MIP",), ("MUT",), ("MU",))),
     ("pair", "ntap", True, (("MPA", "MPB"),)),
-    ("pmos", "ntap", False, (("MTL*",), ("MF",), ("MU",), ("MUT",), ("MIP",))),
+    ("pmos", "ntap", False, (("MTL*",), ("MF",))),
     ("mirror", "ptap", False, (("MNA",), ("MNB",), ("MKA",), ("MKB",))),
     ("shifters", "ptap", False, (("MSA",), ("MSB",), ("MB",))),
-    ("logic", "ptap", False, (("MG2",), ("MGT",), ("MIN",))),
 )
 RAILS = {"ntap": "vdd", "ptap": "vss"}
 MODELS = {"pmos": "sg13_lv_pmos", "nmos": "sg13_lv_nmos"}
@@ -408,9 +417,10 @@ def draw_piece(part, model, width, length, gates, nets, contacted, x, islands, t
 
 
 def draw_group(layout, name, cell, group, used):
-    title, kind, dummies, specs = group
+    """One entry of GROUPS in its ring. A fifth field names the ring's net where it is not the kind's rail."""
+    title, kind, dummies, specs = group[:4]
     part = layout.create_cell(f"{name}_{title}")
-    rail = RAILS[kind]
+    rail = group[4] if len(group) > 4 else RAILS[kind]
     islands, terminals, drops = [], [], []
     x = 0.0
     for spec in specs:
@@ -464,17 +474,18 @@ def plate_via(cell, bottom, x, y):
         box(cell, metal, x - WIRE / 2, y - PLATE / 2, x + WIRE / 2, y + PLATE / 2)
 
 
-def shift(placed, dy):
-    placed.cell.transform(db.DTrans(db.DVector(0, dy)))
-    placed.ring = (placed.ring[0], placed.ring[1] + dy, placed.ring[2], placed.ring[3] + dy)
+def shift(placed, dy, dx=0.0):
+    placed.cell.transform(db.DTrans(db.DVector(dx, dy)))
+    placed.ring = (placed.ring[0] + dx, placed.ring[1] + dy, placed.ring[2] + dx, placed.ring[3] + dy)
     for each in placed.terminals + placed.exits:
+        each.x = snap(each.x + dx)
         each.y = snap(each.y + dy)
     for stack in placed.stacks:
-        stack.active = stack.active.moved(0, dy)
-        stack.gates = [gate.moved(0, dy) for gate in stack.gates]
+        stack.active = stack.active.moved(dx, dy)
+        stack.gates = [gate.moved(dx, dy) for gate in stack.gates]
     for drawn in placed.islands:
-        drawn.active = drawn.active.moved(0, dy)
-        drawn.gates = [gate.moved(0, dy) for gate in drawn.gates]
+        drawn.active = drawn.active.moved(dx, dy)
+        drawn.gates = [gate.moved(dx, dy) for gate in drawn.gates]
 
 
 def draw(layout, source):
@@ -486,16 +497,10 @@ def draw(layout, source):
 
     used = set()
     placed = [draw_array(layout, source.name, source, used)]
-    level = snap_up(placed[0].ring[3] + GROUP_SPACE)
-    channels = {}
-    for group in GROUPS:
-        part = draw_group(layout, source.name, source, group, used)
-        shift(part, snap(level - part.ring[1]))
-        nets = sorted({terminal.net for terminal in part.terminals})
-        base = snap(part.ring[3] + CHANNEL_MARGIN)
-        channels[part.name] = {net: snap(base + (index + 0.5) * TRACK_PITCH) for index, net in enumerate(nets)}
-        level = snap_up(base + len(nets) * TRACK_PITCH + GROUP_SPACE)
-        placed.append(part)
+    parts = [draw_group(layout, source.name, source, group, used) for group in GROUPS]
+    loud = switching(source)
+    channels, _ = stack(parts, snap_up(placed[0].ring[3] + GROUP_SPACE), loud, placed[0].ring[2])
+    placed += parts
 
     # The compensation cap sits over the array, which is wired on Metal1 and Metal2 alone, so it costs no
     # area. Its bottom plate on vss shields the array from the plate above.
@@ -520,29 +525,10 @@ def draw(layout, source):
         nets |= {each.net for each in part.terminals + part.exits}
     for device, _ in cap_plates:
         nets |= set(device.pins.values())
-    order = [port for port in PORTS] + sorted(nets - set(PORTS))
+    order = list(SPINE_PORTS) + lanes(nets - set(PORTS), loud)
     first = snap_up(right + 2.0)
-    spines = {net: snap(first + index * SPINE_PITCH) for index, net in enumerate(order)}
-    reach = {net: [] for net in order}
-
-    for part in placed:
-        for exit_ in part.exits:
-            x = spines[exit_.net]
-            box(top, METAL2, exit_.x, exit_.y - WIRE / 2, x + WIRE / 2, exit_.y + WIRE / 2)
-            plate_via(top, 2, x, exit_.y)
-            plate_via(top, 3, x, exit_.y)
-            reach[exit_.net].append(exit_.y)
-        tracks = channels.get(part.name, {})
-        for terminal in part.terminals:
-            y = tracks[terminal.net]
-            box(top, METAL2, terminal.x - WIRE / 2, terminal.y - WIRE / 2, terminal.x + WIRE / 2, y + WIRE / 2)
-            via(top, 2, terminal.x - WIRE / 2, y - WIRE / 2, terminal.x + WIRE / 2, y + WIRE / 2)
-        for net, y in tracks.items():
-            start = min(terminal.x for terminal in part.terminals if terminal.net == net)
-            x = spines[net]
-            box(top, METAL3, start - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
-            via(top, 3, x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
-            reach[net].append(y)
+    spines = {net: snap(first + index * SPINE_PITCH) for index, net in enumerate(order) if net is not None}
+    reach = route(top, placed, channels, spines)
 
     # cap plates: Metal5 straight to its spine, the top plate on TopMetal1 over to a via stack on its spine
     for device, plates in cap_plates:
@@ -564,24 +550,98 @@ def draw(layout, source):
                 RULES["Vn.a"], RULES["Vn.b1"], RULES["Vn.c1"])
         reach[top_net] += [landing[1] + WIRE, landing[3] - WIRE]
 
-    # spines, and a pin on each port's
-    floor = min(part.ring[1] for part in placed)
-    for net, x in spines.items():
-        if not reach[net]:
-            raise LayoutError(f"{source.name}: net {net} reaches no device")
-        low, high = min(reach[net]) - WIRE, max(reach[net]) + WIRE
-        if net in PORTS:
-            low = min(low, floor)
-            high = max(high, floor + PIN_LENGTH)
-        box(top, METAL4, x - WIRE / 2, low, x + WIRE / 2, high)
-    for net in PORTS:
-        x = spines[net]
-        pin(top, net, "Metal4", x - WIRE / 2, floor, x + WIRE / 2, floor + PIN_LENGTH)
-
+    draw_spines(top, source.name, spines, reach, PORTS, min(part.ring[1] for part in placed))
     for part in placed:
         top.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans()))
     top.flatten(-1, True)
     return top, placed
+
+
+def switching(cell, start=("rst",)):
+    """Nets that swing rail to rail at the edges of rst: rst itself, and the drains of every device that one
+    of them gates, leaving out the supplies and the other ports."""
+    found = set(start)
+    grown = True
+    while grown:
+        grown = False
+        for device in cell.devices:
+            drain = device.pins.get("d")
+            if device.pins.get("g") in found and drain not in found and drain not in cell.ports \
+                    and drain not in RAILS.values():
+                found.add(drain)
+                grown = True
+    return found
+
+
+def lanes(nets, loud):
+    """Quiet nets, then empty lanes, then the nets that switch with an empty lane between each two, each group
+    in name order; None marks a lane left empty so that the switching nets couple less into the quiet ones
+    and into each other."""
+    quiet = sorted(net for net in nets if net not in loud)
+    found = list(quiet)
+    for net in sorted(net for net in nets if net in loud):
+        if found:
+            found += [None] * (SHIELD_LANES if len(found) == len(quiet) else 1)
+        found.append(net)
+    return found
+
+
+def stack(parts, level, loud=(), right=None):
+    """Shift the parts up one above the other from level, each with a channel of Metal3 tracks over it
+    for the nets of its terminals, and their right edges to right (by default the rightmost part's), so that
+    the tracks to the spines stay short. Returns the tracks of each part by net, and the next free level."""
+    channels = {}
+    if right is None:
+        right = max(part.ring[2] for part in parts)
+    right = max([right] + [part.ring[2] for part in parts])
+    for part in parts:
+        shift(part, snap(level - part.ring[1]), snap(right - part.ring[2]))
+        nets = lanes({terminal.net for terminal in part.terminals}, set(loud))
+        base = snap(part.ring[3] + CHANNEL_MARGIN)
+        channels[part.name] = {net: snap(base + (index + 0.5) * TRACK_PITCH) for index, net in enumerate(nets)
+                               if net is not None}
+        level = snap_up(base + len(nets) * TRACK_PITCH + GROUP_SPACE)
+    return channels, level
+
+
+def route(top, placed, channels, spines):
+    """Exits on Metal2 and terminals through their channel's tracks to the spines; returns where each
+    net's spine must reach."""
+    reach = {net: [] for net in spines}
+    for part in placed:
+        for exit_ in part.exits:
+            x = spines[exit_.net]
+            box(top, METAL2, exit_.x, exit_.y - WIRE / 2, x + WIRE / 2, exit_.y + WIRE / 2)
+            plate_via(top, 2, x, exit_.y)
+            plate_via(top, 3, x, exit_.y)
+            reach[exit_.net].append(exit_.y)
+        tracks = channels.get(part.name, {})
+        for terminal in part.terminals:
+            y = tracks[terminal.net]
+            box(top, METAL2, terminal.x - WIRE / 2, terminal.y - WIRE / 2, terminal.x + WIRE / 2, y + WIRE / 2)
+            via(top, 2, terminal.x - WIRE / 2, y - WIRE / 2, terminal.x + WIRE / 2, y + WIRE / 2)
+        for net, y in tracks.items():
+            start = min(terminal.x for terminal in part.terminals if terminal.net == net)
+            x = spines[net]
+            box(top, METAL3, start - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
+            via(top, 3, x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2)
+            reach[net].append(y)
+    return reach
+
+
+def draw_spines(top, title, spines, reach, ports, floor):
+    """The Metal4 spines, each port's run down to the floor and labelled there."""
+    for net, x in spines.items():
+        if not reach[net]:
+            raise LayoutError(f"{title}: net {net} reaches no device")
+        low, high = min(reach[net]) - WIRE, max(reach[net]) + WIRE
+        if net in ports:
+            low = min(low, floor)
+            high = max(high, floor + PIN_LENGTH)
+        box(top, METAL4, x - WIRE / 2, low, x + WIRE / 2, high)
+    for net in ports:
+        x = spines[net]
+        pin(top, net, "Metal4", x - WIRE / 2, floor, x + WIRE / 2, floor + PIN_LENGTH)
 
 
 def draw_from(layout, path, name, rings=None):

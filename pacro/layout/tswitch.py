@@ -12,7 +12,7 @@ PORTS = ("ramp", "mid", "vstart", "rst", "vss")
 RING_WIDTH = 0.36
 
 
-def draw(layout, width=5.0, length=0.13, fingers=2, rings=None):
+def draw(layout, width=5.0, length=0.13, fingers=2, rings=None, name=CELL):
     """Draw the cell with width and fingers per device and return it.
 
     The row is [mid] A [ramp] A [mid] B [vstart] B [mid] for two fingers each, so the ramp sees
@@ -35,7 +35,7 @@ def draw(layout, width=5.0, length=0.13, fingers=2, rings=None):
     if not is_on_grid(width / fingers):
         raise LayoutError(f"width = {round(width, 6)} um does not split into {fingers} fingers on the "
                           f"{GRID * 1000:.0f} nm grid")
-    cell = layout.create_cell(CELL)
+    cell = layout.create_cell(name)
     row = mos(cell, "sg13_lv_nmos", width / fingers, length, 2 * fingers)
 
     # strip nets, left to right

@@ -276,6 +276,23 @@ def read_plots(folder, stem, names):
     return plots
 
 
+def flattened(probe):
+    """An inner net's probe as signoff writes it for an extracted netlist, where the cell is flat and
+    v(xdut.xsource.m1d) becomes v(xdut.xsource_m1d)."""
+    if not (probe.startswith("v(") and probe.endswith(")")):
+        raise MeasureError(f"{probe} is not a voltage probe")
+    first, _, rest = probe[2:-1].partition(".")
+    return f"v({first}.{rest.replace('.', '_')})" if rest else probe
+
+
+def probe_in(plots, probe):
+    """The name under which every plot holds probe: as the schematic names it, or flattened."""
+    for name in (probe, flattened(probe)):
+        if plots and all(name in plot for plot in plots.values()):
+            return name
+    return probe
+
+
 def ramp_command(folder, design):
     from pacro.ramp import load
     from pacro.ramp.benches import M1D
@@ -283,7 +300,7 @@ def ramp_command(folder, design):
     inputs = load.read_inputs(design)
     plots = read_plots(folder, "ramp", load.patterns(inputs))
     return ramp_figures(plots, design.ramp.span_low, design.ramp.span_high, design.slope_v_per_s,
-                        design.load.channels, m1d=M1D, reset_s=design.ramp.reset_us * 1e-6)
+                        design.load.channels, m1d=probe_in(plots, M1D), reset_s=design.ramp.reset_us * 1e-6)
 
 
 def whole_command(folder, design):
