@@ -221,3 +221,39 @@ def test_m2_with_its_output_on_an_outer_drain_fails(tmp_path):
     text = extract(tmp_path, path, "ramp12_source")
     with pytest.raises(LayoutError, match="extracted drain area"):
         agreement(diffusion(text, "out"), sized_m2())
+
+
+# nets that switch with rst, kept apart from the quiet ones
+
+def test_the_nets_that_switch_with_rst_are_found_from_the_description():
+    cell = description.load(RAMP12, "ramp12_source")
+    assert source.switching(cell) == {"rst", "rstb", "g2", "gt"}
+
+
+def test_switching_follows_gates_but_not_into_ports_or_supplies():
+    from pacro.ramp.circuit import Cell
+
+    cell = Cell("chain", ["vdd", "vss", "rst", "out"])
+    cell.add("MA", "nmos", 1.0, 0.13, 1, d="a", g="rst", s="vss", b="vss")
+    cell.add("MB", "nmos", 1.0, 0.13, 1, d="b", g="a", s="vss", b="vss")
+    cell.add("MC", "nmos", 1.0, 0.13, 1, d="out", g="b", s="vss", b="vss")
+    cell.add("MD", "nmos", 1.0, 0.13, 1, d="vdd", g="b", s="c", b="vss")
+    cell.add("ME", "nmos", 1.0, 0.13, 1, d="e", g="c", s="vss", b="vss")
+    assert source.switching(cell) == {"rst", "a", "b"}
+
+
+@pytest.mark.parametrize("nets, loud, expected", [
+    ({"b", "a"}, set(), ["a", "b"]),
+    ({"b", "a", "g"}, {"g"}, ["a", "b", None, None, "g"]),
+    ({"b", "h", "a", "g"}, {"h", "g"}, ["a", "b", None, None, "g", None, "h"]),
+    ({"h", "g"}, {"g", "h"}, ["g", None, "h"]),
+    (set(), {"g"}, []),
+])
+def test_lanes_part_the_switching_nets(nets, loud, expected):
+    assert source.lanes(nets, loud) == expected
+
+
+def test_groups_are_right_aligned_next_to_the_spines(drawn):
+    _, _, _, _, placed = drawn
+    rights = {round(part.ring[2], 3) for part in placed}
+    assert len(rights) == 1

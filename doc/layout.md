@@ -21,19 +21,32 @@ From the bottom up:
 |---|---|---|
 | array | ntap | M1, its reference and the replica column, 26 columns of eight 9.74/10 um units, a dummy column at each end |
 | cascode | ntap | M2 and the steering twin, each two fingers of 0.5/0.75 um with a dummy at each end |
+| logic | ptap | the pass devices and the NMOS of the rst inverter |
+| pullups | ntap | the gate pull-ups and the PMOS of the rst inverter |
 | pair | ntap | the amplifier pair, interdigitated on one diffusion with a dummy at each end |
-| pmos | ntap | the amplifier tail, the replica follower, the gate pull-ups and the PMOS of the rst inverter |
+| pmos | ntap | the amplifier tail and the replica follower |
 | mirror | ptap | the amplifier's NMOS mirror and the shifter sinks |
 | shifters | ptap | the level shifters and the replica's NMOS diode |
-| logic | ptap | the pass devices and the NMOS of the rst inverter |
 
 The 54 x 54 um compensation cap sits over the array, which is wired on Metal1 and Metal2 alone, so it
 takes no area of its own. Its bottom plate is on vss and shields the array from the top plate on ga.
-Each group above the array has a routing channel over its ring. A Metal2 stub rises from every
-contacted strip, gate strap and ring to the Metal3 track of its net in that channel, and every track
-runs right to a Metal4 spine of its net. The array's drains, its gate straps and its ring leave on
-Metal2 lines straight to the spines. The ports vdd, vss, iref, rst and out are labelled on their
-spines at the bottom of the cell.
+Each group above the array has a routing channel over its ring, and every group is pushed right
+against the spines. A Metal2 stub rises from every contacted strip, gate strap and ring to the Metal3
+track of its net in that channel, and every track runs right to a Metal4 spine of its net. The array's
+drains, its gate straps and its ring leave on Metal2 lines straight to the spines. The ports rst, vdd,
+vss, iref and out are labelled on their spines at the bottom of the cell, in that order, so that a
+supply lies between rst and the bias and output spines.
+
+The nets that switch with rst (rstb, g2 and gt, found from the description as the drains of devices
+that rst or one of them gates) take the last tracks of each channel and the last spines, two empty
+lanes away from the quiet nets and one from each other. The placement keeps g2 and gt short. While M2
+is off, g2 sits at vdd, and when rst falls its pass gate shares that charge with ga. On the first
+drawing of the whole block, with the pass gates at the top of the cell and g2 beside ga, g2 carried
+86 fF of wiring and ga jumped by 16 mV at the fall of rst, which lifted m1d by 21.8 mV at tt and
+28.0 mV at ss_hot on the extracted netlist against the 25 mV of m1d_excursion (4.7 mV on the
+schematic). With the pass gates and pull-ups right above the cascode, g2 carries 13.9 fF and gt
+16.4 fF, and m1d moves by 5.6 mV at ss_hot (`signoff sim signoff/ramp12.toml ramp --corner ss_hot`,
+outside CI, on the layout of commit 39caf0b).
 
 The cell is 120.4 x 378.7 um, 45,602 um2 (CI run of commit 7c7ba8c). Of that, the array with its
 ring takes 106 x 306 um.
