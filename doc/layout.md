@@ -1,4 +1,4 @@
-# Layout of the ramp source
+# Layout of the ramp generator
 
 ramp12_source, the regulated-cascode source with its amplifier, replica branch and steering twin, is
 drawn by `pacro/layout/source.py` from the cell description that `pacro size` writes beside the
@@ -141,6 +141,75 @@ With M2 at half its length in schematic and layout, the output resistance stays 
 every corner (6.02 GOhm at ff_hot and 7.75 GOhm at ss_hot, in runs outside CI on an earlier floor plan
 of this layout, with the cap above the groups), so that row does not catch it. The shorter M2 needs less Vsg, which takes the room of the amplifier's input pair, and both
 amp_input_margin and amp_headroom (34.7 mV at ff_hot in the same runs) fail.
+
+## The whole block
+
+ramp12 is drawn by `pacro/layout/ramp.py` from the same description as its schematic: the cell
+ramp12_source as it stands alone, the reset block, and the bank of 17 cap_cmim units of 74.8 um over
+both. The bank's units sit on a grid of 78 um, one unit side plus 3.2 um between the top plates. The
+grid starts at the source's origin, and every slot that would touch the source's own plates (the
+compensation cap over the array and its bands to the spines) stays empty. The first slot of the bottom
+row that clears the source holds the reset block, with no unit over it, and a unit must sit above or
+beside it. `bank_plan` tries every column count and keeps the one with the smallest bounding box, so a
+design with another unit count or side gets its own grid. For ramp12 that is four columns and five
+rows: the two bottom left slots lie over the compensation cap, the third holds the reset block, and
+the other 17 hold the units.
+
+| part | where | content |
+|---|---|---|
+| ramp12_source | bottom left, under the first two columns | as in the floor plan above |
+| reset block | the third slot of the bottom row, 34 um right of the source | ramp12_tswitch and the follower in one ptap ring |
+| bank | every other slot, over the source and beside the reset block | 17 MIM units, Metal5 plates on vss, top plates on the ramp |
+
+The reset block (`pacro/layout/reset.py`) is drawn like the groups of the source: ramp12_tswitch at the
+bottom, then the follower's NMOS load, its switches and the NMOS of its rst inverter in a ptap ring,
+the tail, enable and inverter PMOS in an ntap ring on vdd, and the follower pair MFA and MFB,
+interdigitated, in an ntap ring of its own on fcs, their common source and bulk. Each has a channel
+over it and its nets run to Metal4 spines on the right. A ptap ring on vss closes around all of it and
+its spines. The block lies more than 20 um from every ring of the amplifier.
+
+The bottom plates of neighbouring units are joined by 10 um Metal5 straps, and the top plates by
+10 um TopMetal1 straps. The Metal5 plates take vss through rows of Via4 on the source's vss spine,
+which runs under the second column. The top plates take the ramp through a TopMetal1 strap from the
+unit over the reset block down to a via stack on the top of the block's ramp spine. Under both cells,
+Metal3 tracks join the source's pins to the reset block's, and the six ports are labelled on Metal4 at
+the bottom edge: vdd, vss, iref, rst and ramp under the source's spines, vstart under the reset block's.
+The ramp net measures 50.8 ohm from any unit to the drain of the T-switch on the extracted netlist.
+
+ramp12 is 310.6 x 402.6 um, 125,042 um2, against 103,428 um2 for the 17 slots of the bank alone
+(17 x 78 x 78 um) and 95,110 um2 for its MIM (signoff run outside CI on commit 39caf0b). The
+stretch row area (at most 40,000 um2) is therefore missed by the bank alone.
+
+signoff checks ramp12 in DRC and LVS and extracts it with `parasitics = "rc"`, and the ramp, whole,
+node, reset, supply and switch benches run on that netlist at every corner. The rout, op and loop
+benches run on the extraction of ramp12_source alone. Side by side with the schematic:
+
+| row | limit | schematic, worst | extracted, worst |
+|---|---|---|---|
+| nonlinearity | at most 171 uV | 26.30 uV, ff_hot | 26.33 uV, ff_hot |
+| slope | -20 to +20 % | +10.40 %, ff_cold | +10.19 %, ff_cold |
+| output_resistance | at least 3 GOhm | 6.374 GOhm, ff_hot | 6.415 GOhm, ff_hot |
+| output_resistance_mismatch (20 samples, tt) | at least 3 GOhm | 60.95 GOhm | 61.74 GOhm |
+| reset | at most 171 uV | 10.67 uV, ss_hot | 32.85 uV, ss_hot |
+| supply_current | at most 20 uA | 4.567 uA, ss_hot | 4.567 uA, ss_hot |
+| full_scale_shift | at most 171 uV | 33.18 uV, ff_hot | 34.43 uV, ff_hot |
+| reset_static_current | at most 10 nA | 5.14 nA, ff_hot | 6.83 nA, ff_hot |
+| m1d_excursion | at most 25 mV | 6.21 mV, ss_hot | 5.63 mV, ss_hot |
+| load_tail_headroom | at least 0 mV | 73.62 mV, ss_cold | 73.62 mV, ss_cold |
+| phase_margin | at least 60 deg | 74.45 deg, ff_cold | 72.44 deg, ff_cold |
+| amp_headroom | at least 50 mV | 59.21 mV, ff_hot | 59.26 mV, ff_hot |
+| amp_input_margin | at least 0 mV | 8.86 mV, ff_hot | 8.91 mV, ff_hot |
+| nonlinearity_stretch | at most 85 uV | 26.30 uV, ff_hot | 26.33 uV, ff_hot |
+| node_resistance (stretch) | at least 3 GOhm | -5.22 GOhm, ff_hot | -4.97 GOhm, ff_hot |
+| nonlinearity_after_whole_window (stretch) | none | 146.1 uV, ff_hot | 156.1 uV, ff_hot |
+| noise | at most 51 uV | no bench yet | no bench yet |
+
+The extracted column is from one `signoff run signoff/ramp12.toml` outside CI on the layout of commit
+39caf0b. The schematic column of the ramp12 rows is from the CI run of commit 640d8f8, and that of the
+rout, op and loop rows from `signoff sim signoff/ramp12.toml rout op loop --schematic` outside CI. The
+reset row triples on the extraction and stays a fifth of its limit. The ramp's wiring adds only 51 ohm
+to the 1 kOhm of the switch and the vstart source, so the slower tail is not the bank's discharge, and
+we have not traced it further.
 
 ## Our own layout checks
 
