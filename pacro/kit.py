@@ -13,6 +13,8 @@ LIMITS = Path("signoff/ramp12.limits.toml")
 
 PROCESSES = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 PASSIVES = {"typ": "typ", "wcs": "wcs", "bcs": "bcs"}
+# The diode sections differ only in the Schottky diode, so the skewed corners take the typical one.
+DIODES = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
 
 
 class KitError(RuntimeError):
@@ -34,6 +36,7 @@ class Corner:
             f".lib {models / 'cornerMOSlv.lib'} {PROCESSES[self.process]}",
             f".lib {models / 'cornerCAP.lib'} cap_{PASSIVES[self.cap]}",
             f".lib {models / 'cornerRES.lib'} res_{PASSIVES[self.res]}",
+            f".lib {models / 'cornerDIO.lib'} {DIODES[self.process]}",
         ]
 
     def header(self, kit=KIT):
@@ -57,7 +60,7 @@ def kit_folder(kit=KIT):
 
 def model_folder(kit=KIT):
     folder = kit_folder(kit) / "libs.tech" / "ngspice" / "models"
-    for name in ("cornerMOSlv.lib", "cornerCAP.lib", "cornerRES.lib"):
+    for name in ("cornerMOSlv.lib", "cornerCAP.lib", "cornerRES.lib", "cornerDIO.lib"):
         if not (folder / name).is_file():
             raise KitError(f"kit {kit!r} has no {name} in {folder}")
     return folder

@@ -34,6 +34,7 @@ def test_signoff_corners_in_order():
             f".lib {models / 'cornerMOSlv.lib'} {mos}",
             f".lib {models / 'cornerCAP.lib'} {cap}",
             f".lib {models / 'cornerRES.lib'} {res}",
+            f".lib {models / 'cornerDIO.lib'} dio_{process}",
             f".temp {temp:g}",
         ]
 
@@ -103,6 +104,7 @@ def test_defaults_of_passives(tmp_path):
     (corner,) = kit.corners(limits)
     assert corner == kit.Corner(name="cold", process="fs", temp=-40.0, vdd=1.08, res="typ", cap="typ")
     assert corner.libraries()[0].endswith("cornerMOSlv.lib mos_fs")
+    assert corner.libraries()[3].endswith("cornerDIO.lib dio_tt")
 
 
 # run folder and environment

@@ -19,6 +19,7 @@ def leg_cell(sink_width=1.0):
     leg = Cell("test_leg", ["out", "bias", "vss"])
     leg.add("sink", "nmos", sink_width, 0.13, d="out", g="bias", s="vss", b="vss")
     leg.add("hold", "cmim", 5.0, 5.0, plus="out", minus="vss")
+    leg.add("guard", "dantenna", 0.48, 0.48, anode="vss", cathode="bias")
     return leg
 
 
@@ -27,6 +28,7 @@ def top_cell(load_width=2.0, ports=("vdd", "pbias", "bias", "out", "vss")):
     top.add("load", "pmos", load_width, 0.5, 2, d="out", g="pbias", s="vdd", b="vdd")
     top.add("tail", "nmos", 0.5, 0.13, d="out", g="bias", s="vss", b="vss")
     top.add("bank", "cmim", 7.0, 7.0, plus="vdd", minus="vss")
+    top.add("guard", "dpantenna", 0.78, 0.48, anode="pbias", cathode="vdd")
     top.place("leg_a", "test_leg", out="out", bias="bias", vss="vss")
     top.place("leg_b", "test_leg", out="out", bias="bias", vss="vss")
     return top
@@ -80,7 +82,7 @@ def test_fresh_home_of_its_own():
     home = run_folder("fresh_home") / "home"
     paths = write_netlists([leg_cell()], home.parent, home=home)
     assert (home / ".xschem").is_dir()
-    assert check_netlist(paths["test_leg"], leg_cell()) == 2
+    assert check_netlist(paths["test_leg"], leg_cell()) == 3
 
 
 def test_symbol_pins_in_port_order(written):
@@ -93,9 +95,10 @@ def test_kit_symbols_and_labels(written):
     text = (written["test_top"].parent / "test_top.sch").read_text()
     assert "C {sg13g2_pr/sg13_lv_pmos.sym} " in text
     assert "C {sg13g2_pr/cap_cmim.sym} " in text
+    assert "C {sg13g2_pr/dpantenna.sym} " in text
     assert text.count("C {test_leg.sym} ") == 2
-    # four MOS pins twice, two capacitor pins and three ports on each of two instances
-    assert text.count("C {lab_pin.sym} ") == 4 * 2 + 2 + 3 * 2
+    # four MOS pins twice, two capacitor pins, two diode pins and three ports on each of two instances
+    assert text.count("C {lab_pin.sym} ") == 4 * 2 + 2 + 2 + 3 * 2
     assert [line.split("lab=")[1].rstrip("}") for line in text.splitlines() if line.startswith("C {iopin.sym}")] == \
         top_cell().ports
 
@@ -106,15 +109,17 @@ def test_netlist_lines(written):
     assert ".subckt test_top vdd pbias bias out vss\n" in text
     assert "XMload out pbias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2 m=1\n" in text
     assert "XCbank vdd vss cap_cmim w=7u l=7u m=1\n" in text
+    assert "XDguard pbias vdd dpantenna l=0.48u w=0.78u\n" in text
+    assert "XDguard vss bias dantenna l=0.48u w=0.48u\n" in text
     assert "Xleg_a out bias vss test_leg\n" in text
     assert ".subckt test_leg out bias vss\n" in text
     assert "XMsink out bias vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1\n" in text
 
 
 def test_count_check_passes(written):
-    # three kit devices and two legs by hand, and a nmos and a capacitor in each leg
-    assert check(written["test_top"]) == 5
-    assert check_netlist(written["test_leg"], leg_cell()) == 2
+    # four kit devices and two legs by hand, and a nmos, a capacitor and a diode in each leg
+    assert check(written["test_top"]) == 6
+    assert check_netlist(written["test_leg"], leg_cell()) == 3
 
 
 def test_same_circuit_as_plain_netlist(written):
@@ -145,12 +150,12 @@ def test_cut_at_every_line(written, tmp_path):
         path = changed(tmp_path, "".join(lines[:end]))
         with pytest.raises(SchematicError):
             check(path)
-    assert check(changed(tmp_path, "".join(lines[:last + 1]))) == 5
+    assert check(changed(tmp_path, "".join(lines[:last + 1]))) == 6
 
 
 def test_dropped_device_line(written, tmp_path):
     text = netlist_text(written).replace("XMtail out bias vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1\n", "")
-    with pytest.raises(SchematicError, match=r"test_top holds 4 instances, the cell has 5 \(missing \['xmtail'\]"):
+    with pytest.raises(SchematicError, match=r"test_top holds 5 instances, the cell has 6 \(missing \['xmtail'\]"):
         check(changed(tmp_path, text))
 
 
@@ -158,14 +163,14 @@ def test_dropped_instance_line_in_child(written, tmp_path):
     text = netlist_text(written)
     child = text.index(".subckt test_leg")
     text = text[:child] + text[child:].replace("XChold out vss cap_cmim w=5u l=5u m=1\n", "")
-    with pytest.raises(SchematicError, match="test_leg holds 1 instances, the cell has 2"):
+    with pytest.raises(SchematicError, match="test_leg holds 2 instances, the cell has 3"):
         check(changed(tmp_path, text))
 
 
 def test_foreign_extra_line(written, tmp_path):
     text = netlist_text(written).replace("Xleg_b out bias vss test_leg\n",
                                          "Xleg_b out bias vss test_leg\nXleg_c out bias vss test_leg\n")
-    with pytest.raises(SchematicError, match=r"holds 6 instances, the cell has 5 .*foreign \['xleg_c'\]"):
+    with pytest.raises(SchematicError, match=r"holds 7 instances, the cell has 6 .*foreign \['xleg_c'\]"):
         check(changed(tmp_path, text))
 
 
@@ -208,7 +213,7 @@ def test_wrong_width(written, width, message):
 
 
 def test_width_within_rounding(written):
-    assert check(written["test_top"], top=top_cell(load_width=2.0 * (1 + 1e-12))) == 5
+    assert check(written["test_top"], top=top_cell(load_width=2.0 * (1 + 1e-12))) == 6
 
 
 def test_wrong_width_in_child(written):
@@ -226,6 +231,8 @@ def test_wrong_width_in_child(written):
     ("w=2u l=0.5u", "w=2u l=0.5u nf=2", "XMload has a parameter nf"),
     ("XMload out pbias vdd vdd", "XMload pbias out vdd vdd", r"XMload connects \['pbias', 'out'"),
     ("XMload out pbias vdd vdd", "XMload out pbias vdd", "XMload has 3 nodes"),
+    ("dpantenna l=0.48u w=0.78u", "dpantenna l=0.48u w=0.78u m=2", "XDguard has a parameter m"),
+    ("XDguard pbias vdd dpantenna", "XDguard vdd pbias dpantenna", r"XDguard connects \['vdd', 'pbias'\]"),
     ("Xleg_a out bias vss test_leg", "Xleg_a out bias vss test_leg m=2", "Xleg_a has parameters"),
     ("Xleg_a out bias vss test_leg", "Xleg_a bias out vss test_leg", r"Xleg_a connects \['bias', 'out'"),
 ])
@@ -238,7 +245,7 @@ def test_garbled_line(written, tmp_path, old, new, message):
 
 def test_continuation_lines(written, tmp_path):
     text = netlist_text(written).replace("sg13_lv_pmos w=2u l=0.5u", "sg13_lv_pmos\n+ w=2u\n+ l=0.5u")
-    assert check(changed(tmp_path, text)) == 5
+    assert check(changed(tmp_path, text)) == 6
     broken = netlist_text(written).replace("sg13_lv_pmos w=2u l=0.5u", "sg13_lv_pmos\n+ w=2u")
     with pytest.raises(SchematicError, match="XMload has no l"):
         check(changed(tmp_path, broken))

@@ -4,12 +4,15 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from pacro.layout import description, source
 from pacro.layout.draw import LayoutError, new_layout, region
 from pacro.layout.extracted import agreement, diffusion
-from pacro.layout.layers import ACTIV, GATPOLY, METAL4_TEXT
+from pacro.layout.layers import ACTIV, CONT, GATPOLY, METAL1, METAL4_TEXT, RECOG_DIODE
+from pacro.ramp import cells
+from pacro.ramp.circuit import Cell
 from pacro.ramp.devices import pmos_drain
 
 CASES = Path(__file__).parent / "cases" / "layout"
@@ -109,12 +112,73 @@ def test_every_port_is_labelled_on_metal(drawn):
     assert texts == set(source.PORTS)
 
 
+def test_every_gate_only_net_has_a_diode_joined_to_its_gates_on_metal1(drawn):
+    path, name, layout, cell, _ = drawn
+    found = description.load(path, name)
+    plain = Cell(name, found.ports, [device for device in found.devices if device.kind != "dpantenna"])
+    nets = cells.gate_only_nets(plain)
+    diodes = {device.pins["anode"]: device for device in found.devices if device.kind == "dpantenna"}
+    assert nets and sorted(diodes) == nets
+    assert all(device.pins["cathode"] == "vdd" for device in diodes.values())
+
+    def gate_sizes(net):
+        return {(round(each.w / each.ng, 3), round(each.l, 3)) for each in found.devices
+                if each.kind in ("nmos", "pmos") and each.pins["g"] == net}
+
+    # every gate under a strap on the diode's Metal1 is one of its net's
+    junctions = region(cell, ACTIV) & region(cell, RECOG_DIODE)
+    assert junctions.count() == len(nets)
+    metal, poly, active = region(cell, METAL1), region(cell, GATPOLY), region(cell, ACTIV)
+    for junction in junctions.each():
+        joined = metal.interacting(db.Region(junction))
+        gates = poly.interacting(region(cell, CONT) & poly & joined) & active
+        assert not gates.is_empty()
+        sizes = {(round(each.bbox().height() * layout.dbu, 3), round(each.bbox().width() * layout.dbu, 3))
+                 for each in gates.each()}
+        owners = [net for net in diodes if sizes <= gate_sizes(net)]
+        assert len(owners) == 1
+        device = diodes[owners[0]]
+        assert junction.area() * layout.dbu ** 2 == pytest.approx(device.w * device.l, abs=1e-9)
+
+
+def test_gate_only_nets_of_a_small_cell():
+    cell = Cell("small", ["a", "b", "vss"])
+    cell.add("MA", "nmos", 1.0, 0.13, d="b", g="a", s="vss", b="vss")
+    cell.add("MB", "nmos", 1.0, 0.13, d="vss", g="b", s="vss", b="vss")
+    cell.add("MC", "nmos", 1.0, 0.13, d="vss", g="inner", s="vss", b="vss")
+    cell.add("CA", "cmim", 5.0, 5.0, plus="capped", minus="vss")
+    cell.add("MD", "nmos", 1.0, 0.13, d="vss", g="capped", s="vss", b="vss")
+    assert cells.gate_only_nets(cell) == ["a", "inner"]
+    cells.add_antenna_diodes(cell, "dantenna", "vss")
+    assert [(each.name, each.pins) for each in cell.devices if each.kind == "dantenna"] == [
+        ("DA", {"anode": "vss", "cathode": "a"}), ("DINNER", {"anode": "vss", "cathode": "inner"})]
+    assert cells.gate_only_nets(cell) == []
+    other = Cell("other", ["a", "vdd"])
+    other.add("MA", "pmos", 1.0, 0.13, d="vdd", g="a", s="vdd", b="vdd")
+    cells.add_antenna_diodes(other, "dpantenna", "vdd")
+    assert other.devices[-1].pins == {"anode": "a", "cathode": "vdd"}
+
+
 def edited(tmp_path, change):
     found = json.loads(RAMP12.read_text())
     change(found["cells"]["ramp12_source"]["devices"])
     path = tmp_path / "cells.json"
     path.write_text(json.dumps(found))
     return path
+
+
+def test_a_diode_off_its_rail_fails(tmp_path):
+    def change(devices):
+        next(each for each in devices if each["kind"] == "dpantenna")["pins"]["cathode"] = "vss"
+    with pytest.raises(LayoutError, match="DRST has its cathode on vss, the ntap ring around it is on vdd"):
+        drawn_from(edited(tmp_path, change), "ramp12_source")
+
+
+def test_a_diode_in_fingers_fails(tmp_path):
+    def change(devices):
+        next(each for each in devices if each["kind"] == "dpantenna")["ng"] = 2
+    with pytest.raises(LayoutError, match="diode DRST has ng = 2"):
+        drawn_from(edited(tmp_path, change), "ramp12_source")
 
 
 def test_a_missing_device_fails_by_name(tmp_path):

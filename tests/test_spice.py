@@ -158,6 +158,14 @@ def test_nmos_at_every_corner():
     assert current["ss_hot"] < current["ff_hot"]
 
 
+def test_antenna_diodes_at_every_corner():
+    runs = [Run(f"spice_diodes_{corner.name}", deck("diodes", CORNER="\n".join(corner.header())),
+                measures=("idn", "idp")) for corner in kit.corners()]
+    for result in spice.run_all(runs, root=ROOT):
+        for name in ("idn", "idp"):
+            assert 0 < result.measures[name] < 1e-9, (result.run.name, name)
+
+
 # measures in text
 TEXT = """Circuit: divider
 v(mid) = 3.000000e-01

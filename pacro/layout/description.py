@@ -7,7 +7,7 @@ import re
 from pathlib import Path
 
 from pacro.layout.draw import LayoutError
-from pacro.ramp.circuit import KIT_DEVICES, Cell, CircuitError, Device
+from pacro.ramp.circuit import DIODES, KIT_DEVICES, Cell, CircuitError, Device
 
 
 def number(value, what):
@@ -33,6 +33,8 @@ def device(entry, cell_name):
     fingers = entry["ng"]
     if isinstance(fingers, bool) or not isinstance(fingers, int):
         raise LayoutError(f"{cell_name}: finger count of {name} is not a whole number: {fingers!r}")
+    if kind in DIODES and fingers != 1:
+        raise LayoutError(f"{cell_name}: diode {name} has ng = {fingers}, a diode is drawn whole")
     pins = entry["pins"]
     if not isinstance(pins, dict) or not all(isinstance(net, str) and net for net in pins.values()):
         raise LayoutError(f"{cell_name}: pins of {name} are not a table of net names: {pins!r}")

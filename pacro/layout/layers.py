@@ -35,6 +35,7 @@ TOPMETAL1_PIN = (126, 2)
 TOPMETAL1_TEXT = (126, 25)
 VMIM = (129, 0)
 TOPMETAL2 = (134, 0)
+RECOG_DIODE = (99, 31)
 
 PIN_LAYERS = {
     "Metal1": (METAL1, METAL1_PIN, METAL1_TEXT),
@@ -109,6 +110,11 @@ RULES = {
     "MIM.g": 5625.0,
     "LU.b": 20.0,
 }
+
+# least width and length of the kit's dantenna and dpantenna (their PCells' minW and minL), and the
+# overlap of their Recog.diode marker on the Activ (dov)
+DIODE_MIN = 0.48
+DIODE_MARKER = 0.02
 
 # widest finger we draw, because the PSP model scales current wrongly above it
 MAX_FINGER_WIDTH = 10.0

@@ -2,7 +2,7 @@
 
 The mirror array sits at the bottom, the device groups above it, each in its own ring with a routing
 channel over it, and the nets run up Metal4 spines on the right. The compensation cap sits over the
-array.
+array. An antenna diode sits beside the last island with a gate on its net, in a ring of its own kind.
 """
 
 from dataclasses import dataclass, field
@@ -11,6 +11,7 @@ import klayout.db as db
 
 from pacro.layout import description
 from pacro.layout.cmim import cmim
+from pacro.layout.diode import diode
 from pacro.layout.draw import LayoutError, box, contacts, cut_row, pin, snap, snap_up
 from pacro.layout.layers import (ACTIV, GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PSD, RULES, TOPMETAL1,
                                  TOPVIA1, VIA1, VIA2, VIA3, VIA4)
@@ -53,6 +54,8 @@ GROUPS = (
     ("logic", "ptap", False, (("MG2",), ("MGT",), ("MIN",))),
 )
 RAILS = {"ntap": "vdd", "ptap": "vss"}
+# antenna diodes: the ring each sits in, its terminal on that ring's rail and its terminal on the gates
+DIODE_RINGS = {"dantenna": ("ptap", "anode", "cathode"), "dpantenna": ("ntap", "cathode", "anode")}
 MODELS = {"pmos": "sg13_lv_pmos", "nmos": "sg13_lv_nmos"}
 
 
@@ -407,12 +410,47 @@ def draw_piece(part, model, width, length, gates, nets, contacted, x, islands, t
     return snap(drawn.active.right + ISLAND_GAP + (EXTENSION if extended else 0.0))
 
 
+def antenna_places(cell, kind, rail, planned, used):
+    """Diodes of the description that this group draws, by the index of the piece they follow: each
+    beside the last piece with a gate on its net, a dantenna in a ptap ring and a dpantenna in an ntap
+    ring, with its other terminal on the ring's rail."""
+    places = {}
+    for device in cell.devices:
+        if device.kind not in DIODE_RINGS or device.name in used:
+            continue
+        ring_kind, terminal, gate_terminal = DIODE_RINGS[device.kind]
+        net = device.pins[gate_terminal]
+        gated = [index for index, piece in enumerate(planned) if net in piece[3]]
+        if ring_kind != kind or not gated:
+            continue
+        if device.pins[terminal] != rail:
+            raise LayoutError(f"{cell.name}: {device.name} has its {terminal} on {device.pins[terminal]}, the "
+                              f"{kind} ring around it is on {rail}")
+        places.setdefault(gated[-1], []).append(device)
+        used.add(device.name)
+    return places
+
+
+def draw_antenna(part, device, beside, x):
+    """Draw a diode at x, level with the strap of its net on the island beside it, and join the two on
+    Metal1. Return where the next island may start."""
+    net = device.pins[DIODE_RINGS[device.kind][2]]
+    strap = beside.straps[-1]
+    if strap.net != net:
+        raise LayoutError(f"{device.name} needs the strap of {net} at the right end of its island, which ends "
+                          f"with the strap of {strap.net}")
+    middle = (strap.metal.bottom + strap.metal.top) / 2
+    drawn = diode(part, device.kind, device.w, device.l, x=x, y=snap(middle - device.l / 2))
+    box(part, METAL1, strap.metal.right - 0.01, strap.metal.bottom, drawn.metal.left + 0.01, strap.metal.top)
+    return snap(drawn.active.right + ISLAND_GAP)
+
+
 def draw_group(layout, name, cell, group, used):
     title, kind, dummies, specs = group
     part = layout.create_cell(f"{name}_{title}")
     rail = RAILS[kind]
     islands, terminals, drops = [], [], []
-    x = 0.0
+    planned = []
     for spec in specs:
         for label, model, gates, nets, contacted, width, length in island_specs(cell, spec, used):
             if MODELS[model] != ("sg13_lv_pmos" if kind == "ntap" else "sg13_lv_nmos"):
@@ -424,7 +462,14 @@ def draw_group(layout, name, cell, group, used):
             if abs(snap(width) - width) > 1e-9:
                 raise LayoutError(f"{spec[0]}: finger width {width:.6g} um is off the 5 nm grid")
             for piece in pieces(gates, nets, contacted, length):
-                x = draw_piece(part, MODELS[model], snap(width), length, *piece, x, islands, terminals, drops)
+                planned.append((MODELS[model], snap(width), length, *piece))
+
+    places = antenna_places(cell, kind, rail, planned, used)
+    x = 0.0
+    for index, piece in enumerate(planned):
+        x = draw_piece(part, *piece, x, islands, terminals, drops)
+        for device in places.get(index, []):
+            x = draw_antenna(part, device, islands[-1], x)
 
     opening = ring_opening(part)
     outer = ring(part, kind, opening.left, opening.bottom, opening.right, opening.top, width=RING_WIDTH)

@@ -1,5 +1,6 @@
 """The cells of a ramp design as kit devices, from its sizing. Every cell is named after the design."""
 
+from pacro.layout.layers import DIODE_MIN
 from pacro.ramp.circuit import Cell
 from pacro.ramp.source import Mos
 
@@ -56,6 +57,25 @@ def add_end_dummies(cell, name, kind, mos, left, right, rail):
     for side, net in (("L", left), ("R", right)):
         if net != rail:
             cell.add(f"{name}_D{side}", kind, width, mos.l, 1, d=net, g=rail, s=net, b=rail)
+
+
+def gate_only_nets(cell):
+    """Nets that reach gates and nothing else in the cell."""
+    reached = {}
+    for device in cell.devices:
+        for pin, net in device.pins.items():
+            reached.setdefault(net, set()).add(pin if device.kind in ("nmos", "pmos") else device.kind)
+    return sorted(net for net, pins in reached.items() if pins == {"g"})
+
+
+def add_antenna_diodes(cell, kind, rail):
+    """A diode of the kit's smallest size between rail and every net that reaches only gates, since the
+    antenna deck finds no other protection diode on such a net. A dantenna has its anode on a low rail and
+    a dpantenna its cathode on a high one, so either is reverse biased while the net stays between the
+    rails."""
+    for net in gate_only_nets(cell):
+        pins = {"anode": rail, "cathode": net} if kind == "dantenna" else {"anode": net, "cathode": rail}
+        cell.add(f"D{net.upper()}", kind, DIODE_MIN, DIODE_MIN, **pins)
 
 
 def pair_ends(first, second, fingers):
@@ -117,6 +137,10 @@ def source_cell(sizing):
     if sizes.compensation_side:
         side = sizes.compensation_side
         cell.add("CC", "cmim", side, side, plus="ga", minus="vss")
+
+    # Magic's resistance extraction, which the source is signed off with, crashes on a dantenna, whose
+    # second terminal is the substrate. A dpantenna in the NWell of the pmos ring extracts cleanly.
+    add_antenna_diodes(cell, "dpantenna", "vdd")
     return cell
 
 

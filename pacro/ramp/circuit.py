@@ -6,7 +6,10 @@ KIT_DEVICES = {
     "nmos": ("sg13_lv_nmos", ("d", "g", "s", "b")),
     "pmos": ("sg13_lv_pmos", ("d", "g", "s", "b")),
     "cmim": ("cap_cmim", ("plus", "minus")),
+    "dantenna": ("dantenna", ("anode", "cathode")),
+    "dpantenna": ("dpantenna", ("anode", "cathode")),
 }
+DIODES = ("dantenna", "dpantenna")
 
 
 class CircuitError(RuntimeError):
@@ -88,6 +91,8 @@ class Cell:
             nets = " ".join(device.pins.values())
             if device.kind == "cmim":
                 lines.append(f"XC{device.name} {nets} {device.model} w={device.w:g}u l={device.l:g}u")
+            elif device.kind in DIODES:
+                lines.append(f"XD{device.name} {nets} {device.model} l={device.l:g}u w={device.w:g}u")
             else:
                 lines.append(f"XM{device.name} {nets} {device.model} w={device.w:g}u l={device.l:g}u "
                              f"ng={device.ng}")

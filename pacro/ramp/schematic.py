@@ -25,8 +25,12 @@ KIT_SYMBOLS = {
     "nmos": ("sg13g2_pr/sg13_lv_nmos.sym", {"d": "D", "g": "G", "s": "S", "b": "B"}, "M"),
     "pmos": ("sg13g2_pr/sg13_lv_pmos.sym", {"d": "D", "g": "G", "s": "S", "b": "B"}, "M"),
     "cmim": ("sg13g2_pr/cap_cmim.sym", {"plus": "c0", "minus": "c1"}, "C"),
+    "dantenna": ("sg13g2_pr/dantenna.sym", {"anode": "d0", "cathode": "d1"}, "D"),
+    "dpantenna": ("sg13g2_pr/dpantenna.sym", {"anode": "d0", "cathode": "d1"}, "D"),
 }
-PARAMETERS = {"nmos": ("w", "l", "ng", "m"), "pmos": ("w", "l", "ng", "m"), "cmim": ("w", "l", "m")}
+# the kit's diode symbols write no m
+PARAMETERS = {"nmos": ("w", "l", "ng", "m"), "pmos": ("w", "l", "ng", "m"), "cmim": ("w", "l", "m"),
+              "dantenna": ("w", "l"), "dpantenna": ("w", "l")}
 
 COLUMN = 400
 ROW_GAP = 160
@@ -181,7 +185,9 @@ def device_element(device):
     attributes = [f"name={letter}{device.name}", f"w={number(device.w)}u", f"l={number(device.l)}u"]
     if "ng" in PARAMETERS[device.kind]:
         attributes.append(f"ng={device.ng}")
-    attributes += ["m=1", f"model={device.model}", "spiceprefix=X"]
+    if "m" in PARAMETERS[device.kind]:
+        attributes.append("m=1")
+    attributes += [f"model={device.model}", "spiceprefix=X"]
     pins = [(name, x, y, net) for (name, x, y), net in zip(kit_pins(device.kind), device.pins.values())]
     return symbol_path, " ".join(attributes), pins, 60
 
@@ -410,7 +416,7 @@ def check_device(words, device, where):
                                  f"the cell has {expected:.6g} m")
     if "ng" in parameters and parameters["ng"] != device.ng:
         raise SchematicError(f"{where}: {name} has ng = {parameters['ng']:g}, the cell has {device.ng}")
-    if parameters["m"] != 1:
+    if parameters.get("m", 1) != 1:
         raise SchematicError(f"{where}: {name} has m = {parameters['m']:g}, every device must have m = 1")
 
 

@@ -43,6 +43,7 @@ The layout is built from primitives in `pacro/layout/`, each a function of its s
 | mos | `pacro/layout/mos.py` | sg13_lv_nmos or sg13_lv_pmos, fingers of at most 10 um, contacts, gate strap, dummies |
 | cmim | `pacro/layout/cmim.py` | one cap_cmim unit with its Metal5 and TopMetal1 plates, at most 5625 um2 (MIM.g) |
 | ring | `pacro/layout/ring.py` | closed ptap or ntap guard ring |
+| diode | `pacro/layout/diode.py` | the kit's dantenna or dpantenna antenna diode, at least 0.48 x 0.48 um, for a net that reaches only gates |
 
 Every cell is drawn from the sizing and its schematic is the xschem netlist of the sizing:
 ramp12_tswitch and ramp12_cunit at the switch width and unit side in `build/ramp12/sizing.json`, and

@@ -22,7 +22,7 @@ From the bottom up:
 | array | ntap | M1, its reference and the replica column, 26 columns of eight 9.74/10 um units, a dummy column at each end |
 | cascode | ntap | M2 and the steering twin, each two fingers of 0.5/0.75 um with a dummy at each end |
 | pair | ntap | the amplifier pair, interdigitated on one diffusion with a dummy at each end |
-| pmos | ntap | the amplifier tail, the replica follower, the gate pull-ups and the PMOS of the rst inverter |
+| pmos | ntap | the amplifier tail, the replica follower, the gate pull-ups, the PMOS of the rst inverter and the antenna diode of rst |
 | mirror | ptap | the amplifier's NMOS mirror and the shifter sinks |
 | shifters | ptap | the level shifters and the replica's NMOS diode |
 | logic | ptap | the pass devices and the NMOS of the rst inverter |
@@ -88,6 +88,31 @@ source lies between them, so each device gets its three fingers (MPA MPB MPB MPA
 pair's gates are too short to carry a Via1 stub over them, the island is cut between its runs of gates
 so that each strap can reach past its right end.
 
+## Antenna diode
+
+The port rst reaches only gates in ramp12_source: MGT and MIN in the logic ring, MUT and MIP in the pmos
+ring. Without a diode on it, the kit's antenna deck finds the cumulative metal over those four gates at
+238 to 277 times their area, against 200, and 158 of that is the Metal4 spine. `pacro/ramp/cells.py`
+therefore gives every net of the source that reaches only gates a diode of the kit's smallest size,
+0.48 x 0.48 um (DRST for rst). It is a kit device like the others, so the schematic shows it with the
+kit's symbol, LVS compares it by area, and the benches simulate the kit's model, which every corner
+loads through `cornerDIO.lib`.
+
+The diode is a dpantenna, p+ in the NWell of the pmos ring with its cathode on vdd, so it is reverse
+biased while rst stays between the rails. It sits right of MIP, level with MIP's gate strap, and is
+joined to that strap on Metal1. MUT reaches it through the Metal2 stubs and the Metal3 track of rst in
+the pmos channel, and MGT and MIN through the Metal4 spine, which is where the charge that needs it is
+collected.
+
+`pacro/layout/diode.py` draws the dantenna as well (n+ in the substrate, anode on vss), which the deck
+counts just the same. We did not use it here because Magic 8.3.629 crashes (signal 11) in its
+resistance extraction on a dantenna, whose second terminal is the substrate, and ramp12_source is
+extracted with `parasitics = "rc"`. The dpantenna, whose second terminal is the well, extracts cleanly
+with resistance. A dantenna is fine in a cell extracted with `parasitics = "c"`.
+
+In runs outside CI with the diode drawn, the kit's DRC was clean on ramp12_source, LVS matched its 284
+devices and the antenna deck found no violation.
+
 ## On the extracted netlist
 
 signoff extracts the cell with Magic (`parasitics = "rc"`) and runs the rout, op and loop benches on
@@ -147,6 +172,6 @@ The fault guard_ring_removed_own_check leaves the T-switch's ring out and expect
 
 The layout of ramp10_source (99.7 x 157.7 um) is drawn by the same code in the tests, which check its
 array and extract nothing. It was clean in the kit's DRC and LVS in one run outside CI. The kit's
-antenna deck, run with `pacro antenna` outside CI on the cells that CI built from commit 71fc8e6, finds
-16 violations on four gates of ramp12_source and none on the other two cells (pending row
-test:antenna_rules).
+antenna deck is run with `pacro antenna` outside CI only (pending row test:antenna_rules). On the cells
+that CI built from commit 71fc8e6 it found 16 violations on the four gates of rst in ramp12_source and
+none on the other two cells. With the antenna diode of rst drawn it finds none on ramp12_source.
