@@ -101,8 +101,8 @@ loads through `cornerDIO.lib`.
 The diode is a dpantenna, p+ in the NWell of the pmos ring with its cathode on vdd, so it is reverse
 biased while rst stays between the rails. It sits right of MIP, level with MIP's gate strap, and is
 joined to that strap on Metal1. MUT reaches it through the Metal2 stubs and the Metal3 track of rst in
-the pmos channel, and MGT and MIN through the Metal4 spine, which is where the charge that needs it is
-collected.
+the pmos channel, and MGT and MIN through the Metal4 spine, whose area is what made the diode
+necessary.
 
 `pacro/layout/diode.py` draws the dantenna as well (n+ in the substrate, anode on vss), which the deck
 counts just the same. We did not use it here because Magic 8.3.629 crashes (signal 11) in its
