@@ -47,7 +47,8 @@ The layout is built from primitives in `pacro/layout/`, each a function of its s
 
 Every cell is drawn from the sizing and its schematic is the xschem netlist of the sizing:
 ramp12_tswitch and ramp12_cunit at the switch width and unit side in `build/ramp12/sizing.json`, and
-ramp12_source from the cell description. The first-estimate mirror cell of step 1 is retired, because
+ramp12_source and ramp12 from the cell description. The document Layout of the ramp generator
+describes the floor plans. The first-estimate mirror cell of step 1 is retired, because
 M1 and its reference are now drawn in the array of ramp12_source.
 
 | cell | content | ports |
@@ -55,7 +56,7 @@ M1 and its reference are now drawn in the array of ramp12_source.
 | ramp12_source | the mirror array of M1, its reference and the replica column in common centroid, M2 and the steering twin, the interdigitated amplifier pair, the amplifier's other devices and its logic, each group in its own ring, and the compensation cap over the array (120 x 379 um) | vdd vss iref rst out |
 | ramp12_tswitch | the reset T-switch, two sg13_lv_nmos of the sized width (2.5/0.13 um in two fingers) in series, the ramp on the shared inner diffusion, in a ptap ring | ramp mid vstart rst vss |
 | ramp12_cunit | one cap_cmim unit of the bank at the sized side (74.8 x 74.8 um), bottom plate on vss, in a ptap ring | ramp vss |
-| ramp12 | the whole ramp generator, sized by `pacro size`, not drawn yet | vdd vss iref vstart rst ramp |
+| ramp12 | the whole ramp generator: ramp12_source, the reset block (ramp12_tswitch and its follower, the follower pair in an NWell of its own, all in one ptap ring) beside it, and the bank of 17 cap_cmim units of 74.8 um over both | vdd vss iref vstart rst ramp |
 
 Our own ring check, `ring_is_closed` in `pacro/rules.py`, finds whether a cell's Activ holds exactly one
 closed ring, at least as wide as the narrowest ring that the primitive draws (0.30 um), around all
@@ -87,6 +88,13 @@ and the edge of DigiSub are taken out of the substrate like NWell. LU.b is measu
 the farthest point and its exact distance, and the true figure lies at most 5 nm above it. A
 figure in those last 5 nm below 20 um is undecided and fails. For the default T-switch the
 farthest N+ is 1.384 um from its ring, on the centre line of the ring opening.
+
+`python3 -m pacro antenna GDS [GDS ...]` runs the kit's antenna deck (its `run_drc.py` with the antenna
+rules) on the top cell of each file and reads the report database it writes. It exits non-zero on any
+violation, and when the deck cannot run or its report cannot be read. CI runs it on ramp12, the whole
+block, in a stage of its own after our own layout checks. The only net of the source that reaches gates
+alone is rst, and the sizing gives it the kit's dpantenna of 0.48 x 0.48 um, drawn beside the rst
+inverter's PMOS.
 
 ## Tables
 
@@ -126,19 +134,17 @@ The project's `signoff/pending` narrows the locked pending list and is never ove
 The lock is compared only where the locked specification sits beside the checkout. In a clone
 elsewhere the verdict line counts the lock as not applicable.
 
-`signoff run` also says, in its `note:` lines, what it did not judge. In the CI run of commit 71fc8e6
-these were:
+`signoff run` also says, in its `note:` lines, what it did not judge. In a whole run outside CI on the
+layout of commit 39caf0b these were:
 
 | note | what it leaves out |
 |---|---|
-| stretch row ..., met or missed on the schematic | nonlinearity_stretch (26.3 uV at ff_hot against 85 uV, met) and node_resistance (-5.22 GOhm at ff_hot, missed), which gate nothing |
-| stretch row area, not measured | the area row, for lack of the ramp12 layout |
-| stretch row ..., measured | amp_headroom_end and amp_input_margin_end (the amplifier at the highest end level of a calibrated window, least 63.9 mV and 17.1 mV), the current of ramp12_source alone (3.68 to 3.82 uA on its extracted netlist), the switch figures and nonlinearity_after_whole_window (at most 146.1 uV at ff_hot), printed without a limit |
-| decks with kit devices that are in no layout | the bias diodes and the 16 load stages that stand in for the comparators in the ramp, reset, supply, node and whole benches, and the copies of the amplifier devices that the op bench reads (the document Testbenches of the ramp generator) |
-| cells that no bench measured | ramp12_cunit, which the benches reach only inside ramp12, where the bank is drawn as cap_cmim devices until step 4b |
-| not laid out, so not checked | ramp12 in DRC, LVS and extraction, whose rows are met on the schematic only |
+| stretch row ..., met or missed | nonlinearity_stretch (26.3 uV at ff_hot against 85 uV, met), node_resistance (-4.97 GOhm at ff_hot, missed) and area (125,042 um2 against 40,000 um2, missed by the bank alone), which gate nothing |
+| stretch row ..., measured | amp_headroom_end and amp_input_margin_end (the amplifier at the highest end level of a calibrated window, least 63.9 mV and 17.1 mV), the current of ramp12_source alone (3.68 to 3.82 uA on its extracted netlist), the switch figures and nonlinearity_after_whole_window (at most 156.1 uV at ff_hot), printed without a limit |
+| decks with kit devices that are in no layout | the bias diodes and the 16 load stages that stand in for the comparators in the ramp, reset, supply, node and whole benches, the copies of the amplifier devices that the op bench reads (the document Testbenches of the ramp generator), and the switch bench's own devices |
+| cells that no bench measured | ramp12_cunit, the unit cell, whose units the benches reach inside ramp12, where the bank is drawn as bare cap_cmim plates without the unit's ring |
 | density rules run only on cells with density = true | density and fill, which are checked only on a finished tile |
-| antenna rules are not run | the kit's antenna rules, which `python3 -m pacro antenna` runs on a GDS but CI does not run yet, because they find 16 violations on ramp12_source (pending row test:antenna_rules) |
+| antenna rules are not run | the kit's antenna rules, which CI runs on ramp12 with `python3 -m pacro antenna` in a stage of its own |
 
 The verdict line also counts the LEF, committed views and goals as not applicable, because there is no
 LEF, no committed view and no goal yet.

@@ -103,19 +103,20 @@ so that each strap can reach past its right end.
 
 ## Antenna diode
 
-The port rst reaches only gates in ramp12_source: MGT and MIN in the logic ring, MUT and MIP in the pmos
-ring. Without a diode on it, the kit's antenna deck finds the cumulative metal over those four gates at
-238 to 277 times their area, against 200, and 158 of that is the Metal4 spine. `pacro/ramp/cells.py`
+The port rst reaches only gates in ramp12_source: MGT and MIN in the logic ring, MUT and MIP in the
+pullups ring. Without a diode on it, the kit's antenna deck found the cumulative metal over those four
+gates at 238 to 277 times their area, against 200, and 158 of that was the Metal4 spine (on the cells
+that CI built from commit 71fc8e6, when those devices sat in the pmos and logic rings at the top). `pacro/ramp/cells.py`
 therefore gives every net of the source that reaches only gates a diode of the kit's smallest size,
 0.48 x 0.48 um (DRST for rst). It is a kit device like the others, so the schematic shows it with the
 kit's symbol, LVS compares it by area, and the benches simulate the kit's model, which every corner
 loads through `cornerDIO.lib`.
 
-The diode is a dpantenna, p+ in the NWell of the pmos ring with its cathode on vdd, so it is reverse
-biased while rst stays between the rails. It sits right of MIP, level with MIP's gate strap, and is
-joined to that strap on Metal1. MUT reaches it through the Metal2 stubs and the Metal3 track of rst in
-the pmos channel, and MGT and MIN through the Metal4 spine, whose area is what made the diode
-necessary.
+The diode is a dpantenna, p+ in the NWell of the pullups ring with its cathode on vdd, so it is reverse
+biased while rst stays between the rails. It sits right of the last device of its ring with a gate on
+rst (MUT), level with that gate strap, and is joined to it on Metal1. MIP reaches it through the Metal2
+stubs and the Metal3 track of rst in the pullups channel, and MGT and MIN through the Metal4 spine, whose
+area is what made the diode necessary.
 
 `pacro/layout/diode.py` draws the dantenna as well (n+ in the substrate, anode on vss), which the deck
 counts just the same. We did not use it here because Magic 8.3.629 crashes (signal 11) in its
@@ -124,7 +125,9 @@ extracted with `parasitics = "rc"`. The dpantenna, whose second terminal is the 
 with resistance. A dantenna is fine in a cell extracted with `parasitics = "c"`.
 
 In runs outside CI with the diode drawn, the kit's DRC was clean on ramp12_source, LVS matched its 284
-devices and the antenna deck found no violation.
+devices and the antenna deck found no violation. On the whole ramp12 of commit fe418e4 the deck also
+finds none, outside CI; the rst wiring of the reset block reaches the diode through the Metal4 of the
+top cell. CI now runs the deck on ramp12 in a stage of its own, and any violation fails CI.
 
 ## On the extracted netlist
 
@@ -242,8 +245,10 @@ CI runs two checks of our own on every GDS that `pacro layout` writes, besides t
 `signoff` runs. `pacro rules` measures LU.b at every point of the N+ Activ outside NWell and the
 wide-line spacings of Metal1 to Metal5 and TopMetal2. `pacro rings` checks that the Activ of every guard
 ring that the layout code names covers its whole frame. `pacro layout` names them in `NAME.rings.json`
-beside each GDS: the switch ring of ramp12_tswitch, the unit ring of ramp12_cunit, and the array,
-cascode, pair, pmos, mirror, shifters and logic rings of ramp12_source. On the cells that CI built from
+beside each GDS: the switch ring of ramp12_tswitch, the unit ring of ramp12_cunit, the array,
+cascode, logic, pullups, pair, pmos, mirror and shifters rings of ramp12_source, and in ramp12 these
+with the rings of the reset block (follower_load, follower_bias, follower_pair and the reset ring
+around them all). On the cells that CI built from
 commit 71fc8e6 `pacro rules`, run outside CI, puts the farthest N+ 1.434 um from a tie in ramp12_source
 and 1.207 um in ramp12_tswitch and finds no wide-line spacing broken. `pacro rings` found every ring
 closed on the same cells drawn again by the layout code of commit 03bea1d.
@@ -253,7 +258,7 @@ The fault guard_ring_removed_own_check leaves the T-switch's ring out and expect
 ## What is not checked
 
 The layout of ramp10_source (99.7 x 157.7 um) is drawn by the same code in the tests, which check its
-array and extract nothing. It was clean in the kit's DRC and LVS in one run outside CI. The kit's
-antenna deck is run with `pacro antenna` outside CI only (pending row test:antenna_rules). On the cells
-that CI built from commit 71fc8e6 it found 16 violations on the four gates of rst in ramp12_source and
-none on the other two cells. With the antenna diode of rst drawn it finds none on ramp12_source.
+array and extract nothing. It was clean in the kit's DRC and LVS in one run outside CI. The tests draw
+the whole ramp12 from the sizing in `tests/cases/layout` and check its ports, bank, rings and wells, and
+its bank plan for other unit counts, but nothing else is drawn whole: ramp10 and slow10 are sized and
+not laid out. The kit's antenna deck runs in CI on ramp12 only, and its cells are parts of ramp12.
