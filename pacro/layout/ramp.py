@@ -6,7 +6,7 @@ import klayout.db as db
 
 from pacro.layout import description, reset, source, tswitch
 from pacro.layout.cmim import cmim
-from pacro.layout.draw import LayoutError, box, cut_row, pin, pins, region, snap, snap_down, snap_up
+from pacro.layout.draw import LayoutError, box, cut_row, pin, pins, region, snap, snap_down
 from pacro.layout.layers import METAL3, METAL4, METAL5, RULES, TOPMETAL1, TOPVIA1, VIA4
 from pacro.layout.ring import moved
 from pacro.layout.source import PIN_LENGTH, TRACK_PITCH, WIRE, via
@@ -137,11 +137,12 @@ def draw(layout, description_path, name, switch_width, switch_fingers, side, uni
     column, row = plan.reset
     slot = db.DBox(column * plan.pitch - RULES["MIM.c"], row * plan.pitch - RULES["MIM.c"],
                    column * plan.pitch + side + RULES["MIM.c"], row * plan.pitch + side + RULES["MIM.c"])
-    if reset_box.width() > slot.width() - 2 * SLOT_MARGIN or reset_box.height() > slot.height() - SLOT_MARGIN:
-        raise LayoutError(f"the reset block ({reset_box.width():.1f} x {reset_box.height():.1f} um) does not fit in "
-                          f"a slot of the bank ({slot.width():.1f} um)")
     dx = snap(slot.left + SLOT_MARGIN - reset_box.left)
     dy = snap(source_box.bottom - reset_box.bottom)
+    placed = reset_box.moved(dx, dy)
+    if placed.right > slot.right - SLOT_MARGIN or placed.top > slot.top - SLOT_MARGIN:
+        raise LayoutError(f"the reset block ({reset_box.width():.1f} x {reset_box.height():.1f} um) does not fit in "
+                          f"a slot of the bank ({slot.width():.1f} um)")
     top.insert(db.DCellInstArray(reset_cell.cell_index(), db.DTrans(db.DVector(dx, dy))))
 
     # bank
@@ -176,8 +177,8 @@ def draw(layout, description_path, name, switch_width, switch_fingers, side, uni
         box(top, METAL4, x - WIRE / 2, floor, x + WIRE / 2, y)
         pin(top, net, "Metal4", x - WIRE / 2, floor, x + WIRE / 2, floor + PIN_LENGTH)
 
-    tie_bottom_plates(top, plates, plan, spine_of(source_cell, source_pins["vss"][1]), side)
-    tie_top_plates(top, plates, plan, spine_of(reset_cell, pins(reset_cell)["ramp"][1]).moved(dx, dy), side)
+    tie_bottom_plates(top, plates, spine_of(source_cell, source_pins["vss"][1]))
+    tie_top_plates(top, plates, plan, spine_of(reset_cell, pins(reset_cell)["ramp"][1]).moved(dx, dy))
 
     if rings is not None:
         rings += source_rings
@@ -202,7 +203,7 @@ def straps(top, plates):
                     box(top, layer, middle - STRAP / 2, mine[3] - 0.01, middle + STRAP / 2, theirs[1] + 0.01)
 
 
-def tie_bottom_plates(top, plates, plan, spine, side):
+def tie_bottom_plates(top, plates, spine):
     """Via4 rows from every bottom plate that covers the source's vss spine down to it."""
     margin = 1.0
     count = 0
@@ -218,7 +219,7 @@ def tie_bottom_plates(top, plates, plan, spine, side):
         raise LayoutError("no unit of the bank lies over the source's vss spine")
 
 
-def tie_top_plates(top, plates, plan, spine, side):
+def tie_top_plates(top, plates, plan, spine):
     """A via stack on the top of the reset block's ramp spine, and a TopMetal1 strap from it to the unit
     above the block, or else beside it."""
     column, row = plan.reset
