@@ -169,23 +169,26 @@ is rebuilt from source under `build/`.
 ## CI time
 
 CI prints the wall time of every stage. The figures below are from one run of `.ci/run` on a clean
-clone of commit 71fc8e6 with an empty HOME on eight cores (2076 s in all). The earlier run of commit
-7c7ba8c took 916 s, with the sizing at 213 s for two designs and the tests at 239 s. The sizing runs in
-its own stage for ramp12, ramp10 and slow10 at once, again in the tests of `tests/test_size.py` and
+clone of commit 4d01512 with an empty HOME on eight cores (2841 s in all). An earlier run of commit
+71fc8e6, before ramp12 was drawn, took 2076 s, and the same stages vary by a quarter from run to run on
+this machine (the tests took 791 s in a run of commit fc8eebf). The sizing runs in its own stage for
+ramp12, ramp10 and slow10 at once, again in the tests of `tests/test_size.py` and
 `tests/test_amplifier.py` (two more designs of the amplifier's reach among them), and once more in each
-of the two faults that change the cell description. The signoff stage runs the nine benches at five
-corners, the 20 mismatch samples of the rout bench and five faults. The stage of our own layout checks
-(`pacro rules`) came after that run and was not timed in CI.
+of the two faults that change the cell description. The signoff stage runs DRC, LVS and rc extraction of
+the four cells, the nine benches at five corners on the extracted netlists (the whole ramp12 for the
+ramp, whole, node, reset and supply benches), the 20 mismatch samples of the rout bench and seven faults.
 
 | stage | wall time on 8 cores |
 |---|---|
 | Debian packages | 2 s |
-| Python environment | 25 s |
-| tables (75 ngspice runs) | 33 s |
-| sizing, schematics and benches of ramp12, ramp10 and slow10 (`make -j3 size`) | 405 s |
-| tests (947 passed, 6 listed misses) | 789 s |
-| layout | 1 s |
-| signoff run (lock, DRC, LVS, extraction, benches at every corner, mismatch, five faults in 441 s) | 816 s |
+| Python environment | 31 s |
+| tables (75 ngspice runs) | 37 s |
+| sizing, schematics and benches of ramp12, ramp10 and slow10 (`make -j3 size`) | 474 s |
+| tests (1114 passed, 6 listed misses) | 1038 s |
+| layout | 3 s |
+| own layout checks (`pacro rules`, `pacro rings`) | 3 s |
+| antenna rules (`pacro antenna` on ramp12) | 11 s |
+| signoff run (lock, DRC, LVS, extraction, benches at every corner in 761 s, mismatch, seven faults in 475 s) | 1237 s |
 | predictions against the benches (`pacro predict --check`) | 5 s |
 
 ## Packages

@@ -159,11 +159,18 @@ and capacitance are understated, and out has no dummy beside it.
 
 | fault | patch | caught by |
 |---|---|---|
-| amp_input_shrunk | the pair shrunk to 0.5/0.13 um in one finger in the cell description | output_resistance, 2.59 GOhm at ss_hot |
+| amp_input_shrunk | the pair shrunk to 0.5/0.13 um in one finger in the cell description | output_resistance, 2.61 GOhm at ss_hot |
 | cascode_length_cut | M2 drawn at half its length in the layout alone | lvs of ramp12_source |
-| cascode_length_cut_everywhere | M2 at half its length in the cell description, so schematic and layout agree | amp_input_margin, -15.2 mV at ff_hot |
+| cascode_length_cut_everywhere | M2 at half its length in the cell description, so schematic and layout agree | amp_input_margin, -19.6 mV at ff_hot |
+| switch_shorted | a Metal2 bar from the ramp pin to the vstart pin of ramp12_tswitch | lvs of ramp12_tswitch, ramp and vstart shorted |
+| switch_shorted_in_ramp12 | the same bar, where the switch sits in the whole block | lvs of ramp12, vstart and ramp shorted |
+| guard_ring_removed | the T-switch drawn without its ring | drc of ramp12_tswitch, LU.b at (1.385, 1.56) |
+| guard_ring_removed_own_check | the same | `pacro rings`, "ring switch  not closed" |
 
-The figures in the last column are from the CI run of commit 7c7ba8c.
+The figures in the last column are from the CI run of commit 4d01512. `tests/test_faults.py` checks that every patch applies to the tree with no fuzz
+and begins by saying that it is a deliberate test bug. Two patches on the cell description had stopped
+applying once the antenna diode changed its imports, and signoff's fault check caught that in the CI
+run of commit fc8eebf.
 
 With M2 at half its length in schematic and layout, the output resistance stays above its limit at
 every corner (6.02 GOhm at ff_hot and 7.75 GOhm at ss_hot, in runs outside CI on an earlier floor plan
