@@ -15,12 +15,12 @@ are compared with direct ngspice runs in the tests. `pacro size` sizes ramp12_so
 ramp12 from the tables, predicts their figures at every corner, has xschem write their schematics and
 netlists (the document Sizing the ramp generator, in `doc/`), writes the testbenches and writes the cell
 description (`build/ramp12/cells.json`) from which both the schematics and the layout are drawn.
-Three cells are drawn from the sizing: ramp12_source, the charging source with its regulation
-amplifier (the document Layout of the ramp source), the reset T-switch and one unit of the cap bank.
-Each is clean in the kit's KLayout DRC, matches its schematic in LVS and is extracted by `signoff run`.
-The rows of ramp12_source are met on its extracted netlist at every corner. The rows of the whole
-ramp12 are met on the schematic (the document Testbenches of the ramp generator) and wait for its
-layout. The converter ends every count window at the count of its last gain calibration, so the ramp
+The whole ramp12 is drawn from the sizing (the document Layout of the ramp generator): ramp12_source,
+the charging source with its regulation amplifier, the reset block with the T-switch and its follower,
+and the bank of 17 units over them. The T-switch and one unit of the bank are also drawn as cells of
+their own. Each cell is clean in the kit's KLayout DRC, matches its schematic in LVS and is extracted by
+`signoff run`, ramp12 is clean in the kit's antenna rules, and every row but noise is met on the extracted netlists at every
+corner (the document Testbenches of the ramp generator). The converter ends every count window at the count of its last gain calibration, so the ramp
 stops near 0.85 V with the source in regulation. `pacro/ramp/window.py` computes that count for the ramp
 bench and, later, for the converter model, and a whole-window bench keeps the ramp that follows a whole
 window for the datasheet. `pacro predict` holds the sizing's predictions against those runs.

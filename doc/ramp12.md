@@ -557,5 +557,6 @@ ramp12_cunit, ramp12 and the load stage ramp12_loadstage, and in `build/ramp12/b
 in their short and full forms. xschem writes each netlist from its schematic, one at a time, with a HOME
 of its own and the kit's xschemrc. Each netlist is then read back and compared with the sizing's own
 device list, count, names, nets and sizes. `signoff/ramp12.toml` takes the netlists as the cells'
-schematics, and `pacro layout` draws ramp12_source from the cell description and ramp12_tswitch and
-ramp12_cunit at the switch size and unit side in `sizing.json` (the document Layout of the ramp source).
+schematics, and `pacro layout` draws ramp12_source and ramp12 from the cell description and
+ramp12_tswitch and ramp12_cunit at the switch size and unit side in `sizing.json` (the document Layout of
+the ramp generator).
