@@ -10,8 +10,8 @@ from pacro.layout.draw import LayoutError, pins, snap, snap_up
 from pacro.layout.layers import NWELL, RULES
 from pacro.layout.mos import ring_opening
 from pacro.layout.ring import declared, moved, ring
-from pacro.layout.source import (GROUP_SPACE, RING_WIDTH, SPINE_PITCH, WIRE, Exit, Placed, Terminal, draw_group,
-                                 draw_spines, plate_via, route, stack, via)
+from pacro.layout.source import (GROUP_SPACE, RING_WIDTH, WIRE, Exit, Placed, Terminal, draw_group, draw_spines,
+                                 plate_via, route, spine_places, stack, via)
 
 PORTS = ("vdd", "vss", "iref", "rst", "vstart", "ramp")
 SWITCH_PORTS = ("ramp", "mid", "vstart", "rst", "vss")
@@ -81,12 +81,7 @@ def draw(layout, ramp, switch, name, switch_rings=()):
     if left:
         raise LayoutError(f"{ramp.name}: the reset block has no place for {', '.join(sorted(left))}")
 
-    nets = set()
-    for part in placed:
-        nets |= {each.net for each in part.terminals + part.exits}
-    order = list(PORTS) + sorted(nets - set(PORTS))
-    first = snap_up(max(part.ring[2] for part in placed) + 2.0)
-    spines = {net: snap(first + index * SPINE_PITCH) for index, net in enumerate(order)}
+    spines = spine_places(placed, PORTS)
     reach = route(top, placed, channels, spines)
     for part in placed:
         top.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans()))
@@ -97,7 +92,7 @@ def draw(layout, ramp, switch, name, switch_rings=()):
     wells = db.Region(top.begin_shapes_rec(layout.layer(*NWELL))).bbox().to_dtype(layout.dbu)
     opening = opening + wells.enlarged(GROUP_SPACE, GROUP_SPACE)
     opening = db.DBox(snap(opening.left), snap(opening.bottom),
-                      snap_up(max(opening.right, spines[order[-1]] + RING_MARGIN)), snap_up(opening.top))
+                      snap_up(max(opening.right, max(spines.values()) + RING_MARGIN)), snap_up(opening.top))
     named = [declared("reset", opening, RING_WIDTH)]
     outer = ring(top, "ptap", opening.left, opening.bottom, opening.right, opening.top, width=RING_WIDTH)
 

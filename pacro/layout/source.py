@@ -565,14 +565,10 @@ def draw(layout, source):
     right = max(part.ring[2] for part in placed)
     for _, plates in cap_plates:
         right = max(right, plates.metal5[2])
-    nets = set(source.ports)
-    for part in placed:
-        nets |= {each.net for each in part.terminals + part.exits}
+    nets = set()
     for device, _ in cap_plates:
         nets |= set(device.pins.values())
-    order = list(SPINE_PORTS) + lanes(nets - set(PORTS), loud)
-    first = snap_up(right + 2.0)
-    spines = {net: snap(first + index * SPINE_PITCH) for index, net in enumerate(order) if net is not None}
+    spines = spine_places(placed, SPINE_PORTS, nets, loud, right)
     reach = route(top, placed, channels, spines)
 
     # cap plates: Metal5 straight to its spine, the top plate on TopMetal1 over to a via stack on its spine
@@ -647,6 +643,19 @@ def stack(parts, level, loud=(), right=None):
                                if net is not None}
         level = snap_up(base + len(nets) * TRACK_PITCH + GROUP_SPACE)
     return channels, level
+
+
+def spine_places(placed, ports, nets=(), loud=(), right=None):
+    """The x of every net's Metal4 spine, 2 um right of right (by default the rightmost part): the ports
+    in their order, then the other nets of the parts' terminals and exits and of nets in lanes."""
+    if right is None:
+        right = max(part.ring[2] for part in placed)
+    found = set(nets)
+    for part in placed:
+        found |= {each.net for each in part.terminals + part.exits}
+    order = list(ports) + lanes(found - set(ports), set(loud))
+    first = snap_up(right + 2.0)
+    return {net: snap(first + index * SPINE_PITCH) for index, net in enumerate(order) if net is not None}
 
 
 def route(top, placed, channels, spines):
