@@ -493,3 +493,21 @@ outside CI of ``make signoff`` on commit 73fef54). The whole bench also drops Ge
 the fix of D4 had added, because with the source switch the step collapsed on fa at ff_cold where
 ``rst`` rises after the first window, while the tighter tolerances alone carried all four patterns
 through (a run outside CI of that bench at ff_cold, 57.6 uV).
+
+One case of the drawn block lies outside every bench, which all run at 1.2 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - With the supply 10% low, M2 leaves saturation near the top of the span at ss_hot and ff_hot,
+       so output_resistance fails there.
+     - medium
+     - None, the miss is listed.
+     - Not run here. Pending row study:crossing.

@@ -19,9 +19,10 @@ The whole ramp12 is drawn from the sizing (the document Layout of the ramp gener
 the charging source with its regulation amplifier, the reset block with the T-switch and its follower,
 and the bank of 17 units over them. The T-switch and one unit of the bank are also drawn as cells of
 their own. Each cell is clean in the kit's KLayout DRC, matches its schematic in LVS and is extracted by
-`signoff run`, ramp12 is clean in the kit's antenna rules, and every row but noise is met on the extracted netlists at every
-corner (the document Testbenches of the ramp generator). The converter ends every count window at the count of its last gain calibration, so the ramp
-stops near 0.85 V with the source in regulation. `pacro/ramp/window.py` computes that count for the ramp
+`signoff run`, ramp12 is clean in the kit's antenna rules, and every binding row but noise is met on the
+extracted netlists at every corner (the document Testbenches of the ramp generator). The converter ends
+every count window at the count of its last gain calibration, so the ramp stops near 0.85 V with the
+source in regulation. `pacro/ramp/window.py` computes that count for the ramp
 bench and, later, for the converter model, and a whole-window bench keeps the ramp that follows a whole
 window for the datasheet. `pacro predict` holds the sizing's predictions against those runs.
 The sizing is not tied to ramp12. Two more designs of the project's own, ramp10 (10 bits at 20 MHz over

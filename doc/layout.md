@@ -10,8 +10,8 @@ The layout code knows the roles of the device groups by the names that `pacro/ra
 them (M1, MR and MC for the array, M2 and MT for the cascode, MPA and MPB for the pair, and so on), and
 takes every size and net from the description. It refuses a description with a device missing, a device
 it has no place for, a size that is not a number or a finger off the 5 nm grid, and says which device.
-The sizing draws its amplifier devices with fingers on that grid for this reason (the pair is now
-24.795 um in three fingers of 8.265 um, where it was 24.8 um).
+The sizing draws its amplifier devices with fingers on that grid for this reason (the pair is
+36.88 um a side in four fingers of 9.22 um).
 
 ## Floor plan
 
@@ -97,9 +97,9 @@ and 2.76 um on out, twice the sized area, so the test fails as it should. The dr
 still there, because the dummy's outer strip, 0.34 um2 more, is lost as described below.
 
 The pair is drawn drain strips first: the drains alternate between the two devices and the common
-source lies between them, so each device gets its three fingers (MPA MPB MPB MPA MPA MPB). Where the
-pair's gates are too short to carry a Via1 stub over them, the island is cut between its runs of gates
-so that each strap can reach past its right end.
+source lies between them, so each device gets its four fingers (MPA MPB MPB MPA MPA MPB MPB MPA, with
+a dummy on na at each end). Where the pair's gates are too short to carry a Via1 stub over them, the
+island is cut between its runs of gates so that each strap can reach past its right end.
 
 ## Antenna diode
 

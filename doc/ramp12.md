@@ -9,7 +9,8 @@ about two minutes on eight cores and writes into `build/ramp12`.
 
 | port | function |
 |---|---|
-| vdd, vss | 1.2 V supply and ground, vss is also the substrate |
+| vdd | 1.2 V supply. The rows are met at 1.2 V. With the supply 10% low the source leaves regulation near the top of the span at the hot corners, where output_resistance fails (and m1d_excursion at ff_hot). |
+| vss | ground, also the substrate |
 | iref | reference current drawn out of the block, 1.987 uA in the sizing below |
 | vstart | reset level, 0.065 V through at most 200 Ohm |
 | rst | reset, active high |
@@ -70,6 +71,11 @@ unloaded level. Note that the hold switch must go to fls and not to vss. With fa
 source switch off, MFLA conducts backwards from fls into fa, and the load still draws 70 nA from the
 middle node at ff_hot (38 uV). The hold switch is kept rather than left out, so that fa is never left
 floating (document Testbenches of the ramp generator, section What the benches found).
+
+Only `iref` charges the gates of M1 and of the reference, so after vdd and `iref` are applied the bias
+needs some tens of microseconds to settle. A conversion started 20 us after power-up fails the
+nonlinearity row, and the first gain calibration must wait until the bias has settled. Every bench
+starts from the operating point, so none of them shows this.
 
 ## How the sizes are found
 
@@ -192,7 +198,9 @@ to 4865 um² and the ramp bench gave 211 uV at ff_hot for the spread pattern, an
 
 ## Result
 
-The tables below were printed by `pacro size designs/ramp12/design.toml` at commit 73fef54.
+The Sizes table gives the sizing that is drawn, as printed by `pacro size designs/ramp12/design.toml` at
+commit c9fd3fb. The tables after it were printed by the same command at commit 73fef54, on an earlier
+amplifier of the same source, and are not reprinted.
 
 Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, iref 1.987 uA, slope 3.418 V/ms.
 
@@ -210,11 +218,11 @@ Bank 142.88 pF at tt (17 cap_cmim units of 74.8 um), charging current 0.488 uA, 
 | gate pull-ups of M2 and the twin     | pmos       | 0.5/0.5                   | 1       |                        |
 | pass devices from the amplifier      | nmos       | 0.5/0.5                   | 1       |                        |
 | rst inverter                         | nmos, pmos | 0.5/0.13, 1/0.13          | 1       |                        |
-| level shifters                       | nmos       | 1.73/10 x2 in series      | 1       |                        |
-| shifter sinks                        | nmos       | 1.65/10 x2 in series      | 1       |                        |
-| amplifier pair                       | pmos       | 24.735/1                  | 3       |                        |
-| amplifier mirror                     | nmos       | 1.65/10 x2 in series      | 1       |                        |
-| amplifier tail                       | pmos       | 4.89/7                    | 1       |                        |
+| level shifters                       | nmos       | 1.95/10 x2 in series      | 1       |                        |
+| shifter sinks                        | nmos       | 1.64/10 x2 in series      | 1       |                        |
+| amplifier pair                       | pmos       | 36.88/1                   | 4       |                        |
+| amplifier mirror                     | nmos       | 1.64/10 x2 in series      | 1       |                        |
+| amplifier tail                       | pmos       | 6.95/10                   | 1       |                        |
 | compensation                         | cap_cmim   | 54.2 x 54.2               |         |                        |
 | T-switch, two devices                | nmos       | 2.5/0.13                  | 2       |                        |
 | follower pair                        | pmos       | 10/0.5                    | 1       |                        |
