@@ -119,8 +119,8 @@ f9b11cf and the extracted switch.
 These are the figures of one `signoff run signoff/ramp12.toml` outside CI on the layout of commit
 39caf0b, with the ramp, whole, node, reset, supply and switch benches on the rc extraction of the whole
 ramp12 and the rout, op and loop benches on that of ramp12_source. The rows with two levels give the
-worse of 0.10 and 0.80 V. Every binding row but noise is met, and the verdict is SIGNOFF OPEN on the noise row
-alone once the rows that this run met are off the pending list.
+worse of 0.10 and 0.80 V. Every binding row but noise is met, and the verdict is SIGNOFF OPEN on the
+noise row alone once the rows that this run met are off the pending list.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
